@@ -1,0 +1,105 @@
+"""Rectangles and labels on named layers, kept in integer nm until a GDS is written."""
+
+from dataclasses import dataclass, field
+
+from . import rules
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    x: int
+    y: int
+    pin: tuple | None = None
+
+
+@dataclass
+class Drawing:
+    name: str
+    shapes: dict = field(default_factory=dict)
+    labels: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if layer not in rules.LAYERS:
+            raise LayoutError(f"unknown layer {layer}")
+        x0, x1 = sorted((int(x0), int(x1)))
+        y0, y1 = sorted((int(y0), int(y1)))
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} rectangle at ({x0}, {y0})")
+        for value in (x0, y0, x1, y1):
+            if value % rules.GRID:
+                raise LayoutError(f"{layer} edge {value} nm is off the {rules.GRID} nm grid")
+        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
+
+    def pin(self, text, layer, box):
+        """Label a metal shape as a port, with a pin rectangle over it."""
+        x0, y0, x1, y1 = box
+        self.labels.append(Label(text, layer, (x0 + x1) // 2, (y0 + y1) // 2, box))
+
+    def place(self, other, dx=0, dy=0):
+        for layer, boxes in other.shapes.items():
+            for x0, y0, x1, y1 in boxes:
+                self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+        for label in other.labels:
+            box = label.pin
+            if box is not None:
+                box = (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+            self.labels.append(Label(label.text, label.layer, label.x + dx, label.y + dy, box))
+        for group in other.groups:
+            x0, y0, x1, y1 = group["box"]
+            self.groups.append(dict(group, box=(x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
+
+    def bbox(self, layers=None):
+        boxes = [
+            box
+            for layer, shapes in self.shapes.items()
+            if layers is None or layer in layers
+            for box in shapes
+        ]
+        if not boxes:
+            raise LayoutError(f"{self.name} has no shapes")
+        return (
+            min(b[0] for b in boxes),
+            min(b[1] for b in boxes),
+            max(b[2] for b in boxes),
+            max(b[3] for b in boxes),
+        )
+
+    def footprint_um2(self):
+        x0, y0, x1, y1 = self.bbox()
+        return (x1 - x0) * (y1 - y0) / 1e6
+
+    def to_gdstk(self):
+        import gdstk
+
+        cell = gdstk.Cell(self.name)
+        for layer, boxes in self.shapes.items():
+            number, datatype = rules.LAYERS[layer]
+            for x0, y0, x1, y1 in boxes:
+                cell.add(
+                    gdstk.rectangle(
+                        (x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                        layer=number, datatype=datatype,
+                    )
+                )
+        for label in self.labels:
+            number, texttype = rules.LABELS[label.layer]
+            cell.add(gdstk.Label(label.text, (label.x / 1000, label.y / 1000), layer=number, texttype=texttype))
+            pin_layer, pin_type = rules.PINS[label.layer]
+            x0, y0, x1, y1 = label.pin
+            cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=pin_layer, datatype=pin_type))
+        return cell
+
+    def write_gds(self, path):
+        import gdstk
+
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.to_gdstk())
+        library.write_gds(str(path))

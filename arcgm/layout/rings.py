@@ -1,0 +1,87 @@
+"""Guard rings: P+ tap in the substrate for NMOS groups, N+ tap in an n-well for PMOS groups."""
+
+from . import rules as r
+from .drawing import Drawing, LayoutError
+
+RING_WIDTH = 290
+RING_CLEARANCE = 200
+NWELL_ENCLOSE = 180
+LI_INSET = (RING_WIDTH - r.LI_WIDTH) // 2
+MET1_WIDTH = 260
+MET1_INSET = (RING_WIDTH - MET1_WIDTH) // 2
+
+
+def _sides(x0, y0, x1, y1, inset, width):
+    """The four bars of a frame of one width, inset from the ring's outer edge."""
+    a0, b0, a1, b1 = x0 + inset, y0 + inset, x1 - inset, y1 - inset
+    return {
+        "bottom": (a0, b0, a1, b0 + width),
+        "top": (a0, b1 - width, a1, b1),
+        "left": (a0, b0, a0 + width, b1),
+        "right": (a1 - width, b0, a1, b1),
+    }
+
+
+def _along(start, stop, size, space):
+    span = stop - start
+    if span < size:
+        return []
+    count = (span - size) // (size + space) + 1
+    used = count * size + (count - 1) * space
+    first = start + (span - used) // 2
+    return [first - first % r.GRID + index * (size + space) for index in range(count)]
+
+
+def guard_ring(drawing: Drawing, inner, kind, net, label=True):
+    """Draw a closed ring around the box `inner` and return its outer box."""
+    if kind not in ("nmos", "pmos"):
+        raise LayoutError(f"guard ring kind {kind} is neither nmos nor pmos")
+    x0 = inner[0] - RING_CLEARANCE - RING_WIDTH
+    y0 = inner[1] - RING_CLEARANCE - RING_WIDTH
+    x1 = inner[2] + RING_CLEARANCE + RING_WIDTH
+    y1 = inner[3] + RING_CLEARANCE + RING_WIDTH
+    x0, y0 = x0 - x0 % r.GRID, y0 - y0 % r.GRID
+    x1, y1 = x1 + (-x1) % r.GRID, y1 + (-y1) % r.GRID
+
+    for box in _sides(x0, y0, x1, y1, 0, RING_WIDTH).values():
+        drawing.rect("tap", *box)
+    implant = "psdm" if kind == "nmos" else "nsdm"
+    e = r.IMPLANT_ENCLOSE
+    for box in _sides(x0 - e, y0 - e, x1 + e, y1 + e, 0, RING_WIDTH + 2 * e).values():
+        drawing.rect(implant, *box)
+    if kind == "pmos":
+        drawing.rect("nwell", x0 - NWELL_ENCLOSE, y0 - NWELL_ENCLOSE, x1 + NWELL_ENCLOSE, y1 + NWELL_ENCLOSE)
+
+    # licons along each side of the tap, clear of the corners
+    li = _sides(x0, y0, x1, y1, LI_INSET, r.LI_WIDTH)
+    for box in li.values():
+        drawing.rect("li1", *box)
+    corner = LI_INSET + r.LI_WIDTH + r.LICON_SPACE
+    end = LI_INSET + r.LI_LICON_ENCLOSE_END
+    for side in ("bottom", "top"):
+        bx0, by0, bx1, by1 = li[side]
+        for x in _along(x0 + end, x1 - end, r.LICON, r.LICON_SPACE):
+            drawing.rect("licon", x, by0, x + r.LICON, by1)
+    for side in ("left", "right"):
+        bx0, by0, bx1, by1 = li[side]
+        for y in _along(y0 + corner, y1 - corner, r.LICON, r.LICON_SPACE):
+            drawing.rect("licon", bx0, y, bx1, y + r.LICON)
+
+    # mcons and the met1 frame
+    metal = _sides(x0, y0, x1, y1, MET1_INSET, MET1_WIDTH)
+    for box in metal.values():
+        drawing.rect("met1", *box)
+    end = MET1_INSET + r.MET1_MCON_ENCLOSE_END
+    corner = LI_INSET + r.LI_WIDTH + r.MCON_SPACE
+    for side in ("bottom", "top"):
+        bx0, by0, bx1, by1 = li[side]
+        for x in _along(x0 + end, x1 - end, r.MCON, r.MCON_SPACE):
+            drawing.rect("mcon", x, by0, x + r.MCON, by1)
+    for side in ("left", "right"):
+        bx0, by0, bx1, by1 = li[side]
+        for y in _along(y0 + corner, y1 - corner, r.MCON, r.MCON_SPACE):
+            drawing.rect("mcon", bx0, y, bx1, y + r.MCON)
+
+    if label:
+        drawing.pin(net, "met1", metal["top"])
+    return (x0, y0, x1, y1)

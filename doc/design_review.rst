@@ -1,0 +1,140 @@
+Design review
+=============
+
+The architecture plan was reviewed once before any design work, and its
+findings are listed in *Design review of the plan*. The plan was changed for
+each of them, and no limit of the specification was eased. A finding is
+closed only when the test or run named in its row exists and passes, so the
+status column is updated as those tests land. The names in parentheses are
+rows of ``signoff/pending``, where the open item can be found.
+
+The fixes are described in the architecture plan, sections Operating point
+and budgets, Sizing flow, Optimiser, Netlist and benches, Sign-off and Time
+budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - high
+     - The slew rate was predicted for one output. Each output slews at
+       I_T/(2C), so a sound design (46 V/us per output at a 60 uA tail)
+       fails a prediction of 100 V/us.
+     - The SR row is taken on the differential output, which matches
+       I_T >= SR*CL. The step bench also prints the single-output rate.
+     - Step bench at five corners, and SR within 30 percent in the
+       prediction comparison (telescopic_ota:spec, predictions:schematic).
+     - Not built yet. There is no step bench and no prediction comparison.
+   * - R2
+     - high
+     - With ``vicm`` tied to ``vocm``, M1 and M2 share only VGS1 (about
+       0.58 V at fast_hot), and the gain falls to about 54 dB.
+     - ``vicm`` and ``vocm`` are separate design values. Benches with a
+       feedback factor of 1 shift the DC level by ``vocm - vicm`` with a
+       bench source.
+     - spec:dc_gain on the extracted netlist at five corners
+       (telescopic_ota:spec). A sizing case with tied common modes must
+       return ``does_not_fit`` (sizing:headroom_cases).
+     - Not built yet. There is no bench, sizing flow or headroom case.
+   * - R3
+     - high
+     - ``vcasn`` made from ``ibias`` is referred to ground while the source
+       of M1 follows ``vicm`` - VGS1. VDS1 dropped to about 0.04 V at
+       fast_hot, and only the ss corners were checked.
+     - ``vcasn`` comes from a replica referred to the tail node. Every
+       stacked device is checked at all five corners against a gm/gds
+       floor read from the LUT instead of VDS >= Vov.
+     - Sizing test of the saturation margins at five corners, and .op of
+       VDS1 and VDS2 on the schematic at five corners (sizing:flow).
+     - Not built yet. There are no LUTs and no sizing flow.
+   * - R4
+     - high
+     - With 2*pi dropped, a rerun of the optimiser finds another sizing
+       or none, and a crash is no catch. spec:gbw can then never fail.
+     - A command fault. The patch is applied, then the prediction
+       comparison and the documented-example regression run on the
+       committed sizing, where predicted GBW is 6.3 times the simulated one.
+     - faults:gbw_without_two_pi
+     - Not built yet. The fault is not planted, and neither the prediction
+       comparison nor the documented-example regression exists.
+   * - R5
+     - high
+     - The plan took about 54 minutes on two cores, mostly in separate
+       mismatch decks, an optimiser rerun inside a fault and a second pass
+       over the extracted netlist.
+     - Our mismatch runs put 30 copies in one deck, and extracted figures
+       are read from signoff's values. Only the best trial gets ngspice,
+       and no fault reruns the optimiser.
+     - ``.ci/run`` on two cores, timed, with the table kept in
+       ``doc/timing.rst``.
+     - Not complete. The timing table holds only the layout and sign-off
+       steps so far. The time with LUTs, sizing and benches is not
+       measured yet.
+   * - R6
+     - medium
+     - Area minimisation with hard limits lands on the boundary. Wiring,
+       the high MIM corner (11.5 percent) and a 30-sample sigma that reads
+       up to 1.26 times high then fail a design predicted at 101 MHz or
+       2.9 mV.
+     - Guard bands on every trial: sigma(Vos) at most 2.4 mV, GBW at
+       least 110 MHz at slow_hot with high capacitance and the wiring
+       estimate, gain at least 63 dB and phase margin at least 65 deg at
+       every corner, supply current at most 92 uA. The best trial is
+       simulated at five corners.
+     - Optimiser tests with trials just inside and just outside each guard
+       band (optimizer:footprint), and signoff at five corners
+       (telescopic_ota:spec).
+     - Not built yet. There is no optimiser and no bench.
+   * - R7
+     - medium
+     - At 1.2 V the classic VDD - 5 Vov test passes, but pfet_01v8 needs
+       VSG3 of 1.36 V at ss/-40 C, which puts ``vcasp`` below 0 V.
+     - Worst-corner terms from the LUT follow the classic ones, and the
+       verdict names the failing term.
+     - Verdict cases just inside and just outside the computed boundary at
+       1.8 V and at 1.2 V (sizing:headroom_cases).
+     - Not built yet. The headroom budget and its cases do not exist.
+   * - R8
+     - medium
+     - Phase 2 puts Cs on the outputs. With 25 fF of Cs, GBW at slow_hot
+       drops from about 101 to about 97 MHz, which a bench held in phase 1
+       does not show.
+     - ac and loop run in each phase and print each figure under the same
+       name, so signoff judges both.
+     - ac and loop benches in both phases at five corners
+       (telescopic_ota:spec).
+     - Not built yet. There are no ac or loop benches.
+   * - R9
+     - medium
+     - The SC CMFB passes any error of ``vbref`` to the output common mode
+       one for one. A diode ``vbref`` gives about 10 to 12 mV.
+     - ``vbref`` comes from a cascoded replica of the load at the loads'
+       VSD. A stretch row holds the settled error after start-up.
+     - Step bench, ``cm_error_mv`` at five corners (telescopic_ota:spec).
+     - Not built yet. There is no step bench.
+   * - R10
+     - low
+     - The classic formula grants about 2 Vpp, but a half circuit keeps
+       60 dB only over about 0.74 Vpp at ff/125 C and 1.1 Vpp at tt.
+     - The budget's swing term uses the gm/gds floor at the worst corner.
+       The swing row stays stretch, and a shortfall is recorded with its
+       analysis.
+     - Swing bench, and the budget's swing compared with the bench at one
+       point (telescopic_ota:spec, sizing:headroom).
+     - Not built yet. There is no swing bench and no headroom budget.
+   * - R11
+     - low
+     - Both Cc plates on ``cmfb`` are one net, so a short between them is
+       invisible to LVS.
+     - The fault bridges the ``outp`` and ``outn`` top plates instead.
+     - faults:cmfb_plate_short, with a test that the bridged shapes carry
+       different nets.
+     - Not built yet. The fault is not planted and the MIM array is not
+       drawn.

@@ -1,0 +1,24 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SIZING = ROOT / "designs" / "telescopic_ota" / "sizing.toml"
+
+
+@pytest.fixture
+def sizing():
+    from arcgm import sizing as sizing_file
+
+    return sizing_file.load(SIZING)
+
+
+@pytest.fixture
+def python_exe():
+    """The Python with the klayout module; a missing one fails the test."""
+    path = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    assert shutil.which(path), f"PYTHON_EXE {path} is not there, so the KLayout checks can't run"
+    return path

@@ -1,0 +1,198 @@
+import json
+import subprocess
+
+import gdstk
+import pytest
+
+from arcgm import cli, layout
+from arcgm import sizing as sizing_file
+from arcgm.layout.drawing import Drawing, LayoutError
+from arcgm.layout.mos import Gate, Row, draw_row
+from arcgm.layout.rings import guard_ring
+from conftest import CASES, ROOT
+
+CELLS = ["input_pair", "ncascode_array"]
+
+
+def read_top(path):
+    library = gdstk.read_gds(str(path))
+    (top,) = library.top_level()
+    return top
+
+
+def boxes(cell, layer, datatype):
+    return [p.bounding_box() for p in cell.polygons if p.layer == layer and p.datatype == datatype]
+
+
+def overlap(a, b):
+    (ax0, ay0), (ax1, ay1) = a
+    (bx0, by0), (bx1, by1) = b
+    return max(0.0, min(ax1, bx1) - max(ax0, bx0)), max(0.0, min(ay1, by1) - max(ay0, by0))
+
+
+# footprint against the written GDS
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_footprint_equals_gds_bounding_box(cell, sizing, tmp_path):
+    area = layout.footprint(cell, sizing)
+    gds = layout.write(cell, sizing, tmp_path)
+    (x0, y0), (x1, y1) = read_top(gds).bounding_box()
+    assert area == pytest.approx((x1 - x0) * (y1 - y0), abs=1e-6)
+
+
+def test_footprint_writes_nothing(sizing, monkeypatch, tmp_path):
+    def refuse(*args, **kwargs):
+        raise AssertionError("footprint wrote a file")
+
+    monkeypatch.setattr(Drawing, "write_gds", refuse)
+    monkeypatch.chdir(tmp_path)
+    assert layout.footprint("input_pair", sizing) > 0
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_footprint_grows_with_the_device(sizing):
+    wider = json.loads(json.dumps(sizing))
+    wider["device"]["m2"]["w"] = 24.0
+    assert layout.footprint("ncascode_array", wider) > layout.footprint("ncascode_array", sizing)
+
+
+# devices drawn as sized
+
+@pytest.mark.parametrize("cell, device, dummies", [("input_pair", "m1", 4), ("ncascode_array", "m2", 2)])
+def test_gates_match_the_sizing(cell, device, dummies, sizing, tmp_path):
+    top = read_top(layout.write(cell, sizing, tmp_path))
+    part = sizing_file.device(sizing, device)
+    diffusion = boxes(top, 65, 20)
+    gates = []
+    for poly in boxes(top, 66, 20):
+        for diff in diffusion:
+            width, height = overlap(poly, diff)
+            if width > 0 and height > 0:
+                gates.append((width, height))
+    assert len(gates) == 2 * part.fingers + dummies
+    assert all(w == pytest.approx(part.l_um) for w, _ in gates)
+    assert all(h == pytest.approx(part.finger_width / 1000) for _, h in gates)
+
+
+@pytest.mark.parametrize("cell, ports", [
+    ("input_pair", {"inp", "inn", "xp", "xn", "tail", "vss"}),
+    ("ncascode_array", {"xp", "xn", "outp", "outn", "vcasn", "vss"}),
+])
+def test_every_port_is_a_pin_on_metal(cell, ports, sizing, tmp_path):
+    top = read_top(layout.write(cell, sizing, tmp_path))
+    labels = {label.text: label for label in top.labels}
+    assert set(labels) == ports
+    for name, label in labels.items():
+        assert label.layer in (68, 69) and label.texttype == 5, name
+        metal = boxes(top, label.layer, 20)
+        x, y = label.origin
+        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in metal), name
+        pins = boxes(top, label.layer, 16)
+        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in pins), name
+
+
+def test_input_pair_is_common_centroid(sizing):
+    drawing = layout.build("input_pair", sizing)
+    assert drawing.groups[0]["name"] == "m1"
+    # gate centres of each side, weighted equally, share one centroid
+    m1 = sizing_file.device(sizing, "m1")
+    from arcgm.layout.cells import arrange, unit
+
+    slot = m1.fingers // 4
+    row = arrange([unit("tail", "xp", "inp", slot, "a"), unit("tail", "xn", "inn", slot, "b"),
+                   unit("tail", "xn", "inn", slot, "b"), unit("tail", "xp", "inp", slot, "a")])[0]
+    names = [item.net for item in row if isinstance(item, Gate)]
+    positions = {net: [i for i, n in enumerate(names) if n == net] for net in ("inp", "inn")}
+    centre = (len(names) - 1) / 2
+    for net, places in positions.items():
+        assert sum(places) / len(places) == pytest.approx(centre), net
+
+
+# rings, judged by the project's own check
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_generated_rings_pass_the_check(cell, sizing, tmp_path, python_exe):
+    gds = layout.write(cell, sizing, tmp_path)
+    result = subprocess.run(
+        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(gds), str(tmp_path / f"{cell}.rings.json")],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.strip().endswith("guard_ring: PASS")
+
+
+def test_nwell_ring_around_pmos_row_passes_the_check(tmp_path, python_exe):
+    row = Row(
+        islands=[["vdd", Gate(None), "vdd", Gate("bias"), "out", Gate("bias"), "vdd", Gate(None), "vdd"]],
+        length=500, finger_width=2000, mos_type="p", gate_sides={"bias": "top"}, dummy_side="bottom",
+        tracks=["vdd", "out"],
+    )
+    drawing = Drawing("pmos_row")
+    drawing.place(draw_row(row).drawing)
+    inner = drawing.bbox()
+    drawing.groups.append({"name": "m4", "kind": "pmos", "net": "vdd", "box": inner})
+    guard_ring(drawing, inner, "pmos", "vdd")
+    drawing.write_gds(tmp_path / "pmos_row.gds")
+    groups = [dict(g, box=[v / 1000 for v in g["box"]]) for g in drawing.groups]
+    (tmp_path / "pmos_row.rings.json").write_text(json.dumps({"cell": "pmos_row", "groups": groups}))
+    result = subprocess.run(
+        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(tmp_path / "pmos_row.gds"), str(tmp_path / "pmos_row.rings.json")],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+# bad generator input stops with the device and value, and writes no GDS
+
+@pytest.mark.parametrize("case, words", [
+    ("narrow_finger.toml", ["m1", "0.4 um", "0.42 um"]),
+    ("zero_fingers.toml", ["m2", "fingers = 0"]),
+    ("short_gate.toml", ["m1", "l = 0.1"]),
+    ("unknown_model.toml", ["m1", "nokit_nfet"]),
+    ("missing_m2.toml", ["m2", "not in the sizing file"]),
+    ("garbled.toml", ["not valid TOML"]),
+    ("absent.toml", ["not found"]),
+])
+def test_bad_input_stops_without_gds(case, words, tmp_path, capsys):
+    out = tmp_path / "gds"
+    status = cli.main(["layout", *CELLS, "--sizing", str(CASES / "sizing" / case), "--out", str(out)])
+    message = capsys.readouterr().err
+    assert status == 1
+    for word in words:
+        assert word in message
+    assert not list(out.glob("*.gds")) if out.exists() else True
+
+
+def test_bad_input_removes_a_stale_gds(tmp_path, sizing):
+    layout.write("ncascode_array", sizing, tmp_path)
+    assert (tmp_path / "ncascode_array.gds").exists()
+    status = cli.main(["layout", "ncascode_array", "--sizing", str(CASES / "sizing" / "zero_fingers.toml"), "--out", str(tmp_path)])
+    assert status == 1
+    assert not (tmp_path / "ncascode_array.gds").exists()
+    assert not (tmp_path / "ncascode_array.rings.json").exists()
+
+
+def test_finger_count_that_breaks_the_centroid_is_refused(sizing):
+    odd = json.loads(json.dumps(sizing))
+    odd["device"]["m1"].update(w=18.0, fingers=6)
+    with pytest.raises(LayoutError, match="m1: fingers = 6"):
+        layout.build("input_pair", odd)
+
+
+def test_row_refuses_a_dummy_inside_an_island():
+    row = Row(islands=[["a", Gate("g"), "b", Gate(None), "a", Gate("g"), "b"]], length=500, finger_width=1000,
+              gate_sides={"g": "top"}, tracks=["a", "b"])
+    with pytest.raises(LayoutError, match="dummy"):
+        draw_row(row)
+
+
+def test_row_refuses_tracks_that_do_not_fit():
+    row = Row(islands=[["a", Gate("g"), "b", Gate("g"), "c", Gate("g"), "d"]], length=500, finger_width=600,
+              gate_sides={"g": "top"}, tracks=["a", "b", "c", "d"])
+    with pytest.raises(LayoutError, match="too narrow"):
+        draw_row(row)
+
+
+def test_off_grid_rectangle_is_refused():
+    with pytest.raises(LayoutError, match="grid"):
+        Drawing("x").rect("met1", 0, 0, 142, 300)
