@@ -196,3 +196,16 @@ def test_row_refuses_tracks_that_do_not_fit():
 def test_off_grid_rectangle_is_refused():
     with pytest.raises(LayoutError, match="grid"):
         Drawing("x").rect("met1", 0, 0, 142, 300)
+
+
+def test_footprint_against_hand_calculation(sizing):
+    # M2 at 12/0.5 in 4 fingers: islands [xp D xp g outp g xp] [xn g outn g xn g outn g xn] [mirror of the first].
+    # Columns are 0.285 um at an island's end and 0.28 um inside, islands 0.27 um apart.
+    first = 0.285 + 0.5 + 0.28 + 0.5 + 0.28 + 0.5 + 0.285
+    middle = 0.285 + 4 * 0.5 + 3 * 0.28 + 0.285
+    row = 2 * first + middle + 2 * 0.27
+    # nsdm 0.125 past the row, then 0.2 clearance, a 0.29 tap ring and 0.125 of psdm on each side
+    width = row + 2 * (0.125 + 0.2 + 0.29 + 0.125)
+    # npc 0.46 um past the diffusion on both sides (gate strap on top, dummy heads below)
+    height = 3.0 + 2 * 0.46 + 2 * (0.2 + 0.29 + 0.125)
+    assert layout.footprint("ncascode_array", sizing) == pytest.approx(width * height, abs=1e-6)
