@@ -12,6 +12,8 @@ TAP = (65, 44)
 PSDM = (94, 20)
 NSDM = (93, 44)
 NWELL = (64, 20)
+DIFF = (65, 20)
+POLY = (66, 20)
 
 # conductors and the cuts between them
 CONDUCTORS = {
@@ -237,6 +239,14 @@ def inspect(gds_path, rings_path):
         "tap": closed_rings(taps),
     }
     l2n, tap = extract(layout, cell)
+
+    # a gate left out of every declared group would never be judged
+    boxes = [db.DBox(*group["box"]).to_itype(layout.dbu) for group in valid]
+    gates = region(layout, cell, DIFF) & region(layout, cell, POLY)
+    for gate in gates.each():
+        if not any(gate.bbox().inside(box) for box in boxes):
+            where = gate.bbox().to_dtype(layout.dbu).center()
+            failures.append(f"gate at ({where.x:.3f}, {where.y:.3f}) um lies in no declared group")
 
     passes = []
     for group in valid:

@@ -14,6 +14,7 @@ PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 LAYERS = {
     "diff": (65, 20),
+    "poly": (66, 20),
     "tap": (65, 44),
     "nwell": (64, 20),
     "psdm": (94, 20),
@@ -300,3 +301,33 @@ def test_check_function_returns_failures(tmp_path, good_gds):
         capture_output=True, text=True, timeout=60,
     )
     assert result.stdout.split() == ["0", "1"], result.stdout + result.stderr
+
+
+# every gate must belong to a declared group
+
+def transistor(cell, box):
+    x0, y0, x1, y1 = box
+    rect(cell, "diff", *box)
+    middle = (x0 + x1) / 2
+    rect(cell, "poly", middle - 0.25, y0 - 0.13, middle + 0.25, y1 + 0.13)
+
+
+def test_gate_inside_the_declared_group_passes(tmp_path):
+    library, cell = new_layout()
+    transistor(cell, (1.0, 0.5, 3.0, 2.5))
+    ring(cell, BOX, "psdm", "vss")
+    assert passed(guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)])))
+
+
+@pytest.mark.parametrize("stray", [
+    FAR_BOX,               # outside every ring
+    (3.0, 0.5, 5.0, 2.5),  # inside the ring, across the declared box's edge
+])
+def test_gate_outside_every_group_fails(stray, tmp_path):
+    library, cell = new_layout()
+    transistor(cell, (1.0, 0.5, 3.0, 2.5))
+    transistor(cell, stray)
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert not passed(result)
+    assert "lies in no declared group" in result.stdout

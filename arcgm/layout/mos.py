@@ -9,13 +9,7 @@ from .drawing import Drawing, LayoutError
 INNER_COLUMN = r.snap(2 * r.LICON_GATE_SPACE + r.LICON)
 OUTER_COLUMN = r.snap(r.LICON_GATE_SPACE + r.LICON + r.LICON_DIFF_ENCLOSE_END)
 
-# offsets from the diffusion edge, outward, of the gate strap stack
 STRAP_NEAR = 140
-STRAP_FAR = 410
-GATE_CONTACT_NEAR = 190
-GATE_CONTACT_FAR = GATE_CONTACT_NEAR + r.LICON
-NPC_NEAR = GATE_CONTACT_NEAR - r.NPC_LICON_ENCLOSE
-NPC_FAR = GATE_CONTACT_FAR + r.NPC_LICON_ENCLOSE
 GATE_PAD_HALF_HEIGHT = 170
 TRACK_HALF = 130
 TRACK_END = r.VIA // 2 + r.MET2_VIA_ENCLOSE_END
@@ -77,6 +71,15 @@ def draw_row(row: Row, name="row") -> RowPlan:
     if wf % r.GRID or length % r.GRID:
         raise LayoutError(f"finger width {wf} nm or length {length} nm is off the {r.GRID} nm grid")
 
+    # offsets from the diffusion edge, outward, of the gate strap stack
+    if row.mos_type not in r.POLY_LICON_DIFF_SPACE:
+        raise LayoutError(f"MOS type {row.mos_type} is neither n nor p")
+    contact_near = r.POLY_LICON_DIFF_SPACE[row.mos_type]
+    contact_far = contact_near + r.LICON
+    strap_far = contact_far + r.POLY_LICON_ENCLOSE
+    npc_near = contact_near - r.NPC_LICON_ENCLOSE
+    npc_far = contact_far + r.NPC_LICON_ENCLOSE
+
     drawing = Drawing(name)
     columns, gates, islands = [], [], []
     x = 0
@@ -137,9 +140,9 @@ def draw_row(row: Row, name="row") -> RowPlan:
         else:
             side = row.gate_sides[gate.net]
         if side == "top":
-            y1 = wf + STRAP_FAR
+            y1 = wf + strap_far
         else:
-            y0 = -STRAP_FAR
+            y0 = -strap_far
         drawing.rect("poly", x0, y0, x1, y1)
 
     # strap runs: neighbouring gates on one net, dummies excluded
@@ -158,9 +161,9 @@ def draw_row(row: Row, name="row") -> RowPlan:
             continue
         side = row.gate_sides[run[0][2].net]
         x0, x1 = run[0][0], run[-1][1]
-        y0, y1 = band(side, STRAP_NEAR, STRAP_FAR)
+        y0, y1 = band(side, STRAP_NEAR, strap_far)
         drawing.rect("poly", x0, y0, x1, y1)
-        c0, c1 = band(side, GATE_CONTACT_NEAR, GATE_CONTACT_FAR)
+        c0, c1 = band(side, contact_near, contact_far)
         for cx in _contact_positions(x0 + r.POLY_LICON_ENCLOSE_END, x1 - r.POLY_LICON_ENCLOSE_END, r.LICON, r.LICON_SPACE):
             drawing.rect("licon", cx, c0, cx + r.LICON, c1)
             poly_contacts[side].append(cx)
@@ -184,7 +187,7 @@ def draw_row(row: Row, name="row") -> RowPlan:
         drawing.rect("met1", cx - METAL_STRIP_HALF, strip_y0, cx + METAL_STRIP_HALF, strip_y1)
 
     # dummy heads, tied in li1 to the column beyond them
-    c0, c1 = band(row.dummy_side, GATE_CONTACT_NEAR, GATE_CONTACT_FAR)
+    c0, c1 = band(row.dummy_side, contact_near, contact_far)
     for x0, x1, gate, island, index in gates:
         if gate.net is not None:
             continue
@@ -210,7 +213,7 @@ def draw_row(row: Row, name="row") -> RowPlan:
     # npc over every poly contact of a side
     for side, xs in poly_contacts.items():
         if xs:
-            y0, y1 = band(side, NPC_NEAR, NPC_FAR)
+            y0, y1 = band(side, npc_near, npc_far)
             drawing.rect("npc", min(xs) - r.NPC_LICON_ENCLOSE, y0, max(xs) + r.LICON + r.NPC_LICON_ENCLOSE, y1)
 
     # gate tracks in li1 and met2, joined at every inner column
@@ -220,7 +223,7 @@ def draw_row(row: Row, name="row") -> RowPlan:
         net = next(iter(nets))
         side_gates = [g for g in real if row.gate_sides[g[2].net] == side]
         x0, x1 = side_gates[0][0], side_gates[-1][1]
-        y0, y1 = band(side, GATE_CONTACT_NEAR, GATE_CONTACT_FAR)
+        y0, y1 = band(side, contact_near, contact_far)
         drawing.rect("li1", x0, y0, x1, y1)
         centre = (y0 + y1) // 2
         exits = [c for c in inner_columns if x0 <= c[0] - r.MCON // 2 and c[0] + r.MCON // 2 <= x1]

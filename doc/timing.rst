@@ -1,0 +1,37 @@
+Timing
+======
+
+CI must end within 60 minutes on a machine that may have only two cores. The
+table holds the wall time of each step, measured on a fresh clone of the named
+commit on the design machine (8 cores, AMD EPYC). The ``make`` time includes
+making the virtual environment and installing the package from PyPI. The
+``.ci/run`` row was measured with ``taskset -c 0,1`` and an unset HOME, and it
+covers ``make test`` (build, pytest, ``signoff run`` and the guard-ring check).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cores
+     - Wall time
+     - Commit
+   * - ``make`` from a fresh clone
+     - 8
+     - 17 s
+     - ad2beed
+   * - ``signoff run signoff/telescopic_ota.toml``
+     - 8
+     - 7 s
+     - ad2beed
+   * - ``.ci/run``
+     - 2
+     - 33 s
+     - ad2beed
+
+At this commit the layout cells are only ``input_pair`` and
+``ncascode_array``, and the specification has no bench yet, so ``signoff run``
+spends its time in DRC, LVS, extraction and the three faults. The LUT decks,
+the sizing flow, the benches and the prediction comparison are not measured
+yet. The architecture plan, section Time budget, expects them to bring a
+two-core run to about 32 minutes, and the table will be renewed as each step
+lands.
