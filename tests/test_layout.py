@@ -198,7 +198,8 @@ def test_off_grid_rectangle_is_refused():
         Drawing("x").rect("met1", 0, 0, 142, 300)
 
 
-def test_footprint_against_hand_calculation(sizing):
+def test_footprint_against_hand_calculation():
+    sizing = sizing_file.load(CASES / "sizing" / "hand_footprint.toml")
     # M2 at 12/0.5 in 4 fingers: islands [xp D xp g outp g xp] [xn g outn g xn g outn g xn] [mirror of the first].
     # Columns are 0.285 um at an island's end and 0.28 um inside, islands 0.27 um apart.
     first = 0.285 + 0.5 + 0.28 + 0.5 + 0.28 + 0.5 + 0.285
