@@ -207,8 +207,6 @@ def draw_row(row: Row, name="row") -> RowPlan:
             drawing.rect("li1", lx0, li_y1 - r.LI_WIDTH, lx1, c1)
         else:
             drawing.rect("li1", lx0, c0, lx1, li_y0 + r.LI_WIDTH)
-        if column[1] is None:
-            raise LayoutError("a dummy's end column needs a net")
 
     # npc over every poly contact of a side
     for side, xs in poly_contacts.items():
