@@ -9,6 +9,18 @@ class LayoutError(ValueError):
     pass
 
 
+def spread(start, stop, size, space):
+    """Lower edges of as many contacts of one size as fit between two edges, centred on the grid."""
+    span = stop - start
+    if span < size:
+        return []
+    count = (span - size) // (size + space) + 1
+    used = count * size + (count - 1) * space
+    first = start + (span - used) // 2
+    first -= first % rules.GRID
+    return [first + index * (size + space) for index in range(count)]
+
+
 @dataclass
 class Label:
     text: str

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import rules as r
-from .drawing import Drawing, LayoutError
+from .drawing import Drawing, LayoutError, spread
 
 # contact column widths between gates and at an island's end
 INNER_COLUMN = r.snap(2 * r.LICON_GATE_SPACE + r.LICON)
@@ -49,18 +49,6 @@ class RowPlan:
     gate_tracks: dict      # side -> (net, y0, y1, x0, x1)
     width: int
     height: int
-
-
-def _contact_positions(start, stop, size, space):
-    """Centred contacts of one size between two edges, as many as fit."""
-    span = stop - start
-    if span < size:
-        return []
-    count = (span - size) // (size + space) + 1
-    used = count * size + (count - 1) * space
-    first = start + (span - used) // 2
-    first -= first % r.GRID
-    return [first + index * (size + space) for index in range(count)]
 
 
 def draw_row(row: Row, name="row") -> RowPlan:
@@ -164,13 +152,13 @@ def draw_row(row: Row, name="row") -> RowPlan:
         y0, y1 = band(side, STRAP_NEAR, strap_far)
         drawing.rect("poly", x0, y0, x1, y1)
         c0, c1 = band(side, contact_near, contact_far)
-        for cx in _contact_positions(x0 + r.POLY_LICON_ENCLOSE_END, x1 - r.POLY_LICON_ENCLOSE_END, r.LICON, r.LICON_SPACE):
+        for cx in spread(x0 + r.POLY_LICON_ENCLOSE_END, x1 - r.POLY_LICON_ENCLOSE_END, r.LICON, r.LICON_SPACE):
             drawing.rect("licon", cx, c0, cx + r.LICON, c1)
             poly_contacts[side].append(cx)
 
     # source and drain columns
-    licon_ys = _contact_positions(r.LICON_DIFF_ENCLOSE_END, wf - r.LICON_DIFF_ENCLOSE_END, r.LICON, r.LICON_SPACE)
-    mcon_ys = _contact_positions(CONTACT_INSET, wf - CONTACT_INSET, r.MCON, r.MCON_SPACE)
+    licon_ys = spread(r.LICON_DIFF_ENCLOSE_END, wf - r.LICON_DIFF_ENCLOSE_END, r.LICON, r.LICON_SPACE)
+    mcon_ys = spread(CONTACT_INSET, wf - CONTACT_INSET, r.MCON, r.MCON_SPACE)
     if not licon_ys or not mcon_ys:
         raise LayoutError(f"finger width {wf} nm holds no contact")
     li_y0 = min(licon_ys[0] - r.LI_LICON_ENCLOSE_END, mcon_ys[0])

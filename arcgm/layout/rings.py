@@ -1,7 +1,7 @@
 """Guard rings: P+ tap in the substrate for NMOS groups, N+ tap in an n-well for PMOS groups."""
 
 from . import rules as r
-from .drawing import Drawing, LayoutError
+from .drawing import Drawing, LayoutError, spread
 
 RING_WIDTH = 290
 RING_CLEARANCE = 200
@@ -20,16 +20,6 @@ def _sides(x0, y0, x1, y1, inset, width):
         "left": (a0, b0, a0 + width, b1),
         "right": (a1 - width, b0, a1, b1),
     }
-
-
-def _along(start, stop, size, space):
-    span = stop - start
-    if span < size:
-        return []
-    count = (span - size) // (size + space) + 1
-    used = count * size + (count - 1) * space
-    first = start + (span - used) // 2
-    return [first - first % r.GRID + index * (size + space) for index in range(count)]
 
 
 def guard_ring(drawing: Drawing, inner, kind, net, label=True):
@@ -60,11 +50,11 @@ def guard_ring(drawing: Drawing, inner, kind, net, label=True):
     end = LI_INSET + r.LI_LICON_ENCLOSE_END
     for side in ("bottom", "top"):
         bx0, by0, bx1, by1 = li[side]
-        for x in _along(x0 + end, x1 - end, r.LICON, r.LICON_SPACE):
+        for x in spread(x0 + end, x1 - end, r.LICON, r.LICON_SPACE):
             drawing.rect("licon", x, by0, x + r.LICON, by1)
     for side in ("left", "right"):
         bx0, by0, bx1, by1 = li[side]
-        for y in _along(y0 + corner, y1 - corner, r.LICON, r.LICON_SPACE):
+        for y in spread(y0 + corner, y1 - corner, r.LICON, r.LICON_SPACE):
             drawing.rect("licon", bx0, y, bx1, y + r.LICON)
 
     # mcons and the met1 frame
@@ -75,11 +65,11 @@ def guard_ring(drawing: Drawing, inner, kind, net, label=True):
     corner = LI_INSET + r.LI_WIDTH + r.MCON_SPACE
     for side in ("bottom", "top"):
         bx0, by0, bx1, by1 = li[side]
-        for x in _along(x0 + end, x1 - end, r.MCON, r.MCON_SPACE):
+        for x in spread(x0 + end, x1 - end, r.MCON, r.MCON_SPACE):
             drawing.rect("mcon", x, by0, x + r.MCON, by1)
     for side in ("left", "right"):
         bx0, by0, bx1, by1 = li[side]
-        for y in _along(y0 + corner, y1 - corner, r.MCON, r.MCON_SPACE):
+        for y in spread(y0 + corner, y1 - corner, r.MCON, r.MCON_SPACE):
             drawing.rect("mcon", bx0, y, bx1, y + r.MCON)
 
     if label:
