@@ -1,7 +1,8 @@
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 ARCGM = $(PYTHON) -m arcgm.cli
-CELLS = input_pair ncascode_array
+CELLS = input_pair ncascode_array pload_array cmfb_caps
+RING_CELLS = input_pair ncascode_array pload_array
 SIZING = designs/telescopic_ota/sizing.toml
 GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
 
@@ -38,7 +39,7 @@ signoff:
 # reads the built GDS as it stands, so a fault's damaged copy is judged, not a rebuilt one
 check-rings:
 	@test -x "$$PYTHON_EXE" || { echo "check-rings: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	@for cell in $(CELLS); do \
+	@for cell in $(RING_CELLS); do \
 		"$$PYTHON_EXE" checks/guard_ring.py build/gds/$$cell.gds build/gds/$$cell.rings.json || exit 1; \
 	done
 

@@ -11,6 +11,8 @@ TEMPLATES = Path(__file__).parent / "templates"
 CELLS = {
     "input_pair": ("m1",),
     "ncascode_array": ("m2",),
+    "pload_array": ("m3", "m4"),
+    "cmfb_caps": ("capacitors",),
 }
 
 
@@ -22,8 +24,8 @@ def render(cell, sizing, source="the sizing file"):
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    devices = {name: sizing_file.device(sizing, name) for name in CELLS[cell]}
-    return environment.get_template(f"{cell}.spice.j2").render(source=source, **devices)
+    parts = sizing_file.parts(sizing, CELLS[cell])
+    return environment.get_template(f"{cell}.spice.j2").render(source=source, **parts)
 
 
 def write(cell, sizing, folder, source="the sizing file"):

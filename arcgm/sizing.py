@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout.rules import DEVICE_LIMITS, GRID
+from .layout.rules import CAPM_WIDTH, DEVICE_LIMITS, DEVICE_ROLES, GRID
 
 DEFAULT_SIZING = Path("designs/telescopic_ota/sizing.toml")
 
@@ -38,6 +38,31 @@ class Device:
         return f"sky130_fd_pr__{self.model}"
 
 
+# cap_mim_m3_1 of the combined model library at the typical corner: fF/um2 and the width bias in um
+MIM_AREA_FF = 2.0
+MIM_WIDTH_BIAS = 0.15
+MIM_TOLERANCE = 0.01
+
+
+@dataclass(frozen=True)
+class CapacitorArray:
+    side: int            # nm, side of the square unit top plate
+    cc_units: int
+    cs_units: int
+
+    @property
+    def side_um(self):
+        return self.side / 1000
+
+    @property
+    def unit_ff(self):
+        return unit_capacitance_ff(self.side)
+
+
+def unit_capacitance_ff(side_nm):
+    return MIM_AREA_FF * (side_nm / 1000 + MIM_WIDTH_BIAS) ** 2
+
+
 def load(path=DEFAULT_SIZING):
     path = Path(path)
     if not path.is_file():
@@ -49,12 +74,12 @@ def load(path=DEFAULT_SIZING):
         raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
 
 
-def _nm(name, key, value):
+def _nm(where, key, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SizingError(f"device {name}: {key} = {value!r} is not a number")
+        raise SizingError(f"{where}: {key} = {value!r} is not a number")
     nm = round(value * 1000)
     if abs(nm - value * 1000) > 1e-6 or nm % GRID:
-        raise SizingError(f"device {name}: {key} = {value} um is off the {GRID} nm grid")
+        raise SizingError(f"{where}: {key} = {value} um is off the {GRID} nm grid")
     return nm
 
 
@@ -72,8 +97,14 @@ def device(sizing, name):
     fingers = table["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizingError(f"device {name}: fingers = {fingers!r} must be a whole number of at least 1")
-    w = _nm(name, "w", table["w"])
-    l = _nm(name, "l", table["l"])
+    kind, multiple = DEVICE_ROLES.get(name, (limits["type"], 1))
+    if limits["type"] != kind:
+        article = "an NMOS" if kind == "n" else "a PMOS"
+        raise SizingError(f"device {name}: model {model} is not {article}")
+    if fingers % multiple:
+        raise SizingError(f"device {name}: fingers = {fingers} must be a multiple of {multiple} for its common-centroid rows")
+    w = _nm(f"device {name}", "w", table["w"])
+    l = _nm(f"device {name}", "l", table["l"])
     if w % fingers or (w // fingers) % GRID:
         raise SizingError(f"device {name}: w = {table['w']} um does not split into {fingers} fingers on the {GRID} nm grid")
     if w // fingers < limits["w_min"]:
@@ -84,3 +115,46 @@ def device(sizing, name):
     if l < limits["l_min"]:
         raise SizingError(f"device {name}: l = {table['l']} um is under the {limits['l_min'] / 1000:g} um minimum of {model}")
     return Device(name, model, w, l, fingers)
+
+
+def _units(key, value, unit_ff, multiple):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise SizingError(f"capacitors: {key} = {value!r} must be a positive number of fF")
+    count = round(value / unit_ff)
+    made = count * unit_ff
+    if count < 1 or abs(made - value) > MIM_TOLERANCE * value:
+        raise SizingError(
+            f"capacitors: {key} = {value} fF is not a whole number of {unit_ff:.3f} fF units "
+            f"within {MIM_TOLERANCE:.0%} (nearest is {count} units, {made:.2f} fF)"
+        )
+    if count % multiple:
+        raise SizingError(
+            f"capacitors: {key} = {value} fF is {count} units, and the common-centroid array "
+            f"needs a multiple of {multiple}"
+        )
+    return count
+
+
+def capacitors(sizing):
+    """The CMFB capacitor array: Cc and Cs, each a whole number of one unit."""
+    table = sizing.get("capacitors")
+    if not isinstance(table, dict):
+        raise SizingError("capacitors are not in the sizing file")
+    for key in ("unit", "cc", "cs"):
+        if key not in table:
+            raise SizingError(f"capacitors: {key} is missing")
+    side = _nm("capacitors", "unit", table["unit"])
+    if side < CAPM_WIDTH:
+        raise SizingError(f"capacitors: unit = {table['unit']} um is under the {CAPM_WIDTH / 1000:g} um minimum of cap_mim_m3_1")
+    unit_ff = unit_capacitance_ff(side)
+    # Cs takes one split column (two units a side) and Cc whole column pairs (four units a side)
+    cs_units = _units("cs", table["cs"], unit_ff, 2)
+    if cs_units != 2:
+        raise SizingError(f"capacitors: cs = {table['cs']} fF is {cs_units} units, and the array holds Cs as exactly 2")
+    cc_units = _units("cc", table["cc"], unit_ff, 4)
+    return CapacitorArray(side, cc_units, cs_units)
+
+
+def parts(sizing, names):
+    """Devices and the capacitor array by their names in the sizing file, checked."""
+    return {name: capacitors(sizing) if name == "capacitors" else device(sizing, name) for name in names}

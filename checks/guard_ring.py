@@ -162,6 +162,9 @@ def extract(layout, cell):
         name: l2n.make_polygon_layer(layout.layer(*layer), name)
         for name, layer in CONDUCTORS.items()
     }
+    # A gate cuts its diffusion in two. Without the cut, a ring on the sources' net reaches the drains.
+    layers["diff"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["diff"], "diff_cut")
     for layer in layers.values():
         l2n.connect(layer)
     for lower, upper in CONNECTIONS:

@@ -206,6 +206,38 @@ def test_unlabelled_ring_fails(tmp_path):
     assert "no net label" in result.stdout
 
 
+def source_on_ring(cell, gate):
+    """A device whose source is tied in li1 to the ring and whose drain is labelled out."""
+    device(cell, BOX)
+    if gate:
+        rect(cell, "poly", 1.8, -0.2, 2.2, 3.2)
+    for x in (0.5, 3.5):
+        rect(cell, "licon", x - 0.085, 1.415, x + 0.085, 1.585)
+    rect(cell, "li1", -1.5, 1.4, 0.7, 1.6)
+    rect(cell, "li1", 3.3, 1.4, 3.7, 1.6)
+    rect(cell, "mcon", 3.415, 1.415, 3.585, 1.585)
+    rect(cell, "met1", 3.3, 1.3, 3.7, 1.7)
+    cell.add(gdstk.Label("out", (3.5, 1.5), layer=68, texttype=5))
+
+
+def test_ring_on_the_source_net_passes(tmp_path):
+    # the gate splits the diffusion, so the ring on the source net does not reach the drain
+    library, cell = new_layout()
+    source_on_ring(cell, gate=True)
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert passed(result), result.stdout + result.stderr
+
+
+def test_ring_joined_to_a_drain_through_bare_diffusion_fails(tmp_path):
+    library, cell = new_layout()
+    source_on_ring(cell, gate=False)
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
+    assert "a ring shorting out and vss" in result.stdout
+
+
 # several groups or rings
 
 @pytest.mark.parametrize("reverse", [False, True])

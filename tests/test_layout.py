@@ -4,7 +4,7 @@ import subprocess
 import gdstk
 import pytest
 
-from arcgm import cli, layout
+from arcgm import cli, layout, netlist
 from arcgm import sizing as sizing_file
 from arcgm.layout.drawing import Drawing, LayoutError
 from arcgm.layout.mos import Gate, Row, draw_row
@@ -175,8 +175,10 @@ def test_bad_input_removes_a_stale_gds(tmp_path, sizing):
 def test_finger_count_that_breaks_the_centroid_is_refused(sizing):
     odd = json.loads(json.dumps(sizing))
     odd["device"]["m1"].update(w=18.0, fingers=6)
-    with pytest.raises(LayoutError, match="m1: fingers = 6"):
+    with pytest.raises(sizing_file.SizingError, match="m1: fingers = 6 must be a multiple of 4"):
         layout.build("input_pair", odd)
+    with pytest.raises(sizing_file.SizingError, match="m1: fingers = 6 must be a multiple of 4"):
+        netlist.render("input_pair", odd)
 
 
 def test_row_refuses_a_dummy_inside_an_island():

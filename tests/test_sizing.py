@@ -35,3 +35,24 @@ def test_missing_field_is_named():
     del sizing["device"]["m2"]["l"]
     with pytest.raises(sizing_file.SizingError, match="m2: l is missing"):
         sizing_file.device(sizing, "m2")
+
+
+@pytest.mark.parametrize("name, values, words", [
+    ("m3", {"model": "nfet_01v8"}, ["m3", "nfet_01v8 is not a PMOS"]),
+    ("m1", {"model": "pfet_01v8"}, ["m1", "pfet_01v8 is not an NMOS"]),
+    ("m4", {"model": "pfet_01v8", "fingers": 7, "w": 2.94}, ["m4", "fingers = 7", "multiple of 2"]),
+    ("m1", {"fingers": 10, "w": 4.2}, ["m1", "fingers = 10", "multiple of 4"]),
+])
+def test_a_device_that_breaks_its_role_is_refused(name, values, words):
+    table = {"model": "nfet_01v8", "w": 3.36, "l": 0.15, "fingers": 8}
+    table.update(values)
+    with pytest.raises(sizing_file.SizingError) as error:
+        sizing_file.device({"device": {name: table}}, name)
+    for word in words:
+        assert word in str(error.value)
+
+
+@pytest.mark.parametrize("name, model, fingers", [("m1", "nfet_01v8_lvt", 4), ("m4", "pfet_01v8", 2), ("m5", "nfet_01v8", 1)])
+def test_the_least_finger_count_of_a_role_is_accepted(name, model, fingers):
+    table = {"model": model, "w": 0.42 * fingers, "l": 0.15, "fingers": fingers}
+    assert sizing_file.device({"device": {name: table}}, name).fingers == fingers

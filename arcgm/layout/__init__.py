@@ -4,20 +4,23 @@ import json
 from pathlib import Path
 
 from .. import sizing as sizing_file
-from .cells import input_pair, ncascode_array
+from .cells import input_pair, ncascode_array, pload_array
 from .drawing import Drawing, LayoutError
+from .mim import cmfb_caps
 
 CELLS = {
-    "input_pair": (input_pair, "m1"),
-    "ncascode_array": (ncascode_array, "m2"),
+    "input_pair": (input_pair, ("m1",)),
+    "ncascode_array": (ncascode_array, ("m2",)),
+    "pload_array": (pload_array, ("m3", "m4")),
+    "cmfb_caps": (cmfb_caps, ("capacitors",)),
 }
 
 
 def build(cell, sizing) -> Drawing:
     if cell not in CELLS:
         raise LayoutError(f"no generator for cell {cell}")
-    draw, device_name = CELLS[cell]
-    return draw(sizing_file.device(sizing, device_name))
+    draw, device_names = CELLS[cell]
+    return draw(*sizing_file.parts(sizing, device_names).values())
 
 
 def footprint(cell, sizing):
@@ -31,6 +34,10 @@ def write(cell, sizing, folder):
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / f"{cell}.gds"
     drawing.write_gds(gds)
-    groups = [dict(group, box=[v / 1000 for v in group["box"]]) for group in drawing.groups]
-    (folder / f"{cell}.rings.json").write_text(json.dumps({"cell": cell, "groups": groups}, indent=1) + "\n")
+    sidecar = folder / f"{cell}.rings.json"
+    sidecar.unlink(missing_ok=True)
+    # the capacitor array holds no device in the substrate, so it has no ring to declare
+    if drawing.groups:
+        groups = [dict(group, box=[v / 1000 for v in group["box"]]) for group in drawing.groups]
+        sidecar.write_text(json.dumps({"cell": cell, "groups": groups}, indent=1) + "\n")
     return gds

@@ -1,9 +1,9 @@
-"""The central cells of the OTA: the input pair and the NMOS cascode array."""
+"""The central cells of the OTA: the input pair, the NMOS cascode array and the PMOS cascode and load array."""
 
 from . import rules as r
 from .drawing import Drawing, LayoutError
 from .mos import Gate, Row, draw_row
-from .rings import guard_ring
+from .rings import MET1_INSET, MET1_WIDTH, guard_ring
 
 ROW_GAP = 1200
 JOINER_GAP = 300
@@ -43,7 +43,7 @@ def _via(drawing, cx, cy):
     drawing.rect("via", cx - h, cy - h, cx + h, cy + h)
 
 
-def join(drawing, net, spans, x):
+def join(drawing, net, spans, x, label=True):
     """A met1 joiner at x, with each met2 span (y0, y1, x0, x1) of the net carried over to it."""
     centres = []
     for y0, y1, x0, x1 in spans:
@@ -54,21 +54,40 @@ def join(drawing, net, spans, x):
         centres.append(centre)
     reach = r.VIA // 2 + r.MET1_VIA_ENCLOSE_END
     box = drawing.rect("met1", x - JOINER_HALF, min(centres) - reach, x + JOINER_HALF, max(centres) + reach)
-    drawing.pin(net, "met1", box)
+    if label:
+        drawing.pin(net, "met1", box)
     return box
 
 
-def _ring_and_group(drawing, group, net="vss"):
+def _spans(placed, net):
+    """The met2 tracks of a net, source and drain or gate, in rows placed at (plan, dx, dy)."""
+    found = []
+    for plan, dx, dy in placed:
+        if net in plan.tracks:
+            y0, y1, x0, x1 = plan.tracks[net]
+            found.append((y0 + dy, y1 + dy, x0 + dx, x1 + dx))
+        for gate_net, y0, y1, x0, x1 in plan.gate_tracks.values():
+            if gate_net == net:
+                found.append((y0 + dy, y1 + dy, x0 + dx, x1 + dx))
+    return found
+
+
+def _draw(row, name, device):
+    try:
+        return draw_row(row, name)
+    except LayoutError as error:
+        raise LayoutError(f"device {device.name}: {error}") from error
+
+
+def _ring_and_group(drawing, group, kind="nmos", net="vss"):
     inner = drawing.bbox()
-    drawing.groups.append({"name": group, "kind": "nmos", "net": net, "box": inner})
-    guard_ring(drawing, inner, "nmos", net)
+    drawing.groups.append({"name": group, "kind": kind, "net": net, "box": inner})
+    guard_ring(drawing, inner, kind, net)
     return drawing
 
 
 def input_pair(m1):
     """M1A and M1B in common centroid, ABBA over BAAB, with dummies at the row ends."""
-    if m1.fingers % 4:
-        raise LayoutError(f"device {m1.name}: fingers = {m1.fingers} must be a multiple of 4 for ABBA in two rows")
     slot = m1.fingers // 4
     a = lambda: unit("tail", "xp", "inp", slot, "m1a")
     b = lambda: unit("tail", "xn", "inn", slot, "m1b")
@@ -84,8 +103,8 @@ def input_pair(m1):
         gate_sides={"inn": "top", "inp": "bottom"}, dummy_side="top",
         tracks=["xp", "tail", "xn"], lvt=m1.model.endswith("_lvt"),
     )
-    lower = draw_row(bottom, "input_pair_bottom")
-    upper = draw_row(top, "input_pair_top")
+    lower = _draw(bottom, "input_pair_bottom", m1)
+    upper = _draw(top, "input_pair_top", m1)
     if lower.width != upper.width:
         raise LayoutError("the two rows of the input pair differ in width")
 
@@ -94,30 +113,18 @@ def input_pair(m1):
     lift = lower.height + ROW_GAP
     drawing.place(upper.drawing, dy=lift)
 
-    def spans(net):
-        found = []
-        for plan, dy in ((lower, 0), (upper, lift)):
-            if net in plan.tracks:
-                y0, y1, x0, x1 = plan.tracks[net]
-                found.append((y0 + dy, y1 + dy, x0, x1))
-            for side, (gate_net, y0, y1, x0, x1) in plan.gate_tracks.items():
-                if gate_net == net:
-                    found.append((y0 + dy, y1 + dy, x0, x1))
-        return found
-
+    placed = [(lower, 0, 0), (upper, 0, lift)]
     left = -JOINER_GAP
     right = lower.width + JOINER_GAP
     for index, net in enumerate(("xp", "tail", "inp")):
-        join(drawing, net, spans(net), left - index * JOINER_PITCH)
+        join(drawing, net, _spans(placed, net), left - index * JOINER_PITCH)
     for index, net in enumerate(("xn", "inn")):
-        join(drawing, net, spans(net), right + index * JOINER_PITCH)
+        join(drawing, net, _spans(placed, net), right + index * JOINER_PITCH)
     return _ring_and_group(drawing, "m1")
 
 
 def ncascode_array(m2):
     """M2A and M2B interdigitated ABBA under one vcasn gate strap, with dummies at the row ends."""
-    if m2.fingers % 2:
-        raise LayoutError(f"device {m2.name}: fingers = {m2.fingers} must be even for ABBA")
     slot = m2.fingers // 2
     a = lambda: unit("xp", "outp", "vcasn", slot, "m2a")
     b = lambda: unit("xn", "outn", "vcasn", slot, "m2b")
@@ -127,7 +134,7 @@ def ncascode_array(m2):
         gate_sides={"vcasn": "top"}, dummy_side="bottom",
         tracks=["outn", "xp", "xn", "outp"], lvt=m2.model.endswith("_lvt"),
     )
-    plan = draw_row(row, "ncascode_row")
+    plan = _draw(row, "ncascode_row", m2)
     drawing = Drawing("ncascode_array")
     drawing.place(plan.drawing)
     for net, (y0, y1, x0, x1) in plan.tracks.items():
@@ -135,3 +142,66 @@ def ncascode_array(m2):
     net, y0, y1, x0, x1 = plan.gate_tracks["top"]
     drawing.pin(net, "met2", (x0, y0, x1, y1))
     return _ring_and_group(drawing, "m2")
+
+
+def _pload_rows(m3, m4):
+    """The M3 cascode row, strapped on vcasp below, and the M4 load row, strapped on cmfb above."""
+    slot = m3.fingers // 2
+    a = lambda: unit("yp", "outp", "vcasp", slot, "m3a")
+    b = lambda: unit("yn", "outn", "vcasp", slot, "m3b")
+    cascode = Row(
+        islands=with_dummies(arrange([a(), b(), b(), a()])),
+        length=m3.l, finger_width=m3.finger_width, mos_type="p",
+        gate_sides={"vcasp": "bottom"}, dummy_side="bottom",
+        tracks=["outn", "yp", "yn", "outp"], lvt=m3.model.endswith("_lvt"),
+    )
+
+    slot = m4.fingers // 2
+    a = lambda: unit("vdd", "yp", "cmfb", slot, "m4a")
+    b = lambda: unit("vdd", "yn", "cmfb", slot, "m4b")
+    load = Row(
+        islands=with_dummies(arrange([a(), b(), b(), a()])),
+        length=m4.l, finger_width=m4.finger_width, mos_type="p",
+        gate_sides={"cmfb": "top"}, dummy_side="top",
+        tracks=["yp", "vdd", "yn"], lvt=m4.model.endswith("_lvt"),
+    )
+    return _draw(cascode, "pload_cascode_row", m3), _draw(load, "pload_load_row", m4)
+
+
+def _tie_to_ring(drawing, span):
+    """Carry a met2 track left over the guard ring's met1 bar and drop a via onto the bar."""
+    y0, y1, x0, x1 = span
+    bar = drawing.bbox(["tap"])[0] + MET1_INSET + MET1_WIDTH // 2
+    reach = r.VIA // 2 + r.MET2_VIA_ENCLOSE_END
+    drawing.rect("met2", bar - reach, y0, x1, y1)
+    _via(drawing, bar, (y0 + y1) // 2)
+
+
+def pload_array(m3, m4):
+    """M4A and M4B in common centroid above M3A and M3B interdigitated, ABBA each, in one n-well on vdd."""
+    cascode, load = _pload_rows(m3, m4)
+    wide = max(cascode.width, load.width)
+
+    def centred(plan):
+        offset = (wide - plan.width) // 2
+        return offset - offset % r.GRID
+
+    drawing = Drawing("pload_array")
+    lift = cascode.height + ROW_GAP
+    placed = [(cascode, centred(cascode), 0), (load, centred(load), lift)]
+    for plan, dx, dy in placed:
+        drawing.place(plan.drawing, dx=dx, dy=dy)
+
+    # yp and yn stay inside the cell
+    join(drawing, "yp", _spans(placed, "yp"), -JOINER_GAP, label=False)
+    join(drawing, "yn", _spans(placed, "yn"), wide + JOINER_GAP, label=False)
+
+    for net in ("outp", "outn", "vcasp"):
+        y0, y1, x0, x1 = _spans(placed[:1], net)[0]
+        drawing.pin(net, "met2", (x0, y0, x1, y1))
+    y0, y1, x0, x1 = _spans(placed[1:], "cmfb")[0]
+    drawing.pin("cmfb", "met2", (x0, y0, x1, y1))
+
+    _ring_and_group(drawing, "m3_m4", "pmos", "vdd")
+    _tie_to_ring(drawing, _spans(placed[1:], "vdd")[0])
+    return drawing

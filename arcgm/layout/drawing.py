@@ -36,6 +36,7 @@ class Drawing:
     shapes: dict = field(default_factory=dict)
     labels: list = field(default_factory=list)
     groups: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)   # {"top", "bottom", "box"} of every unit that is not a dummy
 
     def rect(self, layer, x0, y0, x1, y1):
         if layer not in rules.LAYERS:

@@ -12,6 +12,11 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -22,12 +27,16 @@ LABELS = {
     "li1": (67, 5),
     "met1": (68, 5),
     "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
 }
 
 PINS = {
     "li1": (67, 16),
     "met1": (68, 16),
     "met2": (69, 16),
+    "met3": (70, 16),
+    "met4": (71, 16),
 }
 
 # Every length below is in nm, on the 5 nm manufacturing grid.
@@ -79,11 +88,43 @@ MET2_SPACE = 140              # m2.2
 MET2_VIA_ENCLOSE = 55         # m2.4
 MET2_VIA_ENCLOSE_END = 85     # m2.5
 
+# via2, met3, via3 and met4
+VIA2 = 200                    # via2.1a
+VIA2_SPACE = 200              # via2.2
+MET2_VIA2_ENCLOSE = 85        # via2.4, drawn at the adjacent-edge value on every side
+MET3_VIA2_ENCLOSE = 85        # m3.4 and via2.5
+MET3_WIDTH = 300              # m3.1
+MET3_SPACE = 300              # m3.2
+VIA3 = 200                    # via3.1
+VIA3_SPACE = 200              # via3.2
+MET3_VIA3_ENCLOSE = 90        # via3.4 and via3.5
+MET4_VIA3_ENCLOSE = 65        # m4.3
+MET4_WIDTH = 300              # m4.1
+MET4_SPACE = 300              # m4.2
+
+# MIM capacitor (cap_mim_m3_1)
+CAPM_WIDTH = 1000             # capm.1
+MET3_CAPM_ENCLOSE = 140       # capm.3
+CAPM_VIA3_ENCLOSE = 140       # capm.4
+CAPM_VIA_SPACE = 140          # capm.5 for via3, capm.8 for via2
+CAPM_SPACE = 1480             # capm.2b: bottom plates 1.2 um apart, each 0.14 um past its capm
+CAPM_MET3_SPACE = 1340        # capm.11 as Magic checks it, from capm to unrelated met3
+
 # smallest drawn device of each model, W and L per finger
 DEVICE_LIMITS = {
     "nfet_01v8": {"type": "n", "w_min": 420, "l_min": 150},
     "nfet_01v8_lvt": {"type": "n", "w_min": 420, "l_min": 150},
     "pfet_01v8": {"type": "p", "w_min": 420, "l_min": 150},
+}
+
+
+# type and finger multiple of every device role, for the common-centroid and ABBA rows
+DEVICE_ROLES = {
+    "m1": ("n", 4),
+    "m2": ("n", 2),
+    "m3": ("p", 2),
+    "m4": ("p", 2),
+    "m5": ("n", 1),
 }
 
 
