@@ -134,7 +134,10 @@ budget.
      - Both Cc plates on ``cmfb`` are one net, so a short between them is
        invisible to LVS.
      - The fault bridges the ``outp`` and ``outn`` top plates instead.
-     - faults:cmfb_plate_short, with a test that the bridged shapes carry
-       different nets.
-     - Not built yet. The fault is not planted and the MIM array is not
-       drawn.
+     - The ``[[fault]]`` entry ``cmfb_plate_short``, and
+       ``test_plate_short_bridges_plates_on_outp_and_outn`` in
+       ``tests/test_mim.py``, which checks that the two bridged top plates
+       are on ``outp`` and ``outn`` as the generator drew them.
+     - Built. The fault script finds the plates by the layout's own
+       connectivity and bridges the nearest ``outp`` and ``outn`` pair in
+       one row, and ``lvs:cmfb_caps`` reports the two ports shorted.

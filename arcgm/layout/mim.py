@@ -1,17 +1,11 @@
-"""The CMFB capacitor array: unit cap_mim_m3_1 plates in common centroid inside a ring of dummy units.
-
-Cc fills the middle columns, whole columns on outp and outn mirrored about the centre, with its bottom
-plates strapped together on cmfb. Cs takes a split column at each end, p above n on the left and n above p
-on the right, so both pairs share the array's centre. Top plates leave in met4 through the gaps of the
-dummy ring to bands above and below the array, and bottom plates leave in met1 and met2 under it.
-"""
+"""The CMFB capacitor array: unit cap_mim_m3_1 plates in common centroid inside a ring of dummy units."""
 
 from dataclasses import dataclass
 
 from . import rules as r
 from .drawing import Drawing, spread
 
-# 1.48 um is the least capm gap; the rest lets a via2 tab face a neighbour and keep capm.11
+# The least capm gap is 1.48 um. The extra 0.32 um lets a via2 tab face a neighbour and still keep capm.11.
 UNIT_GAP = 1800
 EXIT_HALF = 200
 BUS_HALF = 200
@@ -39,7 +33,11 @@ class Column:
 
 
 def columns(caps):
-    """Nets of every core column, left to right."""
+    """Nets of every core column, left to right.
+
+    Cc takes whole columns on outp and outn, mirrored about the centre. Cs takes a split column at each
+    end, p above n on the left and n above p on the right, so both pairs share the array's centre.
+    """
     per_side = caps.cc_units // 2
     outward = ["outp" if index % 2 == 0 else "outn" for index in range(per_side)]
     middle = [Column((net, "cmfb"), (net, "cmfb")) for net in outward[::-1] + outward]
@@ -58,7 +56,6 @@ def _cut(drawing, layer, x, y, size):
 
 class Array:
     def __init__(self, caps):
-        self.caps = caps
         self.side = caps.side
         self.pitch = caps.side + UNIT_GAP
         self.columns = columns(caps)
@@ -217,36 +214,34 @@ class Array:
         }
         rows = {}
         for band, direction in (("top", 1), ("bottom", -1)):
-            entry = entries[band]
-            upper_nets, lower_nets = levels[band]
-            level = {net: entry + direction * BUS_PITCH * (index + 1) for index, net in enumerate(upper_nets)}
-            for index, net in enumerate(lower_nets):
-                level.setdefault(f"lower:{net}", entry + direction * BUS_PITCH * (index + 1))
-            rows[band] = level
-            for net, x in upper[band]:
-                self.stub(x, entry, level[net])
-            for net, (x, y) in lower[band]:
-                self.rise(x, y, level[f"lower:{net}"])
-            for net in upper_nets:
-                xs = [x for name, x in upper[band] if name == net]
-                if net in links:
+            rows[band] = self.band(band, direction, entries[band], levels[band], upper[band], lower[band], links)
+        for net, (kind, x) in links.items():
+            self.connector(kind, x, rows["bottom"][kind, net], rows["top"][kind, net])
+
+    def band(self, band, direction, entry, levels, upper, lower, links):
+        """Buses of one band, met4 for top plates and met2 for bottom plates, each net at its own level."""
+        level = {}
+        for kind, nets in zip(("upper", "lower"), levels):
+            for index, net in enumerate(nets):
+                level[kind, net] = entry + direction * BUS_PITCH * (index + 1)
+        for net, x in upper:
+            self.stub(x, entry, level["upper", net])
+        for net, (x, y) in lower:
+            self.rise(x, y, level["lower", net])
+
+        points = {"upper": upper, "lower": [(net, x) for net, (x, _) in lower]}
+        for kind, nets in zip(("upper", "lower"), levels):
+            for net in nets:
+                xs = [x for name, x in points[kind] if name == net]
+                if links.get(net, (None,))[0] == kind:
                     xs.append(links[net][1])
-                box = self.bus("met4", BUS_HALF, xs, level[net])
-                if band == "top":
-                    self.drawing.pin(net, "met4", box)
-            for net in lower_nets:
-                xs = [x for name, (x, _) in lower[band] if name == net]
-                if net in links:
-                    xs.append(links[net][1])
-                y = level[f"lower:{net}"]
                 if len(xs) == 1:
                     xs = [xs[0] - BUS_PITCH, xs[0] + BUS_PITCH]
-                box = self.bus("met2", LOWER_HALF, xs, y)
+                layer, half = ("met4", BUS_HALF) if kind == "upper" else ("met2", LOWER_HALF)
+                box = self.bus(layer, half, xs, level[kind, net])
                 if band == "top":
-                    self.drawing.pin(net, "met2", box)
-        for net, (kind, x) in links.items():
-            key = net if kind == "upper" else f"lower:{net}"
-            self.connector(kind, x, rows["bottom"][key], rows["top"][key])
+                    self.drawing.pin(net, layer, box)
+        return level
 
     def stub(self, x, entry, level):
         self.drawing.rect("met3", x - STUB_HALF, min(entry, level) - STUB_HALF, x + STUB_HALF, max(entry, level) + STUB_HALF)

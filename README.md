@@ -25,13 +25,19 @@ make test     # unit tests, then signoff run signoff/telescopic_ota.toml, then t
 |---|---|---|
 | input_pair | M1A and M1B in common centroid, ABBA over BAAB, dummies at both ends of each row, in a P+ ring | inp, inn, xp, xn, tail, vss |
 | ncascode_array | M2A and M2B interdigitated ABBA under one `vcasn` gate strap, dummies at the ends, in a P+ ring | xp, xn, outp, outn, vcasn, vss |
+| pload_array | M4A and M4B in common centroid (ABBA, gates on `cmfb`) above M3A and M3B interdigitated under one `vcasp` strap, dummies at every row end, in one n-well inside an N+ ring on `vdd` | outp, outn, vcasp, cmfb, vdd |
+| cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array inside a ring of dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
-Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling.
+Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling. The check traces each ring's net through the layout's own connectivity, with the diffusion cut under every gate, so a ring on the sources' net (the loads' `vdd`) is told apart from one shorted to a drain. `cmfb_caps` holds no device in the substrate and has no ring.
+
+The internal nodes between M4 and M3 are `yp` and `yn`. They are joined across the two rows of `pload_array` by met1 at its sides and carry no label. The CMFB capacitor nodes are named by plate: `csp_top` is the top plate of Cs on the `outp` side, which the switches take to `vcm` in phase 1 and to `outp` in phase 2, and `csp_bottom` is its bottom plate, taken to `vbref` and then to `cmfb`.
 
 ## Layout
 
 A MOS row is built from diffusion islands with vertical poly fingers. Every source and drain column carries a licon stack, an li1 column and a met1 strip, and the met2 tracks of the source and drain nets run over the diffusion with a via where a strip is on their net. The gates of one net are joined by a poly strap at the diffusion edge, an li1 track over the strap contacts, and a met2 track above it, with a via at every inner column. Dummy fingers at the row ends have their gate, source and drain on the end column's net. Tracks of rows that share a net are joined by met1 at the side of the cell.
+
+The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outp` and `outn`, mirrored about the centre, and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The units are 1.8 um apart, which leaves room for a via2 tab on a bottom plate while keeping unrelated met3 1.34 um from every capm (capm.11 as Magic checks it). A ring of dummy units, each with its top plate tied to its bottom plate, surrounds the core. Top plates are connected in met4 and leave through the gaps of the dummy ring to bus bands above and below the array, with met3 only where it can keep that distance. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
 `arcgm footprint` returns the bounding-box area of a cell without writing a GDS, drawn by the same code that writes it.
 
