@@ -17,20 +17,22 @@ covers ``make test`` (build, pytest, ``signoff run`` and the guard-ring check).
      - Commit
    * - ``make`` from a fresh clone
      - 8
-     - 17 s
-     - ad2beed
+     - 19 s
+     - 1b42f27
    * - ``signoff run signoff/telescopic_ota.toml``
      - 8
-     - 7 s
-     - ad2beed
+     - 11 s
+     - 1b42f27
    * - ``.ci/run``
      - 2
-     - 33 s
-     - ad2beed
+     - 46 s
+     - 1b42f27
 
-At this commit the layout cells are only ``input_pair`` and
-``ncascode_array``, and the specification has no bench yet, so ``signoff run``
-spends its time in DRC, LVS, extraction and the three faults. The LUT decks,
+At this commit the layout cells are ``input_pair``, ``ncascode_array``,
+``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
+``signoff run`` spends its time in DRC, LVS, extraction and the four faults.
+The pytest share of ``.ci/run`` is 12 s, of which about 4 s is the one ngspice
+run that holds the unit capacitor against the kit's model. The LUT decks,
 the sizing flow, the benches and the prediction comparison are not measured
 yet. The architecture plan, section Time budget, expects them to bring a
 two-core run to about 32 minutes, and the table will be renewed as each step

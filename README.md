@@ -29,6 +29,17 @@ make test     # unit tests, then signoff run signoff/telescopic_ota.toml, then t
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array inside a ring of dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
+The cells' figures from `signoff run` at commit 1b42f27, with the committed sizing file:
+
+| cell | area (um2) | wiring capacitance (fF) |
+|---|---|---|
+| input_pair | 154.28 | 30.86 |
+| ncascode_array | 55.05 | 12.02 |
+| pload_array | 244.38 | 79.35 |
+| cmfb_caps | 812.60 | 63.73 |
+
+In `cmfb_caps` the extracted coupling from `cmfb` is 2.73 fF to `outp` and 2.61 fF to `outn` (read from the extracted netlist of the same run), so the two Cc differ by about 0.2 percent through wiring. A single met3 sheet under the Cc units gave 4.26 and 3.66 fF in a trial run that was not committed.
+
 Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling. The check traces each ring's net through the layout's own connectivity, with the diffusion cut under every gate, so a ring on the sources' net (the loads' `vdd`) is told apart from one shorted to a drain. `cmfb_caps` holds no device in the substrate and has no ring.
 
 The internal nodes between M4 and M3 are `yp` and `yn`. They are joined across the two rows of `pload_array` by met1 at its sides and carry no label. The CMFB capacitor nodes are named by plate: `csp_top` is the top plate of Cs on the `outp` side, which the switches take to `vcm` in phase 1 and to `outp` in phase 2, and `csp_bottom` is its bottom plate, taken to `vbref` and then to `cmfb`.
