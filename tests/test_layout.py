@@ -74,21 +74,25 @@ def test_gates_match_the_sizing(cell, device, dummies, sizing, tmp_path):
     assert all(h == pytest.approx(part.finger_width / 1000) for _, h in gates)
 
 
+def assert_pins(top, ports):
+    """Every label is a port, on metal of the layer that ports gives it, with a pin over it."""
+    labels = {label.text: label for label in top.labels}
+    assert len(top.labels) == len(ports)
+    assert set(labels) == set(ports)
+    for name, label in labels.items():
+        assert (label.layer, label.texttype) == (ports[name], 5), name
+        x, y = label.origin
+        for datatype in (20, 16):
+            shapes = boxes(top, label.layer, datatype)
+            assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in shapes), (name, datatype)
+
+
 @pytest.mark.parametrize("cell, ports", [
-    ("input_pair", {"inp", "inn", "xp", "xn", "tail", "vss"}),
-    ("ncascode_array", {"xp", "xn", "outp", "outn", "vcasn", "vss"}),
+    ("input_pair", dict.fromkeys(["inp", "inn", "xp", "xn", "tail", "vss"], 68)),
+    ("ncascode_array", dict(dict.fromkeys(["xp", "xn", "outp", "outn", "vcasn"], 69), vss=68)),
 ])
 def test_every_port_is_a_pin_on_metal(cell, ports, sizing, tmp_path):
-    top = read_top(layout.write(cell, sizing, tmp_path))
-    labels = {label.text: label for label in top.labels}
-    assert set(labels) == ports
-    for name, label in labels.items():
-        assert label.layer in (68, 69) and label.texttype == 5, name
-        metal = boxes(top, label.layer, 20)
-        x, y = label.origin
-        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in metal), name
-        pins = boxes(top, label.layer, 16)
-        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in pins), name
+    assert_pins(read_top(layout.write(cell, sizing, tmp_path)), ports)
 
 
 def test_input_pair_is_common_centroid(sizing):

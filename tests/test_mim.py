@@ -10,7 +10,7 @@ from arcgm import cli, layout, netlist
 from arcgm import sizing as sizing_file
 from arcgm.layout import mim
 from conftest import ROOT
-from test_layout import boxes, read_top
+from test_layout import assert_pins, boxes, read_top
 
 PORTS = {"outp": 71, "outn": 71, "csp_top": 71, "csn_top": 71, "csp_bottom": 69, "csn_bottom": 69, "cmfb": 69}
 CAPM = (89, 44)
@@ -86,15 +86,7 @@ def test_each_capacitor_is_common_centroid(cc, sizing):
 
 
 def test_every_port_is_a_pin_on_metal(written):
-    labels = {label.text: label for label in written.labels}
-    assert set(labels) == set(PORTS)
-    for name, label in labels.items():
-        assert (label.layer, label.texttype) == (PORTS[name], 5), name
-        x, y = label.origin
-        metal = boxes(written, label.layer, 20)
-        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in metal), name
-        pins = boxes(written, label.layer, 16)
-        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in pins), name
+    assert_pins(written, PORTS)
 
 
 def test_no_ring_sidecar_is_written(sizing, tmp_path):

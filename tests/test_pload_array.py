@@ -8,7 +8,7 @@ from arcgm import cli, layout, netlist
 from arcgm import sizing as sizing_file
 from arcgm.layout.rings import RING_WIDTH
 from conftest import ROOT
-from test_layout import boxes, overlap, read_top
+from test_layout import assert_pins, boxes, overlap, read_top
 
 PORTS = {"outp": 69, "outn": 69, "vcasp": 69, "cmfb": 69, "vdd": 68}
 
@@ -77,16 +77,7 @@ def test_rows_share_a_centre(written):
 # ports and the vdd tie
 
 def test_ports_are_pins_on_metal_and_nothing_else_is_labelled(written):
-    labels = {label.text: label for label in written.labels}
-    assert len(written.labels) == len(PORTS)
-    assert set(labels) == set(PORTS)
-    for name, label in labels.items():
-        assert (label.layer, label.texttype) == (PORTS[name], 5), name
-        x, y = label.origin
-        metal = boxes(written, label.layer, 20)
-        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in metal), name
-        pins = boxes(written, label.layer, 16)
-        assert any(x0 <= x <= x1 and y0 <= y <= y1 for (x0, y0), (x1, y1) in pins), name
+    assert_pins(written, PORTS)
 
 
 def test_cascode_pins_sit_below_the_load_row(written):

@@ -32,6 +32,16 @@ def arrange(units):
     return islands
 
 
+def abba(part, a, b, gate, **row):
+    """A row of two devices on one gate net, interdigitated ABBA; a and b are (source, drain, name)."""
+    slot = part.fingers // 2
+    units = [unit(source, drain, gate, slot, name) for source, drain, name in (a, b, b, a)]
+    return Row(
+        islands=with_dummies(arrange(units)), length=part.l, finger_width=part.finger_width,
+        lvt=part.model.endswith("_lvt"), **row,
+    )
+
+
 def with_dummies(islands):
     islands[0] = [islands[0][0], Gate(None, "dummy")] + islands[0]
     islands[-1] = islands[-1] + [Gate(None, "dummy"), islands[-1][-1]]
@@ -125,14 +135,9 @@ def input_pair(m1):
 
 def ncascode_array(m2):
     """M2A and M2B interdigitated ABBA under one vcasn gate strap, with dummies at the row ends."""
-    slot = m2.fingers // 2
-    a = lambda: unit("xp", "outp", "vcasn", slot, "m2a")
-    b = lambda: unit("xn", "outn", "vcasn", slot, "m2b")
-    row = Row(
-        islands=with_dummies(arrange([a(), b(), b(), a()])),
-        length=m2.l, finger_width=m2.finger_width, mos_type="n",
-        gate_sides={"vcasn": "top"}, dummy_side="bottom",
-        tracks=["outn", "xp", "xn", "outp"], lvt=m2.model.endswith("_lvt"),
+    row = abba(
+        m2, ("xp", "outp", "m2a"), ("xn", "outn", "m2b"), "vcasn", mos_type="n",
+        gate_sides={"vcasn": "top"}, dummy_side="bottom", tracks=["outn", "xp", "xn", "outp"],
     )
     plan = _draw(row, "ncascode_row", m2)
     drawing = Drawing("ncascode_array")
@@ -146,24 +151,13 @@ def ncascode_array(m2):
 
 def _pload_rows(m3, m4):
     """The M3 cascode row, strapped on vcasp below, and the M4 load row, strapped on cmfb above."""
-    slot = m3.fingers // 2
-    a = lambda: unit("yp", "outp", "vcasp", slot, "m3a")
-    b = lambda: unit("yn", "outn", "vcasp", slot, "m3b")
-    cascode = Row(
-        islands=with_dummies(arrange([a(), b(), b(), a()])),
-        length=m3.l, finger_width=m3.finger_width, mos_type="p",
-        gate_sides={"vcasp": "bottom"}, dummy_side="bottom",
-        tracks=["outn", "yp", "yn", "outp"], lvt=m3.model.endswith("_lvt"),
+    cascode = abba(
+        m3, ("yp", "outp", "m3a"), ("yn", "outn", "m3b"), "vcasp", mos_type="p",
+        gate_sides={"vcasp": "bottom"}, dummy_side="bottom", tracks=["outn", "yp", "yn", "outp"],
     )
-
-    slot = m4.fingers // 2
-    a = lambda: unit("vdd", "yp", "cmfb", slot, "m4a")
-    b = lambda: unit("vdd", "yn", "cmfb", slot, "m4b")
-    load = Row(
-        islands=with_dummies(arrange([a(), b(), b(), a()])),
-        length=m4.l, finger_width=m4.finger_width, mos_type="p",
-        gate_sides={"cmfb": "top"}, dummy_side="top",
-        tracks=["yp", "vdd", "yn"], lvt=m4.model.endswith("_lvt"),
+    load = abba(
+        m4, ("vdd", "yp", "m4a"), ("vdd", "yn", "m4b"), "cmfb", mos_type="p",
+        gate_sides={"cmfb": "top"}, dummy_side="top", tracks=["yp", "vdd", "yn"],
     )
     return _draw(cascode, "pload_cascode_row", m3), _draw(load, "pload_load_row", m4)
 
