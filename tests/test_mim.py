@@ -160,7 +160,8 @@ def test_a_refused_value_writes_no_view(sizing, tmp_path, capsys):
 
 def test_unit_capacitance_against_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit's models can't be found"
+    library = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     deck = tmp_path / "unit.sp"
     deck.write_text(
         "* one cap_mim_m3_1 unit driven at 1 MHz\n"
