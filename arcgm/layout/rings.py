@@ -22,6 +22,20 @@ def _sides(x0, y0, x1, y1, inset, width):
     }
 
 
+def _cuts(drawing, li, layer, size, space, end):
+    """Contacts spread along the li1 frame: its whole length on the top and bottom, clear of them on the sides."""
+    x0, y0, x1, y1 = li["bottom"][0], li["bottom"][1], li["top"][2], li["top"][3]
+    corner = r.LI_WIDTH + space
+    for side in ("bottom", "top"):
+        _, by0, _, by1 = li[side]
+        for x in spread(x0 - LI_INSET + end, x1 + LI_INSET - end, size, space):
+            drawing.rect(layer, x, by0, x + size, by1)
+    for side in ("left", "right"):
+        bx0, _, bx1, _ = li[side]
+        for y in spread(y0 + corner, y1 - corner, size, space):
+            drawing.rect(layer, bx0, y, bx1, y + size)
+
+
 def guard_ring(drawing: Drawing, inner, kind, net, label=True):
     """Draw a closed ring around the box `inner` and return its outer box."""
     if kind not in ("nmos", "pmos"):
@@ -46,31 +60,13 @@ def guard_ring(drawing: Drawing, inner, kind, net, label=True):
     li = _sides(x0, y0, x1, y1, LI_INSET, r.LI_WIDTH)
     for box in li.values():
         drawing.rect("li1", *box)
-    corner = LI_INSET + r.LI_WIDTH + r.LICON_SPACE
-    end = LI_INSET + r.LI_LICON_ENCLOSE_END
-    for side in ("bottom", "top"):
-        bx0, by0, bx1, by1 = li[side]
-        for x in spread(x0 + end, x1 - end, r.LICON, r.LICON_SPACE):
-            drawing.rect("licon", x, by0, x + r.LICON, by1)
-    for side in ("left", "right"):
-        bx0, by0, bx1, by1 = li[side]
-        for y in spread(y0 + corner, y1 - corner, r.LICON, r.LICON_SPACE):
-            drawing.rect("licon", bx0, y, bx1, y + r.LICON)
+    _cuts(drawing, li, "licon", r.LICON, r.LICON_SPACE, LI_INSET + r.LI_LICON_ENCLOSE_END)
 
     # mcons and the met1 frame
     metal = _sides(x0, y0, x1, y1, MET1_INSET, MET1_WIDTH)
     for box in metal.values():
         drawing.rect("met1", *box)
-    end = MET1_INSET + r.MET1_MCON_ENCLOSE_END
-    corner = LI_INSET + r.LI_WIDTH + r.MCON_SPACE
-    for side in ("bottom", "top"):
-        bx0, by0, bx1, by1 = li[side]
-        for x in spread(x0 + end, x1 - end, r.MCON, r.MCON_SPACE):
-            drawing.rect("mcon", x, by0, x + r.MCON, by1)
-    for side in ("left", "right"):
-        bx0, by0, bx1, by1 = li[side]
-        for y in spread(y0 + corner, y1 - corner, r.MCON, r.MCON_SPACE):
-            drawing.rect("mcon", bx0, y, bx1, y + r.MCON)
+    _cuts(drawing, li, "mcon", r.MCON, r.MCON_SPACE, MET1_INSET + r.MET1_MCON_ENCLOSE_END)
 
     if label:
         drawing.pin(net, "met1", metal["top"])
