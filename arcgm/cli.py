@@ -8,8 +8,14 @@ from . import layout, netlist
 from . import sizing as sizing_file
 from .layout.drawing import LayoutError
 
+VIEWS = {"netlist": (".spice",), "layout": (".gds", ".rings.json")}
 
-def main(argv=None):
+
+class OutputError(Exception):
+    pass
+
+
+def parse(argv):
     parser = argparse.ArgumentParser(prog="arcgm")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, folder in (("netlist", "build/netlist"), ("layout", "build/gds")):
@@ -20,34 +26,62 @@ def main(argv=None):
     command = commands.add_parser("footprint")
     command.add_argument("cells", nargs="*", default=sorted(layout.CELLS))
     command.add_argument("--sizing", default=str(sizing_file.DEFAULT_SIZING))
-    arguments = parser.parse_args(argv)
+    return parser.parse_args(argv)
 
-    cell = None
+
+def out_folder(path):
+    folder = Path(path)
+    if folder.exists() and not folder.is_dir():
+        raise OutputError(f"--out {folder} is not a folder")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise OutputError(f"--out {folder} cannot be made: {error}") from error
+    return folder
+
+
+def remove_views(command, cells, folder):
+    """A refused run removes the views of every cell it was asked for, so none from an earlier sizing stands in."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        return
+    for cell in cells:
+        for suffix in VIEWS[command]:
+            (folder / f"{cell}{suffix}").unlink(missing_ok=True)
+
+
+def write_views(arguments, sizing):
+    # every cell is drawn or rendered before any file is written
+    for cell in arguments.cells:
+        if arguments.command == "netlist":
+            netlist.render(cell, sizing)
+        else:
+            layout.build(cell, sizing)
+
+    folder = out_folder(arguments.out)
+    for cell in arguments.cells:
+        try:
+            if arguments.command == "netlist":
+                print(netlist.write(cell, sizing, folder, source=arguments.sizing))
+            else:
+                print(layout.write(cell, sizing, folder))
+        except OSError as error:
+            raise OutputError(f"cannot write {cell} into {folder}: {error}") from error
+
+
+def main(argv=None):
+    arguments = parse(argv)
     try:
         sizing = sizing_file.load(arguments.sizing)
-        # every cell is drawn or rendered before any file is written
-        for cell in arguments.cells:
-            if arguments.command == "netlist":
-                netlist.render(cell, sizing)
-            else:
-                layout.build(cell, sizing)
-        cell = None
-        for cell in arguments.cells:
-            if arguments.command == "netlist":
-                print(netlist.write(cell, sizing, arguments.out, source=arguments.sizing))
-            elif arguments.command == "layout":
-                print(layout.write(cell, sizing, arguments.out))
-            else:
-                print(f"{cell} {layout.footprint(cell, sizing):.3f} um2")
-    except (sizing_file.SizingError, LayoutError) as error:
+        if arguments.command == "footprint":
+            for cell in arguments.cells:
+                print(f"{cell} {layout.footprint_text(cell, sizing)} um2")
+        else:
+            write_views(arguments, sizing)
+    except (sizing_file.SizingError, LayoutError, OutputError) as error:
         print(f"arcgm {arguments.command}: {error}", file=sys.stderr)
-        # a stale view from an earlier sizing must not stand in for this one
         if arguments.command != "footprint":
-            stale = arguments.cells if cell is None else [cell]
-            suffixes = (".spice",) if arguments.command == "netlist" else (".gds", ".rings.json")
-            for name in stale:
-                for suffix in suffixes:
-                    Path(arguments.out, name + suffix).unlink(missing_ok=True)
+            remove_views(arguments.command, arguments.cells, arguments.out)
         return 1
     return 0
 

@@ -1,5 +1,6 @@
 """Reading and checking the sizing file."""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -65,17 +66,23 @@ def unit_capacitance_ff(side_nm):
 
 def load(path=DEFAULT_SIZING):
     path = Path(path)
+    if path.is_dir():
+        raise SizingError(f"sizing file {path} is a folder, not a file")
     if not path.is_file():
         raise SizingError(f"sizing file {path} not found")
     try:
         with path.open("rb") as handle:
             return tomllib.load(handle)
+    except UnicodeDecodeError as error:
+        raise SizingError(f"sizing file {path} is not UTF-8 text: {error}") from error
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
+    except OSError as error:
+        raise SizingError(f"sizing file {path} cannot be read: {error}") from error
 
 
 def _nm(where, key, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{where}: {key} = {value!r} is not a number")
     nm = round(value * 1000)
     if abs(nm - value * 1000) > 1e-6 or nm % GRID:
@@ -83,17 +90,26 @@ def _nm(where, key, value):
     return nm
 
 
+def _table(sizing, key):
+    table = sizing.get(key)
+    if table is not None and not isinstance(table, dict):
+        raise SizingError(f"{key} = {table!r} must be a table")
+    return table
+
+
 def device(sizing, name):
-    table = sizing.get("device", {}).get(name)
+    table = (_table(sizing, "device") or {}).get(name)
     if table is None:
         raise SizingError(f"device {name} is not in the sizing file")
+    if not isinstance(table, dict):
+        raise SizingError(f"device {name}: {name} = {table!r} must be a table of model, w, l and fingers")
     for key in ("model", "w", "l", "fingers"):
         if key not in table:
             raise SizingError(f"device {name}: {key} is missing")
     model = table["model"]
-    limits = DEVICE_LIMITS.get(model)
+    limits = DEVICE_LIMITS.get(model) if isinstance(model, str) else None
     if limits is None:
-        raise SizingError(f"device {name}: model {model!r} is not one the generator draws")
+        raise SizingError(f"device {name}: model = {model!r} is not one the generator draws")
     fingers = table["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizingError(f"device {name}: fingers = {fingers!r} must be a whole number of at least 1")
@@ -137,8 +153,8 @@ def _units(key, value, unit_ff, multiple):
 
 def capacitors(sizing):
     """The CMFB capacitor array: Cc and Cs, each a whole number of one unit."""
-    table = sizing.get("capacitors")
-    if not isinstance(table, dict):
+    table = _table(sizing, "capacitors")
+    if table is None:
         raise SizingError("capacitors are not in the sizing file")
     for key in ("unit", "cc", "cs"):
         if key not in table:

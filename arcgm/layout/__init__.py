@@ -1,6 +1,7 @@
 """The layout generator: footprints in memory, GDS and ring sidecars on request."""
 
 import json
+from decimal import Decimal
 from pathlib import Path
 
 from .. import sizing as sizing_file
@@ -26,6 +27,12 @@ def build(cell, sizing) -> Drawing:
 def footprint(cell, sizing):
     """Bounding-box area in um2, drawn in memory and never written."""
     return build(cell, sizing).footprint_um2()
+
+
+def footprint_text(cell, sizing):
+    """The footprint as an exact decimal in um2, the figure that signoff's area is compared with."""
+    area = Decimal(build(cell, sizing).footprint_nm2()).scaleb(-6)
+    return f"{area.normalize():f}"
 
 
 def write(cell, sizing, folder):

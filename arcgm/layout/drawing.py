@@ -85,9 +85,12 @@ class Drawing:
             max(b[3] for b in boxes),
         )
 
-    def footprint_um2(self):
+    def footprint_nm2(self):
         x0, y0, x1, y1 = self.bbox()
-        return (x1 - x0) * (y1 - y0) / 1e6
+        return (x1 - x0) * (y1 - y0)
+
+    def footprint_um2(self):
+        return self.footprint_nm2() / 1e6
 
     def to_gdstk(self):
         import gdstk

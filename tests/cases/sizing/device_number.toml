@@ -1,0 +1,3 @@
+# Bad generator input, for tests: the device table given as a number.
+
+device = 5
