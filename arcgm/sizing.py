@@ -5,7 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout.rules import CAPM_WIDTH, DEVICE_LIMITS, DEVICE_ROLES, GRID
+from .layout.roles import ROLES, drawn_minimum
+from .layout.rules import CAPM_WIDTH, DEVICE_LIMITS, GRID
 
 DEFAULT_SIZING = Path("designs/telescopic_ota/sizing.toml")
 
@@ -113,7 +114,8 @@ def device(sizing, name):
     fingers = table["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizingError(f"device {name}: fingers = {fingers!r} must be a whole number of at least 1")
-    kind, multiple = DEVICE_ROLES.get(name, (limits["type"], 1))
+    role = ROLES.get(name)
+    kind, multiple = (role.kind, role.multiple) if role else (limits["type"], 1)
     if limits["type"] != kind:
         article = "an NMOS" if kind == "n" else "a PMOS"
         raise SizingError(f"device {name}: model {model} is not {article}")
@@ -130,7 +132,27 @@ def device(sizing, name):
         )
     if l < limits["l_min"]:
         raise SizingError(f"device {name}: l = {table['l']} um is under the {limits['l_min'] / 1000:g} um minimum of {model}")
+    _check_drawn(name, w // fingers, l)
     return Device(name, model, w, l, fingers)
+
+
+def _check_drawn(name, finger_width, length):
+    """Netlist and layout accept the same sizes, so the generator's own minimums are checked here too."""
+    drawn = drawn_minimum(name)
+    if drawn is None:
+        return
+    least_width, least_length = drawn
+    tracks = len(ROLES[name].tracks)
+    if finger_width < least_width:
+        raise SizingError(
+            f"device {name}: finger width {finger_width / 1000:g} um is under the {least_width / 1000:g} um "
+            f"that the generator needs for the {tracks} source and drain tracks over its row"
+        )
+    if length < least_length:
+        raise SizingError(
+            f"device {name}: l = {length / 1000:g} um is under the {least_length / 1000:g} um "
+            f"that the generator needs for the contacts on its dummy and strap heads"
+        )
 
 
 def _units(key, value, unit_ff, multiple):

@@ -139,7 +139,7 @@ def test_subcircuit_ports_devices_and_no_multiplier(sizing):
 # refused sizes
 
 @pytest.mark.parametrize("model, w, words", [
-    ("pfet_01v8", 8.0, ["m3", "too narrow for 4 source and drain tracks"]),
+    ("pfet_01v8", 8.0, ["m3", "under the 1.83 um", "4 source and drain tracks"]),
     ("nfet_01v8", 24.0, ["m3", "is not a PMOS"]),
 ])
 def test_refused_m3_stops_without_gds(model, w, words, tmp_path, capsys):

@@ -3,15 +3,35 @@ import pytest
 from arcgm import sizing as sizing_file
 
 
-def one_device(**values):
-    table = {"model": "nfet_01v8", "w": 3.36, "l": 0.15, "fingers": 8}
+def one_device(name="m2", **values):
+    table = {"model": "nfet_01v8", "w": 14.64, "l": 0.33, "fingers": 8}
     table.update(values)
-    return {"device": {"m2": table}}
+    return {"device": {name: table}}
 
 
-def test_kit_minimum_finger_and_length_are_accepted():
+def test_generator_minimum_finger_and_length_are_accepted():
     part = sizing_file.device(one_device(), "m2")
-    assert (part.finger_width, part.l, part.fingers) == (420, 150, 8)
+    assert (part.finger_width, part.l, part.fingers) == (1830, 330, 8)
+
+
+def test_kit_minimum_is_accepted_where_no_cell_draws_the_role():
+    part = sizing_file.device(one_device("m5", w=3.36, l=0.15), "m5")
+    assert (part.finger_width, part.l) == (420, 150)
+
+
+# m1 and m4 rows carry three tracks, m2 and m3 rows four
+@pytest.mark.parametrize("name, model, finger_width", [
+    ("m1", "nfet_01v8_lvt", 1.465), ("m2", "nfet_01v8", 1.825), ("m3", "pfet_01v8", 1.825), ("m4", "pfet_01v8", 1.465),
+])
+def test_finger_just_under_the_generator_minimum_is_refused(name, model, finger_width):
+    with pytest.raises(sizing_file.SizingError) as error:
+        sizing_file.device(one_device(name, model=model, w=round(finger_width * 8, 3)), name)
+    assert f"{name}: finger width {finger_width:g} um is under the {finger_width + 0.005:g} um" in str(error.value)
+
+
+def test_length_just_under_the_generator_minimum_is_refused():
+    with pytest.raises(sizing_file.SizingError, match="m2: l = 0.325 um is under the 0.33 um"):
+        sizing_file.device(one_device(l=0.325), "m2")
 
 
 @pytest.mark.parametrize("values, words", [
@@ -40,19 +60,17 @@ def test_missing_field_is_named():
 @pytest.mark.parametrize("name, values, words", [
     ("m3", {"model": "nfet_01v8"}, ["m3", "nfet_01v8 is not a PMOS"]),
     ("m1", {"model": "pfet_01v8"}, ["m1", "pfet_01v8 is not an NMOS"]),
-    ("m4", {"model": "pfet_01v8", "fingers": 7, "w": 2.94}, ["m4", "fingers = 7", "multiple of 2"]),
-    ("m1", {"fingers": 10, "w": 4.2}, ["m1", "fingers = 10", "multiple of 4"]),
+    ("m4", {"model": "pfet_01v8", "fingers": 7, "w": 12.81}, ["m4", "fingers = 7", "multiple of 2"]),
+    ("m1", {"fingers": 10, "w": 18.3}, ["m1", "fingers = 10", "multiple of 4"]),
 ])
 def test_a_device_that_breaks_its_role_is_refused(name, values, words):
-    table = {"model": "nfet_01v8", "w": 3.36, "l": 0.15, "fingers": 8}
-    table.update(values)
     with pytest.raises(sizing_file.SizingError) as error:
-        sizing_file.device({"device": {name: table}}, name)
+        sizing_file.device(one_device(name, **values), name)
     for word in words:
         assert word in str(error.value)
 
 
 @pytest.mark.parametrize("name, model, fingers", [("m1", "nfet_01v8_lvt", 4), ("m4", "pfet_01v8", 2), ("m5", "nfet_01v8", 1)])
 def test_the_least_finger_count_of_a_role_is_accepted(name, model, fingers):
-    table = {"model": model, "w": 0.42 * fingers, "l": 0.15, "fingers": fingers}
+    table = {"model": model, "w": round(1.47 * fingers, 2), "l": 0.33, "fingers": fingers}
     assert sizing_file.device({"device": {name: table}}, name).fingers == fingers

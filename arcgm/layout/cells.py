@@ -4,6 +4,7 @@ from . import rules as r
 from .drawing import Drawing, LayoutError
 from .mos import Gate, Row, draw_row
 from .rings import MET1_INSET, MET1_WIDTH, guard_ring
+from .roles import ROLES
 
 ROW_GAP = 1200
 JOINER_GAP = 300
@@ -105,13 +106,13 @@ def input_pair(m1):
         islands=with_dummies(arrange([a(), b(), b(), a()])),
         length=m1.l, finger_width=m1.finger_width, mos_type="n",
         gate_sides={"inp": "top", "inn": "bottom"}, dummy_side="top",
-        tracks=["xp", "tail", "xn"], lvt=m1.model.endswith("_lvt"),
+        tracks=list(ROLES["m1"].tracks), lvt=m1.model.endswith("_lvt"),
     )
     bottom = Row(
         islands=with_dummies(arrange([b(), a(), a(), b()])),
         length=m1.l, finger_width=m1.finger_width, mos_type="n",
         gate_sides={"inn": "top", "inp": "bottom"}, dummy_side="top",
-        tracks=["xp", "tail", "xn"], lvt=m1.model.endswith("_lvt"),
+        tracks=list(ROLES["m1"].tracks), lvt=m1.model.endswith("_lvt"),
     )
     lower = _draw(bottom, "input_pair_bottom", m1)
     upper = _draw(top, "input_pair_top", m1)
@@ -137,7 +138,7 @@ def ncascode_array(m2):
     """M2A and M2B interdigitated ABBA under one vcasn gate strap, with dummies at the row ends."""
     row = abba(
         m2, ("xp", "outp", "m2a"), ("xn", "outn", "m2b"), "vcasn", mos_type="n",
-        gate_sides={"vcasn": "top"}, dummy_side="bottom", tracks=["outn", "xp", "xn", "outp"],
+        gate_sides={"vcasn": "top"}, dummy_side="bottom", tracks=list(ROLES["m2"].tracks),
     )
     plan = _draw(row, "ncascode_row", m2)
     drawing = Drawing("ncascode_array")
@@ -153,11 +154,11 @@ def _pload_rows(m3, m4):
     """The M3 cascode row, strapped on vcasp below, and the M4 load row, strapped on cmfb above."""
     cascode = abba(
         m3, ("yp", "outp", "m3a"), ("yn", "outn", "m3b"), "vcasp", mos_type="p",
-        gate_sides={"vcasp": "bottom"}, dummy_side="bottom", tracks=["outn", "yp", "yn", "outp"],
+        gate_sides={"vcasp": "bottom"}, dummy_side="bottom", tracks=list(ROLES["m3"].tracks),
     )
     load = abba(
         m4, ("vdd", "yp", "m4a"), ("vdd", "yn", "m4b"), "cmfb", mos_type="p",
-        gate_sides={"cmfb": "top"}, dummy_side="top", tracks=["yp", "vdd", "yn"],
+        gate_sides={"cmfb": "top"}, dummy_side="top", tracks=list(ROLES["m4"].tracks),
     )
     return _draw(cascode, "pload_cascode_row", m3), _draw(load, "pload_load_row", m4)
 

@@ -1,9 +1,13 @@
 """Multi-finger MOS rows with shared diffusion, contact columns, gate straps and dummy end fingers."""
 
 from dataclasses import dataclass, field
+from typing import NamedTuple
 
 from . import rules as r
 from .drawing import Drawing, LayoutError, spread
+
+# the dummy and strap heads each hold one licon between the poly end enclosures
+MIN_GATE_LENGTH = r.LICON + 2 * r.POLY_LICON_ENCLOSE_END
 
 # contact column widths between gates and at an island's end
 INNER_COLUMN = r.snap(2 * r.LICON_GATE_SPACE + r.LICON)
@@ -51,25 +55,133 @@ class RowPlan:
     height: int
 
 
+class _Column(NamedTuple):
+    x: int                 # centre
+    net: str
+    inner: bool
+    island: int
+
+
+class _Finger(NamedTuple):
+    x0: int
+    x1: int
+    gate: Gate
+    island: int
+
+
+@dataclass(frozen=True)
+class _Bands:
+    """Bands above or below the diffusion for the gate strap stack, by side."""
+
+    finger_width: int
+    contact_near: int      # poly contact, from the diffusion edge outward
+    contact_far: int
+    strap_far: int
+    npc_near: int
+    npc_far: int
+
+    @classmethod
+    def of(cls, row):
+        near = r.POLY_LICON_DIFF_SPACE[row.mos_type]
+        far = near + r.LICON
+        return cls(row.finger_width, near, far, far + r.POLY_LICON_ENCLOSE,
+                   near - r.NPC_LICON_ENCLOSE, far + r.NPC_LICON_ENCLOSE)
+
+    def band(self, side, near, far):
+        edge, sign = {"top": (self.finger_width, 1), "bottom": (0, -1)}[side]
+        return sorted((edge + sign * near, edge + sign * far))
+
+    def contact(self, side):
+        return self.band(side, self.contact_near, self.contact_far)
+
+    def strap(self, side):
+        return self.band(side, STRAP_NEAR, self.strap_far)
+
+    def npc(self, side):
+        return self.band(side, self.npc_near, self.npc_far)
+
+
 def draw_row(row: Row, name="row") -> RowPlan:
-    wf = row.finger_width
-    length = row.length
-    if length < 330:
-        raise LayoutError(f"gate length {length} nm is below the 330 nm that the dummy and strap contacts need")
+    _check_row(row)
+    drawing = Drawing(name)
+    columns, fingers, width = _lay_out_islands(row, drawing)
+    real, per_side = _check_gates(row, fingers)
+    bands = _Bands.of(row)
+
+    _draw_gate_poly(row, drawing, fingers, bands)
+    poly_contacts = _draw_straps(row, drawing, fingers, bands)
+    column_li = _draw_contact_columns(row, drawing, columns)
+    poly_contacts[row.dummy_side] += _draw_dummy_heads(row, drawing, columns, fingers, bands, column_li)
+    _draw_npc(drawing, bands, poly_contacts)
+    gate_tracks = _draw_gate_tracks(row, drawing, columns, real, per_side, bands)
+    tracks = _draw_source_drain_tracks(row, drawing, columns)
+    _draw_implants(row, drawing, fingers, width)
+
+    plan_columns = [(c.x, c.net, c.inner) for c in columns]
+    plan_gates = [(f.x0, f.x1, f.gate) for f in fingers]
+    return RowPlan(drawing, plan_columns, plan_gates, tracks, gate_tracks, width, row.finger_width)
+
+
+def min_finger_width(tracks):
+    """Narrowest finger on the grid, in nm, that holds a contact and this many source and drain tracks."""
+    if isinstance(tracks, bool) or not isinstance(tracks, int):
+        raise TypeError(f"track count {tracks!r} is not a whole number")
+    if tracks < 1:
+        raise ValueError(f"track count {tracks} must be at least 1")
+    width = r.GRID
+    while not _tracks_fit(width, tracks):
+        width += r.GRID
+    return width
+
+
+def _tracks_fit(finger_width, count):
+    try:
+        low, high = _track_room(finger_width)
+    except LayoutError:
+        return False
+    return (count - 1) * TRACK_PITCH <= high - low
+
+
+def _track_room(finger_width):
+    """Lowest and highest met2 track centre that the met1 strips of the columns can take a via at."""
+    _, mcon_ys = _contact_rows(finger_width)
+    strip_y0, strip_y1 = _met1_strip(mcon_ys)
+    reach = r.MET1_VIA_ENCLOSE_END + r.VIA // 2
+    return strip_y0 + reach, strip_y1 - reach
+
+
+def _contact_rows(finger_width):
+    licon_ys = spread(r.LICON_DIFF_ENCLOSE_END, finger_width - r.LICON_DIFF_ENCLOSE_END, r.LICON, r.LICON_SPACE)
+    mcon_ys = spread(CONTACT_INSET, finger_width - CONTACT_INSET, r.MCON, r.MCON_SPACE)
+    if not licon_ys or not mcon_ys:
+        raise LayoutError(f"finger width {finger_width} nm holds no contact")
+    return licon_ys, mcon_ys
+
+
+def _met1_strip(mcon_ys):
+    return mcon_ys[0] - r.MET1_MCON_ENCLOSE_END, mcon_ys[-1] + r.MCON + r.MET1_MCON_ENCLOSE_END
+
+
+def _draw_via(drawing, x, y):
+    half = r.VIA // 2
+    drawing.rect("via", x - half, y - half, x + half, y + half)
+
+
+def _check_row(row):
+    wf, length = row.finger_width, row.length
+    if length < MIN_GATE_LENGTH:
+        raise LayoutError(f"gate length {length} nm is below the {MIN_GATE_LENGTH} nm that the dummy and strap contacts need")
     if wf % r.GRID or length % r.GRID:
         raise LayoutError(f"finger width {wf} nm or length {length} nm is off the {r.GRID} nm grid")
-
-    # offsets from the diffusion edge, outward, of the gate strap stack
     if row.mos_type not in r.POLY_LICON_DIFF_SPACE:
         raise LayoutError(f"MOS type {row.mos_type} is neither n nor p")
-    contact_near = r.POLY_LICON_DIFF_SPACE[row.mos_type]
-    contact_far = contact_near + r.LICON
-    strap_far = contact_far + r.POLY_LICON_ENCLOSE
-    npc_near = contact_near - r.NPC_LICON_ENCLOSE
-    npc_far = contact_far + r.NPC_LICON_ENCLOSE
+    if row.dummy_side not in ("top", "bottom"):
+        raise LayoutError(f"dummy side {row.dummy_side} is neither top nor bottom")
 
-    drawing = Drawing(name)
-    columns, gates, islands = [], [], []
+
+def _lay_out_islands(row, drawing):
+    """Place columns and gates left to right, with a diffusion under every island; returns the right edge too."""
+    columns, fingers = [], []
     x = 0
     for number, island in enumerate(row.islands):
         if number:
@@ -77,9 +189,10 @@ def draw_row(row: Row, name="row") -> RowPlan:
         if len(island) < 3 or len(island) % 2 == 0:
             raise LayoutError(f"island {number} must alternate columns and gates, starting and ending on a column")
         start = x
+        last = len(island) - 1
         for index, item in enumerate(island):
             if index % 2 == 0:
-                outer = index in (0, len(island) - 1)
+                outer = index in (0, last)
                 width = OUTER_COLUMN if outer else INNER_COLUMN
                 if outer and index == 0:
                     centre = x + width - r.LICON_GATE_SPACE - r.LICON // 2
@@ -87,174 +200,194 @@ def draw_row(row: Row, name="row") -> RowPlan:
                     centre = x + r.LICON_GATE_SPACE + r.LICON // 2
                 else:
                     centre = x + width // 2
-                columns.append((centre, item, not outer, number))
+                columns.append(_Column(centre, item, not outer, number))
                 x += width
             else:
-                if item.net is None and index not in (1, len(island) - 2):
+                if item.net is None and index not in (1, last - 1):
                     raise LayoutError("a dummy finger must sit at an island's end")
-                gates.append((x, x + length, item, number, index))
-                x += length
-        islands.append((start, x))
-        drawing.rect("diff", start, 0, x, wf)
+                fingers.append(_Finger(x, x + row.length, item, number))
+                x += row.length
+        drawing.rect("diff", start, 0, x, row.finger_width)
+    return columns, fingers, x
 
-    top = {"top": wf, "bottom": 0}
-    out = {"top": 1, "bottom": -1}
 
-    def band(side, near, far):
-        edge, sign = top[side], out[side]
-        return sorted((edge + sign * near, edge + sign * far))
-
-    # gates and their straps
-    real = [g for g in gates if g[2].net is not None]
+def _check_gates(row, fingers):
+    """The fingers that are not dummies, and the gate nets strapped on each side."""
+    real = [f for f in fingers if f.gate.net is not None]
     if not real:
         raise LayoutError("a row needs at least one gate that is not a dummy")
     for side_net, side in row.gate_sides.items():
-        if side not in top:
+        if side not in ("top", "bottom"):
             raise LayoutError(f"gate side {side} of {side_net} is neither top nor bottom")
     per_side = {}
-    for g in real:
-        side = row.gate_sides.get(g[2].net)
+    for finger in real:
+        side = row.gate_sides.get(finger.gate.net)
         if side is None:
-            raise LayoutError(f"gate net {g[2].net} has no strap side")
-        per_side.setdefault(side, set()).add(g[2].net)
+            raise LayoutError(f"gate net {finger.gate.net} has no strap side")
+        per_side.setdefault(side, set()).add(finger.gate.net)
     for side, nets in per_side.items():
         if len(nets) > 1:
             raise LayoutError(f"the {side} side of a row can strap one gate net, not {sorted(nets)}")
 
-    for x0, x1, gate, island, index in gates:
-        y0, y1 = -r.POLY_ENDCAP, wf + r.POLY_ENDCAP
-        if gate.net is None:
-            side = row.dummy_side
-        else:
-            side = row.gate_sides[gate.net]
-        if side == "top":
-            y1 = wf + strap_far
-        else:
-            y0 = -strap_far
-        drawing.rect("poly", x0, y0, x1, y1)
+    # the gate track runs from the first to the last strapped gate and would cross a dummy head on its way
+    strapped = [index for index, f in enumerate(fingers) if f.gate.net is not None and row.gate_sides[f.gate.net] == row.dummy_side]
+    if strapped and any(f.gate.net is None for f in fingers[strapped[0]:strapped[-1]]):
+        raise LayoutError(f"a dummy lies between gates strapped on its own {row.dummy_side} side")
+    return real, per_side
 
-    # strap runs: neighbouring gates on one net, dummies excluded
-    runs = []
-    for g in gates:
-        if g[2].net is None:
-            runs.append(None)
-            continue
-        if runs and runs[-1] is not None and runs[-1][-1][2].net == g[2].net:
-            runs[-1].append(g)
+
+def _strap_side(row, gate):
+    return row.dummy_side if gate.net is None else row.gate_sides[gate.net]
+
+
+def _draw_gate_poly(row, drawing, fingers, bands):
+    wf = row.finger_width
+    for finger in fingers:
+        y0, y1 = -r.POLY_ENDCAP, wf + r.POLY_ENDCAP
+        if _strap_side(row, finger.gate) == "top":
+            y1 = wf + bands.strap_far
         else:
-            runs.append([g])
+            y0 = -bands.strap_far
+        drawing.rect("poly", finger.x0, y0, finger.x1, y1)
+
+
+def _strap_runs(fingers):
+    """Neighbouring fingers on one gate net; a dummy breaks a run and is left out."""
+    runs = []
+    for finger in fingers:
+        if finger.gate.net is None:
+            runs.append(None)
+        elif runs and runs[-1] is not None and runs[-1][-1].gate.net == finger.gate.net:
+            runs[-1].append(finger)
+        else:
+            runs.append([finger])
+    return [run for run in runs if run is not None]
+
+
+def _draw_straps(row, drawing, fingers, bands):
+    """Poly straps with their contacts; returns the contact x of each side."""
     poly_contacts = {"top": [], "bottom": []}
-    for run in runs:
-        if run is None:
-            continue
-        side = row.gate_sides[run[0][2].net]
-        x0, x1 = run[0][0], run[-1][1]
-        y0, y1 = band(side, STRAP_NEAR, strap_far)
+    for run in _strap_runs(fingers):
+        side = row.gate_sides[run[0].gate.net]
+        x0, x1 = run[0].x0, run[-1].x1
+        y0, y1 = bands.strap(side)
         drawing.rect("poly", x0, y0, x1, y1)
-        c0, c1 = band(side, contact_near, contact_far)
+        c0, c1 = bands.contact(side)
         for cx in spread(x0 + r.POLY_LICON_ENCLOSE_END, x1 - r.POLY_LICON_ENCLOSE_END, r.LICON, r.LICON_SPACE):
             drawing.rect("licon", cx, c0, cx + r.LICON, c1)
             poly_contacts[side].append(cx)
+    return poly_contacts
 
-    # source and drain columns
-    licon_ys = spread(r.LICON_DIFF_ENCLOSE_END, wf - r.LICON_DIFF_ENCLOSE_END, r.LICON, r.LICON_SPACE)
-    mcon_ys = spread(CONTACT_INSET, wf - CONTACT_INSET, r.MCON, r.MCON_SPACE)
-    if not licon_ys or not mcon_ys:
-        raise LayoutError(f"finger width {wf} nm holds no contact")
+
+def _draw_contact_columns(row, drawing, columns):
+    """Source and drain contacts up every column; returns the y span of the column li1."""
+    licon_ys, mcon_ys = _contact_rows(row.finger_width)
     li_y0 = min(licon_ys[0] - r.LI_LICON_ENCLOSE_END, mcon_ys[0])
     li_y1 = max(licon_ys[-1] + r.LICON + r.LI_LICON_ENCLOSE_END, mcon_ys[-1] + r.MCON)
-    strip_y0 = mcon_ys[0] - r.MET1_MCON_ENCLOSE_END
-    strip_y1 = mcon_ys[-1] + r.MCON + r.MET1_MCON_ENCLOSE_END
-    for cx, net, inner, island in columns:
-        lx = cx - r.LICON // 2
+    strip_y0, strip_y1 = _met1_strip(mcon_ys)
+    for column in columns:
+        lx = column.x - r.LICON // 2
         for y in licon_ys:
             drawing.rect("licon", lx, y, lx + r.LICON, y + r.LICON)
         drawing.rect("li1", lx, li_y0, lx + r.LI_WIDTH, li_y1)
         for y in mcon_ys:
             drawing.rect("mcon", lx, y, lx + r.MCON, y + r.MCON)
-        drawing.rect("met1", cx - METAL_STRIP_HALF, strip_y0, cx + METAL_STRIP_HALF, strip_y1)
+        drawing.rect("met1", column.x - METAL_STRIP_HALF, strip_y0, column.x + METAL_STRIP_HALF, strip_y1)
+    return li_y0, li_y1
 
-    # dummy heads, tied in li1 to the column beyond them
-    c0, c1 = band(row.dummy_side, contact_near, contact_far)
-    for x0, x1, gate, island, index in gates:
-        if gate.net is not None:
+
+def _draw_dummy_heads(row, drawing, columns, fingers, bands, column_li):
+    """A poly contact on every dummy, tied in li1 to the end column beyond it; returns the contact x."""
+    side = row.dummy_side
+    c0, c1 = bands.contact(side)
+    li_y0, li_y1 = column_li
+    contacts = []
+    for finger in fingers:
+        if finger.gate.net is not None:
             continue
-        cx = (x0 + x1) // 2 - r.LICON // 2
+        middle = (finger.x0 + finger.x1) // 2
+        cx = middle - r.LICON // 2
         cx -= cx % r.GRID
         drawing.rect("licon", cx, c0, cx + r.LICON, c1)
-        poly_contacts[row.dummy_side].append(cx)
-        outer = [c for c in columns if c[3] == island and not c[2]]
-        column = min(outer, key=lambda c: abs(c[0] - (x0 + x1) // 2))
-        lx0, lx1 = column[0] - r.LI_WIDTH // 2, column[0] + r.LI_WIDTH // 2
-        if column[0] < cx:
-            piece = (lx0, cx + r.LICON + r.LI_LICON_ENCLOSE_END)
+        contacts.append(cx)
+        ends = [c for c in columns if c.island == finger.island and not c.inner]
+        column = min(ends, key=lambda c: abs(c.x - middle))
+        lx0, lx1 = column.x - r.LI_WIDTH // 2, column.x + r.LI_WIDTH // 2
+        if column.x < cx:
+            drawing.rect("li1", lx0, c0, cx + r.LICON + r.LI_LICON_ENCLOSE_END, c1)
         else:
-            piece = (cx - r.LI_LICON_ENCLOSE_END, lx1)
-        drawing.rect("li1", piece[0], c0, piece[1], c1)
-        if row.dummy_side == "top":
+            drawing.rect("li1", cx - r.LI_LICON_ENCLOSE_END, c0, lx1, c1)
+        if side == "top":
             drawing.rect("li1", lx0, li_y1 - r.LI_WIDTH, lx1, c1)
         else:
             drawing.rect("li1", lx0, c0, lx1, li_y0 + r.LI_WIDTH)
+    return contacts
 
-    # npc over every poly contact of a side
+
+def _draw_npc(drawing, bands, poly_contacts):
     for side, xs in poly_contacts.items():
         if xs:
-            y0, y1 = band(side, npc_near, npc_far)
+            y0, y1 = bands.npc(side)
             drawing.rect("npc", min(xs) - r.NPC_LICON_ENCLOSE, y0, max(xs) + r.LICON + r.NPC_LICON_ENCLOSE, y1)
 
-    # gate tracks in li1 and met2, joined at every inner column
+
+def _draw_gate_tracks(row, drawing, columns, real, per_side, bands):
+    """A gate track of each side in li1 and met2, joined at every inner column under it."""
     gate_tracks = {}
-    inner_columns = [c for c in columns if c[2]]
+    inner_columns = [c for c in columns if c.inner]
     for side, nets in per_side.items():
         net = next(iter(nets))
-        side_gates = [g for g in real if row.gate_sides[g[2].net] == side]
-        x0, x1 = side_gates[0][0], side_gates[-1][1]
-        y0, y1 = band(side, contact_near, contact_far)
+        side_fingers = [f for f in real if row.gate_sides[f.gate.net] == side]
+        x0, x1 = side_fingers[0].x0, side_fingers[-1].x1
+        y0, y1 = bands.contact(side)
         drawing.rect("li1", x0, y0, x1, y1)
         centre = (y0 + y1) // 2
-        exits = [c for c in inner_columns if x0 <= c[0] - r.MCON // 2 and c[0] + r.MCON // 2 <= x1]
+        exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
         if not exits:
             raise LayoutError(f"gate net {net} has no inner column to leave the row by")
-        for cx, *_ in exits:
+        for column in exits:
+            cx = column.x
             drawing.rect("mcon", cx - r.MCON // 2, y0, cx + r.MCON // 2, y1)
             drawing.rect("met1", cx - METAL_STRIP_HALF, centre - GATE_PAD_HALF_HEIGHT, cx + METAL_STRIP_HALF, centre + GATE_PAD_HALF_HEIGHT)
-            drawing.rect("via", cx - r.VIA // 2, centre - r.VIA // 2, cx + r.VIA // 2, centre + r.VIA // 2)
-        tx0 = exits[0][0] - TRACK_END
-        tx1 = exits[-1][0] + TRACK_END
+            _draw_via(drawing, cx, centre)
+        tx0 = exits[0].x - TRACK_END
+        tx1 = exits[-1].x + TRACK_END
         drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF)
         gate_tracks[side] = (net, centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
+    return gate_tracks
 
-    # source and drain tracks over the diffusion
+
+def _draw_source_drain_tracks(row, drawing, columns):
+    """One met2 track a net over the diffusion, centred in the room the column strips leave."""
     tracks = {}
     if row.tracks:
-        low = strip_y0 + r.MET1_VIA_ENCLOSE_END + r.VIA // 2
-        high = strip_y1 - r.MET1_VIA_ENCLOSE_END - r.VIA // 2
-        needed = (len(row.tracks) - 1) * TRACK_PITCH
-        if needed > high - low:
+        wf = row.finger_width
+        if not _tracks_fit(wf, len(row.tracks)):
             raise LayoutError(f"finger width {wf} nm is too narrow for {len(row.tracks)} source and drain tracks")
+        low, high = _track_room(wf)
+        needed = (len(row.tracks) - 1) * TRACK_PITCH
         first = r.snap(low + (high - low - needed) // 2)
         for number, net in enumerate(row.tracks):
             centre = first + number * TRACK_PITCH
-            on_net = [c for c in columns if c[1] == net]
+            on_net = [c for c in columns if c.net == net]
             if not on_net:
                 raise LayoutError(f"track {net} has no column on it")
-            for cx, *_ in on_net:
-                drawing.rect("via", cx - r.VIA // 2, centre - r.VIA // 2, cx + r.VIA // 2, centre + r.VIA // 2)
-            tx0 = on_net[0][0] - TRACK_END
-            tx1 = on_net[-1][0] + TRACK_END
+            for column in on_net:
+                _draw_via(drawing, column.x, centre)
+            tx0 = on_net[0].x - TRACK_END
+            tx1 = on_net[-1].x + TRACK_END
             drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF)
             tracks[net] = (centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
-    missing = {c[1] for c in columns} - set(tracks)
+    missing = {c.net for c in columns} - set(tracks)
     if missing:
         raise LayoutError(f"columns on {sorted(missing)} have no track")
+    return tracks
 
-    # implants
+
+def _draw_implants(row, drawing, fingers, width):
+    wf = row.finger_width
     implant = "nsdm" if row.mos_type == "n" else "psdm"
-    drawing.rect(implant, -r.IMPLANT_ENCLOSE, -r.IMPLANT_ENCLOSE, x + r.IMPLANT_ENCLOSE, wf + r.IMPLANT_ENCLOSE)
+    drawing.rect(implant, -r.IMPLANT_ENCLOSE, -r.IMPLANT_ENCLOSE, width + r.IMPLANT_ENCLOSE, wf + r.IMPLANT_ENCLOSE)
     if row.lvt:
-        drawing.rect("lvtn", gates[0][0] - r.LVTN_ENCLOSE_GATE, -r.LVTN_ENCLOSE_GATE,
-                     gates[-1][1] + r.LVTN_ENCLOSE_GATE, wf + r.LVTN_ENCLOSE_GATE)
-
-    plan_columns = [(c[0], c[1], c[2]) for c in columns]
-    plan_gates = [(g[0], g[1], g[2]) for g in gates]
-    return RowPlan(drawing, plan_columns, plan_gates, tracks, gate_tracks, x, wf)
+        drawing.rect("lvtn", fingers[0].x0 - r.LVTN_ENCLOSE_GATE, -r.LVTN_ENCLOSE_GATE,
+                     fingers[-1].x1 + r.LVTN_ENCLOSE_GATE, wf + r.LVTN_ENCLOSE_GATE)

@@ -118,15 +118,6 @@ DEVICE_LIMITS = {
 }
 
 
-# type and finger multiple of every device role, for the common-centroid and ABBA rows
-DEVICE_ROLES = {
-    "m1": ("n", 4),
-    "m2": ("n", 2),
-    "m3": ("p", 2),
-    "m4": ("p", 2),
-    "m5": ("n", 1),
-}
-
 
 def snap(value_nm):
     """Round up to the manufacturing grid."""

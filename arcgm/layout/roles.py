@@ -1,0 +1,30 @@
+"""Device roles of the OTA, and the sizes that the generator can draw for each."""
+
+from dataclasses import dataclass
+
+from .mos import MIN_GATE_LENGTH, min_finger_width
+
+
+@dataclass(frozen=True)
+class Role:
+    kind: str              # "n" or "p"
+    multiple: int          # finger count multiple of its common-centroid or ABBA row
+    tracks: tuple = ()     # source and drain nets over its row, bottom to top
+
+
+# m5 is drawn by no cell yet, so only the kit's own minimum applies to it
+ROLES = {
+    "m1": Role("n", 4, ("xp", "tail", "xn")),
+    "m2": Role("n", 2, ("outn", "xp", "xn", "outp")),
+    "m3": Role("p", 2, ("outn", "yp", "yn", "outp")),
+    "m4": Role("p", 2, ("yp", "vdd", "yn")),
+    "m5": Role("n", 1),
+}
+
+
+def drawn_minimum(name):
+    """Least finger width and gate length in nm that the row of a role can draw, or None while no cell draws it."""
+    role = ROLES.get(name)
+    if role is None or not role.tracks:
+        return None
+    return min_finger_width(len(role.tracks)), MIN_GATE_LENGTH
