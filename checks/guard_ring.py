@@ -14,6 +14,19 @@ NSDM = (93, 44)
 NWELL = (64, 20)
 DIFF = (65, 20)
 POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+SHAPES = {
+    "tap": TAP, "psdm": PSDM, "nsdm": NSDM, "nwell": NWELL, "diff": DIFF, "poly": POLY,
+    "licon": LICON, "li1": LI1, "mcon": MCON, "met1": MET1,
+}
+
+# Longest stretch of ring tap allowed without a contact, in um. A ring collects
+# carriers only near its contacts. The generator places them at 0.34 um, so 1 um
+# lets a dropped contact or two pass but not a ring tied down at a few spots.
+CONTACT_PITCH = 1.0
 
 # conductors and the cuts between them
 CONDUCTORS = {
@@ -143,9 +156,16 @@ def closed_rings(taps):
     return rings
 
 
-def encloses(ring, box):
+def hole_around(ring, box):
     _, holes = ring
-    return any((db.Region(box) - db.Region(hole)).is_empty() for hole in holes)
+    for hole in holes:
+        if (db.Region(box) - db.Region(hole)).is_empty():
+            return hole
+    return None
+
+
+def encloses(ring, box):
+    return hole_around(ring, box) is not None
 
 
 def inner_point(polygon):
@@ -154,6 +174,16 @@ def inner_point(polygon):
     x = round(sum(p.x for p in points) / len(points))
     y = round(sum(p.y for p in points) / len(points))
     return db.Point(x, y)
+
+
+def first_piece(region):
+    """The lowest, then leftmost, polygon, so reports do not hang on the order shapes were drawn in."""
+    return min(region.each(), key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
+
+
+def where(polygon, dbu):
+    point = inner_point(polygon).to_dtype(dbu)
+    return f"({point.x:.3f}, {point.y:.3f}) um"
 
 
 def extract(layout, cell):
@@ -190,35 +220,149 @@ def ring_labels(l2n, tap, ring):
     return sorted(names.values())
 
 
-def judge(group, rings, l2n, tap, dbu):
+# gate type from implant and well
+
+def gate_types(shapes):
+    gates = shapes["diff"] & shapes["poly"]
+    nmos = shapes["nsdm"] - shapes["psdm"] - shapes["nwell"]
+    pmos = (shapes["psdm"] & shapes["nwell"]) - shapes["nsdm"]
+    return {
+        "nmos": gates.inside(nmos),
+        "pmos": gates.inside(pmos),
+        "unknown": gates.not_inside(nmos).not_inside(pmos),
+    }
+
+
+def type_error(head, kind, box, types, dbu):
+    inside = {name: gates.overlapping(db.Region(box)) for name, gates in types.items()}
+    found = [name for name, gates in inside.items() if not gates.is_empty()]
+    if not found:
+        return f"{head}: no gate in the group's box, the sidecar declares a group with nothing to guard"
+    if found == [kind]:
+        return None
+    message = f"{head}: gates in the layout read as {' and '.join(found)} but the sidecar says {kind}"
+    if "unknown" in found:
+        message += f" (gate of unknown type at {where(first_piece(inside['unknown']), dbu)})"
+    return message
+
+
+def ungrouped_gates(gates, boxes, dbu):
+    failures = []
+    for gate in gates.each():
+        if not any(gate.bbox().inside(box) for box in boxes):
+            centre = gate.bbox().to_dtype(dbu).center()
+            failures.append(f"gate at ({centre.x:.3f}, {centre.y:.3f}) um lies in no declared group")
+    return failures
+
+
+# ring contacts and metal
+
+def uncovered(tap, contacts, dbu):
+    reach = round(CONTACT_PITCH / 2 / dbu)
+    left = tap - contacts.sized(reach)
+    return None if left.is_empty() else first_piece(left)
+
+
+def contact_error(ring, box, shapes, dbu):
+    tap = db.Region(ring[0])
+    licons = shapes["licon"].inside(tap)
+    piece = uncovered(tap, licons, dbu)
+    if piece:
+        return f"goes more than {CONTACT_PITCH:g} um without a licon, first at {where(piece, dbu)}"
+
+    li1 = shapes["li1"].interacting(licons)
+    mcons = shapes["mcon"].inside(li1).inside(shapes["met1"])
+    piece = uncovered(tap, mcons, dbu)
+    if piece:
+        return (f"goes more than {CONTACT_PITCH:g} um without an mcon from its li1 to met1, "
+                f"first at {where(piece, dbu)}")
+
+    if not any(encloses(loop, box) for loop in closed_rings(shapes["met1"] & tap)):
+        return "has no met1 loop closed around the group"
+    return None
+
+
+def stray_error(ring, box, shapes, dbu):
+    """Where the group's own diffusion or poly runs out of the ring's hole, if it does."""
+    hole = db.Region(hole_around(ring, box))
+    for layer in ("diff", "poly"):
+        outside = shapes[layer].interacting(db.Region(box)).not_inside(hole)
+        if not outside.is_empty():
+            return f"{layer} at {where(first_piece(outside - hole), dbu)}"
+    return None
+
+
+# one group
+
+def missing_ring(kind, rings, box):
+    ring_type = RING_TYPE[kind]
+    other_type = RING_TYPE["pmos" if kind == "nmos" else "nmos"]
+    if any(encloses(ring, box) for ring in rings[other_type]):
+        article = "an" if other_type == "N+" else "a"
+        return f"only {article} {other_type} ring encloses it"
+    if any(encloses(ring, box) for ring in rings["tap"]):
+        return f"a closed tap ring encloses it, but not all of it is {RING_PLACE[ring_type]}"
+    return "no closed tap ring encloses it"
+
+
+def describe(labels):
+    if not labels:
+        return "with no net label"
+    if len(labels) > 1:
+        return "shorting " + " and ".join(labels)
+    return f"on {labels[0]}"
+
+
+def pick_ring(around, net, box, shapes, nets, dbu):
+    """The label of the first ring on the net with all its contacts, else why no ring will do."""
+    found, on_net, off_net = [], [], []
+    for ring in around:
+        labels = ring_labels(*nets, ring)
+        # Contacts are judged on rings off the net too. A ring without licons has no label
+        # either, and the missing licons are the cause worth reporting.
+        problem = contact_error(ring, box, shapes, dbu)
+        if len(labels) == 1 and labels[0].lower() == net.strip().lower():
+            if not problem:
+                return labels[0], []
+            on_net.append(f"ring on {labels[0]} {problem}")
+        else:
+            found.append(f"a ring {describe(labels)}")
+            if problem:
+                off_net.append(f"ring {describe(labels)} {problem}")
+    if on_net:
+        return None, on_net[:1]
+    return None, [f"ring is not on {net} (found {', '.join(found)})"] + off_net[:1]
+
+
+def judge(group, rings, shapes, nets, dbu):
     name, kind, net = group["name"], group["kind"], group["net"]
     head = f"{name} {kind} {net}"
     ring_type = RING_TYPE[kind]
-    other_type = RING_TYPE["pmos" if kind == "nmos" else "nmos"]
     box = db.DBox(*group["box"]).to_itype(dbu)
 
-    around = [ring for ring in rings[ring_type] if encloses(ring, box)]
-    if not around:
-        if any(encloses(ring, box) for ring in rings[other_type]):
-            reason = f"only an {other_type} ring encloses it"
-        elif any(encloses(ring, box) for ring in rings["tap"]):
-            reason = f"a closed tap ring encloses it, but not all of it is {RING_PLACE[ring_type]}"
-        else:
-            reason = "no closed tap ring encloses it"
-        return None, f"{head}: no closed {ring_type} ring around the group ({reason})"
+    failures = []
+    mismatch = type_error(head, kind, box, shapes["types"], dbu)
+    if mismatch:
+        failures.append(mismatch)
 
-    found = []
+    # innermost ring first
+    around = [ring for ring in rings[ring_type] if encloses(ring, box)]
+    around.sort(key=lambda ring: ring[0].bbox().area())
+    if not around:
+        reason = missing_ring(kind, rings, box)
+        return None, failures + [f"{head}: no closed {ring_type} ring around the group ({reason})"]
+
     for ring in around:
-        labels = ring_labels(l2n, tap, ring)
-        if len(labels) == 1 and labels[0].lower() == net.strip().lower():
-            return f"{head}: inside {ring_type} ring on {labels[0]}", None
-        if not labels:
-            found.append("a ring with no net label")
-        elif len(labels) > 1:
-            found.append("a ring shorting " + " and ".join(labels))
-        else:
-            found.append(f"a ring on {labels[0]}")
-    return None, f"{head}: {ring_type} ring is not on {net} (found {', '.join(found)})"
+        stray = stray_error(ring, box, shapes, dbu)
+        if stray:
+            failures.append(f"{head}: {stray} lies outside the hole of the {ring_type} ring")
+            break
+
+    label, problems = pick_ring(around, net, box, shapes, nets, dbu)
+    failures += [f"{head}: {ring_type} {problem}" for problem in problems]
+    if failures:
+        return None, failures
+    return f"{head}: inside {ring_type} ring on {label}", []
 
 
 def inspect(gds_path, rings_path):
@@ -232,32 +376,26 @@ def inspect(gds_path, rings_path):
             valid.append(group)
 
     layout, cell = load_cell(gds_path, cell_name)
-    taps = region(layout, cell, TAP)
-    psdm = region(layout, cell, PSDM)
-    nsdm = region(layout, cell, NSDM)
-    nwell = region(layout, cell, NWELL)
+    shapes = {name: region(layout, cell, layer) for name, layer in SHAPES.items()}
+    shapes["types"] = gate_types(shapes)
+    taps, psdm, nsdm, nwell = (shapes[name] for name in ("tap", "psdm", "nsdm", "nwell"))
     rings = {
         "P+": closed_rings(((taps & psdm) - nsdm) - nwell),
         "N+": closed_rings(((taps & nsdm) - psdm) & nwell),
         "tap": closed_rings(taps),
     }
-    l2n, tap = extract(layout, cell)
+    nets = extract(layout, cell)
 
     # a gate left out of every declared group would never be judged
     boxes = [db.DBox(*group["box"]).to_itype(layout.dbu) for group in valid]
-    gates = region(layout, cell, DIFF) & region(layout, cell, POLY)
-    for gate in gates.each():
-        if not any(gate.bbox().inside(box) for box in boxes):
-            where = gate.bbox().to_dtype(layout.dbu).center()
-            failures.append(f"gate at ({where.x:.3f}, {where.y:.3f}) um lies in no declared group")
+    failures.extend(ungrouped_gates(shapes["diff"] & shapes["poly"], boxes, layout.dbu))
 
     passes = []
     for group in valid:
-        passed, failed = judge(group, rings, l2n, tap, layout.dbu)
+        passed, failed = judge(group, rings, shapes, nets, layout.dbu)
         if passed:
             passes.append(passed)
-        else:
-            failures.append(failed)
+        failures.extend(failed)
     return passes, failures
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import subprocess
@@ -6,6 +7,8 @@ from pathlib import Path
 
 import gdstk
 import pytest
+
+from arcgm import cli
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "guard_ring.py"
@@ -29,6 +32,11 @@ LAYERS = {
 BOX = (0.0, 0.0, 4.0, 3.0)
 NEXT_BOX = (10.0, 0.0, 14.0, 3.0)
 FAR_BOX = (30.0, 0.0, 34.0, 3.0)
+BUILT = ["input_pair", "ncascode_array", "pload_array"]
+
+# licon and mcon of the drawn rings
+CUT = 0.17
+CUT_STEP = 0.5
 
 
 # geometry
@@ -43,12 +51,13 @@ def grow(box, margin):
     return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
 
 
-def frame(cell, layer, outer, width, gap=False):
+def frame(cell, layer, outer, width, gap=0.0):
+    """A frame of rectangles, with a gap of the given width at the middle of its bottom side."""
     x0, y0, x1, y1 = outer
     middle = (x0 + x1) / 2
     if gap:
-        rect(cell, layer, x0, y0, middle - 0.5, y0 + width)
-        rect(cell, layer, middle + 0.5, y0, x1, y0 + width)
+        rect(cell, layer, x0, y0, middle - gap / 2, y0 + width)
+        rect(cell, layer, middle + gap / 2, y0, x1, y0 + width)
     else:
         rect(cell, layer, x0, y0, x1, y0 + width)
     rect(cell, layer, x0, y1 - width, x1, y1)
@@ -56,28 +65,60 @@ def frame(cell, layer, outer, width, gap=False):
     rect(cell, layer, x1 - width, y0, x1, y1)
 
 
-def ring(cell, box, implant, net=None, clearance=1.0, gap=False, label_type=5):
+def cut(cell, layer, x, y):
+    half = CUT / 2
+    rect(cell, layer, x - half, y - half, x + half, y + half)
+
+
+def along(outer, step):
+    """Points no more than step apart on the centre line of a 0.5 um ring, corners included."""
+    x0, y0, x1, y1 = grow(outer, -0.25)
+    corners = [(x0, y0), (x1, y0), (x1, y1), (x0, y1), (x0, y0)]
+    points = []
+    for (ax, ay), (bx, by) in zip(corners, corners[1:]):
+        count = math.ceil(max(abs(bx - ax), abs(by - ay)) / step)
+        points += [(ax + (bx - ax) * i / count, ay + (by - ay) * i / count) for i in range(count)]
+    return points
+
+
+def ring(cell, box, implant, net=None, clearance=1.0, gap=False, label_type=5, sparse=(), open_metal=False):
+    """A ring contacted all round, or, for the layers named in sparse, at three spots only."""
     outer = grow(box, clearance + 0.5)
     x0, y0, x1, y1 = outer
-    frame(cell, "tap", outer, 0.5, gap)
+    frame(cell, "tap", outer, 0.5, 1.0 if gap else 0.0)
     frame(cell, implant, grow(outer, 0.125), 0.75)
     frame(cell, "li1", outer, 0.5)
-    frame(cell, "met1", outer, 0.5)
+    # a met1 gap narrow enough to fall between two mcons
+    frame(cell, "met1", outer, 0.5, 0.2 if open_metal else 0.0)
 
-    # contacts at the middle of the top, left and right sides
-    spots = [((x0 + x1) / 2, y1 - 0.25), (x0 + 0.25, (y0 + y1) / 2), (x1 - 0.25, (y0 + y1) / 2)]
-    for x, y in spots:
-        rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    top = ((x0 + x1) / 2, y1 - 0.25)
+    spots = [top, (x0 + 0.25, (y0 + y1) / 2), (x1 - 0.25, (y0 + y1) / 2)]
+    for layer in ("licon", "mcon"):
+        for x, y in spots if layer in sparse else along(outer, CUT_STEP):
+            cut(cell, layer, x, y)
 
     if net:
-        x, y = spots[0]
+        x, y = top
         cell.add(gdstk.Label(net, (x, y), layer=68, texttype=label_type))
         rect(cell, "met1_pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
 
 
-def device(cell, box, nwell=False):
+def transistor(cell, box):
+    x0, y0, x1, y1 = box
     rect(cell, "diff", *box)
+    middle = (x0 + x1) / 2
+    rect(cell, "poly", middle - 0.25, y0 - 0.13, middle + 0.25, y1 + 0.13)
+
+
+def device(cell, box, kind="nmos", nwell=None, gate=True):
+    """A transistor with its implant and, for PMOS unless told otherwise, an n-well reaching past the ring."""
+    if gate:
+        transistor(cell, box)
+    else:
+        rect(cell, "diff", *box)
+    rect(cell, "nsdm" if kind == "nmos" else "psdm", *grow(box, 0.125))
+    if nwell is None:
+        nwell = kind == "pmos"
     if nwell:
         rect(cell, "nwell", *grow(box, 2.5))
 
@@ -138,7 +179,7 @@ def test_intact_p_ring_passes(tmp_path, label_type):
 
 def test_intact_n_ring_in_nwell_passes(tmp_path):
     library, cell = new_layout()
-    device(cell, BOX, nwell=True)
+    device(cell, BOX, "pmos")
     ring(cell, BOX, "nsdm", "vdd")
     result = guard_ring(*save(tmp_path, library, [group("m3", "pmos", "vdd", BOX)]))
     assert passed(result), result.stdout + result.stderr
@@ -171,7 +212,7 @@ def test_ring_with_gap_fails(tmp_path):
 ])
 def test_wrong_ring_type_fails(tmp_path, kind, implant, nwell, expected):
     library, cell = new_layout()
-    device(cell, BOX, nwell=nwell)
+    device(cell, BOX, kind, nwell=nwell)
     ring(cell, BOX, implant, "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", kind, "vss", BOX)]))
     assert failed(result), result.stdout
@@ -208,9 +249,7 @@ def test_unlabelled_ring_fails(tmp_path):
 
 def source_on_ring(cell, gate):
     """A device whose source is tied in li1 to the ring and whose drain is labelled out."""
-    device(cell, BOX)
-    if gate:
-        rect(cell, "poly", 1.8, -0.2, 2.2, 3.2)
+    device(cell, BOX, gate=gate)
     for x in (0.5, 3.5):
         rect(cell, "licon", x - 0.085, 1.415, x + 0.085, 1.585)
     rect(cell, "li1", -1.5, 1.4, 0.7, 1.6)
@@ -337,16 +376,9 @@ def test_check_function_returns_failures(tmp_path, good_gds):
 
 # every gate must belong to a declared group
 
-def transistor(cell, box):
-    x0, y0, x1, y1 = box
-    rect(cell, "diff", *box)
-    middle = (x0 + x1) / 2
-    rect(cell, "poly", middle - 0.25, y0 - 0.13, middle + 0.25, y1 + 0.13)
-
-
 def test_gate_inside_the_declared_group_passes(tmp_path):
     library, cell = new_layout()
-    transistor(cell, (1.0, 0.5, 3.0, 2.5))
+    device(cell, (1.0, 0.5, 3.0, 2.5))
     ring(cell, BOX, "psdm", "vss")
     assert passed(guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)])))
 
@@ -357,9 +389,226 @@ def test_gate_inside_the_declared_group_passes(tmp_path):
 ])
 def test_gate_outside_every_group_fails(stray, tmp_path):
     library, cell = new_layout()
-    transistor(cell, (1.0, 0.5, 3.0, 2.5))
-    transistor(cell, stray)
+    device(cell, (1.0, 0.5, 3.0, 2.5))
+    device(cell, stray)
     ring(cell, BOX, "psdm", "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
     assert not passed(result)
     assert "lies in no declared group" in result.stdout
+
+
+# gate type read from implant and well
+
+def test_pmos_row_in_p_ring_declared_nmos_fails(tmp_path):
+    library, cell = new_layout()
+    device(cell, BOX, "pmos", nwell=False)
+    rect(cell, "nwell", *grow(BOX, 0.5))
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
+    assert "m1 nmos vss: gates in the layout read as pmos but the sidecar says nmos" in result.stdout
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gates_of_both_types_in_one_group_fail(tmp_path, reverse):
+    library, cell = new_layout()
+    kinds = ["nmos", "pmos"][::-1] if reverse else ["nmos", "pmos"]
+    for kind, box in zip(kinds, [(0.0, 0.0, 1.5, 3.0), (2.5, 0.0, 4.0, 3.0)]):
+        device(cell, box, kind, nwell=False)
+        if kind == "pmos":
+            rect(cell, "nwell", *grow(box, 0.5))
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert "read as nmos and pmos but the sidecar says nmos" in result.stdout
+
+
+@pytest.mark.parametrize("implants, nwell", [
+    ((), False),
+    (("nsdm", "psdm"), False),
+    (("nsdm",), True),
+    (("psdm",), False),
+], ids=["no_implant", "both_implants", "nsdm_in_nwell", "psdm_outside_nwell"])
+def test_gate_of_unknown_type_fails(tmp_path, implants, nwell):
+    library, cell = new_layout()
+    transistor(cell, BOX)
+    for implant in implants:
+        rect(cell, implant, *grow(BOX, 0.125))
+    if nwell:
+        rect(cell, "nwell", *grow(BOX, 0.5))
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert "read as unknown but the sidecar says nmos (gate of unknown type at (2.000, 1.500) um)" in result.stdout
+
+
+def test_group_without_a_gate_fails(tmp_path):
+    library, cell = new_layout()
+    device(cell, BOX, gate=False)
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert "m1 nmos vss: no gate in the group's box" in result.stdout
+
+
+@pytest.mark.parametrize("kind, implant, nwell_frame, expected", [
+    ("pmos", "psdm", False, "(only a P+ ring encloses it)"),
+    ("nmos", "nsdm", True, "(only an N+ ring encloses it)"),
+], ids=["p_ring", "n_ring"])
+def test_ring_of_the_other_type_is_named_with_its_article(tmp_path, kind, implant, nwell_frame, expected):
+    library, cell = new_layout()
+    device(cell, BOX, kind, nwell=False)
+    if kind == "pmos":
+        rect(cell, "nwell", *grow(BOX, 0.5))
+    if nwell_frame:
+        frame(cell, "nwell", grow(BOX, 2.5), 1.5)
+    ring(cell, BOX, implant, "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", kind, "vss", BOX)]))
+    assert expected in result.stdout
+
+
+# contacts and metal all round the ring
+
+@pytest.mark.parametrize("sparse, open_metal, expected", [
+    (("licon", "mcon"), False, "P+ ring on vss goes more than 1 um without a licon, first at"),
+    (("mcon",), False, "P+ ring on vss goes more than 1 um without an mcon from its li1 to met1"),
+    ((), True, "P+ ring on vss has no met1 loop closed around the group"),
+], ids=["licon", "mcon", "met1"])
+def test_ring_short_of_contacts_or_metal_fails(tmp_path, sparse, open_metal, expected):
+    library, cell = new_layout()
+    device(cell, BOX)
+    ring(cell, BOX, "psdm", "vss", sparse=sparse, open_metal=open_metal)
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
+    assert expected in result.stdout
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_one_ring_short_of_licons_fails_in_either_order(tmp_path, reverse):
+    library, cell = new_layout()
+    device(cell, BOX)
+    device(cell, NEXT_BOX)
+    ring(cell, BOX, "psdm", "vss")
+    ring(cell, NEXT_BOX, "psdm", "vss", sparse=("licon",))
+    groups = [group("m1", "nmos", "vss", BOX), group("m2", "nmos", "vss", NEXT_BOX)]
+    result = guard_ring(*save(tmp_path, library, groups[::-1] if reverse else groups))
+    assert failed(result), result.stdout
+    assert "m2 nmos vss: P+ ring on vss goes more than 1 um without a licon" in result.stdout
+
+
+@pytest.mark.parametrize("sparse_clearance", [1.0, 3.0])
+def test_nested_rings_pass_when_either_is_contacted(tmp_path, sparse_clearance):
+    library, cell = new_layout()
+    device(cell, BOX)
+    for clearance in (1.0, 3.0):
+        sparse = ("licon", "mcon") if clearance == sparse_clearance else ()
+        ring(cell, BOX, "psdm", "vss", clearance=clearance, sparse=sparse)
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert passed(result), result.stdout + result.stderr
+
+
+# the group's own diffusion and poly stay inside the ring
+
+@pytest.mark.parametrize("layer, box, expected", [
+    ("diff", (3.5, 1.0, 6.0, 2.0), "diff at (5.500, 1.500) um lies outside the hole of the P+ ring"),
+    ("poly", (1.75, 3.0, 2.25, 5.0), "poly at (2.000, 4.500) um lies outside the hole of the P+ ring"),
+], ids=["diff", "poly"])
+def test_ring_across_the_group_fails(tmp_path, layer, box, expected):
+    library, cell = new_layout()
+    device(cell, BOX)
+    rect(cell, layer, *box)
+    ring(cell, BOX, "psdm", "vss")
+    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert expected in result.stdout
+
+
+# damaged copies of the built cells
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("built")
+    sizing = ROOT / "designs" / "telescopic_ota" / "sizing.toml"
+    assert cli.main(["layout", *BUILT, "--sizing", str(sizing), "--out", str(folder)]) == 0
+    return folder
+
+
+def built_copy(built, tmp_path, name):
+    for suffix in (".gds", ".rings.json"):
+        shutil.copy(built / f"{name}{suffix}", tmp_path)
+    return tmp_path / f"{name}.gds", tmp_path / f"{name}.rings.json"
+
+
+def damage(gds, change):
+    library = gdstk.read_gds(str(gds))
+    (top,) = library.top_level()
+    change(top)
+    library.write_gds(str(gds))
+
+
+def on_layer(cell, layer):
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_built_cell_passes(built, tmp_path, name):
+    result = guard_ring(*built_copy(built, tmp_path, name))
+    assert passed(result), result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_built_ring_with_one_licon_left_fails(built, tmp_path, name):
+    gds, rings = built_copy(built, tmp_path, name)
+    x0, y0, x1, y1 = json.loads(rings.read_text())["groups"][0]["box"]
+
+    def outside_group(polygon):
+        (a, b), (c, d) = polygon.bounding_box()
+        return c <= x0 or a >= x1 or d <= y0 or b >= y1
+
+    damage(gds, lambda cell: cell.remove(*[p for p in on_layer(cell, "licon") if outside_group(p)][1:]))
+    assert "goes more than 1 um without a licon" in guard_ring(gds, rings).stdout
+
+
+def strip(polygon, outer, place):
+    """A 5 nm strip of one side of the ring's tap, along its outer edge or its centre line."""
+    (a, b), (c, d) = polygon.bounding_box()
+    x0, y0, x1, y1 = outer
+    if c - a > d - b:
+        if place == "middle":
+            b = round((b + d) / 2, 3)
+        elif math.isclose(b, y0):
+            b = y0
+        else:
+            b = y1 - 0.005
+        d = b + 0.005
+    else:
+        if place == "middle":
+            a = round((a + c) / 2, 3)
+        elif math.isclose(a, x0):
+            a = x0
+        else:
+            a = x1 - 0.005
+        c = a + 0.005
+    number, datatype = LAYERS["tap"]
+    return gdstk.rectangle((a, b), (c, d), layer=number, datatype=datatype)
+
+
+def cut_tap_to_strips(cell, place):
+    taps = on_layer(cell, "tap")
+    corners = [corner for polygon in taps for corner in polygon.bounding_box()]
+    outer = (min(x for x, _ in corners), min(y for _, y in corners),
+             max(x for x, _ in corners), max(y for _, y in corners))
+    cell.remove(*taps)
+    cell.add(*[strip(polygon, outer, place) for polygon in taps])
+
+
+@pytest.mark.parametrize("place", ["outer", "middle"])
+@pytest.mark.parametrize("name", BUILT)
+def test_built_ring_cut_to_a_strip_fails(built, tmp_path, name, place):
+    gds, rings = built_copy(built, tmp_path, name)
+    damage(gds, lambda cell: cut_tap_to_strips(cell, place))
+    assert "goes more than 1 um without a licon" in guard_ring(gds, rings).stdout
+
+
+def test_built_pmos_group_declared_nmos_fails(built, tmp_path):
+    gds, rings = built_copy(built, tmp_path, "pload_array")
+    data = json.loads(rings.read_text())
+    data["groups"][0]["kind"] = "nmos"
+    rings.write_text(json.dumps(data))
+    assert "m3_m4 nmos vdd: gates in the layout read as pmos but the sidecar says nmos" in guard_ring(gds, rings).stdout

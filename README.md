@@ -40,7 +40,14 @@ The cells' figures from `signoff run` at commit 1b42f27, with the committed sizi
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.73 fF to `outp` and 2.61 fF to `outn` (read from the extracted netlist of the same run), so the two Cc differ by about 0.2 percent through wiring. A single met3 sheet under the Cc units gave 4.26 and 3.66 fF in a trial run that was not committed.
 
-Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling. The check traces each ring's net through the layout's own connectivity, with the diffusion cut under every gate, so a ring on the sources' net (the loads' `vdd`) is told apart from one shorted to a drain. `cmfb_caps` holds no device in the substrate and has no ring.
+Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling. For each group that the generator declares in the cell's rings.json, the check requires:
+
+- every gate in the group to read, from its implant and well, as the type that the group declares (nsdm outside the n-well for NMOS, psdm inside it for PMOS),
+- a closed ring of the matching tap (P+ in the substrate, N+ in the n-well) whose hole holds all of the group's diffusion and poly,
+- no stretch of the ring's tap longer than 1 um without a licon, nor of its li1 without an mcon to met1, and a met1 loop closed around the group, because a ring collects carriers only near its contacts,
+- the ring on the group's net, traced through the layout's own connectivity with the diffusion cut under every gate, so a ring on the sources' net (the loads' `vdd`) is told apart from one shorted to a drain.
+
+`cmfb_caps` holds no device in the substrate and has no ring.
 
 The internal nodes between M4 and M3 are `yp` and `yn`. They are joined across the two rows of `pload_array` by met1 at its sides and carry no label. The CMFB capacitor nodes are named by plate: `csp_top` is the top plate of Cs on the `outp` side, which the switches take to `vcm` in phase 1 and to `outp` in phase 2, and `csp_bottom` is its bottom plate, taken to `vbref` and then to `cmfb`.
 
@@ -50,7 +57,9 @@ A MOS row is built from diffusion islands with vertical poly fingers. Every sour
 
 The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outp` and `outn`, mirrored about the centre, and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The units are 1.8 um apart, which leaves room for a via2 tab on a bottom plate while keeping unrelated met3 1.34 um from every capm (capm.11 as Magic checks it). A ring of dummy units, each with its top plate tied to its bottom plate, surrounds the core. Top plates are connected in met4 and leave through the gaps of the dummy ring to bus bands above and below the array, with met3 only where it can keep that distance. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
-`arcgm footprint` returns the bounding-box area of a cell without writing a GDS, drawn by the same code that writes it.
+The rows set the smallest device that can be drawn. Every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. The sizing reader refuses anything smaller with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes. M5 is drawn by no cell yet and is held only to the kit's 0.42 um and 0.15 um.
+
+`arcgm footprint` prints the bounding-box area of a cell in um2 without writing a GDS, drawn by the same code that writes it. The value is exact (the box is in whole nm), so it can be compared digit for digit with the area figure of `signoff run`. A run of `arcgm netlist` or `arcgm layout` that refuses its input removes the views of every cell it was asked for, so no view from an earlier sizing file is left to stand in.
 
 ## Repository
 
