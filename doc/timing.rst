@@ -25,15 +25,17 @@ covers ``make test`` (build, pytest, ``signoff run`` and the guard-ring check).
      - 1b42f27
    * - ``.ci/run``
      - 2
-     - 46 s
-     - 1b42f27
+     - 60 s
+     - 3b04349
 
-At this commit the layout cells are ``input_pair``, ``ncascode_array``,
+At 3b04349 the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
 ``signoff run`` spends its time in DRC, LVS, extraction and the four faults.
-The pytest share of ``.ci/run`` is 12 s, of which about 4 s is the one ngspice
-run that holds the unit capacitor against the kit's model. The LUT decks,
-the sizing flow, the benches and the prediction comparison are not measured
-yet. The architecture plan, section Time budget, expects them to bring a
+The pytest share of ``.ci/run`` is 21 s. About 4 s of it is the one ngspice run
+that holds the unit capacitor against the kit's model, and 15 s is the
+guard-ring tests on their own, which run KLayout once a case and build and
+damage copies of the three ringed cells (timed apart on the same two cores).
+The LUT decks, the sizing flow, the benches and the prediction comparison are
+not measured yet. The architecture plan, section Time budget, expects them to bring a
 two-core run to about 32 minutes, and the table will be renewed as each step
 lands.
