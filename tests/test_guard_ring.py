@@ -419,6 +419,7 @@ def test_gates_of_both_types_in_one_group_fail(tmp_path, reverse):
             rect(cell, "nwell", *grow(box, 0.5))
     ring(cell, BOX, "psdm", "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
     assert "read as nmos and pmos but the sidecar says nmos" in result.stdout
 
 
@@ -437,6 +438,7 @@ def test_gate_of_unknown_type_fails(tmp_path, implants, nwell):
         rect(cell, "nwell", *grow(BOX, 0.5))
     ring(cell, BOX, "psdm", "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
     assert "read as unknown but the sidecar says nmos (gate of unknown type at (2.000, 1.500) um)" in result.stdout
 
 
@@ -445,6 +447,7 @@ def test_group_without_a_gate_fails(tmp_path):
     device(cell, BOX, gate=False)
     ring(cell, BOX, "psdm", "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
     assert "m1 nmos vss: no gate in the group's box" in result.stdout
 
 
@@ -461,6 +464,7 @@ def test_ring_of_the_other_type_is_named_with_its_article(tmp_path, kind, implan
         frame(cell, "nwell", grow(BOX, 2.5), 1.5)
     ring(cell, BOX, implant, "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", kind, "vss", BOX)]))
+    assert failed(result), result.stdout
     assert expected in result.stdout
 
 
@@ -516,6 +520,7 @@ def test_ring_across_the_group_fails(tmp_path, layer, box, expected):
     rect(cell, layer, *box)
     ring(cell, BOX, "psdm", "vss")
     result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    assert failed(result), result.stdout
     assert expected in result.stdout
 
 
@@ -562,7 +567,9 @@ def test_built_ring_with_one_licon_left_fails(built, tmp_path, name):
         return c <= x0 or a >= x1 or d <= y0 or b >= y1
 
     damage(gds, lambda cell: cell.remove(*[p for p in on_layer(cell, "licon") if outside_group(p)][1:]))
-    assert "goes more than 1 um without a licon" in guard_ring(gds, rings).stdout
+    result = guard_ring(gds, rings)
+    assert failed(result), result.stdout
+    assert "goes more than 1 um without a licon" in result.stdout
 
 
 def strip(polygon, outer, place):
@@ -603,7 +610,9 @@ def cut_tap_to_strips(cell, place):
 def test_built_ring_cut_to_a_strip_fails(built, tmp_path, name, place):
     gds, rings = built_copy(built, tmp_path, name)
     damage(gds, lambda cell: cut_tap_to_strips(cell, place))
-    assert "goes more than 1 um without a licon" in guard_ring(gds, rings).stdout
+    result = guard_ring(gds, rings)
+    assert failed(result), result.stdout
+    assert "goes more than 1 um without a licon" in result.stdout
 
 
 def test_built_pmos_group_declared_nmos_fails(built, tmp_path):
@@ -611,4 +620,6 @@ def test_built_pmos_group_declared_nmos_fails(built, tmp_path):
     data = json.loads(rings.read_text())
     data["groups"][0]["kind"] = "nmos"
     rings.write_text(json.dumps(data))
-    assert "m3_m4 nmos vdd: gates in the layout read as pmos but the sidecar says nmos" in guard_ring(gds, rings).stdout
+    result = guard_ring(gds, rings)
+    assert failed(result), result.stdout
+    assert "m3_m4 nmos vdd: gates in the layout read as pmos but the sidecar says nmos" in result.stdout
