@@ -107,33 +107,43 @@ def device(sizing, name):
     for key in ("model", "w", "l", "fingers"):
         if key not in table:
             raise SizingError(f"device {name}: {key} is missing")
-    model = table["model"]
+
+    model, fingers = table["model"], table["fingers"]
     limits = DEVICE_LIMITS.get(model) if isinstance(model, str) else None
     if limits is None:
         raise SizingError(f"device {name}: model = {model!r} is not one the generator draws")
-    fingers = table["fingers"]
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise SizingError(f"device {name}: fingers = {fingers!r} must be a whole number of at least 1")
-    role = ROLES.get(name)
-    kind, multiple = (role.kind, role.multiple) if role else (limits["type"], 1)
-    if limits["type"] != kind:
-        article = "an NMOS" if kind == "n" else "a PMOS"
-        raise SizingError(f"device {name}: model {model} is not {article}")
-    if fingers % multiple:
-        raise SizingError(f"device {name}: fingers = {fingers} must be a multiple of {multiple} for its common-centroid rows")
+    _check_role(name, model, limits["type"], fingers)
+
     w = _nm(f"device {name}", "w", table["w"])
     l = _nm(f"device {name}", "l", table["l"])
     if w % fingers or (w // fingers) % GRID:
         raise SizingError(f"device {name}: w = {table['w']} um does not split into {fingers} fingers on the {GRID} nm grid")
-    if w // fingers < limits["w_min"]:
-        raise SizingError(
-            f"device {name}: finger width {w / fingers / 1000:g} um is under the "
-            f"{limits['w_min'] / 1000:g} um minimum of {model}"
-        )
-    if l < limits["l_min"]:
-        raise SizingError(f"device {name}: l = {table['l']} um is under the {limits['l_min'] / 1000:g} um minimum of {model}")
+    _check_kit(name, model, limits, w // fingers, l)
     _check_drawn(name, w // fingers, l)
     return Device(name, model, w, l, fingers)
+
+
+def _check_role(name, model, kind, fingers):
+    role = ROLES.get(name)
+    if role is None:
+        return
+    if kind != role.kind:
+        article = "an NMOS" if role.kind == "n" else "a PMOS"
+        raise SizingError(f"device {name}: model {model} is not {article}")
+    if fingers % role.multiple:
+        raise SizingError(f"device {name}: fingers = {fingers} must be a multiple of {role.multiple} for its common-centroid rows")
+
+
+def _check_kit(name, model, limits, finger_width, length):
+    if finger_width < limits["w_min"]:
+        raise SizingError(
+            f"device {name}: finger width {finger_width / 1000:g} um is under the "
+            f"{limits['w_min'] / 1000:g} um minimum of {model}"
+        )
+    if length < limits["l_min"]:
+        raise SizingError(f"device {name}: l = {length / 1000:g} um is under the {limits['l_min'] / 1000:g} um minimum of {model}")
 
 
 def _check_drawn(name, finger_width, length):

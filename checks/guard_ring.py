@@ -8,30 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-TAP = (65, 44)
-PSDM = (94, 20)
-NSDM = (93, 44)
-NWELL = (64, 20)
-DIFF = (65, 20)
-POLY = (66, 20)
-LICON = (66, 44)
-LI1 = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-SHAPES = {
-    "tap": TAP, "psdm": PSDM, "nsdm": NSDM, "nwell": NWELL, "diff": DIFF, "poly": POLY,
-    "licon": LICON, "li1": LI1, "mcon": MCON, "met1": MET1,
-}
-
-# Longest stretch of ring tap allowed without a contact, in um. A ring collects
-# carriers only near its contacts. The generator places them at 0.34 um, so 1 um
-# lets a dropped contact or two pass but not a ring tied down at a few spots.
-CONTACT_PITCH = 1.0
-
-# conductors and the cuts between them
-CONDUCTORS = {
+LAYERS = {
+    "nwell": (64, 20),
     "diff": (65, 20),
-    "tap": TAP,
+    "tap": (65, 44),
     "poly": (66, 20),
     "licon": (66, 44),
     "li1": (67, 20),
@@ -41,7 +21,18 @@ CONDUCTORS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
 }
+SHAPES = ("tap", "psdm", "nsdm", "nwell", "diff", "poly", "licon", "li1", "mcon", "met1")
+
+# Longest stretch of ring tap allowed without a contact, in um. A ring collects
+# carriers only near its contacts. The generator places them at 0.34 um, so 1 um
+# lets a dropped contact or two pass but not a ring tied down at a few spots.
+CONTACT_PITCH = 1.0
+
+# conductors and the cuts between them
+CONDUCTORS = ("diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
 CONNECTIONS = [
     ("diff", "licon"),
     ("tap", "licon"),
@@ -189,8 +180,8 @@ def where(polygon, dbu):
 def extract(layout, cell):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {
-        name: l2n.make_polygon_layer(layout.layer(*layer), name)
-        for name, layer in CONDUCTORS.items()
+        name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
+        for name in CONDUCTORS
     }
     # A gate cuts its diffusion in two. Without the cut, a ring on the sources' net reaches the drains.
     layers["diff"] = layers["diff"] - layers["poly"]
@@ -376,7 +367,7 @@ def inspect(gds_path, rings_path):
             valid.append(group)
 
     layout, cell = load_cell(gds_path, cell_name)
-    shapes = {name: region(layout, cell, layer) for name, layer in SHAPES.items()}
+    shapes = {name: region(layout, cell, LAYERS[name]) for name in SHAPES}
     shapes["types"] = gate_types(shapes)
     taps, psdm, nsdm, nwell = (shapes[name] for name in ("tap", "psdm", "nsdm", "nwell"))
     rings = {

@@ -82,11 +82,11 @@ def gds_area_nm2(path):
 
 
 @pytest.mark.parametrize("cell", ["input_pair", "cmfb_caps"])
-def test_footprint_prints_the_exact_area(cell, tmp_path, capsys):
+def test_footprint_prints_the_exact_area(cell, sizing, tmp_path, capsys):
     status, output = run(capsys, "footprint", cell, "--sizing", SIZING)
     assert status == 0
     name, value, unit = output.out.split()
-    gds = layout.write(cell, layout_sizing(), tmp_path)
+    gds = layout.write(cell, sizing, tmp_path)
     assert (name, unit) == (cell, "um2")
     assert Decimal(value) == Decimal(gds_area_nm2(gds)) / 1000000
 
@@ -101,8 +101,3 @@ def test_footprint_against_hand_calculation(capsys):
     assert status == 0
     assert output.out.split()[1] == f"{(width * height).normalize():f}"
 
-
-def layout_sizing():
-    from arcgm import sizing as sizing_file
-
-    return sizing_file.load(SIZING)

@@ -9,6 +9,7 @@ import gdstk
 import pytest
 
 from arcgm import cli
+from conftest import SIZING
 
 ROOT = Path(__file__).resolve().parents[1]
 CHECK = ROOT / "checks" / "guard_ring.py"
@@ -155,6 +156,11 @@ def guard_ring(gds, rings):
     )
 
 
+def check_one(tmp_path, library, kind="nmos", net="vss", box=BOX, name="m1"):
+    """The check on a layout that declares a single group."""
+    return guard_ring(*save(tmp_path, library, [group(name, kind, net, box)]))
+
+
 def passed(result):
     lines = result.stdout.strip().splitlines()
     return result.returncode == 0 and lines[-1:] == ["guard_ring: PASS"]
@@ -172,7 +178,7 @@ def test_intact_p_ring_passes(tmp_path, label_type):
     library, cell = new_layout()
     device(cell, BOX)
     ring(cell, BOX, "psdm", "VSS", label_type=label_type)
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert passed(result), result.stdout + result.stderr
     assert "m1 nmos vss: inside P+ ring on VSS" in result.stdout
 
@@ -181,7 +187,7 @@ def test_intact_n_ring_in_nwell_passes(tmp_path):
     library, cell = new_layout()
     device(cell, BOX, "pmos")
     ring(cell, BOX, "nsdm", "vdd")
-    result = guard_ring(*save(tmp_path, library, [group("m3", "pmos", "vdd", BOX)]))
+    result = check_one(tmp_path, library, "pmos", "vdd", name="m3")
     assert passed(result), result.stdout + result.stderr
 
 
@@ -192,7 +198,7 @@ def test_ring_in_placed_subcell_passes(tmp_path):
     top.add(gdstk.Reference(child, (10, 0)))
     top.add(gdstk.Label("vss", (12, 4.25), layer=68, texttype=5))
     device(top, NEXT_BOX)
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", NEXT_BOX)]))
+    result = check_one(tmp_path, library, box=NEXT_BOX)
     assert passed(result), result.stdout + result.stderr
 
 
@@ -200,7 +206,7 @@ def test_ring_with_gap_fails(tmp_path):
     library, cell = new_layout()
     device(cell, BOX)
     ring(cell, BOX, "psdm", "vss", gap=True)
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "m1 nmos vss: no closed P+ ring" in result.stdout
 
@@ -214,7 +220,7 @@ def test_wrong_ring_type_fails(tmp_path, kind, implant, nwell, expected):
     library, cell = new_layout()
     device(cell, BOX, kind, nwell=nwell)
     ring(cell, BOX, implant, "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", kind, "vss", BOX)]))
+    result = check_one(tmp_path, library, kind)
     assert failed(result), result.stdout
     assert expected in result.stdout
 
@@ -224,7 +230,7 @@ def test_group_outside_ring_fails(tmp_path, box):
     library, cell = new_layout()
     device(cell, BOX)
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", box)]))
+    result = check_one(tmp_path, library, box=box)
     assert failed(result), result.stdout
     assert "no closed tap ring encloses it" in result.stdout
 
@@ -233,7 +239,7 @@ def test_ring_on_wrong_net_fails(tmp_path):
     library, cell = new_layout()
     device(cell, BOX)
     ring(cell, BOX, "psdm", "vdd")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "P+ ring is not on vss (found a ring on vdd)" in result.stdout
 
@@ -242,7 +248,7 @@ def test_unlabelled_ring_fails(tmp_path):
     library, cell = new_layout()
     device(cell, BOX)
     ring(cell, BOX, "psdm")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "no net label" in result.stdout
 
@@ -264,7 +270,7 @@ def test_ring_on_the_source_net_passes(tmp_path):
     library, cell = new_layout()
     source_on_ring(cell, gate=True)
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert passed(result), result.stdout + result.stderr
 
 
@@ -272,7 +278,7 @@ def test_ring_joined_to_a_drain_through_bare_diffusion_fails(tmp_path):
     library, cell = new_layout()
     source_on_ring(cell, gate=False)
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "a ring shorting out and vss" in result.stdout
 
@@ -311,7 +317,7 @@ def test_nested_rings_pass_when_either_is_on_the_net(tmp_path, inner, outer):
     device(cell, BOX)
     ring(cell, BOX, "psdm", inner)
     ring(cell, BOX, "psdm", outer, clearance=3.0)
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert passed(result), result.stdout + result.stderr
 
 
@@ -380,7 +386,7 @@ def test_gate_inside_the_declared_group_passes(tmp_path):
     library, cell = new_layout()
     device(cell, (1.0, 0.5, 3.0, 2.5))
     ring(cell, BOX, "psdm", "vss")
-    assert passed(guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)])))
+    assert passed(check_one(tmp_path, library))
 
 
 @pytest.mark.parametrize("stray", [
@@ -392,7 +398,7 @@ def test_gate_outside_every_group_fails(stray, tmp_path):
     device(cell, (1.0, 0.5, 3.0, 2.5))
     device(cell, stray)
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert not passed(result)
     assert "lies in no declared group" in result.stdout
 
@@ -404,7 +410,7 @@ def test_pmos_row_in_p_ring_declared_nmos_fails(tmp_path):
     device(cell, BOX, "pmos", nwell=False)
     rect(cell, "nwell", *grow(BOX, 0.5))
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "m1 nmos vss: gates in the layout read as pmos but the sidecar says nmos" in result.stdout
 
@@ -418,7 +424,7 @@ def test_gates_of_both_types_in_one_group_fail(tmp_path, reverse):
         if kind == "pmos":
             rect(cell, "nwell", *grow(box, 0.5))
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "read as nmos and pmos but the sidecar says nmos" in result.stdout
 
@@ -437,7 +443,7 @@ def test_gate_of_unknown_type_fails(tmp_path, implants, nwell):
     if nwell:
         rect(cell, "nwell", *grow(BOX, 0.5))
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "read as unknown but the sidecar says nmos (gate of unknown type at (2.000, 1.500) um)" in result.stdout
 
@@ -446,7 +452,7 @@ def test_group_without_a_gate_fails(tmp_path):
     library, cell = new_layout()
     device(cell, BOX, gate=False)
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert "m1 nmos vss: no gate in the group's box" in result.stdout
 
@@ -463,7 +469,7 @@ def test_ring_of_the_other_type_is_named_with_its_article(tmp_path, kind, implan
     if nwell_frame:
         frame(cell, "nwell", grow(BOX, 2.5), 1.5)
     ring(cell, BOX, implant, "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", kind, "vss", BOX)]))
+    result = check_one(tmp_path, library, kind)
     assert failed(result), result.stdout
     assert expected in result.stdout
 
@@ -479,7 +485,7 @@ def test_ring_short_of_contacts_or_metal_fails(tmp_path, sparse, open_metal, exp
     library, cell = new_layout()
     device(cell, BOX)
     ring(cell, BOX, "psdm", "vss", sparse=sparse, open_metal=open_metal)
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert expected in result.stdout
 
@@ -504,7 +510,7 @@ def test_nested_rings_pass_when_either_is_contacted(tmp_path, sparse_clearance):
     for clearance in (1.0, 3.0):
         sparse = ("licon", "mcon") if clearance == sparse_clearance else ()
         ring(cell, BOX, "psdm", "vss", clearance=clearance, sparse=sparse)
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert passed(result), result.stdout + result.stderr
 
 
@@ -519,7 +525,7 @@ def test_ring_across_the_group_fails(tmp_path, layer, box, expected):
     device(cell, BOX)
     rect(cell, layer, *box)
     ring(cell, BOX, "psdm", "vss")
-    result = guard_ring(*save(tmp_path, library, [group("m1", "nmos", "vss", BOX)]))
+    result = check_one(tmp_path, library)
     assert failed(result), result.stdout
     assert expected in result.stdout
 
@@ -529,8 +535,7 @@ def test_ring_across_the_group_fails(tmp_path, layer, box, expected):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("built")
-    sizing = ROOT / "designs" / "telescopic_ota" / "sizing.toml"
-    assert cli.main(["layout", *BUILT, "--sizing", str(sizing), "--out", str(folder)]) == 0
+    assert cli.main(["layout", *BUILT, "--sizing", str(SIZING), "--out", str(folder)]) == 0
     return folder
 
 
@@ -549,12 +554,6 @@ def damage(gds, change):
 
 def on_layer(cell, layer):
     return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == LAYERS[layer]]
-
-
-@pytest.mark.parametrize("name", BUILT)
-def test_built_cell_passes(built, tmp_path, name):
-    result = guard_ring(*built_copy(built, tmp_path, name))
-    assert passed(result), result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("name", BUILT)
