@@ -5,10 +5,21 @@ CELLS = input_pair ncascode_array pload_array cmfb_caps
 RING_CELLS = input_pair ncascode_array pload_array
 SIZING = designs/telescopic_ota/sizing.toml
 GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
+LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2) arcgm/layout/roles.py arcgm/layout/mos.py
+CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
-.PHONY: all netlists layouts test unit signoff check-rings clean
+.PHONY: all lut netlists layouts test unit signoff check-rings clean
 
-all: netlists layouts
+all: lut netlists layouts
+
+# 45 sweep decks and the mismatch deck, one ngspice run per core (arcgm lut -j N to change)
+lut: build/lut/.built $(CHARTS)
+
+build/lut/.built: $(LUT_SOURCES) | $(VENV)/.installed
+	$(ARCGM) lut
+
+$(CHARTS) &: build/lut/.built
+	$(ARCGM) lut --plot
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -44,4 +55,4 @@ check-rings:
 	done
 
 clean:
-	rm -rf build/netlist build/gds build/signoff build/extracted
+	rm -rf build/netlist build/gds build/lut build/signoff build/extracted

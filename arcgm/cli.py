@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import layout, netlist
+from .lut import command as lut_command
 from . import sizing as sizing_file
 from .layout.drawing import LayoutError
 
@@ -26,6 +27,13 @@ def parse(argv):
     command = commands.add_parser("footprint")
     command.add_argument("cells", nargs="*", default=sorted(layout.CELLS))
     command.add_argument("--sizing", default=str(sizing_file.DEFAULT_SIZING))
+    command = commands.add_parser("lut")
+    command.add_argument("--out", default="build/lut")
+    command.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: the cores we may use)")
+    command.add_argument("--device", action="append", help="sweep only this device (repeatable)")
+    command.add_argument("--corner", action="append", help="sweep only this corner (repeatable)")
+    command.add_argument("--temperature", action="append", type=int, help="sweep only this temperature in C (repeatable)")
+    command.add_argument("--plot", action="store_true", help="draw the gm/ID charts from the built tables")
     return parser.parse_args(argv)
 
 
@@ -71,6 +79,13 @@ def write_views(arguments, sizing):
 
 def main(argv=None):
     arguments = parse(argv)
+    if arguments.command == "lut":
+        try:
+            folder = out_folder(arguments.out)
+        except OutputError as error:
+            print(f"arcgm lut: {error}", file=sys.stderr)
+            return 1
+        return lut_command.main(arguments, folder)
     try:
         sizing = sizing_file.load(arguments.sizing)
         if arguments.command == "footprint":

@@ -22,3 +22,14 @@ def python_exe():
     path = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     assert shutil.which(path), f"PYTHON_EXE {path} is not there, so the KLayout checks can't run"
     return path
+
+
+LUT = ROOT / "build" / "lut"
+
+
+@pytest.fixture
+def lut_folder():
+    """The tables that `make lut` builds; tests that read them fail, not skip, when they are missing."""
+    stamp = LUT / ".built"
+    assert stamp.is_file(), f"{stamp} is missing: run make lut before these tests"
+    return LUT

@@ -12,6 +12,11 @@ class Role:
     tracks: tuple = ()     # source and drain nets over its row, bottom to top
 
 
+# Every row draws its fingers at this width, so a device is sized by its finger count alone
+# and the lookup tables, swept at this width, scale exactly with it. 3 um sits on a bin edge
+# of the kit's models, which is harmless because the continuous models agree there.
+UNIT_FINGER_WIDTH = 3000   # nm
+
 # m5 is drawn by no cell yet, so only the kit's own minimum applies to it
 ROLES = {
     "m1": Role("n", 4, ("xp", "tail", "xn")),

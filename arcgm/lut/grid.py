@@ -1,0 +1,69 @@
+"""Devices, corners and bias axes of the lookup tables."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ..layout.mos import MIN_GATE_LENGTH
+from ..layout.roles import UNIT_FINGER_WIDTH
+
+
+class LutError(Exception):
+    pass
+
+
+DEVICES = {"nfet_01v8_lvt": "n", "nfet_01v8": "n", "pfet_01v8": "p"}
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-40, 27, 125)
+
+WIDTH_UM = UNIT_FINGER_WIDTH / 1000
+LENGTHS_UM = (MIN_GATE_LENGTH / 1000, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
+
+# magnitudes, applied with the opposite sign in a PMOS deck
+VGS = np.round(np.arange(0, 91) * 0.02, 3)
+VDS = np.round(np.arange(1, 37) * 0.05, 3)
+VSB = np.round(np.arange(0, 7) * 0.2, 3)
+
+# ngspice's BSIM4 leaves the overlap out of cgg, cgs and cgd, so cgso and cgdo are kept beside them
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "vth")
+
+
+@dataclass(frozen=True)
+class Job:
+    device: str
+    corner: str
+    temperature: int
+
+    @property
+    def name(self):
+        return f"{self.device}_{self.corner}_{temperature_tag(self.temperature)}"
+
+    @property
+    def kit_model(self):
+        return f"sky130_fd_pr__{self.device}"
+
+    @property
+    def polarity(self):
+        return DEVICES[self.device]
+
+
+def temperature_tag(temperature):
+    return f"m{-temperature}" if temperature < 0 else str(temperature)
+
+
+def check_choice(axis, value, allowed):
+    if value not in allowed:
+        listed = ", ".join(str(item) for item in allowed)
+        raise LutError(f"{axis} {value} is not one of the tables' {axis}s ({listed})")
+    return value
+
+
+def job(device, corner, temperature):
+    check_choice("device", device, DEVICES)
+    check_choice("corner", corner, CORNERS)
+    check_choice("temperature", temperature, TEMPERATURES)
+    return Job(device, corner, temperature)
+
+
+def jobs(devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES):
+    return [job(device, corner, temperature) for device in devices for corner in corners for temperature in temperatures]

@@ -1,0 +1,351 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from arcgm import cli
+from arcgm.layout.mos import MIN_GATE_LENGTH
+from arcgm.layout.roles import ROLES, UNIT_FINGER_WIDTH, drawn_minimum
+from arcgm.lut import build, decks, grid, ngspice, table
+from arcgm.lut.grid import LutError
+from conftest import CASES
+
+LUT_CASES = CASES / "lut"
+JOB = grid.job("nfet_01v8", "tt", 27)
+
+
+# raw files
+
+def raw_bytes(plots):
+    blob = b""
+    for name, variables, data in plots:
+        lines = ["Title: test", f"Plotname: {name}", "Flags: real", f"No. Variables: {len(variables)}",
+                 f"No. Points: {len(data)}", "Variables:"]
+        lines += [f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(variables)]
+        blob += ("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(data, dtype="<f8").tobytes()
+    return blob
+
+
+def test_raw_file_gives_every_plot(tmp_path):
+    path = tmp_path / "two.raw"
+    path.write_bytes(raw_bytes([("first", ["v(a)", "v(b)"], [[1, 2], [3, 4], [5, 6]]),
+                                ("second", ["v(a)"], [[7]])]))
+    plots = ngspice.read_raw(path)
+    assert [plot.name for plot in plots] == ["first", "second"]
+    assert plots[0].column("v(b)").tolist() == [2, 4, 6]
+    assert plots[1].column("v(a)").tolist() == [7]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda blob: blob[:-8], "truncated"),
+    (lambda blob: blob[:blob.index(b"Binary:")], "ends inside a header"),
+    (lambda blob: blob.replace(b"Flags: real", b"Flags: complex"), "only real"),
+    (lambda blob: blob.replace(b"No. Variables: 2", b"No. Variables: 3"), "declares 3"),
+    (lambda blob: blob.replace(b"No. Points: 3", b"No. Points: many"), "No. Points"),
+    (lambda blob: blob.replace(b"Plotname: first", b"Plotname first"), "garbled header"),
+    (lambda blob: b"", "holds no plot"),
+])
+def test_damaged_raw_file_fails(tmp_path, damage, message):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(damage(raw_bytes([("first", ["v(a)", "v(b)"], [[1, 2], [3, 4], [5, 6]])])))
+    with pytest.raises(LutError, match=message):
+        ngspice.read_raw(path)
+
+
+def test_missing_raw_file_and_vector_fail(tmp_path):
+    with pytest.raises(LutError, match="not there"):
+        ngspice.read_raw(tmp_path / "none.raw")
+    path = tmp_path / "one.raw"
+    path.write_bytes(raw_bytes([("first", ["v(a)"], [[1]])]))
+    with pytest.raises(LutError, match="no vector v\\(b\\)"):
+        ngspice.read_raw(path)[0].column("v(b)")
+
+
+# ngspice runs and table files
+
+@pytest.mark.parametrize("case, message", [
+    ("unknown_device.spice", "unknown subckt"),
+    ("missing_vector.spice", "nosuchnode"),
+    ("wrong_sweep.spice", "plots, expected one"),
+])
+def test_failed_deck_writes_no_table(tmp_path, case, message):
+    out = tmp_path / "out"
+    out.mkdir()
+    stale = build.table_path(out, JOB)
+    stale.write_bytes(b"an older table")
+    with pytest.raises(LutError, match=message):
+        build.sweep_table(JOB, (LUT_CASES / case).read_text(), tmp_path / "run", out)
+    assert list(out.iterdir()) == []
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LutError, match="ngspice is not on PATH"):
+        ngspice.run("* empty\n.end\n", tmp_path / "run")
+
+
+def test_deck_sweeps_the_generator_finger(monkeypatch):
+    deck = decks.sweep(JOB)
+    widths = set(re.findall(r" w=(\S+) ", deck))
+    lengths = re.findall(r" l=(\S+) ", deck)
+    assert widths == {f"{UNIT_FINGER_WIDTH / 1000:g}"}
+    assert float(lengths[0]) * 1000 == MIN_GATE_LENGTH
+    assert len(lengths) == len(grid.LENGTHS_UM) == 12 and float(lengths[-1]) == 4.0
+
+
+def test_unit_finger_fits_every_drawn_role():
+    for name in ROLES:
+        minimum = drawn_minimum(name)
+        if minimum is not None:
+            assert UNIT_FINGER_WIDTH >= minimum[0], name
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(LutError, match="PDK_ROOT"):
+        decks.sweep(JOB)
+
+
+@pytest.mark.parametrize("axis, arguments", [
+    ("corner", ("nfet_01v8", "nokit", 27)),
+    ("device", ("nokit", "tt", 27)),
+    ("temperature", ("nfet_01v8", "tt", 26)),
+])
+def test_unknown_job_is_refused(axis, arguments):
+    with pytest.raises(LutError, match=f"{axis} .* is not one of the tables' {axis}s"):
+        grid.job(*arguments)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--corner", "nokit"], "corner nokit is not one of the tables' corners \\(tt, ss, ff, sf, fs\\)"),
+    (["-j", "0"], "-j 0"),
+])
+def test_lut_command_refuses(tmp_path, capsys, arguments, message):
+    assert cli.main(["lut", "--out", str(tmp_path), *arguments]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_plot_without_tables_fails(tmp_path, capsys):
+    assert cli.main(["lut", "--plot", "--out", str(tmp_path)]) == 1
+    assert "build it with make lut" in capsys.readouterr().err
+
+
+# synthetic tables: a square law above a threshold that softens over 20 mV, so gm/ID = 2 / (vgs - vt) in strong inversion
+
+def synthetic_arrays(vt=0.3, soft=0.02):
+    length = np.array(grid.LENGTHS_UM)[:, None, None, None]
+    vsb = grid.VSB[None, :, None, None]
+    vds = grid.VDS[None, None, :, None]
+    vgs = grid.VGS[None, None, None, :]
+    shape = np.broadcast(length, vsb, vds, vgs).shape
+    excess = (vgs - vt - 0.1 * vsb) / soft
+    overdrive = soft * np.log1p(np.exp(excess))
+    current = 1e-4 * grid.WIDTH_UM / length * overdrive ** 2 * (1 + 0.1 * vds)
+    arrays = {quantity: np.zeros(shape) for quantity in grid.QUANTITIES}
+    arrays["id"] = np.broadcast_to(current, shape).copy()
+    arrays["gm"] = np.broadcast_to(2 * current / overdrive / (1 + np.exp(-excess)), shape).copy()
+    arrays["gds"] = arrays["id"] * 0.1 / length
+    arrays["cgg"] = np.broadcast_to(1e-15 * grid.WIDTH_UM * length, shape).copy()
+    arrays["vth"][:] = vt
+    return arrays
+
+
+def write_synthetic(folder, job=JOB, arrays=None, **changes):
+    path = build.write_table(build.table_path(folder, job), job, synthetic_arrays() if arrays is None else arrays,
+                             "synthetic")
+    if changes:
+        with np.load(path) as contents:
+            data = {key: contents[key] for key in contents.files}
+        data.update(changes)
+        for key in [key for key, value in changes.items() if value is None]:
+            del data[key]
+        np.savez(path, **data)
+    return path
+
+
+def test_table_round_trip(tmp_path):
+    write_synthetic(tmp_path)
+    tables = table.load(tmp_path, *vars(JOB).values())
+    point = tables.point(1.0, 0.8, 0.9, 0.2)
+    assert point["id"] == pytest.approx(synthetic_arrays()["id"][5, 1, 17, 40], rel=1e-6)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("truncate", "unreadable"),
+    ("garble", "unreadable"),
+    ("missing", "not there"),
+])
+def test_damaged_table_file_fails(tmp_path, damage, message):
+    path = write_synthetic(tmp_path)
+    if damage == "truncate":
+        path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
+    elif damage == "garble":
+        path.write_bytes(b"PK\x03\x04" + bytes(range(256)) * 4)
+    else:
+        path.unlink()
+    with pytest.raises(LutError, match=message):
+        table.load(tmp_path, *vars(JOB).values())
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"gm": None}, "lacks gm"),
+    ({"device": np.array("nfet_01v8_lvt")}, "holds"),
+    ({"temperature": np.array(125)}, "holds"),
+    ({"width_um": np.array(2.5)}, "2.5 um fingers"),
+    ({"format": np.array("arcgm-lut-0")}, "format"),
+    ({"vgs": grid.VGS[::-1].copy()}, "not rising"),
+    ({"gds": np.zeros(3)}, "shape"),
+])
+def test_wrong_table_contents_fail(tmp_path, changes, message):
+    write_synthetic(tmp_path, **changes)
+    with pytest.raises(LutError, match=message):
+        table.load(tmp_path, *vars(JOB).values())
+
+
+def test_table_with_nan_fails(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["gds"][3, 2, 1, 0] = np.nan
+    write_synthetic(tmp_path, **{"gds": arrays["gds"].astype(np.float32)})
+    with pytest.raises(LutError, match="gds holds non-finite"):
+        table.load(tmp_path, *vars(JOB).values())
+
+
+# lookups
+
+@pytest.fixture
+def synthetic(tmp_path):
+    write_synthetic(tmp_path)
+    return table.load(tmp_path, *vars(JOB).values())
+
+
+def test_lookup_follows_square_law(synthetic):
+    point = synthetic.lookup(10.0, 1.0, 0.9, 0.0)
+    # gm/ID = 2/Vov, so Vov = 0.2 V, and ID/W = 1e-4 A/V2 / L * Vov^2 * (1 + 0.1 VDS)
+    assert point.vgs == pytest.approx(0.5, abs=0.005)
+    assert point.id_per_w_ua_um == pytest.approx(100 * 0.04 * 1.09, rel=0.03)
+    assert point.gm_ro == pytest.approx(10.0 / 0.1, rel=0.01)
+    assert point.cgg_per_w_ff_um == pytest.approx(1.0, rel=0.01)
+    assert point.ft_hz == pytest.approx(10.0 * 4.36e-6 * 3 / (2 * math.pi * 3e-15), rel=0.03)
+
+
+def test_lookup_between_lengths_follows_power_law(synthetic):
+    inside = synthetic.lookup(10.0, 0.7, 0.9, 0.0)
+    assert inside.id_per_w_ua_um == pytest.approx(100 * 0.04 * 1.09 / 0.7, rel=0.03)
+    assert inside.cgg_per_w_ff_um == pytest.approx(0.7, rel=0.01)
+
+
+@pytest.mark.parametrize("gm_id, length, vds, vsb, axis", [
+    (10.0, 0.3299, 0.9, 0.0, "L 0.3299 um is outside the table's 0.33 to 4 um"),
+    (10.0, 4.001, 0.9, 0.0, "L 4.001 um is outside"),
+    (10.0, 1.0, 0.0499, 0.0, "VDS 0.0499 V is outside the table's 0.05 to 1.8 V"),
+    (10.0, 1.0, 1.801, 0.0, "VDS 1.801 V is outside"),
+    (10.0, 1.0, 0.9, -0.001, "VSB -0.001 V is outside the table's 0 to 1.2 V"),
+    (10.0, 1.0, 0.9, 1.201, "VSB 1.201 V is outside"),
+    (10.0, math.nan, 0.9, 0.0, "L nan um is outside"),
+    (math.nan, 1.0, 0.9, 0.0, "gm/ID nan /V is outside"),
+])
+def test_lookup_outside_an_axis_fails(synthetic, gm_id, length, vds, vsb, axis):
+    with pytest.raises(LutError, match=re.escape(axis)):
+        synthetic.lookup(gm_id, length, vds, vsb)
+
+
+def test_lookup_at_the_axis_edges_passes(synthetic):
+    for length, vds, vsb in ((0.33, 0.05, 0.0), (4.0, 1.8, 1.2)):
+        synthetic.lookup(10.0, length, vds, vsb)
+
+
+def test_lookup_just_past_the_gm_id_range_fails(synthetic):
+    branch = synthetic.branch(5, 0, 17)
+    high, low = float(branch.gm_id[0]), float(branch.gm_id[-1])
+    synthetic.lookup(high, 1.0, 0.9, 0.0)
+    synthetic.lookup(low, 1.0, 0.9, 0.0)
+    for beyond in (high * 1.001, low * 0.999):
+        with pytest.raises(LutError, match=r"gm/ID .* /V is outside the table's .* to .* /V for nfet_01v8 at tt, 27 C"):
+            synthetic.lookup(beyond, 1.0, 0.9, 0.0)
+
+
+@pytest.mark.parametrize("narrow", [16, 17])
+def test_lookup_range_is_what_both_neighbours_give(tmp_path, narrow):
+    # halving gm below VGS 0.6 V at one VDS point ends its branch there, well short of the other's
+    arrays = synthetic_arrays()
+    arrays["gm"][5, 0, narrow, :30] *= 0.5
+    write_synthetic(tmp_path, arrays=arrays)
+    tables = table.load(tmp_path, *vars(JOB).values())
+    top = float(tables.branch(5, 0, narrow).gm_id[0])
+    other = float(tables.branch(5, 0, 33 - narrow).gm_id[0])
+    assert top < other
+    with pytest.raises(LutError, match="gm/ID"):
+        tables.lookup((top + other) / 2, 1.0, 0.875, 0.0)
+    tables.lookup(top * 0.99, 1.0, 0.875, 0.0)
+
+
+@pytest.mark.parametrize("hump_at, higher", [(10, "low"), (10, "high"), (20, "low"), (20, "high")])
+def test_branch_stops_at_the_first_turn_from_the_top(tmp_path, hump_at, higher):
+    # a dip in weak inversion: gm/ID falls, rises, then falls again towards the top of VGS
+    arrays = synthetic_arrays()
+    bump = 3.0 if higher == "high" else 0.3
+    arrays["gm"][5, 0, 17, hump_at - 3:hump_at] *= np.array([1.0, 1.0 + bump, 0.2])
+    write_synthetic(tmp_path, arrays=arrays)
+    tables = table.load(tmp_path, *vars(JOB).values())
+    branch = tables.branch(5, 0, 17)
+    assert branch.vgs[0] == pytest.approx(grid.VGS[hump_at])
+    assert np.all(np.diff(branch.gm_id) < 0)
+
+
+def test_point_off_the_grid_fails(synthetic):
+    with pytest.raises(LutError, match="vgs 0.81 is not a point"):
+        synthetic.point(1.0, 0.81, 0.9, 0.2)
+
+
+@pytest.mark.parametrize("line, fails", [
+    ("Warning: Eta0 = -0.00264157 is negative.", False),
+    ("Warning: Eta0 = -0.00264157 is negative. Clamped", True),
+    ("Warning: Lpe0 = -1e-08 is less than -Leff.", True),
+    ("Error: no such vector v(x)", True),
+    ("Checking parameters for BSIM 4.5 model x5:nshort_model.29", False),
+])
+def test_log_lines_that_fail_a_run(line, fails):
+    assert ngspice.problems(f"Circuit: * deck\n{line}\nDone\n") == ([line] if fails else [])
+
+
+# one sweep deck's plots into arrays
+
+def sweep_plots(polarity="n", lengths=2, drop=None, swap=False):
+    sign = 1 if polarity == "n" else -1
+    vgs = np.tile(sign * grid.VGS, len(grid.VDS))
+    vds = np.repeat(sign * grid.VDS, len(grid.VGS))
+    if swap:
+        vgs, vds = vds, vgs
+    plots = []
+    for step, vsb in enumerate(grid.VSB):
+        names, columns = ["v(g)", "v(d)", "v(b)"], [vgs, vds, np.full(len(vgs), -sign * vsb)]
+        for instance in range(lengths):
+            for quantity in grid.QUANTITIES:
+                if (instance, quantity) == drop:
+                    continue
+                wrapped = {"id": "i({})", "vth": "v({})"}.get(quantity, "{}")
+                names.append(wrapped.format(f"@m.x{instance}.msky130_fd_pr__nfet_01v8[{quantity}]"))
+                columns.append(-(instance + 1) * (step + 1) * np.ones(len(vgs)))
+        plots.append(ngspice.Plot("DC transfer characteristic", names, np.column_stack(columns)))
+    return plots
+
+
+def test_plots_fill_every_array():
+    arrays = build.assemble(JOB, sweep_plots(), "test", lengths=(0.5, 1.0))
+    assert arrays["id"].shape == (2, len(grid.VSB), len(grid.VDS), len(grid.VGS))
+    assert arrays["id"][1, 3, 0, 0] == 2 * 4
+    assert arrays["gm"][1, 3, 0, 0] == -2 * 4
+
+
+@pytest.mark.parametrize("plots, message", [
+    (lambda: sweep_plots(swap=True), "v\\(g\\) does not step through"),
+    (lambda: sweep_plots(polarity="p"), "v\\(g\\) does not step through"),
+    (lambda: sweep_plots(drop=(1, "gds")), "1 device vectors are missing"),
+    (lambda: sweep_plots(lengths=3), "unexpected vector"),
+    (lambda: sweep_plots()[:-1], "6 plots, expected one for each of the 7"),
+])
+def test_garbled_plots_fail(plots, message):
+    with pytest.raises(LutError, match=message):
+        build.assemble(JOB, plots(), "test", lengths=(0.5, 1.0))
