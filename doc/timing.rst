@@ -6,7 +6,8 @@ table holds the wall time of each step, measured on a fresh clone of the named
 commit on the design machine (8 cores, AMD EPYC). The ``make`` time includes
 making the virtual environment and installing the package from PyPI. The
 ``.ci/run`` row was measured with ``taskset -c 0,1`` and an unset HOME, and it
-covers ``make test`` (build, pytest, ``signoff run`` and the guard-ring check).
+covers ``make test`` (tables, netlists and layouts, pytest, ``signoff run`` and the
+guard-ring check).
 
 .. list-table::
    :header-rows: 1
@@ -23,19 +24,29 @@ covers ``make test`` (build, pytest, ``signoff run`` and the guard-ring check).
      - 8
      - 11 s
      - 1b42f27
+   * - ``make lut`` (45 sweep decks and the mismatch deck)
+     - 8
+     - 57 s
+     - f296fdf
+   * - ``make lut``
+     - 2
+     - 2 min 46 s
+     - f296fdf
    * - ``.ci/run``
      - 2
-     - 60 s
-     - 3b04349
+     - 3 min 59 s
+     - f296fdf
 
-At 3b04349 the layout cells are ``input_pair``, ``ncascode_array``,
+The two ``make lut`` rows were taken in a clone whose virtual environment was
+already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
+on one core, of which about 4.5 s is loading the kit's model library, and the
+mismatch deck about 14 s. The architecture plan, section Time budget, expected
+about 3 minutes for the tables on two cores.
+
+At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
 ``signoff run`` spends its time in DRC, LVS, extraction and the four faults.
-The pytest share of ``.ci/run`` is 21 s. About 4 s of it is the one ngspice run
-that holds the unit capacitor against the kit's model, and 15 s is the
-guard-ring tests on their own, which run KLayout once a case and build and
-damage copies of the three ringed cells (timed apart on the same two cores).
-The LUT decks, the sizing flow, the benches and the prediction comparison are
-not measured yet. The architecture plan, section Time budget, expects them to bring a
-two-core run to about 32 minutes, and the table will be renewed as each step
-lands.
+The pytest share of ``.ci/run`` is 34 s, and ``make lut`` takes most of the
+rest. The sizing flow, the benches and the prediction comparison are not
+measured yet. The plan expects them to bring a two-core run to about
+32 minutes, and the table will be renewed as each step lands.

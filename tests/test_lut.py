@@ -251,6 +251,21 @@ def test_lookup_outside_an_axis_fails(synthetic, gm_id, length, vds, vsb, axis):
         synthetic.lookup(gm_id, length, vds, vsb)
 
 
+@pytest.mark.parametrize("arguments, message", [
+    (("ten", 1.0, 0.9, 0.0), "gm/ID 'ten' is not a number"),
+    ((10.0, None, 0.9, 0.0), "L None is not a number"),
+    ((10.0, 1.0, True, 0.0), "VDS True is not a number"),
+    ((10.0, 1.0, 0.9, [0.2]), "VSB \\[0.2\\] is not a number"),
+])
+def test_lookup_of_a_non_number_fails(synthetic, arguments, message):
+    with pytest.raises(LutError, match=message):
+        synthetic.lookup(*arguments)
+
+
+def test_lookup_takes_numeric_text(synthetic):
+    assert synthetic.lookup("10", "1.0", "0.9", "0") == synthetic.lookup(10.0, 1.0, 0.9, 0.0)
+
+
 def test_lookup_at_the_axis_edges_passes(synthetic):
     for length, vds, vsb in ((0.33, 0.05, 0.0), (4.0, 1.8, 1.2)):
         synthetic.lookup(10.0, length, vds, vsb)

@@ -77,6 +77,15 @@ def load(folder, device, corner, temperature):
                             if key in AXES or key in QUANTITIES}, path)
 
 
+def _number(name, value):
+    if isinstance(value, bool):
+        raise LutError(f"{name} {value!r} is not a number")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise LutError(f"{name} {value!r} is not a number") from None
+
+
 def _bracket(axis, value, name, unit, logarithmic=False):
     """Neighbouring indices and weights of `value` on a rising axis; outside it raises, never clamps."""
     low, high = float(axis[0]), float(axis[-1])
@@ -141,6 +150,8 @@ class Table:
 
     def lookup(self, gm_id, length, vds, vsb):
         """The device at a gm/ID, L (um), VDS and VSB (V, magnitudes), interpolated between grid points."""
+        gm_id, length, vds, vsb = (_number(name, value) for name, value in
+                                   (("gm/ID", gm_id), ("L", length), ("VDS", vds), ("VSB", vsb)))
         neighbours = []
         for length_index, length_weight in _bracket(self._axis("length_um"), length, "L", "um", logarithmic=True):
             for vsb_index, vsb_weight in _bracket(self._axis("vsb"), vsb, "VSB", "V"):

@@ -1,0 +1,226 @@
+Lookup tables
+=============
+
+Every sizing step reads the kit's transistors through tables that ngspice sweeps
+once per device, corner and temperature. There are 45 of them: nfet_01v8_lvt,
+nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C,
+all from the kit's combined model library. ``make lut`` builds them into
+``build/lut/`` (about 520 MB, never committed), together with the Pelgrom fit
+and the gm/ID charts.
+
+Sweeps
+------
+
+One deck holds one device type at one corner and temperature. It has one
+instance for each of 12 gate lengths, all on the same gate, drain and bulk
+sources with the source grounded. A control loop steps VSB and, at each step,
+runs a nested DC sweep of VGS inside VDS. Voltages are magnitudes. A PMOS deck
+applies them with the opposite sign.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+     - Points
+   * - L
+     - 0.33, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0 um
+     - 12
+   * - VGS
+     - 0 to 1.8 V in 20 mV steps
+     - 91
+   * - VDS
+     - 0.05 to 1.8 V in 50 mV steps
+     - 36
+   * - VSB
+     - 0 to 1.2 V in 0.2 V steps
+     - 7
+
+The shortest length is the generator's own minimum (the licon of a dummy or
+strap head needs 0.33 um of poly), so the tables cover exactly the lengths that
+the layout can draw. Every instance is one finger at the generator's unit
+finger width of 3 um, with nf=1 and no source or drain area, which is how
+Magic extracts our rows: each finger becomes its own device. ID/W therefore
+scales exactly with the finger count of the layout.
+
+Note that one instance with W=24 and nf=8 is not the same device to the kit's
+models as eight instances with W=3. The geometry terms of ``delvto`` and the
+bin selection see the whole width. ``studies/finger_form.spice`` shows the
+drain current of the single wide instance at 1.13 times that of its eight
+fingers for nfet_01v8 (L 0.5 um), 1.05 for nfet_01v8_lvt and 0.94 for pfet_01v8
+(L 1 um), at tt and 27 C (ngspice run of the deck at f296fdf). Our cell
+templates still write the wide form, so the schematic and the extracted netlist
+differ by that much until the templates write one instance per finger.
+
+Each table stores id, gm, gds, gmbs, cgg, cgs, cgd, cdd, cgso, cgdo and vth of
+every point, as ngspice's BSIM4 reports them, except that id and vth are stored
+as magnitudes. ngspice leaves the overlap capacitance out of ``cgg``, so we keep
+``cgso`` and ``cgdo`` beside it. The total gate capacitance is
+``cgg + cgso + cgdo``, and the lookup test holds it against the gate current of
+an AC run. ``cgs`` and ``cgd`` follow the BSIM4 sign (``dQg/dVs`` is
+negative).
+
+A table file is ``build/lut/DEVICE_CORNER_TEMP.npz`` (``m40`` for -40 C), with
+the four axes, the eleven arrays indexed ``[L, VSB, VDS, VGS]`` in float32,
+and the device, corner, temperature, finger width and format name. The reader
+refuses a file whose metadata, finger width, shapes or values do not match what
+it expects, and one that is truncated or unreadable.
+
+Runs and failures
+-----------------
+
+``arcgm lut`` runs the 45 sweep decks and the mismatch deck through a process
+pool, one ngspice run per worker on one thread (``set num_threads=1`` in the
+run folder's ``.spiceinit``). ``-j N`` sets the number of workers, and the
+default is the number of cores that the process may use, so ``taskset`` is
+respected. Each run has its own folder under ``build/lut/runs/`` with the deck
+and the log. The binary raw file is deleted once its table is written.
+
+A run fails when ngspice exits with an error or when any line of its log
+mentions an error or a warning, because ngspice goes on after many errors and
+only warns about a missing vector. One kit message is let through: BSIM4's
+parameter check warns that ``Eta0`` is slightly negative in some ss bins of
+nfet_01v8 and nfet_01v8_lvt, and then simulates with it. A failed deck removes
+its table, so no table from an earlier run stands in. The run then exits
+non-zero and names every failed deck. The file ``build/lut/.built`` is written
+only after a whole run in which every deck succeeded, and the tests that read
+the tables fail without it.
+
+``arcgm lut --corner tt --device pfet_01v8`` sweeps a subset and leaves the
+Pelgrom table alone. A corner, device or temperature that is not one of the
+tables' own (``--corner nokit``, say) is refused before anything runs.
+
+Lookups
+-------
+
+``arcgm.lut.table.load(folder, device, corner, temperature)`` gives a table,
+and ``lookup(gm_id, length, vds, vsb)`` gives VGS, ID/W (uA/um), gm*ro,
+Cgg/W (fF/um, with overlap) and fT at that gm/ID. For example, nfet_01v8_lvt at
+tt and 27 C, gm/ID 12, L 1 um, VDS 0.6 V and VSB 0.2 V gives VGS 0.659 V,
+ID/W 3.01 uA/um, gm*ro 83, Cgg/W 5.50 fF/um and fT 1.04 GHz (tables of
+f296fdf).
+
+At each neighbouring grid point of L, VDS and VSB, gm/ID is followed from the
+top of the VGS sweep downwards for as long as it keeps rising, and the request
+is found on that branch. Deep in weak inversion some corners give a gm/ID that
+dips and rises again at currents far below any bias we use (pfet_01v8 at ss
+and -40 C does so below about 0.1 nA), and the branch stops at the first such
+turn.
+VGS is interpolated linearly. ID, gds and Cgg are interpolated as logarithms
+along gm/ID, linearly in VDS and VSB, and against log L between lengths, so
+power laws in L are followed exactly.
+
+A request outside an axis raises an error that names the axis, the value and
+the table's range, and is never clamped to the edge::
+
+    L 4.001 um is outside the table's 0.33 to 4 um
+    gm/ID 40 /V is outside the table's 0.762 to 30.6 /V for nfet_01v8_lvt at tt, 27 C, L 1 um, VDS 0.6 V, VSB 0.2 V
+
+The gm/ID range is the one that every neighbouring grid point can give.
+
+Accuracy
+--------
+
+The tests hold the tables against our own ngspice decks, written apart from the
+sweep decks. One table point of each device (L 1 um, VDS 0.9 V, VSB 0.2 V,
+VGS 0.8 V for NMOS and 1.2 V for PMOS) matches a direct ``.op`` within
+1 percent for id, gm and gds at ss/125 C and at ff/-40 C. A lookup of
+nfet_01v8_lvt between grid points (gm/ID 12, L 0.7 um, VDS 0.63 V,
+VSB 0.31 V) matches a direct run at the VGS that it returned within 2 percent
+for gm/ID, 3 for ID/W, 5 for gm*ro, 2 for Cgg from the gate current and 10 for
+fT from the unity current gain of an AC sweep.
+
+Between grid lengths the lookup is only as good as the models are smooth in L,
+and pfet_01v8 is not. ``studies/lut_interpolation.py`` sweeps each device again
+at the geometric midpoints of the table lengths and compares the lookup with
+that sweep over gm/ID 5 to 18, VDS 0.2 to 0.9 V and VSB 0 to 0.6 V. The
+figures below are from its run on the tables of f296fdf
+(``studies/lut_interpolation.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - ID/W, worst
+     - gm*ro, 95th percentile
+     - gm*ro, worst
+     - VGS, worst
+   * - nfet_01v8_lvt, tt, 27 C
+     - 4.8 %
+     - 0.8 %
+     - 9.7 % (L 2.24 um)
+     - 5.1 mV
+   * - nfet_01v8, tt, 27 C
+     - 0.6 %
+     - 1.4 %
+     - 2.4 %
+     - 0.9 mV
+   * - pfet_01v8, tt, 27 C
+     - 3.9 %
+     - 14 %
+     - 47 % (L 0.55 um)
+     - 3.7 mV
+   * - pfet_01v8, ss, 125 C
+     - 3.4 %
+     - 16 %
+     - 64 % (L 0.55 um)
+     - 4.4 mV
+
+The pfet_01v8 models are continuous in value across their bin edges at 0.5,
+1.0 and 2.0 um but not in slope, and with the bulk above the source the
+output conductance changes steeply just above the 0.5 and 1.0 um edges. The
+tables are right at their own lengths, so the sizing flow should choose L from
+the table's lengths, at least for the PMOS roles. The lookup test of pfet_01v8
+at L 1.1 um reads gm*ro 6 percent low and stands as a listed miss.
+
+Mismatch
+--------
+
+The Pelgrom table comes from one deck at tt_mm and 27 C with 100 instances of
+each device type at W 3 um and L 0.5, 1.0 and 4.0 um (1.5, 3 and 12 um2), all
+in strong inversion and saturation. The kit draws its mismatch per instance
+while ngspice parses the deck, so one deck gives every sample. The seed is
+``.option seed=1`` in the deck itself, because an ``rndseed`` set in
+``.spiceinit`` does not reach those draws.
+
+The coefficients are defined on the difference of a pair,
+sigma(dVT) = Avt / sqrt(W L), so each single-device spread is multiplied by
+sqrt(2) before a least-squares fit through the origin against 1/sqrt(W L).
+The current factor of each instance is taken as the change of id left after
+the threshold term, dbeta/beta = did/id + (gm/id) dVT. The results go to
+``build/lut/pelgrom.json``, and the samples to ``pelgrom_samples.npz``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Avt (mV um)
+     - Abeta (% um)
+     - sigma(VT) of one device at 1.5, 3 and 12 um2 (mV)
+   * - nfet_01v8_lvt
+     - 7.29
+     - 0.08
+     - 4.15, 2.99, 1.62
+   * - nfet_01v8
+     - 5.51
+     - 0.04
+     - 3.29, 2.13, 1.05
+   * - pfet_01v8
+     - 8.79
+     - 0.08
+     - 5.22, 3.48, 1.61
+
+These are from ``make lut`` at f296fdf. The kit varies only the threshold
+(``delvto``), so Abeta is the residue of the extraction and close to zero. The
+plan's figure of about 5 mV um for nfet_01v8_lvt is the single-device
+coefficient, 7.29 divided by sqrt(2). Both give sigma(Vos) of about 1.7 mV for
+an input pair of 18 um2 per side. The tests compare each fitted Avt with the
+spread of the 1 um samples computed directly (within 10 percent) and with the
+kit's own ``sw_mm_vth0`` and its geometry factors (within 15 percent).
+
+Charts
+------
+
+``arcgm lut --plot`` draws ID/W, gm*ro and fT against gm/ID for each device at
+tt and 27 C, at L 0.33, 1 and 4 um, VDS 0.9 V and VSB 0, into
+``build/lut/charts/``.

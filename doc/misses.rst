@@ -1,0 +1,20 @@
+Listed misses
+=============
+
+A test case that fails stays in the suite, marked as an expected failure
+(``xfail`` with ``strict=True``, so CI notices when it starts to pass), and is
+listed here with what was found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What fails
+     - Why
+   * - ``tests/test_lut_tables.py::test_lookup_matches_a_direct_simulation_at_its_vgs[pfet_01v8-9.0-1.1-0.47-0.13]``
+     - The lookup's gm*ro of pfet_01v8 at L 1.1 um is 143 against 152 from a
+       direct run at the same bias (6 percent low, the test allows 5).
+     - The kit's pfet_01v8 changes its output conductance steeply just above
+       the 1.0 um bin edge, and interpolation between the 1.0 and 1.25 um
+       tables cannot follow it. ``doc/lut.rst`` (section Accuracy) gives the
+       size of this error over the whole table.

@@ -2,16 +2,18 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The present sizing file is a hand-written first estimate, which `arcgm size` will replace once the sizing flow exists.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The present sizing file is a hand-written first estimate, which `arcgm size` will replace once the sizing flow exists.
 
 ## Set-up
 
-The tools that the project needs are on the design machine: `signoff` (the sign-off command), Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and ngspice, with the SKY130 kit in `$PDK_ROOT`. Python 3.11 or newer is needed. The Makefile makes a virtual environment in `.venv` and installs the package there with numpy, scipy, optuna, jinja2, gdstk and pytest.
+The tools that the project needs are on the design machine: `signoff` (the sign-off command), Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and ngspice, with the SKY130 kit in `$PDK_ROOT`. Python 3.11 or newer is needed. The Makefile makes a virtual environment in `.venv` and installs the package there with numpy, scipy, optuna, jinja2, gdstk, matplotlib (for the gm/ID charts) and pytest.
 
 ```
-make          # builds every netlist and layout from the sizing file
-make test     # unit tests, then signoff run signoff/telescopic_ota.toml, then the guard-ring check
+make          # builds the lookup tables, then every netlist and layout from the sizing file
+make test     # the same build, then the unit tests, signoff run signoff/telescopic_ota.toml and the guard-ring check
 ```
+
+`make lut` alone builds the 45 tables, the Pelgrom fit and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
 
 `.ci/run` is the CI job. It installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -65,9 +67,10 @@ The rows set the smallest device that can be drawn. Every gate needs a 0.33 um l
 
 | folder | contents |
 |---|---|
-| arcgm/ | the tool, with `layout/` (rows, rings, cells) and `templates/` |
+| arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit), `layout/` (rows, rings, cells) and `templates/` |
 | designs/telescopic_ota/ | the sizing file |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/ | the guard-ring check (KLayout Python) |
+| studies/ | one-off characterisation runs behind figures in `doc/`, with their output |
 | tests/ | pytest, with `cases/` (our own inputs) and `faults/` (planted bugs) |
-| doc/ | design review table and timing |
+| doc/ | lookup tables, design review table, listed misses and timing |
