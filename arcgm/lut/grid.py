@@ -28,15 +28,8 @@ VSB = np.round(np.arange(0, 7) * 0.2, 3)
 QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "vth")
 
 
-@dataclass(frozen=True)
-class Job:
-    device: str
-    corner: str
-    temperature: int
-
-    @property
-    def name(self):
-        return f"{self.device}_{self.corner}_{temperature_tag(self.temperature)}"
+class KitDevice:
+    """The kit's name and the polarity of whatever carries a `device` of DEVICES."""
 
     @property
     def kit_model(self):
@@ -45,6 +38,17 @@ class Job:
     @property
     def polarity(self):
         return DEVICES[self.device]
+
+
+@dataclass(frozen=True)
+class Job(KitDevice):
+    device: str
+    corner: str
+    temperature: int
+
+    @property
+    def name(self):
+        return f"{self.device}_{self.corner}_{temperature_tag(self.temperature)}"
 
 
 def temperature_tag(temperature):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decks, ngspice
-from .grid import DEVICES, WIDTH_UM, LutError
+from .grid import DEVICES, WIDTH_UM, KitDevice, LutError
 
 NAME = "pelgrom"
 RESULTS = "pelgrom.json"
@@ -37,7 +37,7 @@ VECTOR = re.compile(r"^(?:[iv]\()?(@m\.[^)]+)\)?$")
 
 
 @dataclass(frozen=True)
-class Instance:
+class Instance(KitDevice):
     device: str
     length: float
     sample: int
@@ -45,14 +45,6 @@ class Instance:
     @property
     def name(self):
         return f"x{list(DEVICES).index(self.device)}_{LENGTHS_UM.index(self.length)}_{self.sample}"
-
-    @property
-    def kit_model(self):
-        return f"sky130_fd_pr__{self.device}"
-
-    @property
-    def polarity(self):
-        return DEVICES[self.device]
 
     def vector(self, quantity):
         return f"@m.{self.name}.m{self.kit_model}[{quantity}]"
