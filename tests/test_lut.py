@@ -204,6 +204,15 @@ def test_wrong_table_contents_fail(tmp_path, changes, message):
         table.load(tmp_path, *vars(JOB).values())
 
 
+@pytest.mark.parametrize("quantity, name", [("id", "id"), ("gds", "gds"), ("cgso", "cgg \\+ cgso \\+ cgdo")])
+def test_table_with_a_value_that_is_not_positive_fails(tmp_path, quantity, name):
+    arrays = synthetic_arrays()
+    arrays[quantity][3, 2, 1, 0] = -1.0
+    write_synthetic(tmp_path, **{quantity: arrays[quantity].astype(np.float32)})
+    with pytest.raises(LutError, match=f"{name} is not positive everywhere"):
+        table.load(tmp_path, *vars(JOB).values())
+
+
 def test_table_with_nan_fails(tmp_path):
     arrays = synthetic_arrays()
     arrays["gds"][3, 2, 1, 0] = np.nan
@@ -294,6 +303,20 @@ def test_lookup_range_is_what_both_neighbours_give(tmp_path, narrow):
     with pytest.raises(LutError, match="gm/ID"):
         tables.lookup((top + other) / 2, 1.0, 0.875, 0.0)
     tables.lookup(top * 0.99, 1.0, 0.875, 0.0)
+
+
+@pytest.mark.parametrize("raised", [16, 17])
+def test_lookup_floor_is_the_higher_of_both_neighbours(tmp_path, raised):
+    arrays = synthetic_arrays()
+    arrays["gm"][5, 0, raised] *= 1.5
+    write_synthetic(tmp_path, arrays=arrays)
+    tables = table.load(tmp_path, *vars(JOB).values())
+    floor = float(tables.branch(5, 0, raised).gm_id[-1])
+    other = float(tables.branch(5, 0, 33 - raised).gm_id[-1])
+    assert floor > other
+    with pytest.raises(LutError, match="gm/ID"):
+        tables.lookup((floor + other) / 2, 1.0, 0.875, 0.0)
+    tables.lookup(floor * 1.01, 1.0, 0.875, 0.0)
 
 
 @pytest.mark.parametrize("hump_at, higher", [(10, "low"), (10, "high"), (20, "low"), (20, "high")])

@@ -105,7 +105,7 @@ def _sweep_job(job, out_folder):
     try:
         sweep_table(job, decks.sweep(job), Path(out_folder) / "runs" / job.name, out_folder)
         return job.name, None
-    except LutError as error:
+    except (LutError, OSError) as error:
         return job.name, str(error)
 
 

@@ -246,7 +246,7 @@ def task(out_folder):
     try:
         run(out_folder)
         return NAME, None
-    except LutError as error:
+    except (LutError, OSError) as error:
         return NAME, str(error)
 
 

@@ -61,6 +61,11 @@ def _check(path, contents, expected):
             raise LutError(f"table {path}: {quantity} has shape {contents[quantity].shape}, the axes give {shape}")
         if not np.all(np.isfinite(contents[quantity])):
             raise LutError(f"table {path}: {quantity} holds non-finite values")
+    # a lookup takes logarithms of these
+    total_cgg = contents["cgg"] + contents["cgso"] + contents["cgdo"]
+    for name, values in (("id", contents["id"]), ("gds", contents["gds"]), ("cgg + cgso + cgdo", total_cgg)):
+        if np.any(values <= 0):
+            raise LutError(f"table {path}: {name} is not positive everywhere")
     for axis in AXES:
         if len(contents[axis]) < 2 or np.any(np.diff(contents[axis]) <= 0):
             raise LutError(f"table {path}: axis {axis} is not rising")
@@ -134,9 +139,6 @@ class Table:
         """
         curve = self.curve(length_index, vsb_index, vds_index)
         current = curve["id"]
-        if np.any(current <= 0):
-            raise LutError(f"table {self.path}: zero drain current at L index {length_index}, "
-                           f"VSB index {vsb_index}, VDS index {vds_index}")
         ratio = curve["gm"] / current
         start = len(ratio) - 1
         while start > 0 and ratio[start - 1] > ratio[start]:
