@@ -8,12 +8,9 @@ from . import layout, netlist
 from .lut import command as lut_command
 from . import sizing as sizing_file
 from .layout.drawing import LayoutError
+from .output import OutputError, out_folder
 
 VIEWS = {"netlist": (".spice",), "layout": (".gds", ".rings.json")}
-
-
-class OutputError(Exception):
-    pass
 
 
 def parse(argv):
@@ -35,17 +32,6 @@ def parse(argv):
     command.add_argument("--temperature", action="append", type=int, help="sweep only this temperature in C (repeatable)")
     command.add_argument("--plot", action="store_true", help="draw the gm/ID charts from the built tables")
     return parser.parse_args(argv)
-
-
-def out_folder(path):
-    folder = Path(path)
-    if folder.exists() and not folder.is_dir():
-        raise OutputError(f"--out {folder} is not a folder")
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-    except OSError as error:
-        raise OutputError(f"--out {folder} cannot be made: {error}") from error
-    return folder
 
 
 def remove_views(command, cells, folder):
@@ -80,12 +66,7 @@ def write_views(arguments, sizing):
 def main(argv=None):
     arguments = parse(argv)
     if arguments.command == "lut":
-        try:
-            folder = out_folder(arguments.out)
-        except OutputError as error:
-            print(f"arcgm lut: {error}", file=sys.stderr)
-            return 1
-        return lut_command.main(arguments, folder)
+        return lut_command.main(arguments)
     try:
         sizing = sizing_file.load(arguments.sizing)
         if arguments.command == "footprint":

@@ -39,13 +39,14 @@ applies them with the opposite sign.
 The shortest length is the generator's own minimum (the licon of a dummy or
 strap head needs 0.33 um of poly), so the tables cover exactly the lengths that
 the layout can draw. Every instance is one finger at the generator's unit
-finger width of 3 um, with nf=1 and no source or drain area, which is how
-Magic extracts our rows: each finger becomes its own device. ID/W therefore
-scales exactly with the finger count of the layout.
+finger width of 3 um with nf=1, which is how Magic extracts our rows (each
+finger becomes its own device). ID/W therefore scales exactly with the finger
+count of the layout. The instances carry no source or drain area, so ``cdd``
+holds no junction capacitance. Magic adds those areas to the extracted devices.
 
 Note that one instance with W=24 and nf=8 is not the same device to the kit's
-models as eight instances with W=3. The geometry terms of ``delvto`` and the
-bin selection see the whole width. ``studies/finger_form.spice`` shows the
+models as eight instances with W=3. The geometry terms of ``delvto``, for one,
+see the whole width. ``studies/finger_form.spice`` shows the
 drain current of the single wide instance at 1.13 times that of its eight
 fingers for nfet_01v8 (L 0.5 um), 1.05 for nfet_01v8_lvt and 0.94 for pfet_01v8
 (L 1 um), at tt and 27 C (ngspice run of the deck at f296fdf). Our cell
@@ -105,8 +106,7 @@ top of the VGS sweep downwards for as long as it keeps rising, and the request
 is found on that branch. Deep in weak inversion some corners give a gm/ID that
 dips and rises again at currents far below any bias we use (pfet_01v8 at ss
 and -40 C does so below about 0.1 nA), and the branch stops at the first such
-turn.
-VGS is interpolated linearly. ID, gds and Cgg are interpolated as logarithms
+turn. VGS is interpolated linearly. ID, gds and Cgg are interpolated as logarithms
 along gm/ID, linearly in VDS and VSB, and against log L between lengths, so
 power laws in L are followed exactly.
 

@@ -118,13 +118,20 @@ def test_unknown_job_is_refused(axis, arguments):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--corner", "nokit"], "corner nokit is not one of the tables' corners \\(tt, ss, ff, sf, fs\\)"),
+    (["--corner", "nokit"], "corner 'nokit' is not one of the tables' corners \\(tt, ss, ff, sf, fs\\)"),
     (["-j", "0"], "-j 0"),
+    (["--plot", "--device", "nfet_01v8"], "--plot draws every device at tt, 27 C and takes no --device"),
 ])
 def test_lut_command_refuses(tmp_path, capsys, arguments, message):
-    assert cli.main(["lut", "--out", str(tmp_path), *arguments]) == 1
+    out = tmp_path / "lut"
+    assert cli.main(["lut", "--out", str(out), *arguments]) == 1
     assert re.search(message, capsys.readouterr().err)
-    assert list(tmp_path.iterdir()) == []
+    assert not out.exists()
+
+
+def test_empty_out_is_refused(capsys):
+    assert cli.main(["lut", "--plot", "--out", ""]) == 1
+    assert "--out is empty" in capsys.readouterr().err
 
 
 def test_plot_without_tables_fails(tmp_path, capsys):
@@ -172,6 +179,13 @@ def test_table_round_trip(tmp_path):
     assert point["id"] == pytest.approx(synthetic_arrays()["id"][5, 1, 17, 40], rel=1e-6)
 
 
+def test_plain_array_under_a_table_name_fails(tmp_path):
+    np.save(build.table_path(tmp_path, JOB), np.zeros(3))
+    build.table_path(tmp_path, JOB).with_suffix(".npz.npy").rename(build.table_path(tmp_path, JOB))
+    with pytest.raises(LutError, match="not an npz archive"):
+        table.load(tmp_path, *vars(JOB).values())
+
+
 @pytest.mark.parametrize("damage, message", [
     ("truncate", "unreadable"),
     ("garble", "unreadable"),
@@ -195,7 +209,14 @@ def test_damaged_table_file_fails(tmp_path, damage, message):
     ({"temperature": np.array(125)}, "holds"),
     ({"width_um": np.array(2.5)}, "2.5 um fingers"),
     ({"format": np.array("arcgm-lut-0")}, "format"),
-    ({"vgs": grid.VGS[::-1].copy()}, "not rising"),
+    ({"vgs": grid.VGS[::-1].copy()}, "axis vgs differs from the sweep grid"),
+    ({"vgs": grid.VGS * 1000}, "axis vgs differs"),
+    ({"vgs": np.where(grid.VGS == 0.8, np.nan, grid.VGS)}, "axis vgs differs"),
+    ({"vds": grid.VDS[:-1].copy()}, "axis vds differs"),
+    ({"vds": np.array(0.9)}, "axis vds differs"),
+    ({"temperature": np.array("warm")}, "temperature is not a single int"),
+    ({"width_um": np.zeros(0)}, "width_um is not a single float"),
+    ({"gm": np.full(synthetic_arrays()["gm"].shape, "1e-5")}, "gm is <U4 of shape"),
     ({"gds": np.zeros(3)}, "shape"),
 ])
 def test_wrong_table_contents_fail(tmp_path, changes, message):
@@ -387,3 +408,83 @@ def test_plots_fill_every_array():
 def test_garbled_plots_fail(plots, message):
     with pytest.raises(LutError, match=message):
         build.assemble(JOB, plots(), "test", lengths=(0.5, 1.0))
+
+
+# found by probing the first version
+
+def test_job_named_by_an_equal_number_is_that_job():
+    assert grid.job("nfet_01v8", "tt", 27.0).name == "nfet_01v8_tt_27"
+    assert grid.jobs(["nfet_01v8"], ["tt", "tt"], [27, 27.0]) == [JOB]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((["x"], "tt", 27), "device \\['x'\\] is not one"),
+    (("nfet_01v8", "tt", "27"), "temperature '27' is not one"),
+    (("nfet_01v8", "tt", True), "temperature True is not one"),
+])
+def test_job_of_the_wrong_type_is_refused(arguments, message):
+    with pytest.raises(LutError, match=message):
+        grid.job(*arguments)
+
+
+def test_deck_that_cannot_be_written_removes_the_old_table(tmp_path, monkeypatch):
+    stale = build.table_path(tmp_path, JOB)
+    stale.write_bytes(b"an older table")
+    monkeypatch.delenv("PDK_ROOT")
+    name, error = build.sweep_tasks([JOB], tmp_path)[0][0](JOB, str(tmp_path))
+    assert (name, "PDK_ROOT" in error) == (JOB.name, True)
+    assert not stale.exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((10 ** 400, 1.0, 0.9, 0.0), "gm/ID 1000.* is not a number"),
+    ((np.True_, 1.0, 0.9, 0.0), "gm/ID np.True_ is not a number"),
+])
+def test_lookup_of_an_odd_number_fails(synthetic, arguments, message):
+    with pytest.raises(LutError, match=message):
+        synthetic.lookup(*arguments)
+
+
+@pytest.mark.parametrize("indices", [(12, 0, 0), (-1, 0, 0), (0, 7, 0), (0, 0, 36), (0.0, 0, 0)])
+def test_branch_off_the_grid_fails(synthetic, indices):
+    with pytest.raises(LutError, match="is not a point of the table's"):
+        synthetic.branch(*indices)
+
+
+def test_point_takes_numbers_only(synthetic):
+    assert synthetic.point(1.0, 0.8, 0.9, "0.2") == synthetic.point(1.0, 0.8, 0.9, 0.2)
+    with pytest.raises(LutError, match="vsb None is not a number"):
+        synthetic.point(1.0, 0.8, 0.9, None)
+
+
+def test_grid_value_with_float_noise_is_the_grid_point(synthetic):
+    exact = synthetic.lookup(3.0, 1.0, 0.15, 0.6)
+    assert synthetic.lookup(3.0, 1.0 + 1e-15, 0.1 + 0.05, 0.2 * 3) == exact
+
+
+def test_quoted_gm_id_range_is_inside_the_table(synthetic):
+    with pytest.raises(LutError) as refused:
+        synthetic.lookup(1000.0, 0.7, 0.63, 0.31)
+    low, high = re.search(r"outside the table's (\S+) to (\S+) /V", str(refused.value)).groups()
+    synthetic.lookup(float(low), 0.7, 0.63, 0.31)
+    synthetic.lookup(float(high), 0.7, 0.63, 0.31)
+
+
+def test_refused_axis_value_is_quoted_in_full(synthetic):
+    with pytest.raises(LutError, match=re.escape("VDS 1.8000001 V is outside")):
+        synthetic.lookup(10.0, 1.0, 1.8000001, 0.2)
+
+
+@pytest.mark.parametrize("depth, bridged", [(0.01, True), (0.03, False)])
+def test_shallow_gm_id_dip_is_bridged_and_a_deep_one_ends_the_branch(tmp_path, depth, bridged):
+    # gm/ID held flat below VGS 0.8 V, with one point dipping by `depth` at 0.78 V
+    arrays = synthetic_arrays()
+    ratio = arrays["gm"][5, 0, 17] / arrays["id"][5, 0, 17]
+    flat = ratio[40]
+    arrays["gm"][5, 0, 17, 30:40] = arrays["id"][5, 0, 17, 30:40] * flat * np.linspace(1.1, 1.01, 10)
+    arrays["gm"][5, 0, 17, 39] = arrays["id"][5, 0, 17, 39] * flat * (1 - depth)
+    write_synthetic(tmp_path, arrays=arrays)
+    branch = table.load(tmp_path, *vars(JOB).values()).branch(5, 0, 17)
+    assert (branch.vgs[0] < 0.78) == bridged
+    assert grid.VGS[39] not in branch.vgs
+    assert np.all(np.diff(branch.gm_id) < 0)

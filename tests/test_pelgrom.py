@@ -259,3 +259,18 @@ def test_fitted_avt_matches_the_kit(lut_folder, device):
 def test_built_run_keeps_no_raw_file(lut_folder):
     built(lut_folder, pelgrom.RESULTS)
     assert not (lut_folder / "runs" / pelgrom.NAME / pelgrom.RAW).exists()
+
+
+def test_integer_too_long_for_a_float_is_refused(tmp_path):
+    document = written_results(tmp_path)
+    text = json.dumps(document).replace(f'"avt_mv_um": {document["devices"]["nfet_01v8"]["avt_mv_um"]}',
+                                        f'"avt_mv_um": {10 ** 400}', 1)
+    (tmp_path / pelgrom.RESULTS).write_text(text)
+    with pytest.raises(LutError, match="avt_mv_um is 1000.*, not a finite number"):
+        pelgrom.load(tmp_path)
+
+
+def test_deeply_nested_results_are_refused(tmp_path):
+    (tmp_path / pelgrom.RESULTS).write_text("[" * 100000 + "]" * 100000)
+    with pytest.raises(LutError, match="can't be read"):
+        pelgrom.load(tmp_path)

@@ -103,6 +103,8 @@ def sweep_table(job, deck_text, run_folder, out_folder):
 
 def _sweep_job(job, out_folder):
     try:
+        # gone before the deck is written, so a deck that can't be written leaves no table either
+        table_path(out_folder, job).unlink(missing_ok=True)
         sweep_table(job, decks.sweep(job), Path(out_folder) / "runs" / job.name, out_folder)
         return job.name, None
     except (LutError, OSError) as error:

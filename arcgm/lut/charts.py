@@ -53,10 +53,15 @@ def chart_path(folder, device):
 
 
 def write_all(folder):
-    paths = []
-    for device in DEVICES:
-        tables = table.load(folder, device, CORNER, TEMPERATURE)
-        path = chart_path(folder, device)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        paths.append(draw(tables, path))
-    return paths
+    """Every chart, drawn only once all their tables have loaded; a failure leaves no chart behind."""
+    paths = [chart_path(folder, device) for device in DEVICES]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    tables = [table.load(folder, device, CORNER, TEMPERATURE) for device in DEVICES]
+    try:
+        paths[0].parent.mkdir(parents=True, exist_ok=True)
+        return [draw(device_table, path) for device_table, path in zip(tables, paths)]
+    except Exception:
+        for path in paths:
+            path.unlink(missing_ok=True)
+        raise

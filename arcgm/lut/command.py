@@ -1,8 +1,8 @@
 """The `arcgm lut` command: sweep every table in a process pool, or draw the charts."""
 
 import sys
-from pathlib import Path
 
+from ..output import OutputError, out_folder
 from . import build, charts, pelgrom
 from .grid import CORNERS, DEVICES, TEMPERATURES, LutError, jobs
 
@@ -19,11 +19,14 @@ def _selection(arguments):
     return jobs(**chosen), whole
 
 
-def sweep(arguments, folder):
-    selected, whole = _selection(arguments)
+def _workers(arguments):
     workers = build.default_workers() if arguments.jobs is None else arguments.jobs
     if workers < 1:
         raise LutError(f"-j {workers}: at least one ngspice run must be allowed")
+    return workers
+
+
+def sweep(selected, whole, workers, folder):
     (folder / STAMP).unlink(missing_ok=True)
 
     # a partial run leaves the Pelgrom table as it is
@@ -41,15 +44,19 @@ def sweep(arguments, folder):
         (folder / STAMP).write_text("every table and the Pelgrom fit of one arcgm lut run\n")
 
 
-def main(arguments, folder):
-    folder = Path(folder)
+def main(arguments):
     try:
         if arguments.plot:
-            for path in charts.write_all(folder):
+            if arguments.device or arguments.corner or arguments.temperature:
+                raise LutError(f"--plot draws every device at {charts.CORNER}, {charts.TEMPERATURE} C "
+                               "and takes no --device, --corner or --temperature")
+            for path in charts.write_all(out_folder(arguments.out)):
                 print(path)
         else:
-            sweep(arguments, folder)
-    except (LutError, OSError) as error:
+            selected, whole = _selection(arguments)
+            workers = _workers(arguments)
+            sweep(selected, whole, workers, out_folder(arguments.out))
+    except (LutError, OutputError, OSError) as error:
         print(f"arcgm lut: {error}", file=sys.stderr)
         return 1
     return 0

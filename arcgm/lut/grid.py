@@ -56,18 +56,21 @@ def temperature_tag(temperature):
 
 
 def check_choice(axis, value, allowed):
-    if value not in allowed:
-        listed = ", ".join(str(item) for item in allowed)
-        raise LutError(f"{axis} {value} is not one of the tables' {axis}s ({listed})")
-    return value
+    """The entry of `allowed` that `value` names, so 27.0 comes back as 27."""
+    if isinstance(value, (str, int, float)) and not isinstance(value, bool):
+        for item in allowed:
+            if value == item:
+                return item
+    listed = ", ".join(str(item) for item in allowed)
+    raise LutError(f"{axis} {value!r} is not one of the tables' {axis}s ({listed})")
 
 
 def job(device, corner, temperature):
-    check_choice("device", device, DEVICES)
-    check_choice("corner", corner, CORNERS)
-    check_choice("temperature", temperature, TEMPERATURES)
-    return Job(device, corner, temperature)
+    return Job(check_choice("device", device, DEVICES), check_choice("corner", corner, CORNERS),
+               check_choice("temperature", temperature, TEMPERATURES))
 
 
 def jobs(devices=DEVICES, corners=CORNERS, temperatures=TEMPERATURES):
-    return [job(device, corner, temperature) for device in devices for corner in corners for temperature in temperatures]
+    """Every job of the chosen devices, corners and temperatures, each once."""
+    chosen = [job(device, corner, temperature) for device in devices for corner in corners for temperature in temperatures]
+    return list(dict.fromkeys(chosen))

@@ -253,12 +253,15 @@ def task(out_folder):
 # reading the results back
 
 def _coefficient(path, device, entry, key):
-    value = entry.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise LutError(f"{path}: {device} {key} is {value!r}, not a finite number")
-    if value < 0 or (key == "avt_mv_um" and value == 0):
+    value = number = entry.get(key)
+    # an integer too long for a float counts as not finite
+    if isinstance(value, int) and not isinstance(value, bool):
+        number = float(value) if abs(value) < 10 ** 300 else math.inf
+    if not isinstance(number, float) or not math.isfinite(number):
+        raise LutError(f"{path}: {device} {key} is {value!r:.60}, not a finite number")
+    if number < 0 or (key == "avt_mv_um" and number == 0):
         raise LutError(f"{path}: {device} {key} is {value!r}, out of range")
-    return float(value)
+    return number
 
 
 def load(out_folder):
@@ -268,7 +271,7 @@ def load(out_folder):
         document = json.loads(path.read_text())
     except FileNotFoundError:
         raise LutError(f"{path} is missing: run arcgm lut to build it") from None
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, RecursionError) as error:
         raise LutError(f"{path} can't be read: {error}") from None
 
     devices = document.get("devices") if isinstance(document, dict) else None

@@ -8,9 +8,14 @@ from pathlib import Path
 import numpy as np
 
 from .build import FORMAT, table_path
-from .grid import QUANTITIES, WIDTH_UM, LutError, job
+from .grid import LENGTHS_UM, QUANTITIES, VDS, VGS, VSB, WIDTH_UM, LutError, job
 
 AXES = ("length_um", "vsb", "vds", "vgs")
+GRID = {"length_um": np.array(LENGTHS_UM), "vsb": VSB, "vds": VDS, "vgs": VGS}
+
+# Dips of gm/ID shallower than this, seen in moderate inversion on the kit's pfet_01v8, are
+# bridged so the branch goes on past them. A deeper dip ends the branch.
+DIP = 0.02
 
 
 @dataclass(frozen=True)
@@ -40,35 +45,54 @@ def _read(path):
             return {key: contents[key] for key in contents.files}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
         raise LutError(f"table {path} is unreadable ({error}); rebuild it with make lut") from error
+    except TypeError:
+        # a plain .npy array under the name loads but is no context manager
+        raise LutError(f"table {path} is not an npz archive; rebuild it with make lut") from None
 
 
-def _check(path, contents, expected):
+def _label(path, contents, key, kind):
+    try:
+        return kind(contents[key].item())
+    except (TypeError, ValueError):
+        raise LutError(f"table {path}: {key} is not a single {kind.__name__}") from None
+
+
+def _check_labels(path, contents, expected):
     missing = [key for key in ("format", "device", "corner", "temperature", "width_um", *AXES, *QUANTITIES)
                if key not in contents]
     if missing:
         raise LutError(f"table {path} lacks {', '.join(missing)}")
-    if str(contents["format"]) != FORMAT:
+    if _label(path, contents, "format", str) != FORMAT:
         raise LutError(f"table {path} is in format {contents['format']}, not {FORMAT}")
-    found = (str(contents["device"]), str(contents["corner"]), int(contents["temperature"]))
+    found = tuple(_label(path, contents, key, kind) for key, kind in
+                  (("device", str), ("corner", str), ("temperature", int)))
     if found != (expected.device, expected.corner, expected.temperature):
         raise LutError(f"table {path} holds {found}, not {expected.device} {expected.corner} {expected.temperature} C")
-    if not math.isclose(float(contents["width_um"]), WIDTH_UM):
-        raise LutError(f"table {path} was swept at {float(contents['width_um'])} um fingers, "
+    width = _label(path, contents, "width_um", float)
+    if not math.isclose(width, WIDTH_UM):
+        raise LutError(f"table {path} was swept at {width} um fingers, "
                        f"the generator draws {WIDTH_UM} um; rebuild it with make lut")
-    shape = tuple(len(contents[axis]) for axis in AXES)
+
+
+def _check_arrays(path, contents):
+    for axis in AXES:
+        found = contents[axis]
+        if found.dtype.kind != "f" or found.shape != GRID[axis].shape or not np.allclose(found, GRID[axis]):
+            raise LutError(f"table {path}: axis {axis} differs from the sweep grid; rebuild it with make lut")
+    shape = tuple(len(GRID[axis]) for axis in AXES)
     for quantity in QUANTITIES:
-        if contents[quantity].shape != shape:
-            raise LutError(f"table {path}: {quantity} has shape {contents[quantity].shape}, the axes give {shape}")
-        if not np.all(np.isfinite(contents[quantity])):
+        values = contents[quantity]
+        if values.dtype.kind != "f" or values.shape != shape:
+            raise LutError(f"table {path}: {quantity} is {values.dtype} of shape {values.shape}, "
+                           f"the axes give float of shape {shape}")
+        if not np.all(np.isfinite(values)):
             raise LutError(f"table {path}: {quantity} holds non-finite values")
+
     # a lookup takes logarithms of these
     total_cgg = contents["cgg"] + contents["cgso"] + contents["cgdo"]
     for name, values in (("id", contents["id"]), ("gds", contents["gds"]), ("cgg + cgso + cgdo", total_cgg)):
         if np.any(values <= 0):
             raise LutError(f"table {path}: {name} is not positive everywhere")
-    for axis in AXES:
-        if len(contents[axis]) < 2 or np.any(np.diff(contents[axis]) <= 0):
-            raise LutError(f"table {path}: axis {axis} is not rising")
 
 
 def load(folder, device, corner, temperature):
@@ -77,17 +101,18 @@ def load(folder, device, corner, temperature):
     if not path.is_file():
         raise LutError(f"table {path} is not there; build it with make lut")
     contents = _read(path)
-    _check(path, contents, expected)
+    _check_labels(path, contents, expected)
+    _check_arrays(path, contents)
     return Table(expected, {key: np.asarray(value, dtype=float) for key, value in contents.items()
                             if key in AXES or key in QUANTITIES}, path)
 
 
 def _number(name, value):
-    if isinstance(value, bool):
+    if isinstance(value, (bool, np.bool_)):
         raise LutError(f"{name} {value!r} is not a number")
     try:
         return float(value)
-    except (TypeError, ValueError):
+    except (TypeError, ValueError, OverflowError):
         raise LutError(f"{name} {value!r} is not a number") from None
 
 
@@ -95,11 +120,17 @@ def _bracket(axis, value, name, unit, logarithmic=False):
     """Neighbouring indices and weights of `value` on a rising axis; outside it raises, never clamps."""
     low, high = float(axis[0]), float(axis[-1])
     if not (math.isfinite(value) and low - 1e-9 <= value <= high + 1e-9):
-        raise LutError(f"{name} {value:g} {unit} is outside the table's {low:g} to {high:g} {unit}")
+        raise LutError(f"{name} {value:.9g} {unit} is outside the table's {low:g} to {high:g} {unit}")
+
+    # a value within float noise of a grid point is that point, with no second neighbour
+    hits = np.flatnonzero(np.abs(axis - value) <= 1e-9)
+    if len(hits):
+        return [(int(hits[0]), 1.0)]
+
     index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
     scale = np.log if logarithmic else (lambda values: values)
     start, stop = scale(axis[index]), scale(axis[index + 1])
-    fraction = min(max(float((scale(max(value, low)) - start) / (stop - start)), 0.0), 1.0)
+    fraction = float((scale(value) - start) / (stop - start))
     return [(index, 1.0 - fraction), (index + 1, fraction)]
 
 
@@ -114,10 +145,10 @@ class Table:
 
     def grid_index(self, axis, value):
         """Index of a value that lies on the axis, for reading a table point as swept."""
-        values = self._axis(axis)
-        hits = np.flatnonzero(np.isclose(values, value, atol=1e-9, rtol=0))
+        value = _number(axis, value)
+        hits = np.flatnonzero(np.abs(self._axis(axis) - value) <= 1e-9)
         if len(hits) != 1:
-            raise LutError(f"{axis} {value:g} is not a point of the table's axis")
+            raise LutError(f"{axis} {value:.9g} is not a point of the table's axis")
         return int(hits[0])
 
     def point(self, length, vgs, vds, vsb):
@@ -128,27 +159,33 @@ class Table:
 
     def curve(self, length_index, vsb_index, vds_index):
         """The quantities against VGS at one grid point of the other axes."""
+        for axis, index in zip(AXES, (length_index, vsb_index, vds_index)):
+            if isinstance(index, bool) or not isinstance(index, (int, np.integer)) \
+                    or not 0 <= index < len(self._axis(axis)):
+                raise LutError(f"index {index!r} is not a point of the table's {axis} axis")
         return {quantity: self.arrays[quantity][length_index, vsb_index, vds_index] for quantity in QUANTITIES}
 
     def branch(self, length_index, vsb_index, vds_index):
-        """The top of the VGS sweep, down to where gm/ID stops rising as VGS falls.
+        """Grid points from the top of the VGS sweep down, where gm/ID rises as VGS falls.
 
-        Deep in weak inversion some corners give a gm/ID that dips and rises again, at currents
-        far below any bias we use, so the branch stops at the first such turn rather than at the
-        highest gm/ID of the sweep.
+        A point that dips below the highest gm/ID seen so far is left out, and a dip deeper
+        than DIP ends the branch. Deep in weak inversion some corners give a gm/ID that dips
+        and rises again at currents far below any bias we use, and the branch stops there.
         """
         curve = self.curve(length_index, vsb_index, vds_index)
-        current = curve["id"]
-        ratio = curve["gm"] / current
-        start = len(ratio) - 1
-        while start > 0 and ratio[start - 1] > ratio[start]:
-            start -= 1
-        if start > len(ratio) - 2:
+        ratio = curve["gm"] / curve["id"]
+        kept = [len(ratio) - 1]
+        for index in range(len(ratio) - 2, -1, -1):
+            if ratio[index] > ratio[kept[-1]]:
+                kept.append(index)
+            elif ratio[index] < (1 - DIP) * ratio[kept[-1]]:
+                break
+        if len(kept) < 2:
             raise LutError(f"table {self.path}: gm/ID rises with VGS at the top of the sweep at L index "
                            f"{length_index}, VSB index {vsb_index}, VDS index {vds_index}")
+        kept = kept[::-1]
         total_cgg = curve["cgg"] + curve["cgso"] + curve["cgdo"]
-        return _Branch(ratio[start:], self._axis("vgs")[start:], current[start:], curve["gds"][start:],
-                       total_cgg[start:])
+        return _Branch(ratio[kept], self._axis("vgs")[kept], curve["id"][kept], curve["gds"][kept], total_cgg[kept])
 
     def lookup(self, gm_id, length, vds, vsb):
         """The device at a gm/ID, L (um), VDS and VSB (V, magnitudes), interpolated between grid points."""
@@ -165,12 +202,21 @@ class Table:
         return _combine(gm_id, neighbours)
 
 
+def _inward(low, high):
+    """The range rounded inwards to four digits, so both quoted ends are inside it."""
+    def rounded(value, up):
+        step = 10.0 ** (math.floor(math.log10(abs(value))) - 3) if value else 1.0
+        return (math.ceil if up else math.floor)(value / step) * step
+    return f"{rounded(low, True):.4g}", f"{rounded(high, False):.4g}"
+
+
 def _check_gm_id(gm_id, branches, job, length, vds, vsb):
     # the range is what every neighbouring grid point can give
     low = max(float(branch.gm_id[-1]) for branch in branches)
     high = min(float(branch.gm_id[0]) for branch in branches)
     if not (math.isfinite(gm_id) and low <= gm_id <= high):
-        raise LutError(f"gm/ID {gm_id:g} /V is outside the table's {low:.3g} to {high:.3g} /V for "
+        quoted_low, quoted_high = _inward(low, high)
+        raise LutError(f"gm/ID {gm_id:.9g} /V is outside the table's {quoted_low} to {quoted_high} /V for "
                        f"{job.device} at {job.corner}, {job.temperature} C, L {length:g} um, "
                        f"VDS {vds:g} V, VSB {vsb:g} V")
 
