@@ -103,12 +103,17 @@ f296fdf).
 
 At each neighbouring grid point of L, VDS and VSB, gm/ID is followed from the
 top of the VGS sweep downwards for as long as it keeps rising, and the request
-is found on that branch. Deep in weak inversion some corners give a gm/ID that
-dips and rises again at currents far below any bias we use (pfet_01v8 at ss
-and -40 C does so below about 0.1 nA), and the branch stops at the first such
-turn. VGS is interpolated linearly. ID, gds and Cgg are interpolated as logarithms
-along gm/ID, linearly in VDS and VSB, and against log L between lengths, so
-power laws in L are followed exactly.
+is found on that branch. The kit's pfet_01v8 has a shallow dip of gm/ID in
+moderate inversion at 27 C (17.59 down to 17.47 /V and up again at L 1 um,
+around 0.1 uA per finger), so a point that falls less than 2 percent below the
+highest gm/ID seen so far is left out and the branch goes on past it. A deeper
+dip ends the branch. That happens in weak inversion at -40 C, where
+pfet_01v8 ends its branch between 20.4 and 24 /V at 99.6 percent of the grid
+points of the five corners, at about 0.03 uA/um. Near such a dip gm/ID hardly changes over a wide span
+of VGS, so a request there fixes the current only loosely. VGS is interpolated
+linearly. ID, gds and Cgg are interpolated as logarithms along gm/ID, linearly
+in VDS and VSB, and against log L between lengths, so power laws in L are
+followed exactly. A value within 1e-9 of a grid point is taken as that point.
 
 A request outside an axis raises an error that names the axis, the value and
 the table's range, and is never clamped to the edge::
@@ -134,8 +139,7 @@ Between grid lengths the lookup is only as good as the models are smooth in L,
 and pfet_01v8 is not. ``studies/lut_interpolation.py`` sweeps each device again
 at the geometric midpoints of the table lengths and compares the lookup with
 that sweep over gm/ID 5 to 18, VDS 0.2 to 0.9 V and VSB 0 to 0.6 V. The
-figures below are from its run on the tables of f296fdf
-(``studies/lut_interpolation.txt``).
+figures below are from its run at f491444 (``studies/lut_interpolation.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -156,10 +160,10 @@ figures below are from its run on the tables of f296fdf
      - 2.4 %
      - 0.9 mV
    * - pfet_01v8, tt, 27 C
-     - 3.9 %
-     - 14 %
-     - 47 % (L 0.55 um)
-     - 3.7 mV
+     - 71 % (L 0.55 um)
+     - 15 %
+     - 49 % (L 0.55 um)
+     - 65 mV
    * - pfet_01v8, ss, 125 C
      - 3.4 %
      - 16 %
@@ -169,8 +173,10 @@ figures below are from its run on the tables of f296fdf
 The pfet_01v8 models are continuous in value across their bin edges at 0.5,
 1.0 and 2.0 um but not in slope, and with the bulk above the source the
 output conductance changes steeply just above the 0.5 and 1.0 um edges. The
-tables are right at their own lengths, so the sizing flow should choose L from
-the table's lengths, at least for the PMOS roles. The lookup test of pfet_01v8
+worst ID/W and VGS figures of pfet_01v8 at 27 C sit at gm/ID 18, on the
+shallow dip described above, where the two neighbouring lengths put the dip
+at different VGS. The tables are right at their own lengths, so the sizing
+flow should choose L from the table's lengths, at least for the PMOS roles. The lookup test of pfet_01v8
 at L 1.1 um reads gm*ro 6 percent low and stands as a listed miss.
 
 Mismatch
