@@ -119,9 +119,10 @@ A request outside an axis raises an error that names the axis, the value and
 the table's range, and is never clamped to the edge::
 
     L 4.001 um is outside the table's 0.33 to 4 um
-    gm/ID 40 /V is outside the table's 0.762 to 30.6 /V for nfet_01v8_lvt at tt, 27 C, L 1 um, VDS 0.6 V, VSB 0.2 V
+    gm/ID 40 /V is outside the table's 0.7625 to 30.6 /V for nfet_01v8_lvt at tt, 27 C, L 1 um, VDS 0.6 V, VSB 0.2 V
 
-The gm/ID range is the one that every neighbouring grid point can give.
+The gm/ID range is the one that every neighbouring grid point can give, and
+its quoted ends are rounded inwards, so both can be asked for.
 
 Accuracy
 --------
