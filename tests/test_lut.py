@@ -75,7 +75,7 @@ def test_failed_deck_writes_no_table(tmp_path, case, message):
     stale = build.table_path(out, JOB)
     stale.write_bytes(b"an older table")
     with pytest.raises(LutError, match=message):
-        build.sweep_table(JOB, (LUT_CASES / case).read_text(), tmp_path / "run", out)
+        build.sweep_table(JOB, tmp_path / "run", out, (LUT_CASES / case).read_text())
     assert list(out.iterdir()) == []
 
 

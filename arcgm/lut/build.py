@@ -45,7 +45,7 @@ def assemble(job, plots, where, lengths=LENGTHS_UM):
     """Arrays indexed [length, vsb, vds, vgs] from the plots of one sweep deck, one plot per VSB step."""
     if len(plots) != len(VSB):
         raise LutError(f"{where}: {len(plots)} plots, expected one for each of the {len(VSB)} VSB steps")
-    sign = 1 if job.polarity == "n" else -1
+    sign = job.sign
     shape = (len(lengths), len(VSB), len(VDS), len(VGS))
     arrays = {quantity: np.full(shape, np.nan) for quantity in QUANTITIES}
     # ngspice steps the first source of a dc command fastest
@@ -89,10 +89,15 @@ def write_table(path, job, arrays, library):
     return path
 
 
-def sweep_table(job, deck_text, run_folder, out_folder):
-    """Run one sweep deck and write its table; on any failure the job's table is removed, never left partial."""
+def sweep_table(job, run_folder, out_folder, deck_text=None):
+    """Run one sweep deck (the job's own unless one is given) and write its table.
+
+    The old table goes first, so no failure, not even one in writing the deck, leaves it standing.
+    """
     path = table_path(out_folder, job)
     path.unlink(missing_ok=True)
+    if deck_text is None:
+        deck_text = decks.sweep(job)
     folder = ngspice.run(deck_text, run_folder)
     raw = folder / "sweep.raw"
     arrays = assemble(job, ngspice.read_raw(raw), f"{job.name} ({raw})")
@@ -103,9 +108,7 @@ def sweep_table(job, deck_text, run_folder, out_folder):
 
 def _sweep_job(job, out_folder):
     try:
-        # gone before the deck is written, so a deck that can't be written leaves no table either
-        table_path(out_folder, job).unlink(missing_ok=True)
-        sweep_table(job, decks.sweep(job), Path(out_folder) / "runs" / job.name, out_folder)
+        sweep_table(job, Path(out_folder) / "runs" / job.name, out_folder)
         return job.name, None
     except (LutError, OSError) as error:
         return job.name, str(error)

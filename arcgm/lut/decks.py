@@ -33,7 +33,7 @@ def _sweep_text(values):
 
 
 def sweep(job, lengths=LENGTHS_UM):
-    sign = 1 if job.polarity == "n" else -1
+    sign = job.sign
     vgs_start, vgs_stop, vgs_step = _sweep_text(sign * VGS)
     vds_start, vds_stop, vds_step = _sweep_text(sign * VDS)
     return template_environment().get_template("lut_sweep.spice.j2").render(

@@ -39,6 +39,11 @@ class KitDevice:
     def polarity(self):
         return DEVICES[self.device]
 
+    @property
+    def sign(self):
+        """+1 for NMOS, -1 for PMOS, whose deck applies the magnitudes of the axes negated."""
+        return 1 if self.polarity == "n" else -1
+
 
 @dataclass(frozen=True)
 class Job(KitDevice):
