@@ -8,7 +8,7 @@ GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
 LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2) arcgm/layout/roles.py arcgm/layout/mos.py
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
-.PHONY: all lut netlists layouts test unit signoff check-rings clean
+.PHONY: all lut netlists layouts test unit signoff check-rings check-floating clean
 
 all: lut netlists layouts
 
@@ -40,6 +40,7 @@ test: all
 	$(MAKE) unit
 	$(MAKE) signoff
 	$(MAKE) check-rings
+	$(MAKE) check-floating
 
 unit: | $(VENV)/.installed
 	$(PYTHON) -m pytest -q
@@ -52,6 +53,13 @@ check-rings:
 	@test -x "$$PYTHON_EXE" || { echo "check-rings: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	@for cell in $(RING_CELLS); do \
 		"$$PYTHON_EXE" checks/guard_ring.py build/gds/$$cell.gds build/gds/$$cell.rings.json || exit 1; \
+	done
+
+# extracts the built GDS afresh, so a fault's damaged copy is judged
+check-floating:
+	signoff extract signoff/telescopic_ota.toml $(CELLS)
+	@for cell in $(CELLS); do \
+		python3 checks/floating_nets.py build/extracted/$$cell.spice $$cell || exit 1; \
 	done
 
 clean:

@@ -35,17 +35,17 @@ def test_footprint_equals_gds_bounding_box(sizing, written):
 
 
 def test_footprint_against_hand_calculation(sizing):
-    # 2.35 um units 1.8 um apart: six core columns and two dummy columns, two core rows and two dummy rows
-    pitch = 2.35 + 1.8
-    width = 8 * pitch - 1.8
-    height = 4 * pitch - 1.8
-    # each band starts 1.53 um past the dummy plates (capm.11, then a via3 in met3), buses 0.7 um apart, 0.2 um half width
-    top_band = 1.53 + 4 * 0.7 + 0.2
-    bottom_band = 1.53 + 2 * 0.7 + 0.2
-    # side connectors: met3 1.53 um past the dummy plates, met1 0.7 um further, 0.16 um half width
+    # 2.35 um units 1.48 um apart (capm.2b with capm.3 on both plates): six columns and two rows
+    pitch = 2.35 + 1.48
+    width = 6 * pitch - 1.48
+    height = 2 * pitch - 1.48
+    # each band starts 1.53 um past the plates (capm.11, then a via3 in met3), two buses 0.7 um apart, 0.2 um half width
+    band = 1.53 + 2 * 0.7 + 0.2
+    # side connectors: met3 1.53 um past the plates, met1 0.7 um further, 0.16 um half width
     sides = 2 * (1.53 + 0.7 + 0.16)
-    area = (width + sides) * (height + top_band + bottom_band)
+    area = (width + sides) * (height + 2 * band)
     assert layout.footprint("cmfb_caps", sizing) == pytest.approx(area, abs=1e-6)
+    assert area < 400
 
 
 # units
@@ -58,11 +58,54 @@ def test_every_unit_is_one_size_on_a_full_grid(sizing, written):
     pitch = side + mim.UNIT_GAP / 1000
     columns = {round(x0 / pitch) for (x0, _), _ in plates}
     rows = {round(y0 / pitch) for (_, y0), _ in plates}
-    # the core holds Cs twice a side in split columns and Cc in whole columns, inside one ring of dummies
-    core_columns = caps.cc_units + 2
-    assert columns == set(range(-1, core_columns + 1))
-    assert rows == {-1, 0, 1, 2}
-    assert len(plates) == len(columns) * len(rows)
+    # Cs twice a side in split columns at the ends and Cc in whole columns, with no dummy unit
+    assert columns == set(range(caps.cc_units + 2))
+    assert rows == {0, 1}
+    assert len(plates) == len(columns) * len(rows) == len(layout.build("cmfb_caps", sizing).capacitors)
+
+
+def neighbourhood(box, others, pitch):
+    """Offsets of the plates around a unit, in pitches, taken the same under a mirror in x or in y."""
+    x0, y0 = box[0], box[1]
+    offsets = {
+        (round((other[0] - x0) / pitch), round((other[1] - y0) / pitch))
+        for other in others if other != box
+        and abs(other[0] - x0) <= 1.5 * pitch and abs(other[1] - y0) <= 1.5 * pitch
+    }
+    images = [{(sx * dx, sy * dy) for dx, dy in offsets} for sx in (1, -1) for sy in (1, -1)]
+    return min(tuple(sorted(image)) for image in images)
+
+
+def halves(units, pitch):
+    every = [unit["box"] for unit in units]
+    found = {}
+    for unit in units:
+        found.setdefault(unit["top"], []).append(neighbourhood(unit["box"], every, pitch))
+    return {net: sorted(shapes) for net, shapes in found.items()}
+
+
+def test_both_halves_of_each_capacitor_see_the_same_neighbours(sizing):
+    # An edge unit etches unlike an inner one. That cancels between two halves only where
+    # each unit of one half has a unit of the other in the same surroundings.
+    drawing = layout.build("cmfb_caps", sizing)
+    pitch = sizing_file.capacitors(sizing).side + mim.UNIT_GAP
+    found = halves(drawing.capacitors, pitch)
+    assert found["outp"] == found["outn"]
+    assert found["csp_top"] == found["csn_top"]
+
+
+def test_an_unequal_neighbourhood_is_told_apart(sizing):
+    drawing = layout.build("cmfb_caps", sizing)
+    pitch = sizing_file.capacitors(sizing).side + mim.UNIT_GAP
+    units = [dict(unit) for unit in drawing.capacitors]
+    # move one outp unit out to the array's corner, in both orders of the list
+    target = next(unit for unit in units if unit["top"] == "outp")
+    x0, y0, x1, y1 = target["box"]
+    right = max(unit["box"][2] for unit in units)
+    target["box"] = (right + pitch - (x1 - x0), y0, right + pitch, y1)
+    for order in (units, units[::-1]):
+        found = halves(order, pitch)
+        assert found["outp"] != found["outn"]
 
 
 @pytest.mark.parametrize("cc", [50.0, 100.0])
@@ -198,3 +241,22 @@ def test_plate_short_bridges_plates_on_outp_and_outn(sizing, tmp_path, python_ex
     assert len(touched) == 2
     # two plates on cmfb would be one net already, and LVS could not see the short
     assert {unit["top"] for unit in touched} == {"outp", "outn"}
+
+
+# bus levels in the bands
+
+@pytest.mark.parametrize("gap, levels", [(mim.BUS_SPACE, {"a": 1, "b": 1}), (mim.BUS_SPACE - 5, {"a": 1, "b": 2})])
+def test_buses_share_a_level_only_at_their_spacing(gap, levels):
+    spans = {"a": (0, 1000), "b": (1000 + gap, 3000)}
+    assert mim.pack(spans) == levels
+    assert mim.pack(dict(reversed(spans.items()))) == levels
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_bus_takes_the_lowest_free_level(reverse):
+    # c overlaps a only, so it drops back to level 1 beside b once a's level is full
+    spans = {"a": (0, 5000), "b": (1000, 2000), "c": (5000 + mim.BUS_SPACE, 9000), "d": (1500, 9000)}
+    items = list(spans.items())
+    found = mim.pack(dict(items[::-1] if reverse else items))
+    assert found == {"a": 1, "b": 2, "c": 1, "d": 3}
+

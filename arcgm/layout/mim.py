@@ -1,22 +1,24 @@
-"""The CMFB capacitor array: unit cap_mim_m3_1 plates in common centroid inside a ring of dummy units."""
+"""The CMFB capacitor array: unit cap_mim_m3_1 plates in common centroid, with no dummy units."""
 
 from dataclasses import dataclass
 
 from . import rules as r
 from .drawing import Drawing, spread
 
-# The least capm gap is 1.48 um. The extra 0.32 um lets a via2 tab face a neighbour and still keep capm.11.
-UNIT_GAP = 1800
+# Every gap is the least capm gap between separate bottom plates, so each unit of a capacitor
+# sees the same neighbours as the matching unit of its other half.
+UNIT_GAP = r.CAPM_SPACE
 EXIT_HALF = 200
 BUS_HALF = 200
 BUS_PITCH = 700
+BUS_SPACE = r.MET4_SPACE
 STUB_HALF = r.VIA3 // 2 + r.MET3_VIA3_ENCLOSE
 LOWER_HALF = r.VIA // 2 + r.MET1_VIA_ENCLOSE_END
 PAD_HALF = r.VIA2 // 2 + r.MET2_VIA2_ENCLOSE
 STRAP_HALF = r.VIA2 // 2 + r.MET3_VIA2_ENCLOSE
-# met3 in the bands keeps capm.11 from the dummy plates
+# met3 in the bands and side connectors keeps capm.11 from the plates
 BAND_ENTRY = r.CAPM_MET3_SPACE + r.MET3_VIA3_ENCLOSE + r.VIA3 // 2
-SIDE_OFFSET = 450
+SIDE_REACH = 700          # from a split column's edge to the via1 of its bottom plate
 CONNECTOR_GAP = 700
 
 SIDES = {"p": ("csp_top", "csp_bottom"), "n": ("csn_top", "csn_bottom")}
@@ -75,7 +77,7 @@ class Array:
         """Centre of the gap to the right of a column."""
         return column * self.pitch + self.side + UNIT_GAP // 2
 
-    def unit(self, column, row, net=None):
+    def unit(self, column, row, net):
         d = self.drawing
         box = self.capm(column, row)
         x0, y0, x1, y1 = box
@@ -89,30 +91,8 @@ class Array:
             for y in ys:
                 d.rect("via3", x, y, x + r.VIA3, y + r.VIA3)
         d.rect("met4", *box)
-        if net is not None:
-            self.drawing.capacitors.append({"top": net[0], "bottom": net[1], "box": box})
+        d.capacitors.append({"top": net[0], "bottom": net[1], "box": box})
         return box
-
-    def dummy(self, column, row):
-        """A unit whose top plate is tied to its bottom plate through a via3 on an outward tab."""
-        x0, y0, x1, y1 = self.unit(column, row)
-        if row == 2 or row == -1:
-            direction = 1 if row == 2 else -1
-            edge = y1 if row == 2 else y0
-            cx, cy = (x0 + x1) // 2, edge + direction * (r.CAPM_VIA_SPACE + r.VIA3 // 2)
-            tab = (cx, edge, cx, cy)
-        else:
-            direction = 1 if column > 0 else -1
-            edge = x1 if column > 0 else x0
-            cx, cy = edge + direction * (r.CAPM_VIA_SPACE + r.VIA3 // 2), (y0 + y1) // 2
-            tab = (edge, cy, cx, cy)
-        self._tab(tab, STUB_HALF, "met3")
-        self._tab(tab, r.VIA3 // 2 + r.MET4_VIA3_ENCLOSE, "met4")
-        _cut(self.drawing, "via3", cx, cy, r.VIA3)
-
-    def _tab(self, line, half, layer):
-        ax, ay, bx, by = line
-        self.drawing.rect(layer, min(ax, bx) - half, min(ay, by) - half, max(ax, bx) + half, max(ay, by) + half)
 
     # the core
 
@@ -133,28 +113,16 @@ class Array:
             x = self.centre_x(column)
             self.drawing.rect("met3", x - h, self.side, x + h, self.pitch)
 
-    def ring(self):
-        for column in range(-1, self.count + 1):
-            for row in range(-1, 3):
-                if column in (-1, self.count) or row in (-1, 2):
-                    self.dummy(column, row)
-
-    # top plates out through the dummy ring
+    # top plates straight out to the bands
 
     def exit(self, column, row, entry):
-        d = self.drawing
-        # the left half turns left and the right half right, so the middle gap stays free for cmfb
         x = self.centre_x(column)
-        to = self.gap_x(column - 1) if 2 * column < self.count else self.gap_x(column)
         x0, y0, x1, y1 = self.capm(column, row)
-        edge, jog = (y1, y1 + UNIT_GAP // 2) if row == 1 else (y0, y0 - UNIT_GAP // 2)
+        edge = y1 if row == 1 else y0
         end = entry + (1 if row == 1 else -1) * (r.VIA3 // 2 + r.MET4_VIA3_ENCLOSE)
-        h = EXIT_HALF
-        d.rect("met4", x - h, min(edge, jog - h), x + h, max(edge, jog + h))
-        d.rect("met4", min(x, to) - h, jog - h, max(x, to) + h, jog + h)
-        d.rect("met4", to - h, min(jog - h, end), to + h, max(jog + h, end))
-        _cut(d, "via3", to, entry, r.VIA3)
-        return to
+        self.drawing.rect("met4", x - EXIT_HALF, min(edge, end), x + EXIT_HALF, max(edge, end))
+        _cut(self.drawing, "via3", x, entry, r.VIA3)
+        return x
 
     # bottom plates out through via2
 
@@ -167,7 +135,7 @@ class Array:
         _cut(d, "via", to_x, to_y, r.VIA)
 
     def side_tab(self, column, row):
-        """Carry a split column's bottom plate out to the side gap; returns the via1."""
+        """Carry a split column's bottom plate out past the array's side; returns the via1."""
         x0, y0, x1, y1 = self.capm(column, row)
         direction = -1 if column == 0 else 1
         edge = x0 if column == 0 else x1
@@ -175,15 +143,15 @@ class Array:
         y = (y0 + y1) // 2
         reach = r.VIA2 // 2 + r.MET3_VIA2_ENCLOSE
         self.drawing.rect("met3", min(edge, x - reach), y - reach, max(edge, x + reach), y + reach)
-        side = self.gap_x(column - 1 if column == 0 else column) + direction * SIDE_OFFSET
+        side = edge + direction * SIDE_REACH
         self.via2_down(x, y, side, y)
         return side, y
 
     # bands and connectors
 
     def band_entries(self):
-        top_entry = 2 * self.pitch + self.side + BAND_ENTRY
-        bottom_entry = -self.pitch - BAND_ENTRY
+        top_entry = self.pitch + self.side + BAND_ENTRY
+        bottom_entry = -BAND_ENTRY
         upper = {"top": [], "bottom": []}
         lower = {"top": [], "bottom": []}
         for column, nets in enumerate(self.columns):
@@ -198,8 +166,8 @@ class Array:
         return {"top": top_entry, "bottom": bottom_entry}, upper, lower
 
     def connectors(self):
-        left = -self.pitch - BAND_ENTRY
-        right = self.count * self.pitch + self.side + BAND_ENTRY
+        left = -BAND_ENTRY
+        right = (self.count - 1) * self.pitch + self.side + BAND_ENTRY
         return {
             "csp_top": ("upper", left), "csp_bottom": ("lower", left - CONNECTOR_GAP),
             "csn_top": ("upper", right), "csn_bottom": ("lower", right + CONNECTOR_GAP),
@@ -208,37 +176,35 @@ class Array:
     def bands(self):
         entries, upper, lower = self.band_entries()
         links = self.connectors()
-        levels = {
-            "top": (["outn", "outp", "csp_top", "csn_top"], ["csp_bottom", "csn_bottom", "cmfb"]),
-            "bottom": (["csn_top", "csp_top"], ["csn_bottom", "csp_bottom"]),
-        }
         rows = {}
         for band, direction in (("top", 1), ("bottom", -1)):
-            rows[band] = self.band(band, direction, entries[band], levels[band], upper[band], lower[band], links)
+            rows[band] = self.band(band, direction, entries[band], upper[band], lower[band], links)
         for net, (kind, x) in links.items():
             self.connector(kind, x, rows["bottom"][kind, net], rows["top"][kind, net])
 
-    def band(self, band, direction, entry, levels, upper, lower, links):
-        """Buses of one band, met4 for top plates and met2 for bottom plates, each net at its own level."""
+    def band(self, band, direction, entry, upper, lower, links):
+        """Buses of one band, met4 for top plates and met2 for bottom plates, packed into as few levels as cross."""
+        points = {"upper": upper, "lower": [(net, x) for net, (x, _) in lower]}
+        spans = {}
+        for kind, found in points.items():
+            half = BUS_HALF if kind == "upper" else LOWER_HALF
+            spans[kind] = bus_spans(found, kind, links, half)
+
         level = {}
-        for kind, nets in zip(("upper", "lower"), levels):
-            for index, net in enumerate(nets):
-                level[kind, net] = entry + direction * BUS_PITCH * (index + 1)
+        for kind in ("upper", "lower"):
+            for net, index in pack(spans[kind]).items():
+                level[kind, net] = entry + direction * BUS_PITCH * index
         for net, x in upper:
             self.stub(x, entry, level["upper", net])
         for net, (x, y) in lower:
             self.rise(x, y, level["lower", net])
 
-        points = {"upper": upper, "lower": [(net, x) for net, (x, _) in lower]}
-        for kind, nets in zip(("upper", "lower"), levels):
-            for net in nets:
-                xs = [x for name, x in points[kind] if name == net]
-                if links.get(net, (None,))[0] == kind:
-                    xs.append(links[net][1])
-                if len(xs) == 1:
-                    xs = [xs[0] - BUS_PITCH, xs[0] + BUS_PITCH]
-                layer, half = ("met4", BUS_HALF) if kind == "upper" else ("met2", LOWER_HALF)
-                box = self.bus(layer, half, xs, level[kind, net])
+        for kind in ("upper", "lower"):
+            layer = "met4" if kind == "upper" else "met2"
+            for net, (x0, x1) in spans[kind].items():
+                y = level[kind, net]
+                half = BUS_HALF if kind == "upper" else LOWER_HALF
+                box = self.drawing.rect(layer, x0, y - half, x1, y + half)
                 if band == "top":
                     self.drawing.pin(net, layer, box)
         return level
@@ -251,9 +217,6 @@ class Array:
         self.drawing.rect("met1", x - LOWER_HALF, min(y, level) - LOWER_HALF, x + LOWER_HALF, max(y, level) + LOWER_HALF)
         _cut(self.drawing, "via", x, level, r.VIA)
 
-    def bus(self, layer, half, xs, y):
-        return self.drawing.rect(layer, min(xs) - half, y - half, max(xs) + half, y + half)
-
     def connector(self, kind, x, low, high):
         if kind == "upper":
             self.drawing.rect("met3", x - STUB_HALF, low - STUB_HALF, x + STUB_HALF, high + STUB_HALF)
@@ -265,10 +228,39 @@ class Array:
                 _cut(self.drawing, "via", x, y, r.VIA)
 
 
+def bus_spans(points, kind, links, half):
+    """Left and right edge of each net's bus, over its exits and its side connector."""
+    xs = {}
+    for net, x in points:
+        xs.setdefault(net, []).append(x)
+    for net, (link_kind, x) in links.items():
+        if link_kind == kind and net in xs:
+            xs[net].append(x)
+    spans = {}
+    for net, found in xs.items():
+        if len(found) == 1:
+            found = [found[0] - BUS_PITCH, found[0] + BUS_PITCH]
+        spans[net] = (min(found) - half, max(found) + half)
+    return spans
+
+
+def pack(spans):
+    """Level of each bus, counted from 1 at the array, so that buses of one level keep BUS_SPACE apart."""
+    ends = []
+    level = {}
+    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
+        index = next((i for i, end in enumerate(ends) if end + BUS_SPACE <= x0), len(ends))
+        if index == len(ends):
+            ends.append(x1)
+        else:
+            ends[index] = x1
+        level[net] = index + 1
+    return level
+
+
 def cmfb_caps(caps):
     """Cc and Cs of both sides in one common-centroid array of unit capacitors."""
     array = Array(caps)
     array.core()
-    array.ring()
     array.bands()
     return array.drawing

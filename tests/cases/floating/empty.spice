@@ -1,0 +1,3 @@
+* a cell with no element
+.subckt caps outp cmfb
+.ends caps

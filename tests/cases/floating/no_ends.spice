@@ -1,0 +1,3 @@
+* a cell that is never closed
+.subckt caps outp cmfb
+X0 outp cmfb sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35

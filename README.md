@@ -10,7 +10,7 @@ The tools that the project needs are on the design machine: `signoff` (the sign-
 
 ```
 make          # builds the lookup tables, then every netlist and layout from the sizing file
-make test     # the same build, then the unit tests, signoff run signoff/telescopic_ota.toml and the guard-ring check
+make test     # the same build, then the unit tests, signoff run signoff/telescopic_ota.toml, the guard-ring check and the floating-net check
 ```
 
 `make lut` alone builds the 45 tables, the Pelgrom fit and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
@@ -28,7 +28,7 @@ make test     # the same build, then the unit tests, signoff run signoff/telesco
 | input_pair | M1A and M1B in common centroid, ABBA over BAAB, dummies at both ends of each row, in a P+ ring | inp, inn, xp, xn, tail, vss |
 | ncascode_array | M2A and M2B interdigitated ABBA under one `vcasn` gate strap, dummies at the ends, in a P+ ring | xp, xn, outp, outn, vcasn, vss |
 | pload_array | M4A and M4B in common centroid (ABBA, gates on `cmfb`) above M3A and M3B interdigitated under one `vcasp` strap, dummies at every row end, in one n-well inside an N+ ring on `vdd` | outp, outn, vcasp, cmfb, vdd |
-| cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array inside a ring of dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
+| cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
 The cells' figures from `signoff run` at commit 1b42f27, with the committed sizing file:
@@ -51,13 +51,15 @@ Every port is a labelled pin on metal in the cell's top. Every device group sits
 
 `cmfb_caps` holds no device in the substrate and has no ring.
 
+Every net inside a cell must reach a terminal that carries DC. `checks/floating_nets.py` reads the netlist that `signoff extract` writes for each cell and fails on a net, other than a port or ground, whose only terminals are capacitor plates and MOS gates. An operating point of such a net is singular or rests on gmin, and LVS can't see it when the net belongs to a capacitor whose plates are shorted (a dummy), because LVS drops those. `make check-floating` runs it on every cell after `signoff run`.
+
 The internal nodes between M4 and M3 are `yp` and `yn`. They are joined across the two rows of `pload_array` by met1 at its sides and carry no label. The CMFB capacitor nodes are named by plate: `csp_top` is the top plate of Cs on the `outp` side, which the switches take to `vcm` in phase 1 and to `outp` in phase 2, and `csp_bottom` is its bottom plate, taken to `vbref` and then to `cmfb`.
 
 ## Layout
 
 A MOS row is built from diffusion islands with vertical poly fingers. Every source and drain column carries a licon stack, an li1 column and a met1 strip, and the met2 tracks of the source and drain nets run over the diffusion with a via where a strip is on their net. The gates of one net are joined by a poly strap at the diffusion edge, an li1 track over the strap contacts, and a met2 track above it, with a via at every inner column. Dummy fingers at the row ends have their gate, source and drain on the end column's net. Tracks of rows that share a net are joined by met1 at the side of the cell.
 
-The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outp` and `outn`, mirrored about the centre, and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The units are 1.8 um apart, which leaves room for a via2 tab on a bottom plate while keeping unrelated met3 1.34 um from every capm (capm.11 as Magic checks it). A ring of dummy units, each with its top plate tied to its bottom plate, surrounds the core. Top plates are connected in met4 and leave through the gaps of the dummy ring to bus bands above and below the array, with met3 only where it can keep that distance. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
+The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outn` and `outp` (outn, outp, outp, outn), and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The array has two rows and every gap is 1.48 um, the least distance between capm on separate bottom plates (1.2 um of met3 space and 0.14 um of met3 past each capm). Each unit then has the array's edge on one side and a unit 1.48 um away on the others, and every unit on `outp` has one on `outn` in the same surroundings, as `csp` has `csn`. An edge effect falls on both halves alike and cancels in their ratio, so no dummy unit is drawn (`doc/cmfb_caps.rst` gives the matching figures). Top plates are connected in met4 and leave straight up or down to bus bands above and below the array. Met3 keeps 1.34 um from every capm (capm.11 as Magic checks it), and buses that don't overlap share a level, so each band holds two levels. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
 The rows set the smallest device that can be drawn. Every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. The sizing reader refuses anything smaller with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes. M5 is drawn by no cell yet and is held only to the kit's 0.42 um and 0.15 um.
 
@@ -70,7 +72,7 @@ The rows set the smallest device that can be drawn. Every gate needs a 0.33 um l
 | arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit), `layout/` (rows, rings, cells) and `templates/` |
 | designs/telescopic_ota/ | the sizing file |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| checks/ | the guard-ring check (KLayout Python) |
+| checks/ | the guard-ring check (KLayout Python) and the floating-net check |
 | studies/ | one-off characterisation runs behind figures in `doc/`, with their output |
 | tests/ | pytest, with `cases/` (our own inputs) and `faults/` (planted bugs) |
 | doc/ | lookup tables, design review table, listed misses and timing |
