@@ -28,6 +28,10 @@ class Device:
         return self.w // self.fingers
 
     @property
+    def finger_w_um(self):
+        return self.finger_width / 1000
+
+    @property
     def w_um(self):
         return self.w / 1000
 

@@ -7,25 +7,58 @@ from arcgm import cli, netlist
 from conftest import CASES
 
 
-@pytest.mark.parametrize("cell, device, names", [
-    ("input_pair", "m1", ["XM1A", "XM1B"]),
-    ("ncascode_array", "m2", ["XM2A", "XM2B"]),
-])
-def test_devices_carry_the_sizing(cell, device, names, sizing):
-    text = netlist.render(cell, sizing)
-    table = sizing["device"][device]
-    for name in names:
-        line = next(l for l in text.splitlines() if l.startswith(name + " "))
-        assert f"sky130_fd_pr__{table['model']} " in line
-        assert f"W={table['w']} " in line
-        assert f"L={table['l']} " in line
-        assert line.endswith(f"nf={table['fingers']}")
+SIDES = {
+    "input_pair": {"XM1A": ("m1", "xp inp tail vss"), "XM1B": ("m1", "xn inn tail vss")},
+    "ncascode_array": {"XM2A": ("m2", "outp vcasn xp vss"), "XM2B": ("m2", "outn vcasn xn vss")},
+}
+
+
+def instances(text):
+    """Fields of every instance line by its name; a name written twice fails."""
+    found = {}
+    for line in text.splitlines():
+        if line[:1].upper() == "X":
+            name, *fields = line.split()
+            assert name not in found, f"{name} is written twice"
+            found[name] = fields
+    return found
+
+
+def assert_fingers(text, sides, sizing):
+    """Each side once per finger, at the finger width with nf=1, on the side's own nodes."""
+    found = instances(text)
+    expected = {f"{side}_{finger}" for side, (device, _) in sides.items()
+                for finger in range(sizing["device"][device]["fingers"])}
+    assert set(found) == expected
+
+    for side, (device, nodes) in sides.items():
+        table = sizing["device"][device]
+        total = 0.0
+        for finger in range(table["fingers"]):
+            fields = found[f"{side}_{finger}"]
+            assert fields[:5] == [*nodes.split(), f"sky130_fd_pr__{table['model']}"], side
+            values = dict(field.split("=") for field in fields[5:])
+            assert set(values) == {"W", "L", "nf"}, side
+            assert float(values["W"]) == pytest.approx(table["w"] / table["fingers"]), side
+            assert float(values["L"]) == pytest.approx(table["l"]), side
+            assert values["nf"] == "1", side
+            total += float(values["W"])
+        assert total == pytest.approx(table["w"]), side
+
+
+@pytest.mark.parametrize("cell", sorted(SIDES))
+def test_every_finger_is_its_own_instance(cell, sizing):
+    assert_fingers(netlist.render(cell, sizing), SIDES[cell], sizing)
 
 
 def test_sizing_change_reaches_the_netlist(sizing):
     changed = json.loads(json.dumps(sizing))
+    changed["device"]["m1"].update(w=36.0, fingers=12)
     changed["device"]["m2"].update(w=16.0, l=0.6)
-    assert "W=16.0 L=0.6 nf=4" in netlist.render("ncascode_array", changed)
+    for cell in SIDES:
+        assert_fingers(netlist.render(cell, changed), SIDES[cell], changed)
+    assert netlist.render("ncascode_array", changed).count("W=4.0 L=0.6 nf=1\n") == 8
+    assert "XM1B_11 " in netlist.render("input_pair", changed)
 
 
 @pytest.mark.parametrize("cell, ports", [

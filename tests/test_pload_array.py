@@ -9,6 +9,7 @@ from arcgm import sizing as sizing_file
 from arcgm.layout.rings import RING_WIDTH
 from conftest import ROOT
 from test_layout import assert_pins, boxes, overlap, read_top
+from test_netlist import assert_fingers
 
 PORTS = {"outp": 69, "outn": 69, "vcasp": 69, "cmfb": 69, "vdd": 68}
 
@@ -123,17 +124,10 @@ def test_subcircuit_ports_devices_and_no_multiplier(sizing):
     assert ".subckt pload_array outp outn vcasp cmfb vdd" in text
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
     assert text.rstrip().endswith(".ends pload_array")
-    nodes = {
-        "XM3A": "outp vcasp yp vdd", "XM3B": "outn vcasp yn vdd",
-        "XM4A": "yp cmfb vdd vdd", "XM4B": "yn cmfb vdd vdd",
-    }
-    for name, pins in nodes.items():
-        table = sizing["device"]["m" + name[2]]
-        line = next(l for l in text.splitlines() if l.startswith(name + " "))
-        assert line == (
-            f"{name} {pins} sky130_fd_pr__{table['model']} "
-            f"W={table['w']} L={table['l']} nf={table['fingers']}"
-        )
+    assert_fingers(text, {
+        "XM3A": ("m3", "outp vcasp yp vdd"), "XM3B": ("m3", "outn vcasp yn vdd"),
+        "XM4A": ("m4", "yp cmfb vdd vdd"), "XM4B": ("m4", "yn cmfb vdd vdd"),
+    }, sizing)
 
 
 # refused sizes
