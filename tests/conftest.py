@@ -27,7 +27,7 @@ def python_exe():
 LUT = ROOT / "build" / "lut"
 
 
-@pytest.fixture
+@pytest.fixture(scope="session")
 def lut_folder():
     """The tables that `make lut` builds; tests that read them fail, not skip, when they are missing."""
     stamp = LUT / ".built"
