@@ -49,9 +49,13 @@ models as eight instances with W=3. The geometry terms of ``delvto``, for one,
 see the whole width. ``studies/finger_form.spice`` shows the
 drain current of the single wide instance at 1.13 times that of its eight
 fingers for nfet_01v8 (L 0.5 um), 1.05 for nfet_01v8_lvt and 0.94 for pfet_01v8
-(L 1 um), at tt and 27 C (ngspice run of the deck at f296fdf). Our cell
-templates still write the wide form, so the schematic and the extracted netlist
-differ by that much until the templates write one instance per finger.
+(L 1 um), at tt and 27 C (ngspice run of the deck at f296fdf). The cell
+templates therefore write one instance per finger, at the finger width with
+nf=1 (``XM1A_0`` to ``XM1A_7`` for one side of the input pair), so the
+schematic, the tables and the extracted netlist hold the same device.
+``tests/test_finger_current.py`` holds each side of the input pair's schematic
+within 1 percent of the table's current for its fingers, and checks that one
+wide instance at the same bias falls outside it.
 
 Each table stores id, gm, gds, gmbs, cgg, cgs, cgd, cdd, cgso, cgdo and vth of
 every point, as ngspice's BSIM4 reports them, except that id and vth are stored

@@ -8,7 +8,7 @@ vdn dn 0 0.9
 vgp gp 0 -1.2
 vdp dp 0 -0.9
 
-* eight fingers of 3 um in one instance, W = 24 and nf = 8, as our templates write them
+* eight fingers of 3 um in one instance, W = 24 and nf = 8
 xsvt_one  dn gn 0 0 sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=8
 xlvt_one  dn gn 0 0 sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=8
 xpch_one  dp gp 0 0 sky130_fd_pr__pfet_01v8 w=24 l=1 nf=8
