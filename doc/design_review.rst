@@ -141,3 +141,80 @@ budget.
      - Built. The fault script finds the plates by the layout's own
        connectivity and bridges the nearest ``outp`` and ``outn`` pair in
        one row, and ``lvs:cmfb_caps`` reports the two ports shorted.
+
+Second review
+-------------
+
+A second review ran a fresh clone of f36fd45 on two cores with an empty HOME
+and reported the findings below. Each was mended with the test or run in its
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - high
+     - The templates wrote one instance with W=24 and nf=8, while Magic
+       extracts eight W=3 devices and the tables were swept at W=3, nf=1.
+       The kit's ``delvto`` sees the whole width, so the wide form draws
+       5 to 13 percent more or less current than its fingers.
+     - Every template writes one kit instance a finger (``XM1A_0`` to
+       ``XM1A_7``), at the finger width with nf=1.
+     - ``tests/test_finger_current.py``: at tt/27 C, VGS 0.62 V and VDS
+       0.4 V, each side of input_pair draws 65.774 uA against 65.774 uA
+       from the table, and one W=24, nf=8 instance draws 70.622 uA, which
+       the test must tell apart. ``signoff run`` at 6c51741 passed LVS on
+       every cell.
+     - Built.
+   * - S2
+     - medium
+     - The 20 dummy units of cmfb_caps were tied top to bottom and to
+       nothing else. A node reached only through capacitors has no DC
+       path, and LVS drops a capacitor whose plates are shorted, so
+       nothing saw them.
+     - No dummy is kept (S3). ``checks/floating_nets.py`` fails any net of
+       an extracted cell, other than a port or ground, that only capacitor
+       plates and gates reach, and ``make check-floating`` runs it on every
+       cell.
+     - ``tests/test_floating_nets.py`` with its cases, and the
+       ``[[fault]]`` entry ``cmfb_dummy_floating``, which adds a free dummy
+       to the built array and must fail the check. On f36fd45's array the
+       check names all 20 dummy nets.
+     - Built.
+   * - S3
+     - medium
+     - cmfb_caps took 812.6 um2, 64 percent of the cells drawn, with 1.8 um
+       gaps and 20 dummies around 12 working units.
+     - The matching that the CMFB needs was written down (0.8 percent
+       between halves) and held against what the array gives
+       (``doc/cmfb_caps.rst``). The dummy ring was dropped, every gap is
+       the 1.48 um rule minimum, and buses that don't overlap share a band
+       level.
+     - 326.92 um2 in ``signoff run`` at 6c51741, clean in DRC and LVS,
+       with 0.12 percent wiring imbalance between the Cc halves.
+       ``test_footprint_against_hand_calculation`` and
+       ``test_both_halves_of_each_capacitor_see_the_same_neighbours`` in
+       ``tests/test_mim.py``. The ``cmfb_plate_short`` fault is still
+       caught.
+     - Built.
+   * - S4
+     - low
+     - The request names LEF among the hand-over views, but no pending row
+       said that it is missing, because ``signoff run`` reads lef as not
+       applicable while no LEF exists.
+     - signoff refuses the locked row ``telescopic_ota:lef`` while nothing
+       fails under it, and the lock admits new rows only as ``tool:`` rows,
+       so ``views:lef`` stands in ``signoff/pending`` as a ``tool:`` row.
+       The other parts of the request were checked against the list. The
+       cells not drawn yet (tail and bias, CMFB switches) and the whole-OTA
+       layout fall under ``telescopic_ota:spec``, whose area row and
+       extracted figures stay open until they exist.
+     - ``signoff run`` at 6c51741 (the lock check passes with the row)
+     - Built.

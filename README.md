@@ -2,7 +2,7 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The present sizing file is a hand-written first estimate, which `arcgm size` will replace once the sizing flow exists.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The present sizing file is a hand-written first estimate, which `arcgm size` will replace once the sizing flow exists.
 
 ## Set-up
 
@@ -31,16 +31,16 @@ make test     # the same build, then the unit tests, signoff run signoff/telesco
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
-The cells' figures from `signoff run` at commit 1b42f27, with the committed sizing file:
+The cells' figures from `signoff run` at commit 6c51741, with the committed sizing file:
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
 | input_pair | 154.28 | 30.86 |
 | ncascode_array | 55.05 | 12.02 |
 | pload_array | 244.38 | 79.35 |
-| cmfb_caps | 812.60 | 63.73 |
+| cmfb_caps | 326.92 | 33.69 |
 
-In `cmfb_caps` the extracted coupling from `cmfb` is 2.73 fF to `outp` and 2.61 fF to `outn` (read from the extracted netlist of the same run), so the two Cc differ by about 0.2 percent through wiring. A single met3 sheet under the Cc units gave 4.26 and 3.66 fF in a trial run that was not committed.
+In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
 Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling. For each group that the generator declares in the cell's rings.json, the check requires:
 
