@@ -36,12 +36,24 @@ guard-ring check).
      - 2
      - 3 min 59 s
      - f296fdf
+   * - ``.ci/run``
+     - 2
+     - 3 min 59 s
+     - 5dfba25
+   * - ``make test`` with the tables already built
+     - 8
+     - 61 s
+     - 6c51741
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
 on one core, of which about 4.5 s is loading the kit's model library, and the
 mismatch deck about 14 s. The architecture plan, section Time budget, expected
 about 3 minutes for the tables on two cores.
+
+At 5dfba25 ``signoff run`` takes about 25 s of the two-core run, 14 s of it
+in the five faults, and ``make check-floating`` about 3 s, most of it in
+``signoff extract`` of the four cells. The pytest share is 41 s.
 
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
