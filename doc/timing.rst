@@ -51,9 +51,10 @@ on one core, of which about 4.5 s is loading the kit's model library, and the
 mismatch deck about 14 s. The architecture plan, section Time budget, expected
 about 3 minutes for the tables on two cores.
 
-At 5dfba25 ``signoff run`` takes about 25 s of the two-core run, 14 s of it
-in the five faults, and ``make check-floating`` about 3 s, most of it in
-``signoff extract`` of the four cells. The pytest share is 41 s.
+In the two-core run at 5dfba25, ``signoff run`` reports 2 s for pex, 2 s for
+lvs, 4 s for drc and 14 s for the five faults, and pytest takes 41 s.
+``make check-floating``, which extracts the four cells again, took 2.0 s on
+the same two cores in the same clone afterwards.
 
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
