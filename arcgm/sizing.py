@@ -198,6 +198,10 @@ def capacitors(sizing):
     side = _nm("capacitors", "unit", table["unit"])
     if side < CAPM_WIDTH:
         raise SizingError(f"capacitors: unit = {table['unit']} um is under the {CAPM_WIDTH / 1000:g} um minimum of cap_mim_m3_1")
+    # exits and vias are drawn on a plate's centre line, which must fall on the grid too
+    if side % (2 * GRID):
+        raise SizingError(f"capacitors: unit = {table['unit']} um must be a multiple of {2 * GRID / 1000:g} um, "
+                          f"so that the centre of a plate lies on the {GRID} nm grid")
     unit_ff = unit_capacitance_ff(side)
     # Cs takes one split column (two units a side) and Cc whole column pairs (four units a side)
     cs_units = _units("cs", table["cs"], unit_ff, 2)

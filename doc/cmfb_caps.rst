@@ -73,13 +73,21 @@ matters when the capacitance of a unit depends on its neighbours through
 lithography and etch. The kit's model has no such term, because its width bias
 sw_cap_mim_dw is one value for every instance, so the model gives an edge unit
 and an inner unit the same capacitance. We don't rely on that. The array has
-two rows, every gap is the same 1.48 um, and each unit on ``outp`` has a unit
-on ``outn`` in the same surroundings (a plate 1.48 um away on each side in x,
-and the array's edge on one side in y), as each ``csp`` unit has a ``csn`` unit
-mirrored in y. An edge effect then changes both halves alike and cancels in e,
-so the array holds no dummy. ``test_both_halves_of_each_capacitor_see_the_same_neighbours``
-in ``tests/test_mim.py`` checks that the two halves have the same set of
+two rows and every gap is the same 1.48 um, so each unit has a plate 1.48 um
+away on each side in x (the Cs units on their inner side only) and the array's
+edge on one side in y. Each unit on ``outp`` then has a unit on ``outn`` with
+the same plate geometry around it, as each ``csp`` unit has a ``csn`` unit
+mirrored in y. An edge effect of the plate geometry changes both halves alike
+and cancels in e, so the array holds no dummy.
+``test_both_halves_of_each_capacitor_see_the_same_neighbours`` in
+``tests/test_mim.py`` checks that the two halves have the same set of plate
 surroundings, and a moved unit fails it.
+
+The nets around the units are not the same. The outer Cc columns, on ``outn``,
+have a Cs unit on its own bottom plate beside them, while the inner columns,
+on ``outp``, have Cc units on ``cmfb`` on both sides. That difference is in the
+extracted wiring above (0.114 percent in phase 1), and it stands as a listed
+miss in ``doc/misses.rst``.
 
 The same argument fixes the gaps between Cc units. They could be 0.84 um
 (capm.2a), but the outer Cc columns have a Cs unit on another bottom plate as
@@ -96,7 +104,14 @@ f36fd45 and 40bb10a). Of the 326.92 um2, the capacitor core (21.5 um by
 whose met3 has to keep 1.34 um from every capm (capm.11 as Magic checks it).
 Each band holds two bus levels, because buses that don't overlap share one.
 
+These figures hold for the committed unit and values only. Both parts of e grow
+as the unit shrinks. A 1 um unit with Cc of 10.58 fF, which the sizing reader
+accepts, has 0.87 percent of three-sigma random mismatch alone, and its
+extraction showed 0.755 percent of wiring imbalance in a probe run that was not
+committed. The sizing reader checks only what the generator can draw, so the
+sizing flow must hold the 0.8 percent when it chooses the capacitors.
+
 With no dummy left, there is no dummy plate to tie to ``vss``, and the cell has
-no ``vss`` port. ``checks/floating_nets.py`` fails any net that only capacitor
-plates and gates reach, so a dummy added later must be tied down, and the
+no ``vss`` port. ``checks/floating_nets.py`` fails any net that no DC path joins to a port,
+a global net or ground, so a dummy added later must be tied down, and the
 ``cmfb_dummy_floating`` fault adds a free one to check that the check sees it.

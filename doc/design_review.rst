@@ -180,9 +180,8 @@ row.
        path, and LVS drops a capacitor whose plates are shorted, so
        nothing saw them.
      - No dummy is kept (S3). ``checks/floating_nets.py`` fails any net of
-       an extracted cell, other than a port or ground, that only capacitor
-       plates and gates reach, and ``make check-floating`` runs it on every
-       cell.
+       an extracted cell that no DC path joins to a port, a global net or
+       ground, and ``make check-floating`` runs it on every cell.
      - ``tests/test_floating_nets.py`` with its cases, and the
        ``[[fault]]`` entry ``cmfb_dummy_floating``, which adds a free dummy
        to the built array and must fail the check. On f36fd45's array the

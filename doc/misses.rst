@@ -18,3 +18,15 @@ listed here with what was found.
        the 1.0 um bin edge, and interpolation between the 1.0 and 1.25 um
        tables cannot follow it. ``doc/lut.rst`` (section Accuracy) gives the
        size of this error over the whole table.
+   * - ``tests/test_mim.py::test_both_halves_of_cc_see_the_same_bottom_plates_around``
+     - The Cc units on ``outn`` fill the outer columns of cmfb_caps, so each
+       has a Cs unit, whose bottom plate is on ``csp_bottom`` or
+       ``csn_bottom``, on one side. Every Cc unit on ``outp`` has Cc units
+       on ``cmfb`` on both sides.
+     - The plates around every unit sit at the same distances, so an edge
+       effect of the plate geometry cancels, but the fringe to the
+       neighbouring bottom plates does not. The extraction shows it as
+       0.114 percent between the halves in phase 1
+       (``doc/cmfb_caps.rst``), within the 0.8 percent that the CMFB
+       tolerates. A checkerboard of Cc units would remove it, at the cost of
+       crossing buses in both bands.

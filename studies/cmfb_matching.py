@@ -16,26 +16,43 @@ PHASES = {
     "phase 1": {"cmfb": {"cmfb"}, "outp": {"outp"}, "outn": {"outn"}},
     "phase 2": {"cmfb": {"cmfb", "csp_bottom", "csn_bottom"}, "outp": {"outp", "csp_top"}, "outn": {"outn", "csn_top"}},
 }
-UNIT = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+l=([\d.]+)\s+w=([\d.]+)", re.IGNORECASE)
-WIRING = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([\d.eE+-]+)$")
+UNIT = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+l=(\d+\.?\d*)\s+w=(\d+\.?\d*)$")
+WIRING = re.compile(r"^c\S*\s+(\S+)\s+(\S+)\s+([\d.]+(?:e[+-]?\d+)?)$")
 
 
 def read(path):
-    """Device capacitance at 2.0 fF/um2 on the drawn side plus 0.15 um, and wiring capacitance, by net pair."""
+    """Device capacitance at 2.0 fF/um2 on the drawn side plus 0.15 um, and wiring capacitance, by net pair.
+
+    Every line must be read: a unit, a wiring capacitor, the substrate resistors that signoff adds,
+    or the one .subckt and its .ends. Anything else stops the study, a wire resistor too, because a
+    net split into pieces would hide a unit from the sums.
+    """
     devices, wiring = {}, {}
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("X"):
-            found = UNIT.match(line)
-            if not found:
-                raise SystemExit(f"{path}: unread device line {line!r}")
-            top, bottom, length, width = found.groups()
+    cells = 0
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SystemExit(f"{path}: {error}") from error
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip().lower()
+        if not line or line.startswith("*") or line.startswith(".ends"):
+            continue
+        if line.startswith("r") and "untied_substrate" in line.split()[1:3]:
+            continue
+        if line.startswith(".subckt"):
+            cells += 1
+            if cells > 1:
+                raise SystemExit(f"{path}:{number}: a second .subckt")
+            continue
+        unit, stray = UNIT.match(line), WIRING.match(line)
+        if unit:
+            top, bottom, length, width = unit.groups()
             add(devices, top, bottom, 2.0e-15 * (float(length) + 0.15) * (float(width) + 0.15))
-        elif line.startswith("C"):
-            found = WIRING.match(line)
-            if not found:
-                raise SystemExit(f"{path}: unread capacitor line {line!r}")
-            top, bottom, value = found.groups()
+        elif stray:
+            top, bottom, value = stray.groups()
             add(wiring, top, bottom, float(value))
+        else:
+            raise SystemExit(f"{path}:{number}: unread line {raw!r}")
     if not devices or not wiring:
         raise SystemExit(f"{path}: no capacitor or no wiring capacitance found")
     return devices, wiring
@@ -57,6 +74,8 @@ def report(label, devices, wiring):
         total = {side: between(devices, groups["cmfb"], groups[side]) + between(wiring, groups["cmfb"], groups[side])
                  for side in ("outp", "outn")}
         stray = {side: between(wiring, groups["cmfb"], groups[side]) for side in ("outp", "outn")}
+        if min(total.values()) <= 0:
+            raise SystemExit(f"{label}: no capacitance from cmfb to outp or outn in {phase}")
         e = (total["outp"] - total["outn"]) / ((total["outp"] + total["outn"]) / 2)
         lines.append(f"{label:14s} {phase}  cmfb to outp {total['outp'] * 1e15:7.3f} fF, to outn {total['outn'] * 1e15:7.3f} fF"
                      f"  (wiring {stray['outp'] * 1e15:.3f} and {stray['outn'] * 1e15:.3f} fF)  e {e:+.3%}"
@@ -68,13 +87,13 @@ def main(argv):
     if len(argv) < 2 or any("=" not in arg for arg in argv[1:]):
         raise SystemExit("usage: cmfb_matching.py LABEL=NETLIST ...")
     tolerated = 4 * BUDGET_MV * 1e-3 / (SWING_VPP / 2)
-    print("# written by studies/cmfb_matching.py from extracted cmfb_caps netlists")
-    print(f"tolerated e: {tolerated:.2%}, for {BUDGET_MV:g} mV of common-mode error at Vd = {SWING_VPP / 2:g} V "
-          f"(the {SWING_VPP:g} Vpp swing row), from error = e * Vd / 4")
+    lines = ["# written by studies/cmfb_matching.py from extracted cmfb_caps netlists",
+             f"tolerated e: {tolerated:.2%}, for {BUDGET_MV:g} mV of common-mode error at Vd = {SWING_VPP / 2:g} V "
+             f"(the {SWING_VPP:g} Vpp swing row), from error = e * Vd / 4"]
     for arg in argv[1:]:
         label, path = arg.split("=", 1)
-        for line in report(label, *read(path)):
-            print(line)
+        lines += report(label, *read(path))
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

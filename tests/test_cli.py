@@ -25,6 +25,7 @@ def run(capsys, *argv):
     ("width_nan.toml", "input_pair", ["m1", "w = nan"]),
     ("length_inf.toml", "input_pair", ["m1", "l = inf"]),
     ("capacitors_number.toml", "cmfb_caps", ["capacitors = 5", "table"]),
+    ("capacitor_unit_odd_5nm.toml", "cmfb_caps", ["unit = 2.345", "multiple of 0.01 um"]),
 ])
 def test_ill_formed_sizing_is_named(command, case, cell, words, tmp_path, capsys):
     status, output = run(capsys, command, cell, "--sizing", CASES / "sizing" / case, "--out", tmp_path)

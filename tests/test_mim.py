@@ -94,6 +94,28 @@ def test_both_halves_of_each_capacitor_see_the_same_neighbours(sizing):
     assert found["csp_top"] == found["csn_top"]
 
 
+def bottom_plates_around(unit, units, pitch):
+    """Nets of the bottom plates next to a unit, by offset in pitches."""
+    x0, y0 = unit["box"][0], unit["box"][1]
+    around = {}
+    for other in units:
+        dx, dy = round((other["box"][0] - x0) / pitch), round((other["box"][1] - y0) / pitch)
+        if other is not unit and abs(dx) <= 1 and abs(dy) <= 1:
+            around[dx, dy] = "cmfb" if other["bottom"] == "cmfb" else "other"
+    images = [tuple(sorted(((sx * dx, sy * dy), net) for (dx, dy), net in around.items())) for sx in (1, -1) for sy in (1, -1)]
+    return min(images)
+
+
+@pytest.mark.xfail(strict=True, reason="the outer Cc columns, on outn, have a Cs unit on another bottom plate beside them; "
+                   "listed in doc/misses.rst")
+def test_both_halves_of_cc_see_the_same_bottom_plates_around(sizing):
+    units = layout.build("cmfb_caps", sizing).capacitors
+    pitch = sizing_file.capacitors(sizing).side + mim.UNIT_GAP
+    found = {net: sorted(bottom_plates_around(unit, units, pitch) for unit in units if unit["top"] == net)
+             for net in ("outp", "outn")}
+    assert found["outp"] == found["outn"]
+
+
 def test_an_unequal_neighbourhood_is_told_apart(sizing):
     drawing = layout.build("cmfb_caps", sizing)
     pitch = sizing_file.capacitors(sizing).side + mim.UNIT_GAP
@@ -165,6 +187,7 @@ def test_netlist_has_one_device_a_unit_top_plate_first(sizing):
     ({"unit": 0.995}, ["unit = 0.995", "1 um minimum"]),
     ({"unit": "2.35"}, ["unit = '2.35'", "not a number"]),
     ({"unit": 2.351}, ["unit = 2.351", "grid"]),
+    ({"unit": 2.345, "cc": 49.8002, "cs": 24.9001}, ["unit = 2.345", "multiple of 0.01 um"]),
 ])
 def test_a_value_past_a_limit_is_refused(values, words, sizing):
     with pytest.raises(sizing_file.SizingError) as error:

@@ -1,0 +1,5 @@
+* a plate tied to a port through a resistor of 990g ohm
+.subckt caps outp cmfb
+X0 top cmfb sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35
+R0 top outp 990g
+.ends caps

@@ -1,0 +1,5 @@
+* a shorted dummy whose parameters have spaces around the equals sign
+.subckt caps outp cmfb
+X0 outp cmfb sky130_fd_pr__cap_mim_m3_1 l=2.35 w=2.35
+X1 dmy dmy sky130_fd_pr__cap_mim_m3_1 l = 2.35 w = 2.35
+.ends caps

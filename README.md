@@ -51,7 +51,7 @@ Every port is a labelled pin on metal in the cell's top. Every device group sits
 
 `cmfb_caps` holds no device in the substrate and has no ring.
 
-Every net inside a cell must reach a terminal that carries DC. `checks/floating_nets.py` reads the netlist that `signoff extract` writes for each cell and fails on a net, other than a port or ground, whose only terminals are capacitor plates and MOS gates. An operating point of such a net is singular or rests on gmin, and LVS can't see it when the net belongs to a capacitor whose plates are shorted (a dummy), because LVS drops those. `make check-floating` runs it on every cell after `signoff run`.
+Every net inside a cell must have a DC path to a port, a global net or ground. `checks/floating_nets.py` reads the netlist that `signoff extract` writes for each cell, joins nets through resistors, voltage sources, inductors, diodes and MOS channels, and fails on any group that holds no port, global net or ground. Capacitor plates, MOS gates and bulks, current sources and the 1e15 ohm resistors that signoff puts on netless metal are no DC path. An operating point of such a net is singular or rests on gmin, and LVS can't see it when it belongs to a dummy whose terminals are shorted, because LVS drops those. A device of a kind that the check doesn't know, a subcircuit call or a line that it can't read is an error, never a pass. `make check-floating` runs it on every cell after `signoff run`.
 
 The internal nodes between M4 and M3 are `yp` and `yn`. They are joined across the two rows of `pload_array` by met1 at its sides and carry no label. The CMFB capacitor nodes are named by plate: `csp_top` is the top plate of Cs on the `outp` side, which the switches take to `vcm` in phase 1 and to `outp` in phase 2, and `csp_bottom` is its bottom plate, taken to `vbref` and then to `cmfb`.
 
