@@ -40,6 +40,10 @@ guard-ring check).
      - 2
      - 3 min 59 s
      - 5dfba25
+   * - ``.ci/run``
+     - 2
+     - 3 min 45 s
+     - 4623069
    * - ``make test`` with the tables already built
      - 8
      - 61 s
