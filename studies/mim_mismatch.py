@@ -1,4 +1,4 @@
-"""Random mismatch of the CMFB capacitors on cap_mim_m3_1, by hand from the kit's model and by ngspice.
+"""Random mismatch of the CMFB capacitors on cap_mim_m3_1, from the kit's mismatch formula and from ngspice.
 
 The hand figures take the kit's numbers from the model files that the tt_mm section of the combined
 library includes. The deck holds many independent units at tt_mm, each on its own AC source, and reads
@@ -143,7 +143,7 @@ def report(kit, capacitor_file, array, units, multiplied):
     print(f"unit: side {array.side_um:g} um, sigma = sw_mm_cmim / sqrt(wc lc mult) with wc = lc = "
           f"{array.side_um + kit['sw_cap_mim_dw'] * 1e6:g} um and mult = 1")
     print(f"Cc {array.cc_units} units and Cs {array.cs_units} units a side, e = (C_p - C_n) / C with C the mean of the "
-          f"two sides, sigma(e) = sqrt(2 / units) * unit sigma by hand")
+          f"two sides, sigma(e) = sqrt(2 / units) * unit sigma from the formula")
     print(f"deck: {UNITS} units, each on its own 1 V AC source, C = -Im(I) / (2 pi f) at {FREQUENCY_HZ / 1e6:g} MHz, "
           f"seed {SEED}, {TEMPERATURE} C, one thread")
     print(f"simulated pairs: the {UNITS} units in consecutive groups, no unit twice in one figure")
