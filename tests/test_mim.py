@@ -86,7 +86,7 @@ def halves(units, pitch):
 
 def test_both_halves_of_each_capacitor_see_the_same_neighbours(sizing):
     # An edge unit etches unlike an inner one. That cancels between two halves only where
-    # each unit of one half has a unit of the other in the same surroundings.
+    # each unit of one half has a unit of the other with the same plates around it.
     drawing = layout.build("cmfb_caps", sizing)
     pitch = sizing_file.capacitors(sizing).side + mim.UNIT_GAP
     found = halves(drawing.capacitors, pitch)

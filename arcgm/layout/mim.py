@@ -6,7 +6,7 @@ from . import rules as r
 from .drawing import Drawing, spread
 
 # Every gap is the least capm gap between separate bottom plates, so each unit of a capacitor
-# sees the same neighbours as the matching unit of its other half.
+# has the same plate geometry around it as the matching unit of its other half.
 UNIT_GAP = r.CAPM_SPACE
 EXIT_HALF = 200
 BUS_HALF = 200
@@ -22,6 +22,8 @@ SIDE_REACH = 700          # from a split column's edge to the via1 of its bottom
 CONNECTOR_GAP = 700
 
 SIDES = {"p": ("csp_top", "csp_bottom"), "n": ("csn_top", "csn_bottom")}
+# buses of top plates in met4, of bottom plates in met2
+BUS = {"upper": ("met4", BUS_HALF), "lower": ("met2", LOWER_HALF)}
 
 
 @dataclass
@@ -185,10 +187,7 @@ class Array:
     def band(self, band, direction, entry, upper, lower, links):
         """Buses of one band, met4 for top plates and met2 for bottom plates, packed into as few levels as cross."""
         points = {"upper": upper, "lower": [(net, x) for net, (x, _) in lower]}
-        spans = {}
-        for kind, found in points.items():
-            half = BUS_HALF if kind == "upper" else LOWER_HALF
-            spans[kind] = bus_spans(found, kind, links, half)
+        spans = {kind: bus_spans(found, kind, links, BUS[kind][1]) for kind, found in points.items()}
 
         level = {}
         for kind in ("upper", "lower"):
@@ -199,11 +198,9 @@ class Array:
         for net, (x, y) in lower:
             self.rise(x, y, level["lower", net])
 
-        for kind in ("upper", "lower"):
-            layer = "met4" if kind == "upper" else "met2"
+        for kind, (layer, half) in BUS.items():
             for net, (x0, x1) in spans[kind].items():
                 y = level[kind, net]
-                half = BUS_HALF if kind == "upper" else LOWER_HALF
                 box = self.drawing.rect(layer, x0, y - half, x1, y + half)
                 if band == "top":
                     self.drawing.pin(net, layer, box)
