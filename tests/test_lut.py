@@ -154,8 +154,11 @@ def synthetic_arrays(vt=0.3, soft=0.02):
     arrays["id"] = np.broadcast_to(current, shape).copy()
     arrays["gm"] = np.broadcast_to(2 * current / overdrive / (1 + np.exp(-excess)), shape).copy()
     arrays["gds"] = arrays["id"] * 0.1 / length
+    arrays["gmbs"] = 0.2 * arrays["gm"]
     arrays["cgg"] = np.broadcast_to(1e-15 * grid.WIDTH_UM * length, shape).copy()
-    arrays["vth"][:] = vt
+    arrays["cgs"] = -0.6 * arrays["cgg"]
+    arrays["cdd"][:] = 0.3e-15 * grid.WIDTH_UM
+    arrays["vth"] = np.broadcast_to(vt + 0.1 * vsb, shape).copy()
     return arrays
 
 
@@ -225,10 +228,13 @@ def test_wrong_table_contents_fail(tmp_path, changes, message):
         table.load(tmp_path, *vars(JOB).values())
 
 
-@pytest.mark.parametrize("quantity, name", [("id", "id"), ("gds", "gds"), ("cgso", "cgg \\+ cgso \\+ cgdo")])
-def test_table_with_a_value_that_is_not_positive_fails(tmp_path, quantity, name):
+@pytest.mark.parametrize("quantity, value, name", [
+    ("id", -1.0, "id"), ("gds", -1.0, "gds"), ("cgso", -1.0, "cgg \\+ cgso \\+ cgdo"), ("gm", -1.0, "gm"),
+    ("gmbs", 0.0, "gmbs"), ("cdd", -1.0, "cdd \\+ cgdo"), ("cgs", 1.0, "cgso - cgs"),
+])
+def test_table_with_a_value_that_is_not_positive_fails(tmp_path, quantity, value, name):
     arrays = synthetic_arrays()
-    arrays[quantity][3, 2, 1, 0] = -1.0
+    arrays[quantity][3, 2, 1, 0] = value
     write_synthetic(tmp_path, **{quantity: arrays[quantity].astype(np.float32)})
     with pytest.raises(LutError, match=f"{name} is not positive everywhere"):
         table.load(tmp_path, *vars(JOB).values())
@@ -408,6 +414,170 @@ def test_plots_fill_every_array():
 def test_garbled_plots_fail(plots, message):
     with pytest.raises(LutError, match=message):
         build.assemble(JOB, plots(), "test", lengths=(0.5, 1.0))
+
+
+# a fixed current density
+
+def test_lookup_gives_threshold_body_effect_and_capacitances(synthetic):
+    for point in (synthetic.lookup(10.0, 1.0, 0.9, 0.4), synthetic.at_current(4.0, 1.0, 0.9, 0.4)):
+        assert point.vth == pytest.approx(0.34)
+        assert point.gmb_gm == pytest.approx(0.2, rel=1e-4)
+        assert point.cdd_per_w_ff_um == pytest.approx(0.3, rel=1e-6)
+        assert point.cgs_per_w_ff_um == pytest.approx(0.6, rel=1e-6)
+
+
+def test_at_current_follows_square_law(synthetic):
+    # ID/W = 100 uA/um / L * Vov^2 * (1 + 0.1 VDS) well above the threshold
+    point = synthetic.at_current(4.36, 1.0, 0.9, 0.0)
+    assert point.vgs == pytest.approx(0.5, abs=0.005)
+    assert point.gm_id == pytest.approx(10.0, rel=0.03)
+    assert point.id_per_w_ua_um == pytest.approx(4.36, rel=1e-9)
+    assert synthetic.at_current(4.36 / 0.7, 0.7, 0.9, 0.0).vgs == pytest.approx(0.5, abs=0.005)
+
+
+def test_at_current_on_a_grid_point_is_that_point(synthetic):
+    stored = synthetic.point(1.0, 0.8, 0.9, 0.2)
+    point = synthetic.at_current(stored["id"] / grid.WIDTH_UM * 1e6, 1.0, 0.9, 0.2)
+    assert point.vgs == 0.8
+    assert point.gm_id == pytest.approx(stored["gm"] / stored["id"], rel=1e-9)
+    assert point.gm_ro == pytest.approx(stored["gm"] / stored["gds"], rel=1e-9)
+
+
+def test_at_current_round_trips_with_lookup(synthetic):
+    for bias in ((1.0, 0.9, 0.2), (0.7, 0.63, 0.31)):
+        looked = synthetic.lookup(12.0, *bias)
+        found = synthetic.at_current(looked.id_per_w_ua_um, *bias)
+        assert found.vgs == pytest.approx(looked.vgs, abs=1e-3)
+        assert found.gm_id == pytest.approx(12.0, rel=0.005)
+
+
+def test_at_current_just_past_the_density_range_fails(synthetic):
+    curve = synthetic.rising(5, 0, 17)
+    low, high = (float(curve.id[index]) / grid.WIDTH_UM * 1e6 for index in (0, -1))
+    synthetic.at_current(low, 1.0, 0.9, 0.0)
+    synthetic.at_current(high, 1.0, 0.9, 0.0)
+    for beyond in (high * 1.001, low * 0.999):
+        with pytest.raises(LutError, match=re.escape(f"current density {beyond:.9g} uA/um is outside the table's ")
+                           + r"\S+ to \S+ uA/um for nfet_01v8 at tt, 27 C, L 1 um, VDS 0.9 V, VSB 0 V"):
+            synthetic.at_current(beyond, 1.0, 0.9, 0.0)
+
+
+@pytest.mark.parametrize("scaled", [16, 17])
+@pytest.mark.parametrize("factor, end", [(0.5, "top"), (2.0, "bottom")])
+def test_density_range_is_what_both_neighbours_give(tmp_path, scaled, factor, end):
+    arrays = synthetic_arrays()
+    arrays["id"][5, 0, scaled] *= factor
+    write_synthetic(tmp_path, arrays=arrays)
+    tables = table.load(tmp_path, *vars(JOB).values())
+    index = -1 if end == "top" else 0
+    edge, other = (float(tables.rising(5, 0, vds).id[index]) / grid.WIDTH_UM * 1e6 for vds in (scaled, 33 - scaled))
+    with pytest.raises(LutError, match="current density"):
+        tables.at_current((edge + other) / 2, 1.0, 0.875, 0.0)
+    tables.at_current(edge * (0.99 if end == "top" else 1.01), 1.0, 0.875, 0.0)
+
+
+def test_at_current_quotes_a_range_inside_the_table(synthetic):
+    with pytest.raises(LutError) as refused:
+        synthetic.at_current(1e6, 0.7, 0.63, 0.31)
+    low, high = re.search(r"outside the table's (\S+) to (\S+) uA/um", str(refused.value)).groups()
+    synthetic.at_current(float(low), 0.7, 0.63, 0.31)
+    synthetic.at_current(float(high), 0.7, 0.63, 0.31)
+
+
+def test_current_that_falls_with_vgs_ends_the_rising_curve(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["id"][5, 0, 17, 20] = arrays["id"][5, 0, 17, 22]
+    write_synthetic(tmp_path, arrays=arrays)
+    tables = table.load(tmp_path, *vars(JOB).values())
+    assert tables.rising(5, 0, 17).vgs[0] == pytest.approx(grid.VGS[21])
+    with pytest.raises(LutError, match="current density"):
+        tables.at_current(float(arrays["id"][5, 0, 17, 10]) / grid.WIDTH_UM * 1e6, 1.0, 0.9, 0.0)
+
+
+def test_current_that_falls_at_the_top_of_vgs_fails(tmp_path):
+    arrays = synthetic_arrays()
+    arrays["id"][5, 0, 17, -2] = arrays["id"][5, 0, 17, -1]
+    write_synthetic(tmp_path, arrays=arrays)
+    with pytest.raises(LutError, match="id falls with VGS at the top of the sweep at "
+                       "L index 5, VSB index 0, VDS index 17"):
+        table.load(tmp_path, *vars(JOB).values()).at_current(4.0, 1.0, 0.9, 0.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("four", 1.0, 0.9, 0.0), "current density 'four' is not a number"),
+    ((4.0, None, 0.9, 0.0), "L None is not a number"),
+    ((4.0, 1.0, True, 0.0), "VDS True is not a number"),
+    ((4.0, 1.0, 0.9, [0.2]), "VSB \\[0.2\\] is not a number"),
+    ((math.nan, 1.0, 0.9, 0.0), "current density nan uA/um is outside"),
+    ((-4.0, 1.0, 0.9, 0.0), "current density -4 uA/um is outside"),
+    ((4.0, 1.0, 1.801, 0.0), "VDS 1.801 V is outside"),
+])
+def test_at_current_of_a_bad_input_fails(synthetic, arguments, message):
+    with pytest.raises(LutError, match=message):
+        synthetic.at_current(*arguments)
+
+
+def profile_table(folder, knots, arrays=None):
+    """The synthetic table with gm/gds following `knots` (VDS, gm/gds) at every bias."""
+    arrays = synthetic_arrays() if arrays is None else arrays
+    gain = np.interp(grid.VDS, *zip(*knots))
+    arrays["gds"] = arrays["gm"] / gain[None, None, :, None]
+    write_synthetic(folder, arrays=arrays)
+    return table.load(folder, *vars(JOB).values()), gain
+
+
+def first_crossing(gain, floor):
+    index = int(np.argmax(gain >= floor))
+    low, high = grid.VDS[index - 1], grid.VDS[index]
+    return low + (floor - gain[index - 1]) / (gain[index] - gain[index - 1]) * (high - low)
+
+
+@pytest.mark.parametrize("peaks", [(60.0, 45.0), (45.0, 60.0)])
+@pytest.mark.parametrize("floor", [40.0, 50.0])
+def test_min_vds_is_the_first_crossing_from_below(tmp_path, peaks, floor):
+    # gm/gds rises through the floor, dips below it and rises again
+    knots = [(0.05, 10.0), (0.5, peaks[0]), (0.8, 30.0), (1.2, peaks[1]), (1.8, 35.0)]
+    tables, gain = profile_table(tmp_path, knots)
+    expected = first_crossing(gain, floor)
+    assert tables.min_vds(4.0, 1.0, 0.0, floor) == pytest.approx(expected, rel=1e-6)
+    assert (expected < 0.5) == (floor < peaks[0])
+
+
+@pytest.mark.parametrize("peaks, best_vds", [((60.0, 45.0), 0.5), ((45.0, 60.0), 1.2)])
+def test_min_vds_just_past_the_best_gain_fails(tmp_path, peaks, best_vds):
+    knots = [(0.05, 10.0), (0.5, peaks[0]), (0.8, 30.0), (1.2, peaks[1]), (1.8, 35.0)]
+    tables, _ = profile_table(tmp_path, knots)
+    assert tables.min_vds(4.0, 1.0, 0.0, 59.99) == pytest.approx(best_vds, abs=1e-3)
+    with pytest.raises(LutError, match=re.escape(
+            "gm/gds floor 60.06 is never reached for nfet_01v8 at tt, 27 C, 4 uA/um, L 1 um, VSB 0 V "
+            f"between VDS 0.05 and 1.8 V, the best is 60 at VDS {best_vds:g} V")):
+        tables.min_vds(4.0, 1.0, 0.0, 60.06)
+
+
+def test_min_vds_counts_an_unreachable_density_as_below_the_floor(tmp_path):
+    # a thousandth of the current below VDS 0.3 V puts 4 uA/um out of reach there
+    arrays = synthetic_arrays()
+    arrays["id"][:, :, :5] *= 1e-3
+    tables, _ = profile_table(tmp_path, [(0.05, 50.0), (1.8, 80.0)], arrays)
+    assert tables.min_vds(4.0, 1.0, 0.0, 40.0) == pytest.approx(0.3)
+    assert tables.min_vds(0.004, 1.0, 0.0, 40.0) == pytest.approx(0.05)
+    with pytest.raises(LutError, match="current density is out of reach at every VDS"):
+        tables.min_vds(1e6, 1.0, 0.0, 40.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("four", 1.0, 0.0, 40.0), "current density 'four' is not a number"),
+    ((4.0, "long", 0.0, 40.0), "L 'long' is not a number"),
+    ((4.0, 1.0, None, 40.0), "VSB None is not a number"),
+    ((4.0, 1.0, 0.0, "forty"), "gm/gds floor 'forty' is not a number"),
+    ((4.0, 1.0, 0.0, 0.0), "gm/gds floor 0 is not a positive number"),
+    ((4.0, 1.0, 0.0, math.nan), "gm/gds floor nan is not a positive number"),
+    ((4.0, 4.001, 0.0, 40.0), "L 4.001 um is outside"),
+    ((math.nan, 1.0, 0.0, 40.0), "floor 40 is never reached .* nan uA/um"),
+])
+def test_min_vds_of_a_bad_input_fails(synthetic, arguments, message):
+    with pytest.raises(LutError, match=message):
+        synthetic.min_vds(*arguments)
 
 
 # found by probing the first version

@@ -2,7 +2,7 @@
 
 import math
 import zipfile
-from dataclasses import dataclass
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -17,10 +17,13 @@ GRID = {"length_um": np.array(LENGTHS_UM), "vsb": VSB, "vds": VDS, "vgs": VGS}
 # bridged so the branch goes on past them. A deeper dip ends the branch.
 DIP = 0.02
 
+# interpolated as they are, the other quantities of a curve as logarithms
+LINEAR = ("vgs", "vth")
+
 
 @dataclass(frozen=True)
 class Point:
-    """A device at one gm/ID, per um of width where it scales."""
+    """A device at one bias, per um of width where it scales."""
 
     gm_id: float             # 1/V
     vgs: float               # V, magnitude
@@ -28,15 +31,53 @@ class Point:
     gm_ro: float             # gm/gds
     cgg_per_w_ff_um: float   # with the overlap capacitance
     ft_hz: float
+    vth: float               # V, magnitude
+    gmb_gm: float            # gmbs/gm
+    cdd_per_w_ff_um: float   # cdd + cgdo
+    cgs_per_w_ff_um: float   # -cgs + cgso, as BSIM4 gives cgs = dQg/dVs negative
 
 
 @dataclass(frozen=True)
-class _Branch:
-    gm_id: np.ndarray        # falling with VGS, up to the top of the VGS axis
+class _Curve:
+    """Quantities along VGS at one grid point of L, VSB and VDS, as a Point reads them."""
+
     vgs: np.ndarray
+    vth: np.ndarray
     id: np.ndarray
+    gm: np.ndarray
     gds: np.ndarray
-    cgg: np.ndarray
+    gmbs: np.ndarray
+    cgg: np.ndarray          # with the overlap capacitance
+    cdd: np.ndarray          # with cgdo
+    cgs: np.ndarray          # magnitude, with cgso
+
+    def values(self):
+        return {field.name: getattr(self, field.name) for field in fields(_Curve)}
+
+    def at(self, index):
+        return {name: float(along[index]) for name, along in self.values().items()}
+
+    def between(self, index, fraction):
+        """The quantities a fraction of the way from one point of the curve to the next."""
+        state = {}
+        for name, along in self.values().items():
+            low, high = along[index], along[index + 1]
+            if name in LINEAR:
+                state[name] = float(low + fraction * (high - low))
+            else:
+                state[name] = math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
+        return state
+
+
+@dataclass(frozen=True)
+class _Branch(_Curve):
+    gm_id: np.ndarray        # falling with VGS, up to the top of the VGS axis
+
+
+def _totals(curve, vgs):
+    return _Curve(vgs=vgs, vth=curve["vth"], id=curve["id"], gm=curve["gm"], gds=curve["gds"], gmbs=curve["gmbs"],
+                  cgg=curve["cgg"] + curve["cgso"] + curve["cgdo"], cdd=curve["cdd"] + curve["cgdo"],
+                  cgs=curve["cgso"] - curve["cgs"])
 
 
 def _read(path):
@@ -89,8 +130,10 @@ def _check_arrays(path, contents):
             raise LutError(f"table {path}: {quantity} holds non-finite values")
 
     # a lookup takes logarithms of these
-    total_cgg = contents["cgg"] + contents["cgso"] + contents["cgdo"]
-    for name, values in (("id", contents["id"]), ("gds", contents["gds"]), ("cgg + cgso + cgdo", total_cgg)):
+    totals = _totals(contents, contents["vgs"])
+    for name, values in (("id", totals.id), ("gds", totals.gds), ("cgg + cgso + cgdo", totals.cgg),
+                         ("gm", totals.gm), ("gmbs", totals.gmbs), ("cdd + cgdo", totals.cdd),
+                         ("cgso - cgs", totals.cgs)):
         if np.any(values <= 0):
             raise LutError(f"table {path}: {name} is not positive everywhere")
 
@@ -184,22 +227,91 @@ class Table:
             raise LutError(f"table {self.path}: gm/ID rises with VGS at the top of the sweep at L index "
                            f"{length_index}, VSB index {vsb_index}, VDS index {vds_index}")
         kept = kept[::-1]
-        total_cgg = curve["cgg"] + curve["cgso"] + curve["cgdo"]
-        return _Branch(ratio[kept], self._axis("vgs")[kept], curve["id"][kept], curve["gds"][kept], total_cgg[kept])
+        along = {name: values[kept] for name, values in _totals(curve, self._axis("vgs")).values().items()}
+        return _Branch(gm_id=ratio[kept], **along)
 
-    def lookup(self, gm_id, length, vds, vsb):
-        """The device at a gm/ID, L (um), VDS and VSB (V, magnitudes), interpolated between grid points."""
-        gm_id, length, vds, vsb = (_number(name, value) for name, value in
-                                   (("gm/ID", gm_id), ("L", length), ("VDS", vds), ("VSB", vsb)))
-        neighbours = []
+    def rising(self, length_index, vsb_index, vds_index):
+        """Grid points from the top of the VGS sweep down, for as long as the current keeps falling."""
+        curve = _totals(self.curve(length_index, vsb_index, vds_index), self._axis("vgs"))
+        start = len(curve.id) - 1
+        while start > 0 and curve.id[start - 1] < curve.id[start]:
+            start -= 1
+        if start == len(curve.id) - 1:
+            raise LutError(f"table {self.path}: id falls with VGS at the top of the sweep at L index "
+                           f"{length_index}, VSB index {vsb_index}, VDS index {vds_index}")
+        return _Curve(**{name: values[start:] for name, values in curve.values().items()})
+
+    def _neighbours(self, length, vds, vsb):
+        """Grid indices (L, VSB, VDS) around a bias with their weights, against log L between lengths."""
+        found = []
         for length_index, length_weight in _bracket(self._axis("length_um"), length, "L", "um", logarithmic=True):
             for vsb_index, vsb_weight in _bracket(self._axis("vsb"), vsb, "VSB", "V"):
                 for vds_index, vds_weight in _bracket(self._axis("vds"), vds, "VDS", "V"):
                     weight = length_weight * vsb_weight * vds_weight
                     if weight > 0:
-                        neighbours.append((weight, self.branch(length_index, vsb_index, vds_index)))
+                        found.append((weight, (length_index, vsb_index, vds_index)))
+        return found
+
+    def lookup(self, gm_id, length, vds, vsb):
+        """The device at a gm/ID, L (um), VDS and VSB (V, magnitudes), interpolated between grid points."""
+        gm_id, length, vds, vsb = (_number(name, value) for name, value in
+                                   (("gm/ID", gm_id), ("L", length), ("VDS", vds), ("VSB", vsb)))
+        neighbours = [(weight, self.branch(*index)) for weight, index in self._neighbours(length, vds, vsb)]
         _check_gm_id(gm_id, [branch for _, branch in neighbours], self.job, length, vds, vsb)
-        return _combine(gm_id, neighbours)
+        point = _combine([(weight, _on_branch(branch, gm_id)) for weight, branch in neighbours])
+        return replace(point, gm_id=gm_id)
+
+    def at_current(self, id_per_w_ua_um, length, vds, vsb):
+        """The device at a drain current density (uA/um), L (um), VDS and VSB (V, magnitudes)."""
+        density, length, vds, vsb = (_number(name, value) for name, value in
+                                     (("current density", id_per_w_ua_um), ("L", length), ("VDS", vds), ("VSB", vsb)))
+        neighbours = [(weight, self.rising(*index)) for weight, index in self._neighbours(length, vds, vsb)]
+        low, high = _density_range(neighbours)
+        if not (math.isfinite(density) and low <= density <= high):
+            quoted_low, quoted_high = _inward(low, high)
+            raise LutError(f"current density {density:.9g} uA/um is outside the table's {quoted_low} to "
+                           f"{quoted_high} uA/um for {_bias(self.job, length, vds, vsb)}")
+        return _at_density(density, neighbours)
+
+    def min_vds(self, id_per_w_ua_um, length, vsb, gm_ro_floor):
+        """The lowest VDS (V) at which gm/gds reaches the floor at a current density, L and VSB.
+
+        The scan goes up the VDS axis and stops at the first grid point at or above the floor,
+        interpolating linearly from the point below it. A point where the density can't be
+        reached counts as below the floor, and when it is the one below, the grid point is the answer.
+        """
+        density, length, vsb, floor = (_number(name, value) for name, value in (
+            ("current density", id_per_w_ua_um), ("L", length), ("VSB", vsb), ("gm/gds floor", gm_ro_floor)))
+        if not (math.isfinite(floor) and floor > 0):
+            raise LutError(f"gm/gds floor {floor:.9g} is not a positive number")
+        below, best = None, None
+        for vds in self._axis("vds"):
+            neighbours = [(weight, self.rising(*index)) for weight, index in self._neighbours(length, vds, vsb)]
+            low, high = _density_range(neighbours)
+            if not low <= density <= high:
+                below = None
+                continue
+            gain = _at_density(density, neighbours).gm_ro
+            if gain >= floor:
+                if below is None:
+                    return float(vds)
+                return float(below[0] + (floor - below[1]) / (gain - below[1]) * (vds - below[0]))
+            below = (float(vds), gain)
+            if best is None or gain > best[1]:
+                best = below
+        raise LutError(_floor_missed(floor, best, density, self.job, length, vsb, self._axis("vds")))
+
+
+def _bias(job, length, vds, vsb):
+    return f"{job.device} at {job.corner}, {job.temperature} C, L {length:g} um, VDS {vds:g} V, VSB {vsb:g} V"
+
+
+def _floor_missed(floor, best, density, job, length, vsb, axis):
+    where = (f"for {job.device} at {job.corner}, {job.temperature} C, {density:.9g} uA/um, L {length:g} um, "
+             f"VSB {vsb:g} V between VDS {axis[0]:g} and {axis[-1]:g} V")
+    if best is None:
+        return f"gm/gds floor {floor:.9g} is never reached {where}, the current density is out of reach at every VDS"
+    return f"gm/gds floor {floor:.9g} is never reached {where}, the best is {best[1]:.4g} at VDS {best[0]:g} V"
 
 
 def _inward(low, high):
@@ -217,40 +329,58 @@ def _check_gm_id(gm_id, branches, job, length, vds, vsb):
     if not (math.isfinite(gm_id) and low <= gm_id <= high):
         quoted_low, quoted_high = _inward(low, high)
         raise LutError(f"gm/ID {gm_id:.9g} /V is outside the table's {quoted_low} to {quoted_high} /V for "
-                       f"{job.device} at {job.corner}, {job.temperature} C, L {length:g} um, "
-                       f"VDS {vds:g} V, VSB {vsb:g} V")
+                       f"{_bias(job, length, vds, vsb)}")
 
 
 def _on_branch(branch, gm_id):
-    """VGS and the quantities where the falling gm/ID curve crosses gm_id."""
+    """The quantities where the falling gm/ID curve crosses gm_id, with gm taken as gm_id times id."""
     rising = branch.gm_id[::-1]
     index = len(rising) - 1 - int(np.clip(np.searchsorted(rising, gm_id), 1, len(rising) - 1))
     fraction = (branch.gm_id[index] - gm_id) / (branch.gm_id[index] - branch.gm_id[index + 1])
-
-    def between(values, logarithmic=True):
-        low, high = values[index], values[index + 1]
-        if logarithmic:
-            return math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
-        return low + fraction * (high - low)
-
-    return between(branch.vgs, False), between(branch.id), between(branch.gds), between(branch.cgg)
+    state = branch.between(index, fraction)
+    state["gm"] = gm_id * state["id"]
+    return state
 
 
-def _combine(gm_id, neighbours):
-    # VGS is averaged, the rest as logarithms, so power laws in L are followed between grid lengths
-    vgs = log_id = log_gain = log_cgg = 0.0
-    for weight, branch in neighbours:
-        point_vgs, current, gds, cgg = _on_branch(branch, gm_id)
-        vgs += weight * point_vgs
-        log_id += weight * math.log(current)
-        log_gain += weight * math.log(gm_id * current / gds)
-        log_cgg += weight * math.log(cgg)
-    current, cgg = math.exp(log_id), math.exp(log_cgg)
+def _density_range(neighbours):
+    """The current densities (uA/um) that every neighbouring grid point can give."""
+    low = max(float(curve.id[0]) for _, curve in neighbours)
+    high = min(float(curve.id[-1]) for _, curve in neighbours)
+    return low / WIDTH_UM * 1e6, high / WIDTH_UM * 1e6
+
+
+def _at_density(density, neighbours):
+    current = density * WIDTH_UM * 1e-6
+    states = []
+    for weight, curve in neighbours:
+        # a current within float noise of a grid point is that point
+        distance = np.abs(np.log(curve.id) - math.log(current))
+        if distance.min() <= 1e-9:
+            states.append((weight, curve.at(int(distance.argmin()))))
+            continue
+        index = int(np.clip(np.searchsorted(curve.id, current) - 1, 0, len(curve.id) - 2))
+        fraction = (math.log(current) - math.log(curve.id[index])) / (math.log(curve.id[index + 1])
+                                                                     - math.log(curve.id[index]))
+        states.append((weight, curve.between(index, fraction)))
+    return _combine(states)
+
+
+def _combine(states):
+    # VGS and vth are averaged, the rest as logarithms, so power laws in L are followed between grid lengths
+    total = dict.fromkeys(states[0][1], 0.0)
+    for weight, state in states:
+        for name, value in state.items():
+            total[name] += weight * (value if name in LINEAR else math.log(value))
+    value = {name: summed if name in LINEAR else math.exp(summed) for name, summed in total.items()}
     return Point(
-        gm_id=gm_id,
-        vgs=float(vgs),
-        id_per_w_ua_um=current / WIDTH_UM * 1e6,
-        gm_ro=math.exp(log_gain),
-        cgg_per_w_ff_um=cgg / WIDTH_UM * 1e15,
-        ft_hz=gm_id * current / (2 * math.pi * cgg),
+        gm_id=value["gm"] / value["id"],
+        vgs=value["vgs"],
+        id_per_w_ua_um=value["id"] / WIDTH_UM * 1e6,
+        gm_ro=value["gm"] / value["gds"],
+        cgg_per_w_ff_um=value["cgg"] / WIDTH_UM * 1e15,
+        ft_hz=value["gm"] / (2 * math.pi * value["cgg"]),
+        vth=value["vth"],
+        gmb_gm=value["gmbs"] / value["gm"],
+        cdd_per_w_ff_um=value["cdd"] / WIDTH_UM * 1e15,
+        cgs_per_w_ff_um=value["cgs"] / WIDTH_UM * 1e15,
     )
