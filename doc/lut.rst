@@ -99,11 +99,64 @@ Lookups
 -------
 
 ``arcgm.lut.table.load(folder, device, corner, temperature)`` gives a table,
-and ``lookup(gm_id, length, vds, vsb)`` gives VGS, ID/W (uA/um), gm*ro,
-Cgg/W (fF/um, with overlap) and fT at that gm/ID. For example, nfet_01v8_lvt at
-tt and 27 C, gm/ID 12, L 1 um, VDS 0.6 V and VSB 0.2 V gives VGS 0.659 V,
-ID/W 3.01 uA/um, gm*ro 83, Cgg/W 5.50 fF/um and fT 1.04 GHz (tables of
-f296fdf).
+and ``lookup(gm_id, length, vds, vsb)`` gives the device at that gm/ID as a
+``Point``. The example column below is nfet_01v8_lvt at tt and 27 C, gm/ID 12,
+L 1 um, VDS 0.6 V and VSB 0.2 V (tables of f296fdf).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Unit
+     - From the table
+     - Example
+   * - ``gm_id``
+     - 1/V
+     - gm / id
+     - 12.0
+   * - ``vgs``
+     - V
+     - the VGS axis
+     - 0.659
+   * - ``id_per_w_ua_um``
+     - uA/um
+     - id / W
+     - 3.01
+   * - ``gm_ro``
+     -
+     - gm / gds
+     - 83.2
+   * - ``cgg_per_w_ff_um``
+     - fF/um
+     - (cgg + cgso + cgdo) / W
+     - 5.50
+   * - ``ft_hz``
+     - Hz
+     - gm / (2 pi Cgg)
+     - 1.04e9
+   * - ``vth``
+     - V
+     - vth
+     - 0.526
+   * - ``gmb_gm``
+     -
+     - gmbs / gm
+     - 0.157
+   * - ``cdd_per_w_ff_um``
+     - fF/um
+     - (cdd + cgdo) / W
+     - 0.265
+   * - ``cgs_per_w_ff_um``
+     - fF/um
+     - (cgso - cgs) / W
+     - 4.85
+
+VGS and vth are magnitudes for both polarities. BSIM4 gives ``cgs`` as
+dQg/dVs, which is negative, so the gate-source capacitance is ``cgso - cgs``
+and comes out positive. Cdd holds no junction capacitance, because the sweep
+instances carry no drain area. The lookups take logarithms of most of these,
+so the reader refuses a table in which id, gm, gds, gmbs or any of the three
+capacitance sums is not positive at every point.
 
 At each neighbouring grid point of L, VDS and VSB, gm/ID is followed from the
 top of the VGS sweep downwards for as long as it keeps rising, and the request
@@ -114,19 +167,45 @@ highest gm/ID seen so far is left out and the branch goes on past it. A deeper
 dip ends the branch. That happens in weak inversion at -40 C, where
 pfet_01v8 ends its branch between 20.4 and 24 /V at 99.6 percent of the grid
 points of the five corners, at about 0.03 uA/um. Near such a dip gm/ID hardly changes over a wide span
-of VGS, so a request there fixes the current only loosely. VGS is interpolated
-linearly. ID, gds and Cgg are interpolated as logarithms along gm/ID, linearly
-in VDS and VSB, and against log L between lengths, so power laws in L are
-followed exactly. A value within 1e-9 of a grid point is taken as that point.
+of VGS, so a request there fixes the current only loosely. VGS and vth are
+interpolated linearly. ID, gds, gmbs and the capacitances are interpolated as
+logarithms along gm/ID, linearly in VDS and VSB, and against log L between
+lengths, so power laws in L are followed exactly. A lookup takes gm as gm/ID
+times ID. A value within 1e-9 of a grid point is taken as that point.
+
+Once a width is sized at tt and 27 C, the other corners must be read at the
+same current, not at the same gm/ID. ``at_current(id_per_w_ua_um, length, vds,
+vsb)`` gives the ``Point`` at a drain current density in uA/um. At each
+neighbouring grid point it finds the VGS where the current reaches the density
+(log ID is interpolated linearly in VGS, and ID rises with VGS on every curve
+of the tables), reads the other quantities there, gm included, and combines
+the neighbours with the same weights as a lookup. ``min_vds(id_per_w_ua_um,
+length, vsb, gm_ro_floor)`` steps up the VDS axis with ``at_current`` and
+returns the lowest VDS at which gm/gds reaches the floor, interpolating gm/gds
+linearly in VDS from the grid point below. It takes the first crossing from
+below, so a gm/gds that falls again at high VDS does not matter. For example,
+3 uA/um of nfet_01v8_lvt at L 1 um, VDS 0.6 V and VSB 0.2 V is gm/ID 12.0 at tt
+and 27 C and reads VGS 0.710 V and gm/ID 14.1 at ss and -40 C, where it reaches
+gm/gds 40 at VDS 0.228 V (tables of f296fdf).
+
+A VDS point at which the density is out of reach counts as below the floor.
+When the floor is met at the first VDS point (0.05 V), or right after a point
+out of reach, that grid point is returned. Note that ``at_current`` at the
+returned VDS combines gm and gds as logarithms between the two VDS points and
+can read slightly under the floor (39.4 against 40 for nfet_01v8 at tt and
+27 C, 5 uA/um, L 0.5 um and VSB 0.3 V).
 
 A request outside an axis raises an error that names the axis, the value and
 the table's range, and is never clamped to the edge::
 
     L 4.001 um is outside the table's 0.33 to 4 um
     gm/ID 40 /V is outside the table's 0.7625 to 30.6 /V for nfet_01v8_lvt at tt, 27 C, L 1 um, VDS 0.6 V, VSB 0.2 V
+    current density 500 uA/um is outside the table's 1.075e-07 to 121.7 uA/um for nfet_01v8_lvt at tt, 27 C, L 1 um, VDS 0.6 V, VSB 0.2 V
+    gm/gds floor 500 is never reached for nfet_01v8_lvt at tt, 27 C, 3 uA/um, L 1 um, VSB 0.2 V between VDS 0.05 and 1.8 V, the best is 99.59 at VDS 1.8 V
 
-The gm/ID range is the one that every neighbouring grid point can give, and
-its quoted ends are rounded inwards, so both can be asked for.
+The gm/ID and current density ranges are the ones that every neighbouring grid
+point can give, and their quoted ends are rounded inwards, so both can be asked
+for.
 
 Accuracy
 --------
@@ -139,6 +218,37 @@ nfet_01v8_lvt between grid points (gm/ID 12, L 0.7 um, VDS 0.63 V,
 VSB 0.31 V) matches a direct run at the VGS that it returned within 2 percent
 for gm/ID, 3 for ID/W, 5 for gm*ro, 2 for Cgg from the gate current and 10 for
 fT from the unity current gain of an AC sweep.
+
+``at_current`` and ``min_vds`` are held against direct runs at the VGS that
+``at_current`` returned, a ``.op`` for the current and gm/gds and a DC sweep of
+VDS in 1 mV steps, with the gate held, for the gm/gds crossing. The figures
+below are from those tests on the tables of f296fdf. A round trip from a
+lookup at gm/ID 12 or 9 to its current density and back through
+``at_current`` gives VGS within 0.5 mV and gm/ID within 0.2 percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Request
+     - Table, corner
+     - Result against the direct run
+     - Test limit
+   * - ``at_current(3, 0.7, 0.63, 0.31)``
+     - nfet_01v8_lvt, ss, -40 C
+     - current +0.45 %, gm/gds -0.3 %
+     - 3 %, 10 %
+   * - ``at_current(1.5, 1.75, 0.47, 0.13)``
+     - pfet_01v8, ff, 125 C
+     - current +0.46 %, gm/gds -3.7 %
+     - 3 %, 10 %
+   * - ``min_vds(5, 0.5, 0.3, 40)``
+     - nfet_01v8, tt, 27 C
+     - 0.281 V, +1.2 mV
+     - 25 mV
+   * - ``min_vds(2, 1.0, 0.2, 40)``
+     - pfet_01v8, tt, 27 C
+     - 0.324 V, -0.4 mV
+     - 25 mV
 
 Between grid lengths the lookup is only as good as the models are smooth in L,
 and pfet_01v8 is not. ``studies/lut_interpolation.py`` sweeps each device again
