@@ -49,9 +49,9 @@ def with_dummies(islands):
     return islands
 
 
-def _via(drawing, cx, cy):
+def _via(drawing, cx, cy, net):
     h = r.VIA // 2
-    drawing.rect("via", cx - h, cy - h, cx + h, cy + h)
+    drawing.rect("via", cx - h, cy - h, cx + h, cy + h, net)
 
 
 def join(drawing, net, spans, x, label=True):
@@ -59,12 +59,12 @@ def join(drawing, net, spans, x, label=True):
     centres = []
     for y0, y1, x0, x1 in spans:
         reach = r.VIA // 2 + r.MET2_VIA_ENCLOSE_END
-        drawing.rect("met2", min(x0, x - reach), y0, max(x1, x + reach), y1)
+        drawing.rect("met2", min(x0, x - reach), y0, max(x1, x + reach), y1, net)
         centre = (y0 + y1) // 2
-        _via(drawing, x, centre)
+        _via(drawing, x, centre, net)
         centres.append(centre)
     reach = r.VIA // 2 + r.MET1_VIA_ENCLOSE_END
-    box = drawing.rect("met1", x - JOINER_HALF, min(centres) - reach, x + JOINER_HALF, max(centres) + reach)
+    box = drawing.rect("met1", x - JOINER_HALF, min(centres) - reach, x + JOINER_HALF, max(centres) + reach, net)
     if label:
         drawing.pin(net, "met1", box)
     return box
@@ -163,13 +163,13 @@ def _pload_rows(m3, m4):
     return _draw(cascode, "pload_cascode_row", m3), _draw(load, "pload_load_row", m4)
 
 
-def _tie_to_ring(drawing, span):
+def _tie_to_ring(drawing, span, net):
     """Carry a met2 track left over the guard ring's met1 bar and drop a via onto the bar."""
     y0, y1, x0, x1 = span
     bar = drawing.bbox(["tap"])[0] + MET1_INSET + MET1_WIDTH // 2
     reach = r.VIA // 2 + r.MET2_VIA_ENCLOSE_END
-    drawing.rect("met2", bar - reach, y0, x1, y1)
-    _via(drawing, bar, (y0 + y1) // 2)
+    drawing.rect("met2", bar - reach, y0, x1, y1, net)
+    _via(drawing, bar, (y0 + y1) // 2, net)
 
 
 def pload_array(m3, m4):
@@ -198,5 +198,5 @@ def pload_array(m3, m4):
     drawing.pin("cmfb", "met2", (x0, y0, x1, y1))
 
     _ring_and_group(drawing, "m3_m4", "pmos", "vdd")
-    _tie_to_ring(drawing, _spans(placed[1:], "vdd")[0])
+    _tie_to_ring(drawing, _spans(placed[1:], "vdd")[0], "vdd")
     return drawing

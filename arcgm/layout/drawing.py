@@ -37,8 +37,9 @@ class Drawing:
     labels: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)   # {"top", "bottom", "box"} of every unit that is not a dummy
+    nets: dict = field(default_factory=dict)         # layer -> net of each shape in order, None where unnamed
 
-    def rect(self, layer, x0, y0, x1, y1):
+    def rect(self, layer, x0, y0, x1, y1, net=None):
         if layer not in rules.LAYERS:
             raise LayoutError(f"unknown layer {layer}")
         x0, x1 = sorted((int(x0), int(x1)))
@@ -49,6 +50,7 @@ class Drawing:
             if value % rules.GRID:
                 raise LayoutError(f"{layer} edge {value} nm is off the {rules.GRID} nm grid")
         self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
+        self.nets.setdefault(layer, []).append(net)
         return (x0, y0, x1, y1)
 
     def pin(self, text, layer, box):
@@ -58,8 +60,8 @@ class Drawing:
 
     def place(self, other, dx=0, dy=0):
         for layer, boxes in other.shapes.items():
-            for x0, y0, x1, y1 in boxes:
-                self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+            for (x0, y0, x1, y1), net in zip(boxes, other.nets[layer]):
+                self.rect(layer, x0 + dx, y0 + dy, x1 + dx, y1 + dy, net)
         for label in other.labels:
             box = label.pin
             if box is not None:

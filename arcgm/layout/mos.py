@@ -108,7 +108,7 @@ def draw_row(row: Row, name="row") -> RowPlan:
     real, per_side = _check_gates(row, fingers)
     bands = _Bands.of(row)
 
-    _draw_gate_poly(row, drawing, fingers, bands)
+    _draw_gate_poly(row, drawing, columns, fingers, bands)
     poly_contacts = _draw_straps(row, drawing, fingers, bands)
     column_li = _draw_contact_columns(row, drawing, columns)
     poly_contacts[row.dummy_side] += _draw_dummy_heads(row, drawing, columns, fingers, bands, column_li)
@@ -162,9 +162,9 @@ def _met1_strip(mcon_ys):
     return mcon_ys[0] - r.MET1_MCON_ENCLOSE_END, mcon_ys[-1] + r.MCON + r.MET1_MCON_ENCLOSE_END
 
 
-def _draw_via(drawing, x, y):
+def _draw_via(drawing, x, y, net):
     half = r.VIA // 2
-    drawing.rect("via", x - half, y - half, x + half, y + half)
+    drawing.rect("via", x - half, y - half, x + half, y + half, net)
 
 
 def _check_row(row):
@@ -240,7 +240,14 @@ def _strap_side(row, gate):
     return row.dummy_side if gate.net is None else row.gate_sides[gate.net]
 
 
-def _draw_gate_poly(row, drawing, fingers, bands):
+def _tie_column(columns, finger):
+    """The end column of its island that a dummy finger is tied to."""
+    middle = (finger.x0 + finger.x1) // 2
+    ends = [c for c in columns if c.island == finger.island and not c.inner]
+    return min(ends, key=lambda c: abs(c.x - middle))
+
+
+def _draw_gate_poly(row, drawing, columns, fingers, bands):
     wf = row.finger_width
     for finger in fingers:
         y0, y1 = -r.POLY_ENDCAP, wf + r.POLY_ENDCAP
@@ -248,7 +255,8 @@ def _draw_gate_poly(row, drawing, fingers, bands):
             y1 = wf + bands.strap_far
         else:
             y0 = -bands.strap_far
-        drawing.rect("poly", finger.x0, y0, finger.x1, y1)
+        net = finger.gate.net or _tie_column(columns, finger).net
+        drawing.rect("poly", finger.x0, y0, finger.x1, y1, net)
 
 
 def _strap_runs(fingers):
@@ -270,11 +278,12 @@ def _draw_straps(row, drawing, fingers, bands):
     for run in _strap_runs(fingers):
         side = row.gate_sides[run[0].gate.net]
         x0, x1 = run[0].x0, run[-1].x1
+        net = run[0].gate.net
         y0, y1 = bands.strap(side)
-        drawing.rect("poly", x0, y0, x1, y1)
+        drawing.rect("poly", x0, y0, x1, y1, net)
         c0, c1 = bands.contact(side)
         for cx in spread(x0 + r.POLY_LICON_ENCLOSE_END, x1 - r.POLY_LICON_ENCLOSE_END, r.LICON, r.LICON_SPACE):
-            drawing.rect("licon", cx, c0, cx + r.LICON, c1)
+            drawing.rect("licon", cx, c0, cx + r.LICON, c1, net)
             poly_contacts[side].append(cx)
     return poly_contacts
 
@@ -286,13 +295,13 @@ def _draw_contact_columns(row, drawing, columns):
     li_y1 = max(licon_ys[-1] + r.LICON + r.LI_LICON_ENCLOSE_END, mcon_ys[-1] + r.MCON)
     strip_y0, strip_y1 = _met1_strip(mcon_ys)
     for column in columns:
-        lx = column.x - r.LICON // 2
+        lx, net = column.x - r.LICON // 2, column.net
         for y in licon_ys:
-            drawing.rect("licon", lx, y, lx + r.LICON, y + r.LICON)
-        drawing.rect("li1", lx, li_y0, lx + r.LI_WIDTH, li_y1)
+            drawing.rect("licon", lx, y, lx + r.LICON, y + r.LICON, net)
+        drawing.rect("li1", lx, li_y0, lx + r.LI_WIDTH, li_y1, net)
         for y in mcon_ys:
-            drawing.rect("mcon", lx, y, lx + r.MCON, y + r.MCON)
-        drawing.rect("met1", column.x - METAL_STRIP_HALF, strip_y0, column.x + METAL_STRIP_HALF, strip_y1)
+            drawing.rect("mcon", lx, y, lx + r.MCON, y + r.MCON, net)
+        drawing.rect("met1", column.x - METAL_STRIP_HALF, strip_y0, column.x + METAL_STRIP_HALF, strip_y1, net)
     return li_y0, li_y1
 
 
@@ -308,19 +317,19 @@ def _draw_dummy_heads(row, drawing, columns, fingers, bands, column_li):
         middle = (finger.x0 + finger.x1) // 2
         cx = middle - r.LICON // 2
         cx -= cx % r.GRID
-        drawing.rect("licon", cx, c0, cx + r.LICON, c1)
+        column = _tie_column(columns, finger)
+        net = column.net
+        drawing.rect("licon", cx, c0, cx + r.LICON, c1, net)
         contacts.append(cx)
-        ends = [c for c in columns if c.island == finger.island and not c.inner]
-        column = min(ends, key=lambda c: abs(c.x - middle))
         lx0, lx1 = column.x - r.LI_WIDTH // 2, column.x + r.LI_WIDTH // 2
         if column.x < cx:
-            drawing.rect("li1", lx0, c0, cx + r.LICON + r.LI_LICON_ENCLOSE_END, c1)
+            drawing.rect("li1", lx0, c0, cx + r.LICON + r.LI_LICON_ENCLOSE_END, c1, net)
         else:
-            drawing.rect("li1", cx - r.LI_LICON_ENCLOSE_END, c0, lx1, c1)
+            drawing.rect("li1", cx - r.LI_LICON_ENCLOSE_END, c0, lx1, c1, net)
         if side == "top":
-            drawing.rect("li1", lx0, li_y1 - r.LI_WIDTH, lx1, c1)
+            drawing.rect("li1", lx0, li_y1 - r.LI_WIDTH, lx1, c1, net)
         else:
-            drawing.rect("li1", lx0, c0, lx1, li_y0 + r.LI_WIDTH)
+            drawing.rect("li1", lx0, c0, lx1, li_y0 + r.LI_WIDTH, net)
     return contacts
 
 
@@ -340,19 +349,19 @@ def _draw_gate_tracks(row, drawing, columns, real, per_side, bands):
         side_fingers = [f for f in real if row.gate_sides[f.gate.net] == side]
         x0, x1 = side_fingers[0].x0, side_fingers[-1].x1
         y0, y1 = bands.contact(side)
-        drawing.rect("li1", x0, y0, x1, y1)
+        drawing.rect("li1", x0, y0, x1, y1, net)
         centre = (y0 + y1) // 2
         exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
         if not exits:
             raise LayoutError(f"gate net {net} has no inner column to leave the row by")
         for column in exits:
             cx = column.x
-            drawing.rect("mcon", cx - r.MCON // 2, y0, cx + r.MCON // 2, y1)
-            drawing.rect("met1", cx - METAL_STRIP_HALF, centre - GATE_PAD_HALF_HEIGHT, cx + METAL_STRIP_HALF, centre + GATE_PAD_HALF_HEIGHT)
-            _draw_via(drawing, cx, centre)
+            drawing.rect("mcon", cx - r.MCON // 2, y0, cx + r.MCON // 2, y1, net)
+            drawing.rect("met1", cx - METAL_STRIP_HALF, centre - GATE_PAD_HALF_HEIGHT, cx + METAL_STRIP_HALF, centre + GATE_PAD_HALF_HEIGHT, net)
+            _draw_via(drawing, cx, centre, net)
         tx0 = exits[0].x - TRACK_END
         tx1 = exits[-1].x + TRACK_END
-        drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF)
+        drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
         gate_tracks[side] = (net, centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
     return gate_tracks
 
@@ -373,10 +382,10 @@ def _draw_source_drain_tracks(row, drawing, columns):
             if not on_net:
                 raise LayoutError(f"track {net} has no column on it")
             for column in on_net:
-                _draw_via(drawing, column.x, centre)
+                _draw_via(drawing, column.x, centre, net)
             tx0 = on_net[0].x - TRACK_END
             tx1 = on_net[-1].x + TRACK_END
-            drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF)
+            drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
             tracks[net] = (centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
     missing = {c.net for c in columns} - set(tracks)
     if missing:

@@ -22,18 +22,18 @@ def _sides(x0, y0, x1, y1, inset, width):
     }
 
 
-def _cuts(drawing, li, layer, size, space, end):
+def _cuts(drawing, li, layer, size, space, end, net):
     """Contacts spread along the li1 frame: its whole length on the top and bottom, clear of them on the sides."""
     x0, y0, x1, y1 = li["bottom"][0], li["bottom"][1], li["top"][2], li["top"][3]
     corner = r.LI_WIDTH + space
     for side in ("bottom", "top"):
         _, by0, _, by1 = li[side]
         for x in spread(x0 - LI_INSET + end, x1 + LI_INSET - end, size, space):
-            drawing.rect(layer, x, by0, x + size, by1)
+            drawing.rect(layer, x, by0, x + size, by1, net)
     for side in ("left", "right"):
         bx0, _, bx1, _ = li[side]
         for y in spread(y0 + corner, y1 - corner, size, space):
-            drawing.rect(layer, bx0, y, bx1, y + size)
+            drawing.rect(layer, bx0, y, bx1, y + size, net)
 
 
 def guard_ring(drawing: Drawing, inner, kind, net, label=True):
@@ -48,25 +48,25 @@ def guard_ring(drawing: Drawing, inner, kind, net, label=True):
     x1, y1 = x1 + (-x1) % r.GRID, y1 + (-y1) % r.GRID
 
     for box in _sides(x0, y0, x1, y1, 0, RING_WIDTH).values():
-        drawing.rect("tap", *box)
+        drawing.rect("tap", *box, net=net)
     implant = "psdm" if kind == "nmos" else "nsdm"
     e = r.IMPLANT_ENCLOSE
     for box in _sides(x0 - e, y0 - e, x1 + e, y1 + e, 0, RING_WIDTH + 2 * e).values():
         drawing.rect(implant, *box)
     if kind == "pmos":
-        drawing.rect("nwell", x0 - NWELL_ENCLOSE, y0 - NWELL_ENCLOSE, x1 + NWELL_ENCLOSE, y1 + NWELL_ENCLOSE)
+        drawing.rect("nwell", x0 - NWELL_ENCLOSE, y0 - NWELL_ENCLOSE, x1 + NWELL_ENCLOSE, y1 + NWELL_ENCLOSE, net=net)
 
     # licons along each side of the tap, clear of the corners
     li = _sides(x0, y0, x1, y1, LI_INSET, r.LI_WIDTH)
     for box in li.values():
-        drawing.rect("li1", *box)
-    _cuts(drawing, li, "licon", r.LICON, r.LICON_SPACE, LI_INSET + r.LI_LICON_ENCLOSE_END)
+        drawing.rect("li1", *box, net=net)
+    _cuts(drawing, li, "licon", r.LICON, r.LICON_SPACE, LI_INSET + r.LI_LICON_ENCLOSE_END, net)
 
     # mcons and the met1 frame
     metal = _sides(x0, y0, x1, y1, MET1_INSET, MET1_WIDTH)
     for box in metal.values():
-        drawing.rect("met1", *box)
-    _cuts(drawing, li, "mcon", r.MCON, r.MCON_SPACE, MET1_INSET + r.MET1_MCON_ENCLOSE_END)
+        drawing.rect("met1", *box, net=net)
+    _cuts(drawing, li, "mcon", r.MCON, r.MCON_SPACE, MET1_INSET + r.MET1_MCON_ENCLOSE_END, net)
 
     if label:
         drawing.pin(net, "met1", metal["top"])
