@@ -30,3 +30,19 @@ listed here with what was found.
        (``doc/cmfb_caps.rst``), within the 0.8 percent that the CMFB
        tolerates. A checkerboard of Cc units would remove it, at the cost of
        crossing buses in both bands.
+   * - ``tests/test_estimate_extraction.py::test_the_whole_junction_agrees_with_what_the_netlist_simulates[xp]``
+       and ``[yp]``
+     - The extracted netlists carry 12.29 um2 of AD plus AS on ``xp`` and
+       19.01 um2 on ``yp``, where 8.46 um2 and 10.14 um2 of diffusion are
+       drawn. At zero bias ngspice then prices the junction of ``xp`` at
+       27.97 fF and of ``yp`` at 37.48 fF, against 21.61 fF and 23.78 fF
+       for the drawn diffusion (``studies/node_capacitance.txt``).
+     - Magic gives no area to one terminal of a dummy whose gate, source
+       and drain are on one net, and ext2spice writes the whole diffusion
+       of that net on it (``as=5.1`` on the first dummy of
+       ``ncascode_array``, all of its ``xp``), on top of the shares of the
+       real devices. LVS drops shorted dummies, but the netlist that
+       signoff simulates keeps them. The estimate gives the drawn figure,
+       and the real devices' AD and AS agree with it exactly, so a
+       simulation of the extracted OTA will see more capacitance on ``xp``
+       and ``yp`` than the sizing flow predicts.

@@ -65,6 +65,23 @@ The rows set the smallest device that can be drawn. Every gate needs a 0.33 um l
 
 `arcgm footprint` prints the bounding-box area of a cell in um2 without writing a GDS, drawn by the same code that writes it. The value is exact (the box is in whole nm), so it can be compared digit for digit with the area figure of `signoff run`. A run of `arcgm netlist` or `arcgm layout` that refuses its input removes the views of every cell it was asked for, so no view from an earlier sizing file is left to stand in.
 
+### Node capacitance
+
+The sizing flow needs the capacitance that the layout adds to the inner nodes before any GDS exists. `arcgm.layout.estimate.node_capacitance(parts)` takes the checked devices m1 to m4, as `sizing.parts` returns them, draws `input_pair`, `ncascode_array` and `pload_array` in memory, and returns a `NodeCapacitance` for each of `outp`, `xp` and `yp`, summed over the cells that hold the net. `cell_capacitance(cell, parts)` gives the share of one cell.
+
+| field | meaning |
+|---|---|
+| junction_area_um2, junction_perimeter_um | source and drain diffusion on the net, the perimeter with its gate edges, as Magic writes AD and PD |
+| gate_edge_um | the part of that perimeter along a gate |
+| dummy_area_um2, dummy_perimeter_um | the share of the diffusion that Magic gives to dummy fingers |
+| junction_ff | the diffusion priced with cjs, cjsws and cjswgs of the kit's tt models at zero bias |
+| wiring_ff | capacitance of the net's li1, met1, met2 and field poly, with every other net taken as AC ground |
+| wiring_by_net | wiring_ff by the other net, with `substrate` for the substrate and the wells |
+
+The wiring follows Magic's own rules from the kit's tech file: area and fringe capacitance to the substrate, the spread of the fringe and its shielding by nearby shapes, sidewall coupling within a layer, and overlap and fringe coupling between layers. They are applied to the shapes that the generator draws, each of which carries its net. The junction is priced at zero bias, its largest value in normal operation, since the reverse bias at the operating point lowers it. The OTA's top-level wiring is not drawn yet and is not included. For the committed sizing an estimate takes about 70 ms.
+
+`studies/node_capacitance.txt` compares the estimate with `signoff extract`. The junction geometry of the devices agrees exactly and the wiring within 4 percent. The extracted netlist gives xp and yp much more diffusion than is drawn, however, because ext2spice writes the whole diffusion of a net a second time on a terminal of a dummy whose gate, source and drain are all on it (`doc/misses.rst`).
+
 ## Repository
 
 | folder | contents |
