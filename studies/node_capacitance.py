@@ -34,7 +34,7 @@ def simulated_ff(found, net):
 
 
 def junction_rows(shares, netlists):
-    print("Junction by net (areas in um2, perimeters in um with the gate edges, capacitance in fF at zero bias)")
+    print("Junction by net (areas in um2, capacitance in fF at zero bias)")
     print()
     print(f"{'net':<6}{'estimate':>10}{'of it':>8}{'devices':>10}{'netlist':>10}{'estimate':>10}{'netlist':>10}")
     print(f"{'':<6}{'area':>10}{'dummies':>8}{'AD+AS':>10}{'AD+AS':>10}{'fF':>10}{'fF':>10}")
