@@ -3,14 +3,16 @@ PYTHON = $(VENV)/bin/python
 ARCGM = $(PYTHON) -m arcgm.cli
 CELLS = input_pair ncascode_array pload_array cmfb_caps
 RING_CELLS = input_pair ncascode_array pload_array
+SPEC = designs/telescopic_ota/spec.toml
 SIZING = designs/telescopic_ota/sizing.toml
 GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
 LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2) arcgm/layout/roles.py arcgm/layout/mos.py
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
-.PHONY: all lut netlists layouts test unit signoff check-rings check-floating clean
+.PHONY: all lut sizing netlists layouts test unit signoff check-sizing check-rings check-floating \
+	fault-gbw-copy check-gbw-regression clean
 
-all: lut netlists layouts
+all: lut sizing netlists layouts
 
 # 45 sweep decks and the mismatch deck, one ngspice run per core (arcgm lut -j N to change)
 lut: build/lut/.built $(CHARTS)
@@ -20,6 +22,12 @@ build/lut/.built: $(LUT_SOURCES) | $(VENV)/.installed
 
 $(CHARTS) &: build/lut/.built
 	$(ARCGM) lut --plot
+
+# the committed sizing file is written here, and check-sizing fails when it changed
+sizing: $(SIZING)
+
+$(SIZING): $(SPEC) build/lut/.built $(GENERATOR) arcgm/lut/table.py | $(VENV)/.installed
+	$(ARCGM) size --spec $(SPEC) --out $(SIZING)
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
@@ -37,6 +45,7 @@ build/gds/%.gds: $(SIZING) $(GENERATOR) | $(VENV)/.installed
 	$(ARCGM) layout $* --sizing $(SIZING)
 
 test: all
+	$(MAKE) check-sizing
 	$(MAKE) unit
 	$(MAKE) signoff
 	$(MAKE) check-rings
@@ -47,6 +56,22 @@ unit: | $(VENV)/.installed
 
 signoff:
 	signoff run signoff/telescopic_ota.toml
+
+check-sizing:
+	@git diff --quiet -- $(SIZING) || { git diff --stat -- $(SIZING); \
+		echo "check-sizing: arcgm size wrote another $(SIZING) than the committed one"; exit 1; }
+
+# the package copied to build/ with the gbw_without_two_pi patch, for its fault
+fault-gbw-copy:
+	rm -rf build/fault_gbw && mkdir -p build/fault_gbw && cp -r arcgm build/fault_gbw/
+	patch -p1 -d build/fault_gbw < tests/faults/gbw_without_two_pi.patch
+
+# the documented example and the committed sizing against the patched copy; -P keeps the
+# checkout's own arcgm off the path
+check-gbw-regression:
+	PYTHONPATH=build/fault_gbw $(PYTHON) -P -c "import arcgm; print('arcgm from', arcgm.__file__)"
+	PYTHONPATH=build/fault_gbw $(PYTHON) -P -m pytest -q -p no:cacheprovider tests/test_size.py \
+		-k "documented_example or committed_sizing"
 
 # reads the built GDS as it stands, so a fault's damaged copy is judged, not a rebuilt one
 check-rings:
@@ -63,4 +88,4 @@ check-floating:
 	done
 
 clean:
-	rm -rf build/netlist build/gds build/lut build/signoff build/extracted
+	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw

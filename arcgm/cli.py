@@ -6,7 +6,10 @@ from pathlib import Path
 
 from . import layout, netlist
 from .lut import command as lut_command
+from . import size_command
 from . import sizing as sizing_file
+from . import spec as spec_file
+from .devices import DEFAULT_TABLES
 from .layout.drawing import LayoutError
 from .output import OutputError, out_folder
 
@@ -24,6 +27,10 @@ def parse(argv):
     command = commands.add_parser("footprint")
     command.add_argument("cells", nargs="*", default=sorted(layout.CELLS))
     command.add_argument("--sizing", default=str(sizing_file.DEFAULT_SIZING))
+    command = commands.add_parser("size")
+    command.add_argument("--spec", default=str(spec_file.DEFAULT_SPEC))
+    command.add_argument("--out", default=str(sizing_file.DEFAULT_SIZING))
+    command.add_argument("--tables", default=str(DEFAULT_TABLES))
     command = commands.add_parser("lut")
     command.add_argument("--out", default="build/lut")
     command.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: the cores we may use)")
@@ -67,6 +74,8 @@ def main(argv=None):
     arguments = parse(argv)
     if arguments.command == "lut":
         return lut_command.main(arguments)
+    if arguments.command == "size":
+        return size_command.main(arguments)
     try:
         sizing = sizing_file.load(arguments.sizing)
         if arguments.command == "footprint":

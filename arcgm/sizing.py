@@ -86,6 +86,13 @@ def load(path=DEFAULT_SIZING):
         raise SizingError(f"sizing file {path} cannot be read: {error}") from error
 
 
+def parse_text(content, where="sizing text"):
+    try:
+        return tomllib.loads(content)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{where} is not valid TOML: {error}") from error
+
+
 def _nm(where, key, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise SizingError(f"{where}: {key} = {value!r} is not a number")

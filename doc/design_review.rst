@@ -31,7 +31,10 @@ budget.
        I_T >= SR*CL. The step bench also prints the single-output rate.
      - Step bench at five corners, and SR within 30 percent in the
        prediction comparison (telescopic_ota:spec, predictions:schematic).
-     - Not built yet. There is no step bench and no prediction comparison.
+     - Partly built. ``arcgm size`` sizes I_T from the differential SR
+       (``test_documented_example`` in ``tests/test_size.py``) and predicts
+       SR as I_T/C_total. There is no step bench and no prediction
+       comparison yet.
    * - R2
      - high
      - With ``vicm`` tied to ``vocm``, M1 and M2 share only VGS1 (about
@@ -42,7 +45,10 @@ budget.
      - spec:dc_gain on the extracted netlist at five corners
        (telescopic_ota:spec). A sizing case with tied common modes must
        return ``does_not_fit`` (sizing:headroom_cases).
-     - Not built yet. There is no bench, sizing flow or headroom case.
+     - Partly built. ``tests/cases/sizing/spec/tied_common_modes.toml``
+       returns ``does_not_fit`` at the lower stack at fast_hot
+       (``test_tied_common_modes_do_not_fit_at_the_lower_stack`` in
+       ``tests/test_headroom.py``). There is no gain bench yet.
    * - R3
      - high
      - ``vcasn`` made from ``ibias`` is referred to ground while the source
@@ -53,7 +59,11 @@ budget.
        floor read from the LUT instead of VDS >= Vov.
      - Sizing test of the saturation margins at five corners, and .op of
        VDS1 and VDS2 on the schematic at five corners (sizing:flow).
-     - Not built yet. There are no LUTs and no sizing flow.
+     - Partly built. The headroom budget reads VDS1 as the vcasn replica on
+       the tail node sets it at every corner, and ``arcgm size`` writes the
+       VDS margin of every stacked and bias device at all five corners
+       (``test_predictions_and_margins_cover_the_corners``). The .op of VDS1
+       and VDS2 on the schematic waits for the whole OTA's netlist.
    * - R4
      - high
      - With 2*pi dropped, a rerun of the optimiser finds another sizing
@@ -62,8 +72,10 @@ budget.
        comparison and the documented-example regression run on the
        committed sizing, where predicted GBW is 6.3 times the simulated one.
      - faults:gbw_without_two_pi
-     - Not built yet. The fault is not planted, and neither the prediction
-       comparison nor the documented-example regression exists.
+     - Built as ``[[fault]]`` gbw_without_two_pi, which patches a copy of
+       the package under ``build/`` and runs the documented-example
+       regression and the regeneration of the committed sizing file there.
+       The prediction comparison against ngspice is not built yet.
    * - R5
      - high
      - The plan took about 54 minutes on two cores, mostly in separate
@@ -100,7 +112,9 @@ budget.
        verdict names the failing term.
      - Verdict cases just inside and just outside the computed boundary at
        1.8 V and at 1.2 V (sizing:headroom_cases).
-     - Not built yet. The headroom budget and its cases do not exist.
+     - Built. ``test_cases_two_percent_either_side_of_the_boundary`` finds
+       the boundary along ``vicm`` at 1.8 V and at 1.2 V by bisection of
+       the verdict and checks 2 percent either side.
    * - R8
      - medium
      - Phase 2 puts Cs on the outputs. With 25 fF of Cs, GBW at slow_hot
@@ -118,7 +132,9 @@ budget.
      - ``vbref`` comes from a cascoded replica of the load at the loads'
        VSD. A stretch row holds the settled error after start-up.
      - Step bench, ``cm_error_mv`` at five corners (telescopic_ota:spec).
-     - Not built yet. There is no step bench.
+     - Partly built. ``arcgm size`` sizes the cascoded replica of the load
+       (``bref_load`` and ``bref_cascode``) at the load's current density.
+       The bias cell and the step bench are not built yet.
    * - R10
      - low
      - The classic formula grants about 2 Vpp, but a half circuit keeps
@@ -128,7 +144,9 @@ budget.
        analysis.
      - Swing bench, and the budget's swing compared with the bench at one
        point (telescopic_ota:spec, sizing:headroom).
-     - Not built yet. There is no swing bench and no headroom budget.
+     - Partly built. The budget's swing term uses the gm/gds floor at the
+       worst corner and is reported as a stretch term that stops nothing.
+       There is no swing bench to compare it with yet.
    * - R11
      - low
      - Both Cc plates on ``cmfb`` are one net, so a short between them is

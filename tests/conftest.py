@@ -33,3 +33,22 @@ def lut_folder():
     stamp = LUT / ".built"
     assert stamp.is_file(), f"{stamp} is missing: run make lut before these tests"
     return LUT
+
+
+SPEC = ROOT / "designs" / "telescopic_ota" / "spec.toml"
+
+
+@pytest.fixture
+def spec_tables():
+    import tomllib
+
+    with SPEC.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+@pytest.fixture
+def first_estimate():
+    """The hand-written sizing that preceded arcgm size, for tests whose figures follow from its sizes."""
+    from arcgm import sizing as sizing_file
+
+    return sizing_file.load(CASES / "sizing" / "first_estimate.toml")

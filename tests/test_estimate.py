@@ -10,8 +10,8 @@ from arcgm.layout.mos import INNER_COLUMN, OUTER_COLUMN
 
 
 @pytest.fixture
-def parts(sizing):
-    return sizing_file.parts(sizing, list(estimate.DEVICES))
+def parts(first_estimate):
+    return sizing_file.parts(first_estimate, list(estimate.DEVICES))
 
 
 def scaled(parts, factor, names=estimate.DEVICES):

@@ -50,10 +50,10 @@ def test_footprint_writes_nothing(sizing, monkeypatch, tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_footprint_grows_with_the_device(sizing):
-    wider = json.loads(json.dumps(sizing))
+def test_footprint_grows_with_the_device(first_estimate):
+    wider = json.loads(json.dumps(first_estimate))
     wider["device"]["m2"]["w"] = 24.0
-    assert layout.footprint("ncascode_array", wider) > layout.footprint("ncascode_array", sizing)
+    assert layout.footprint("ncascode_array", wider) > layout.footprint("ncascode_array", first_estimate)
 
 
 # devices drawn as sized
@@ -103,8 +103,10 @@ def test_input_pair_is_common_centroid(sizing):
     from arcgm.layout.cells import arrange, unit
 
     slot = m1.fingers // 4
-    row = arrange([unit("tail", "xp", "inp", slot, "a"), unit("tail", "xn", "inn", slot, "b"),
-                   unit("tail", "xn", "inn", slot, "b"), unit("tail", "xp", "inp", slot, "a")])[0]
+    # an odd slot splits the row into islands, which stand in the same order
+    islands = arrange([unit("tail", "xp", "inp", slot, "a"), unit("tail", "xn", "inn", slot, "b"),
+                       unit("tail", "xn", "inn", slot, "b"), unit("tail", "xp", "inp", slot, "a")])
+    row = [item for island in islands for item in island]
     names = [item.net for item in row if isinstance(item, Gate)]
     positions = {net: [i for i, n in enumerate(names) if n == net] for net in ("inp", "inn")}
     centre = (len(names) - 1) / 2

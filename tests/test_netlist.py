@@ -51,8 +51,8 @@ def test_every_finger_is_its_own_instance(cell, sizing):
     assert_fingers(netlist.render(cell, sizing), SIDES[cell], sizing)
 
 
-def test_sizing_change_reaches_the_netlist(sizing):
-    changed = json.loads(json.dumps(sizing))
+def test_sizing_change_reaches_the_netlist(first_estimate):
+    changed = json.loads(json.dumps(first_estimate))
     changed["device"]["m1"].update(w=36.0, fingers=12)
     changed["device"]["m2"].update(w=16.0, l=0.6)
     for cell in SIDES:

@@ -1,0 +1,80 @@
+"""The kit's devices at a bias, read from the lookup tables."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .lut import table as tables
+from .lut.grid import WIDTH_UM
+
+DEFAULT_TABLES = Path("build/lut")
+
+# passes of the fixed points below; each moves VGS by well under 1 mV after the third
+PASSES = 4
+
+
+@dataclass(frozen=True)
+class Bias:
+    """One device at one corner: the table point and the node voltages that it was read at."""
+
+    point: tables.Point
+    density: float        # uA/um
+    vds: float
+    vsb: float
+
+    @property
+    def vgs(self):
+        return self.point.vgs
+
+    @property
+    def gm_ro(self):
+        return self.point.gm_ro
+
+
+class Kit:
+    """Every table that the flow reads, each loaded once."""
+
+    def __init__(self, folder=DEFAULT_TABLES):
+        self.folder = Path(folder)
+        self._tables = {}
+
+    def table(self, model, corner):
+        process, temperature = corner
+        key = (model, process, temperature)
+        if key not in self._tables:
+            self._tables[key] = tables.load(self.folder, model, process, temperature)
+        return self._tables[key]
+
+    def density(self, model, corner, gm_id, length, vds, vsb):
+        """uA/um at a gm/ID."""
+        return self.table(model, corner).lookup(gm_id, length, vds, vsb).id_per_w_ua_um
+
+    def at(self, model, corner, density, length, vds, vsb):
+        point = self.table(model, corner).at_current(density, length, vds, vsb)
+        return Bias(point, density, vds, vsb)
+
+    def min_vds(self, model, corner, density, length, vsb, floor):
+        return self.table(model, corner).min_vds(density, length, vsb, floor)
+
+    def diode(self, model, corner, density, length, vsb=0.0):
+        """A device with its gate on its drain, so VDS = VGS."""
+        vds = 0.6
+        for _ in range(PASSES):
+            bias = self.at(model, corner, density, length, vds, vsb)
+            vds = bias.vgs
+        return self.at(model, corner, density, length, vds, vsb)
+
+    def on_source(self, model, corner, density, length, vds, gate_to_bulk):
+        """A device whose source sits at gate_to_bulk - VGS above its bulk (a source follower from a fixed gate).
+
+        A gate too low for the current would put the source below the bulk, which the circuit can't do,
+        so VSB stops at 0 and the caller finds VGS above the gate's voltage.
+        """
+        vsb = max(gate_to_bulk - 0.6, 0.0)
+        for _ in range(PASSES):
+            bias = self.at(model, corner, density, length, vds, vsb)
+            vsb = max(gate_to_bulk - bias.vgs, 0.0)
+        return self.at(model, corner, density, length, vds, vsb)
+
+
+def density_of(current_ua, fingers):
+    return current_ua / (fingers * WIDTH_UM)

@@ -1,0 +1,192 @@
+"""`arcgm size`: the headroom verdict, the sizing steps and the predictions, written to the sizing file."""
+
+from dataclasses import dataclass
+
+from . import headroom, layout, predict, telescopic
+from . import sizing as sizing_file
+from .layout.estimate import node_capacitance
+from .lut import pelgrom as pelgrom_table
+
+# cells that the generator draws today, whose footprints make the predicted area
+DRAWN_CELLS = ("input_pair", "ncascode_array", "pload_array", "cmfb_caps")
+PREDICTED = {("tt", 27): "typical", ("ss", 125): "slow_hot", ("ff", -40): "fast_cold"}
+STACK_ROLES = {"m1": "input pair", "m2": "nmos cascode", "m3": "pmos cascode", "m4": "pmos load", "m5": "tail"}
+BIAS_ROLES = {
+    "reference": "reference diode on ibias",
+    "casp_sink": "sink of the vcasp branch",
+    "casp_diode": "diode that makes vcasp",
+    "casn_source": "source of the vcasn branch, gate on vcasp",
+    "casn_diode": "replica that makes vcasn, source on the tail node",
+    "bref_sink": "sink of the vbref branch",
+    "bref_load": "replica of the load, gate and cascode drain on vbref",
+    "bref_cascode": "replica of the PMOS cascode, gate on vcasp",
+}
+
+
+@dataclass(frozen=True)
+class Result:
+    verdict: headroom.Verdict
+    sized: telescopic.Sized = None
+    layout: dict = None
+    predictions: dict = None
+    margins: dict = None
+    gains: dict = None
+
+    def shortfalls(self, spec):
+        """Every device below its floor and every gain below the target, at any corner."""
+        found = [f"{name} at {corner}: VDS {-margin * 1000:.0f} mV short of the VDS that keeps its gm/gds floor"
+                 for corner, margins in self.margins.items() for name, margin in margins.items() if margin < 0]
+        target = spec.targets["dc_gain_db"]
+        found += [f"gain at {corner}: {gain:.2f} dB against {target:g} dB"
+                  for corner, gain in self.gains.items() if gain < target]
+        return found
+
+
+def layout_capacitance(parts):
+    """Junction and wiring capacitance of the generator's drawing on outp, xp and yp, in fF."""
+    found = node_capacitance(sizing_file.parts(sizing_dict_devices(parts), ("m1", "m2", "m3", "m4")))
+    return {key: found[net].total_ff for key, net in
+            (("out", "outp"), ("x", "xp"), ("y", "yp"))}
+
+
+def sizing_dict_devices(parts):
+    return {"device": {name: {"model": part.model, "w": part.w_um, "l": part.length_um, "fingers": part.fingers}
+                       for name, part in parts.items()}}
+
+
+def _size(spec, kit, verdict):
+    density = headroom.densities(spec, kit)
+    flow, load, stack = telescopic.size_stack(spec, kit, density, lambda parts: layout_capacitance(parts)["out"])
+    stack = telescopic.fit_replica(spec, stack, flow.tail_a * 1e6)
+    mirror = telescopic.mirror(spec, stack, flow.tail_a * 1e6)
+    amps = telescopic.branch_currents(mirror)
+    actual = {name: part.density(amps[name]) for name, part in stack.items()}
+    bias = telescopic.bias_parts(spec, kit, stack, mirror, verdict.design, actual)
+    parts = {**stack, **bias}
+    return telescopic.Sized(flow, load, parts, mirror, {name: part.density(amps[name]) for name, part in parts.items()})
+
+
+def area_um2(spec, parts):
+    sizing = sizing_dict_devices(parts)
+    sizing["capacitors"] = dict(spec.capacitors)
+    return sum(layout.footprint(cell, sizing) for cell in DRAWN_CELLS)
+
+
+def run(spec, kit, pelgrom_folder=None):
+    verdict = headroom.budget(spec, kit)
+    if not verdict.fits:
+        return Result(verdict)
+    sized = _size(spec, kit, verdict)
+    capacitance = layout_capacitance(sized.parts)
+    points = {name: predict.solve(spec, kit, sized, name, verdict.design) for name in spec.corners}
+    pelgrom = pelgrom_table.load(pelgrom_folder or kit.folder)
+    area = area_um2(spec, sized.parts)
+    amps = telescopic.branch_currents(sized.mirror)
+    predictions = {name: predict.figures(spec, sized, points[name], pelgrom, capacitance, area)
+                   for name in spec.corners if spec.corners[name] in PREDICTED}
+    gains = {name: predict.gain_db(point, amps) for name, point in points.items()}
+    margins = {name: predict.margins(point) for name, point in points.items()}
+    return Result(verdict, sized, capacitance, predictions, margins, gains)
+
+
+# the sizing file
+
+def number(value):
+    """Five significant digits, so that the file is the same on any machine."""
+    text = f"{value:.5g}"
+    return text if any(mark in text for mark in ".en") else text + ".0"
+
+
+def _table(title, values):
+    lines = [f"[{title}]"]
+    for key, value in values.items():
+        if isinstance(value, str):
+            lines.append(f'{key} = "{value}"')
+        elif isinstance(value, bool):
+            lines.append(f"{key} = {'true' if value else 'false'}")
+        elif isinstance(value, int):
+            lines.append(f"{key} = {value}")
+        else:
+            lines.append(f"{key} = {number(value)}")
+    return lines + [""]
+
+
+def _operating_point(spec, result):
+    sized, verdict = result.sized, result.verdict
+    flow, load = sized.currents, sized.load
+    return {
+        "vdd": spec.vdd, "vicm": spec.choices["vicm"], "vocm": spec.choices["vocm"],
+        "tail_current_ua": flow.tail_a * 1e6, "slew_tail_ua": flow.tail_min_a * 1e6,
+        "ibias_ua": sized.mirror.unit_ua, "gm1_ms": flow.gm1_s * 1e3, "gm_id1": flow.gm_id1,
+        "c_total_ff": flow.c_total_f * 1e15, "c_load_ff": load.cl_ff, "c_cmfb_ff": load.cmfb_ff,
+        "c_devices_ff": load.devices_ff, "c_layout_ff": load.layout_ff,
+        "vds1": verdict.design["vds1"], "vsd4": verdict.design["vsd4"],
+        "floor_n": verdict.design["floor_n"], "floor_p": verdict.design["floor_p"],
+    }
+
+
+def _devices(sized):
+    lines = []
+    for name, part in sized.parts.items():
+        role = STACK_ROLES.get(name) or BIAS_ROLES[name]
+        values = {"role": role, "model": part.model, "w": part.w_um, "l": part.length_um, "fingers": part.fingers}
+        if part.series:
+            values["series"] = True
+        lines += _table(f"device.{name}", values)
+    return lines
+
+
+def _headroom(verdict):
+    lines = _table("headroom", {"verdict": verdict.word})
+    for term in verdict.terms:
+        lines += _table_array("headroom.term", {"name": term.name, "corner": term.corner, "have": term.have,
+                                                "need": term.need, "unit": term.unit, "binding": term.binding})
+    return lines
+
+
+def _table_array(title, values):
+    return [f"[[{title}]]"] + _table(title, values)[1:]
+
+
+def text(spec, result, spec_path):
+    lines = [
+        f"# Written by `arcgm size` from {spec_path}; change that file and run make, never this one.",
+        "# Widths and lengths in um. A device's finger width is w / fingers.",
+        "# area_um2 is the sum of the footprints of the cells that the generator draws today",
+        f"# ({', '.join(DRAWN_CELLS)}); the bias, the CMFB switches and the floorplan of",
+        "# the whole OTA are not drawn yet, so it is not the area of the whole OTA.",
+        "",
+    ]
+    lines += _table("operating_point", _operating_point(spec, result))
+    lines += _headroom(result.verdict)
+    lines += _devices(result.sized)
+    lines += _table("capacitors", dict(spec.capacitors))
+    for corner, figures in result.predictions.items():
+        lines += _table(f"predictions.{corner}", figures)
+    for corner, margins in result.margins.items():
+        lines += _table(f"margins.{corner}", {"dc_gain_db": result.gains[corner] - spec.targets["dc_gain_db"],
+                                              **{f"{name}_vds": value for name, value in margins.items()}})
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# what arcgm size prints
+
+def load_sum(result):
+    flow, load = result.sized.currents, result.sized.load
+    return (f"C_total {flow.c_total_f * 1e15:.1f} fF = CL {load.cl_ff:.1f} + CMFB {load.cmfb_ff:.1f} "
+            f"+ M2 and M3 drains {load.devices_ff:.1f} + junctions and wiring {load.layout_ff:.1f}")
+
+
+def summary(result):
+    flow = result.sized.currents
+    lines = [
+        load_sum(result),
+        f"I_T {flow.tail_a * 1e6:.2f} uA (SR * C_total {flow.tail_min_a * 1e6:.2f} uA), "
+        f"gm1 {flow.gm1_s * 1e3:.4f} mS, gm/ID1 {flow.gm_id1:.2f} /V at {flow.side_a * 1e6:.2f} uA a side",
+    ]
+    names = list(next(iter(result.predictions.values())))
+    width = max(len(name) for name in names)
+    lines.append("figure".ljust(width) + "".join(f"{corner:>12}" for corner in result.predictions))
+    for name in names:
+        lines.append(name.ljust(width) + "".join(f"{figures[name]:>12.4g}" for figures in result.predictions.values()))
+    return "\n".join(lines)

@@ -1,0 +1,58 @@
+"""Running `arcgm size` and writing what it found."""
+
+import sys
+from pathlib import Path
+
+from . import headroom, size
+from . import sizing as sizing_file
+from . import spec as spec_file
+from .devices import Kit
+from .layout.drawing import LayoutError
+from .lut.grid import LutError
+from .telescopic import SizingStepError
+
+
+def _fail(message):
+    print(f"arcgm size: {message}", file=sys.stderr)
+    return 1
+
+
+def _write(path, content):
+    path = Path(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(path.name + ".partial")
+        partial.write_text(content)
+        partial.replace(path)
+    except OSError as error:
+        raise sizing_file.SizingError(f"cannot write {path}: {error}") from error
+
+
+def main(arguments):
+    try:
+        spec = spec_file.load(arguments.spec)
+        result = size.run(spec, Kit(arguments.tables))
+    except spec_file.SpecError as error:
+        return _fail(error)
+    except LutError as error:
+        return _fail(f"{error} (make lut builds the tables)")
+    except (SizingStepError, sizing_file.SizingError, LayoutError) as error:
+        return _fail(error)
+
+    print(headroom.table(result.verdict))
+    if not result.verdict.fits:
+        return 1
+    shortfalls = result.shortfalls(spec)
+    if shortfalls:
+        return _fail("the sized stack fails its checks at the corners:\n  " + "\n  ".join(shortfalls))
+    content = size.text(spec, result, arguments.spec)
+    # the written file must read back as the netlist and layout commands read it
+    try:
+        sizing = sizing_file.parse_text(content)
+        sizing_file.parts(sizing, list(sizing["device"]) + ["capacitors"])
+        _write(arguments.out, content)
+    except (sizing_file.SizingError, LayoutError) as error:
+        return _fail(error)
+    print(size.summary(result))
+    print(arguments.out)
+    return 0

@@ -1,0 +1,172 @@
+"""Reading and checking the design inputs of `arcgm size`."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .lut.grid import CORNERS, LENGTHS_UM, TEMPERATURES
+
+DEFAULT_SPEC = Path("designs/telescopic_ota/spec.toml")
+
+INPUT_FLAVOURS = ("nfet_01v8_lvt", "nfet_01v8")
+ROLE_MODELS = {"m2": "nfet_01v8", "m3": "pfet_01v8", "m4": "pfet_01v8", "m5": "nfet_01v8"}
+ROLES_WITH_GM_ID = ("m2", "m3", "m4")
+
+# field: (low, high), both ends allowed
+TARGETS = {
+    "gbw_mhz": (1, 10000), "slew_rate_vus": (0.1, 10000), "dc_gain_db": (20, 120),
+    "phase_margin_deg": (10, 90), "supply_current_ua": (1, 100000), "offset_sigma_mv": (0.01, 100),
+    "area_um2": (1, 1e7), "swing_vpp": (0.01, 10), "input_noise_nv": (0.1, 1e4),
+}
+CHOICES = {
+    "vicm": (0.0, 10), "vocm": (0.0, 10), "slew_margin": (0, 5), "gbw_margin": (1, 5),
+    "bias_current_ua": (0.1, 100), "saturation_margin_v": (0, 0.5), "tail_gm_ro": (2, 1000),
+}
+GM_ID = (3, 25)
+CAPACITORS = {"unit": (0.5, 50), "cc": (1, 10000), "cs": (1, 10000)}
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Role:
+    model: str
+    length_um: float
+    gm_id: float = None
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: str
+    vdd: float
+    cl_f: float
+    parasitics: bool
+    temperature: tuple
+    corners: dict            # name: (process, temperature)
+    targets: dict
+    choices: dict
+    roles: dict              # m1..m5: Role
+    capacitors: dict         # unit (um), cc and cs (fF)
+
+    @property
+    def typical(self):
+        return self.corners["typical"]
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"spec file {path} not found")
+    try:
+        with path.open("rb") as handle:
+            return tomllib.load(handle)
+    except UnicodeDecodeError as error:
+        raise SpecError(f"spec file {path} is not UTF-8 text: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"spec file {path} is not valid TOML: {error}") from error
+    except OSError as error:
+        raise SpecError(f"spec file {path} cannot be read: {error}") from error
+
+
+def _field(tables, dotted):
+    value = tables
+    for key in dotted.split("."):
+        if not isinstance(value, dict):
+            raise SpecError(f"{dotted}: {key} is not inside a table")
+        if key not in value:
+            raise SpecError(f"{dotted} is missing")
+        value = value[key]
+    return value
+
+
+def _number(tables, dotted, low, high):
+    value = _field(tables, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SpecError(f"{dotted} = {value!r} is not a number")
+    if not low <= value <= high:
+        raise SpecError(f"{dotted} = {value:g} is outside {low:g} to {high:g}")
+    return float(value)
+
+
+def _corners(tables):
+    corners = _field(tables, "corners")
+    if not isinstance(corners, dict) or not corners:
+        raise SpecError("corners must be a table of name = [process, temperature]")
+    if "typical" not in corners:
+        raise SpecError("corners.typical is missing")
+    found = {}
+    for name, value in corners.items():
+        if not (isinstance(value, list) and len(value) == 2):
+            raise SpecError(f"corners.{name} = {value!r} must be [process, temperature]")
+        process, temperature = value
+        if process not in CORNERS:
+            raise SpecError(f"corners.{name}: process {process!r} is not one of the tables' ({', '.join(CORNERS)})")
+        if isinstance(temperature, bool) or temperature not in TEMPERATURES:
+            raise SpecError(f"corners.{name}: temperature {temperature!r} is not one of the tables' "
+                            f"({', '.join(map(str, TEMPERATURES))} C)")
+        found[name] = (process, int(temperature))
+    if found["typical"] != ("tt", 27):
+        raise SpecError(f"corners.typical = {list(found['typical'])} must be ['tt', 27], where the devices are sized")
+    return found
+
+
+def _length(tables, name):
+    dotted = f"choices.{name}.l"
+    length = _number(tables, dotted, LENGTHS_UM[0], LENGTHS_UM[-1])
+    if not any(abs(length - table) < 1e-9 for table in LENGTHS_UM):
+        listed = ", ".join(f"{table:g}" for table in LENGTHS_UM)
+        raise SpecError(f"{dotted} = {length:g} um is not a table length ({listed} um)")
+    return length
+
+
+def _roles(tables):
+    flavour = _field(tables, "choices.input_flavour")
+    if flavour not in INPUT_FLAVOURS:
+        raise SpecError(f"choices.input_flavour = {flavour!r} is not one of {', '.join(INPUT_FLAVOURS)}")
+    roles = {"m1": Role(flavour, _length(tables, "m1"))}
+    for name, model in ROLE_MODELS.items():
+        gm_id = _number(tables, f"choices.{name}.gm_id", *GM_ID) if name in ROLES_WITH_GM_ID else None
+        roles[name] = Role(model, _length(tables, name), gm_id)
+    return roles
+
+
+def _temperature(tables, corners):
+    low = _number(tables, "temperature.min_c", -273, 300)
+    high = _number(tables, "temperature.max_c", -273, 300)
+    if low > high:
+        raise SpecError(f"temperature.min_c = {low:g} is above temperature.max_c = {high:g}")
+    for name, (_, temperature) in corners.items():
+        if not low <= temperature <= high:
+            raise SpecError(f"corners.{name}: {temperature} C is outside temperature.min_c to max_c")
+    return low, high
+
+
+def parse(tables, path="spec"):
+    vdd = _number(tables, "supply.vdd", 0.5, 5)
+    parasitics = _field(tables, "load.parasitics")
+    if not isinstance(parasitics, bool):
+        raise SpecError(f"load.parasitics = {parasitics!r} must be true or false")
+    corners = _corners(tables)
+    choices = {key: _number(tables, f"choices.{key}", *limits) for key, limits in CHOICES.items()}
+    for key in ("vicm", "vocm"):
+        if not 0 < choices[key] < vdd:
+            raise SpecError(f"choices.{key} = {choices[key]:g} V is not between 0 and supply.vdd = {vdd:g} V")
+    return Spec(
+        path=str(path),
+        vdd=vdd,
+        cl_f=_number(tables, "load.cl_pf", 0.001, 1000) * 1e-12,
+        parasitics=parasitics,
+        temperature=_temperature(tables, corners),
+        corners=corners,
+        targets={key: _number(tables, f"targets.{key}", *limits) for key, limits in TARGETS.items()},
+        choices=choices,
+        roles=_roles(tables),
+        capacitors={key: _number(tables, f"choices.capacitors.{key}", *limits) for key, limits in CAPACITORS.items()},
+    )
+
+
+def load(path=DEFAULT_SPEC):
+    return parse(_read(path), path)

@@ -1,0 +1,300 @@
+"""Sizing steps of the telescopic cascode OTA: tail current, gm1, W/L from gm/ID, and the bias devices."""
+
+import math
+from dataclasses import dataclass, replace
+
+from .layout.roles import ROLES, UNIT_FINGER_WIDTH
+from .lut.grid import LENGTHS_UM, WIDTH_UM, LutError
+
+# C_total settles to 0.1 percent within five passes, because the device share is a few percent
+PASSES = 8
+BIAS_FINGERS = range(1, 13)
+SERIES_FINGERS = range(1, 9)
+DIODE_TOLERANCE = 0.01     # V
+
+
+class SizingStepError(ValueError):
+    pass
+
+
+# the GBW equation, used both ways
+
+def gm_for_gbw(gbw_hz, capacitance_f):
+    return 2 * math.pi * gbw_hz * capacitance_f
+
+
+def gbw_of(gm_s, capacitance_f):
+    return gm_s / (2 * math.pi * capacitance_f)
+
+
+def tail_for_slew(slew_v_per_s, capacitance_f):
+    """Tail current for a slew rate of the differential output, which moves at I_T / C."""
+    return slew_v_per_s * capacitance_f
+
+
+def input_gm_id(spec):
+    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels."""
+    capacitance = spec.cl_f
+    gm1 = gm_for_gbw(spec.targets["gbw_mhz"] * 1e6 * spec.choices["gbw_margin"], capacitance)
+    tail = (1 + spec.choices["slew_margin"]) * tail_for_slew(spec.targets["slew_rate_vus"] * 1e6, capacitance)
+    return gm1 / (tail / 2)
+
+
+@dataclass(frozen=True)
+class Currents:
+    c_total_f: float
+    tail_min_a: float      # SR * C_total
+    tail_a: float          # with the slew margin
+    gm1_s: float           # at typical, for gbw_margin times the GBW target
+
+    @property
+    def side_a(self):
+        return self.tail_a / 2
+
+    @property
+    def gm_id1(self):
+        return self.gm1_s / self.side_a
+
+
+def currents(spec, c_total_f):
+    slew = spec.targets["slew_rate_vus"] * 1e6
+    tail_min = tail_for_slew(slew, c_total_f)
+    gm1 = gm_for_gbw(spec.targets["gbw_mhz"] * 1e6 * spec.choices["gbw_margin"], c_total_f)
+    return Currents(c_total_f, tail_min, (1 + spec.choices["slew_margin"]) * tail_min, gm1)
+
+
+# finger counts
+
+# An odd half of the cascode rows' ABBA slots would end each row on a drain, so the dummies and the
+# outer columns would sit on the output. A multiple of 4 ends the rows on x and y.
+CASCODE_MULTIPLE = {"m2": 4, "m3": 4}
+REPLICA_STEPS = 4
+BIAS_SPREAD = 0.25
+
+
+def fingers_for(name, current_ua, density):
+    """Whole fingers of the unit width, rounded up so that the device runs at the density or below it.
+
+    Rounding up keeps gm/ID at or above the choice, so gm1 never falls short of the GBW equation.
+    """
+    multiple = CASCODE_MULTIPLE.get(name) or (ROLES[name].multiple if name in ROLES else 1)
+    exact = current_ua / (density * WIDTH_UM)
+    return multiple * max(1, math.ceil(exact / multiple - 1e-9))
+
+
+@dataclass(frozen=True)
+class Part:
+    model: str
+    length_um: float
+    fingers: int
+    series: bool = False   # fingers in series on one gate, one finger wide
+
+    @property
+    def w_um(self):
+        return self.fingers * UNIT_FINGER_WIDTH / 1000
+
+    def density(self, current_ua):
+        """uA/um; a series stack is read as one finger of the table length at n times the density."""
+        if self.series:
+            return current_ua * self.fingers / WIDTH_UM
+        return current_ua / (self.fingers * WIDTH_UM)
+
+
+def stack(spec, density, tail_ua):
+    """M1 to M4 of one side, each at the current of one side."""
+    side = tail_ua / 2
+    return {name: Part(spec.roles[name].model, spec.roles[name].length_um, fingers_for(name, side, density[name]))
+            for name in ("m1", "m2", "m3", "m4")}
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """Unit current of the NMOS mirrors and the scale of the load replica."""
+
+    unit_ua: float         # each tail-sized finger, and the reference
+    replica_scale: int     # the load replica is the load over this
+    sink_fingers: int      # of the load replica's sink
+
+    @property
+    def tail_fingers(self):
+        # both sides, and the unit current of the vcasn replica on the tail node
+        return 2 * self.replica_scale * self.sink_fingers + 1
+
+
+def mirror(spec, parts, tail_ua):
+    scale = math.gcd(parts["m3"].fingers, parts["m4"].fingers)
+    sink = max(1, round(tail_ua / (2 * scale * spec.choices["bias_current_ua"])))
+    return Mirror(tail_ua / (2 * scale * sink), scale, sink)
+
+
+def fit_replica(spec, parts, tail_ua):
+    """M3 and M4 with a few fingers added where that makes the bias branches draw less.
+
+    The load replica is the load over the greatest common divisor of the two finger counts, so counts
+    with a small divisor give a replica branch of many unit currents. Among a few added fingers on
+    each, we take the counts with the least bias current, then the fewest added fingers, keeping the
+    unit current no lower than BIAS_SPREAD under the choice.
+    """
+    least_unit = (1 - BIAS_SPREAD) * spec.choices["bias_current_ua"]
+    best = None
+    for extra_m3 in range(0, 4 * REPLICA_STEPS, 4):
+        for extra_m4 in range(0, 2 * REPLICA_STEPS, 2):
+            trial = dict(parts, m3=replace(parts["m3"], fingers=parts["m3"].fingers + extra_m3),
+                         m4=replace(parts["m4"], fingers=parts["m4"].fingers + extra_m4))
+            found = mirror(spec, trial, tail_ua)
+            if found.unit_ua < least_unit:
+                continue
+            drawn = supply_current_ua(found) - tail_ua
+            candidate = (round(drawn, 3), extra_m3 + extra_m4, extra_m3, trial)
+            best = min(best, candidate, key=lambda item: item[:3]) if best else candidate
+    return best[3] if best else parts
+
+
+def diodes(kit, model, corner, current_ua, vsb=0.0):
+    """(VGS, length, fingers) of every table length and finger count that the tables can bias at the current."""
+    found = []
+    for length in LENGTHS_UM:
+        for fingers in BIAS_FINGERS:
+            try:
+                vgs = kit.diode(model, corner, current_ua / (fingers * WIDTH_UM), length, vsb).vgs
+            except LutError:
+                continue
+            found.append((vgs, length, fingers))
+    return found
+
+
+def nearest_diode(kit, model, corner, current_ua, target_vgs, vsb=0.0):
+    """Table length and finger count whose diode VGS at the current is nearest the target."""
+    found = diodes(kit, model, corner, current_ua, vsb)
+    if not found:
+        raise SizingStepError(f"no {model} diode at {current_ua:.2f} uA falls in the tables")
+    vgs, length, fingers = min(found, key=lambda item: (abs(item[0] - target_vgs), item[1], item[2]))
+    return Part(model, length, fingers), vgs
+
+
+# C_total on each output
+
+@dataclass(frozen=True)
+class Load:
+    cl_ff: float
+    cmfb_ff: float         # Cc and, in phase 2, Cs
+    devices_ff: float      # drains of M2 and M3 from the tables
+    layout_ff: float       # junctions and wiring from the generator's estimate
+
+    @property
+    def total_ff(self):
+        return self.cl_ff + self.cmfb_ff + self.devices_ff + self.layout_ff
+
+
+def output_load(spec, drains, layout_ff):
+    """drains: (Part, Point) of M2 and M3 at their bias."""
+    if not spec.parasitics:
+        return Load(spec.cl_f * 1e15, 0.0, 0.0, 0.0)
+    devices = sum(part.w_um * point.cdd_per_w_ff_um for part, point in drains)
+    cmfb = spec.capacitors["cc"] + spec.capacitors["cs"]
+    return Load(spec.cl_f * 1e15, cmfb, devices, layout_ff)
+
+
+@dataclass(frozen=True)
+class Sized:
+    currents: Currents
+    load: Load
+    parts: dict            # every device by its name in the sizing file
+    mirror: Mirror
+    density: dict          # uA/um of every part
+
+
+def first_load(spec):
+    cmfb = spec.capacitors["cc"] + spec.capacitors["cs"] if spec.parasitics else 0.0
+    return spec.cl_f + cmfb * 1e-15
+
+
+def size_stack(spec, kit, density, estimate):
+    """I_T, gm1 and M1 to M4, with C_total taken again from each pass's sizes until it settles.
+
+    estimate(parts) gives the generator's junction and wiring capacitance on an output in fF.
+    """
+    typical, capacitance = spec.typical, first_load(spec)
+    for _ in range(PASSES):
+        flow = currents(spec, capacitance)
+        parts = stack(spec, density, flow.tail_a * 1e6)
+        drains = [(parts[name], kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um,
+                                       0.3, 0.3).point) for name, part in parts.items() if name in ("m2", "m3")]
+        load = output_load(spec, drains, estimate(parts) if spec.parasitics else 0.0)
+        capacitance = load.total_ff * 1e-15
+    return flow, load, parts
+
+
+# bias devices
+
+BIAS_MODELS = {"n": "nfet_01v8", "p": "pfet_01v8"}
+
+
+def casn_replica(kit, corner, unit_ua, target_vgs, tail):
+    """An nfet_01v8 diode on the tail node at the unit current, with VGS near the target of about Vth + 2 Vov.
+
+    A 3 um finger at the unit current sits near threshold even at the longest table length, so the
+    replica may be a stack of fingers in series on one gate, which we read as one finger of the table
+    length at the stack's count times the density (ID scales as W/L). That leaves out the body effect
+    of the upper fingers.
+    """
+    found = []
+    for count in SERIES_FINGERS:
+        for length in LENGTHS_UM:
+            try:
+                vgs = kit.diode(BIAS_MODELS["n"], corner, unit_ua * count / WIDTH_UM, length, tail).vgs
+            except LutError:
+                continue
+            found.append((abs(vgs - target_vgs), count, length))
+    if not found:
+        raise SizingStepError(f"no nfet_01v8 diode at {unit_ua:.2f} uA falls in the tables")
+    close = [item for item in found if item[0] <= DIODE_TOLERANCE]
+    error, count, length = min(close, key=lambda item: (item[1], item[2])) if close else min(found)
+    return Part(BIAS_MODELS["n"], length, count, series=count > 1)
+
+
+def bias_parts(spec, kit, parts, mirror_, design, density):
+    """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load."""
+    typical, choices, roles = spec.typical, spec.choices, spec.roles
+    unit, tail_length = mirror_.unit_ua, roles["m5"].length_um
+
+    m1 = kit.on_source(roles["m1"].model, typical, density["m1"], roles["m1"].length_um, design["vds1"], choices["vicm"])
+    tail = choices["vicm"] - m1.vgs
+    drain_x = tail + design["vds1"]
+    m2 = kit.at(roles["m2"].model, typical, density["m2"], roles["m2"].length_um, choices["vocm"] - drain_x, drain_x)
+    m3 = kit.at(roles["m3"].model, typical, density["m3"], roles["m3"].length_um,
+                spec.vdd - design["vsd4"] - choices["vocm"], design["vsd4"])
+
+    casp_diode, _ = nearest_diode(kit, BIAS_MODELS["p"], typical, unit, design["vsd4"] + m3.vgs)
+    casn_diode = casn_replica(kit, typical, unit, m2.vgs + design["vds1"], tail)
+    scale = mirror_.replica_scale
+    bias = {
+        "m5": Part(BIAS_MODELS["n"], tail_length, mirror_.tail_fingers),
+        "reference": Part(BIAS_MODELS["n"], tail_length, 1),
+        "casp_sink": Part(BIAS_MODELS["n"], tail_length, 1),
+        "casp_diode": casp_diode,
+        "casn_source": casp_diode,
+        "casn_diode": casn_diode,
+        "bref_sink": Part(BIAS_MODELS["n"], tail_length, mirror_.sink_fingers),
+        "bref_load": Part(parts["m4"].model, parts["m4"].length_um, parts["m4"].fingers // scale),
+        "bref_cascode": Part(parts["m3"].model, parts["m3"].length_um, parts["m3"].fingers // scale),
+    }
+    return bias
+
+
+def branch_currents(mirror_):
+    """uA of every part, for one side where the part belongs to a side."""
+    unit = mirror_.unit_ua
+    side = unit * mirror_.replica_scale * mirror_.sink_fingers
+    return {
+        "m1": side, "m2": side, "m3": side, "m4": side, "m5": unit * mirror_.tail_fingers,
+        "reference": unit, "casp_sink": unit, "casp_diode": unit,
+        "casn_source": unit, "casn_diode": unit,
+        "bref_sink": unit * mirror_.sink_fingers, "bref_load": unit * mirror_.sink_fingers,
+        "bref_cascode": unit * mirror_.sink_fingers,
+    }
+
+
+def supply_current_ua(mirror_):
+    """Everything drawn from VDD: the tail with the vcasn replica's share, the reference, the vcasp and vbref branches."""
+    return mirror_.unit_ua * (mirror_.tail_fingers + 2 + mirror_.sink_fingers)

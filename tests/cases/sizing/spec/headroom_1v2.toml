@@ -1,0 +1,80 @@
+# Headroom case at 1.2 V, moved along vicm.
+# With our 1.8 V choices vocm is 1.05 V, which leaves the PMOS half 0.15 V, so no vicm
+# fits at 1.2 V. This case fits with vocm 0.75 V, M2 to M4 near weak inversion (gm/ID 25,
+# 25 and 20), 2 uA bias branches, no saturation margin and a swing target of 0.2 Vpp.
+# Below the boundary the tail's VDS and VGS1 at slow_cold no longer fit under vicm.
+[case]
+parameter = "choices.vicm"
+low = 0.65
+high = 0.78
+fits_above = true
+failing = "vicm"
+
+[supply]
+vdd = 1.2
+
+[load]
+cl_pf = 0.5             # each output
+parasitics = true       # C_total adds the CMFB capacitors, device and wiring capacitance to CL
+
+[temperature]
+min_c = -40
+max_c = 125
+
+# sign-off corners as [process, temperature in C]
+[corners]
+typical = ["tt", 27]
+slow_hot = ["ss", 125]
+fast_cold = ["ff", -40]
+slow_cold = ["ss", -40]
+fast_hot = ["ff", 125]
+
+[targets]
+gbw_mhz = 100
+slew_rate_vus = 80      # differential output
+dc_gain_db = 60
+phase_margin_deg = 60
+supply_current_ua = 100
+offset_sigma_mv = 3
+area_um2 = 3000
+swing_vpp = 0.2
+input_noise_nv = 15     # stretch, at 1 MHz
+
+[choices]
+input_flavour = "nfet_01v8_lvt"
+vicm = 0.78
+vocm = 0.75
+
+# I_T = (1 + slew_margin) * SR * C_total, and gm1 is sized at typical for
+# gbw_margin times the GBW target, because gm1 at ss/125 C is about 0.82 of typical
+slew_margin = 0.2
+gbw_margin = 1.35
+
+bias_current_ua = 2         # aimed unit current of the bias branches
+saturation_margin_v = 0.0
+tail_gm_ro = 10             # gm/gds that counts as saturated for the tail and bias sinks
+
+# gate length in um (a table length) and gm/ID in 1/V of each role; the input
+# pair's gm/ID follows from gm1 and I_T, and the tail's from the bias current
+[choices.m1]
+l = 1.0
+
+[choices.m2]
+l = 0.5
+gm_id = 25
+
+[choices.m3]
+l = 0.5
+gm_id = 25
+
+[choices.m4]
+l = 1.0
+gm_id = 20
+
+[choices.m5]
+l = 2.0
+
+[choices.capacitors]
+unit = 2.35     # um, side of the square unit top plate
+cc = 50.0       # fF, each output to cmfb
+cs = 25.0       # fF, switched between vcm/vbref and the output/cmfb
