@@ -1,0 +1,357 @@
+Sizing flow
+===========
+
+``arcgm size`` turns the design inputs in ``designs/telescopic_ota/spec.toml``
+into the sizing file ``designs/telescopic_ota/sizing.toml``, which the
+templates and the layout generator read. It reads the kit's devices only
+through the lookup tables (``doc/lut.rst``), so it runs in a few seconds and
+needs no simulator. ``make`` runs it after the tables and before the netlists
+and layouts, and ``make test`` fails when the file that it writes differs from
+the committed one, so the committed sizing is always the flow's output.
+
+The spec file has two parts. The targets are the specification's figures,
+never looser (``test_no_spec_figure_is_looser_than_the_locked_limits`` holds
+each against ``signoff/telescopic_ota.limits.toml``). The choices are what a
+designer, and later the optimiser, picks: the gate length of each role, the
+gm/ID of M2, M3 and M4, the input pair's flavour, ``vicm`` and ``vocm``, the
+margins on slew rate and GBW, the aimed unit current of the bias branches,
+and the CMFB capacitors.
+
+The steps run in this order, and the flow stops at the first that fails.
+
+Headroom budget
+---------------
+
+The budget runs first and decides whether the stack can fit at all. It works
+from current densities, not sizes: each role's density is read at typical from
+its gm/ID choice, and at every other corner the same density is read back from
+the table of that corner, which is what a device of fixed W at a mirrored
+current does.
+
+The classic terms come first, at typical. The swing is
+2 (VDD - sum of Vov) over the five devices and the ICMR lower bound is
+Vth1 + Vov1 + Vov5, with Vov taken as 2/(gm/ID). That form of Vov also holds
+in weak inversion, where VGS - Vth goes negative and would grant a swing larger
+than the supply.
+
+The terms read from the tables follow, each at all five corners, and the
+worst corner is reported:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Holds when
+   * - vicm
+     - vicm is at least VDS5 + VGS1, with VDS5 the least that keeps the tail
+       at its saturation floor
+   * - VDS1
+     - VDS1, as the vcasn replica on the tail node sets it, keeps M1 at the
+       gain floor
+   * - stack low
+     - vocm minus the tail node holds VDS1 as biased plus the least VDS2 at
+       the gain floor
+   * - VSD4
+     - VSD4, as M3's source settles under vcasp, keeps M4 at the gain floor
+   * - stack high
+     - VDD - vocm holds VSD4 as biased plus the least VSD3 at the gain floor
+   * - vcasp
+     - VDD minus the VSG of the vcasp diode leaves the diode's sink its
+       saturation VDS
+   * - swing
+     - 4 times the nearer of the output's ends to vocm reaches the swing
+       target (stretch)
+
+The gain floor splits the gain target evenly between the two halves of the
+output resistance. The NMOS half gives (gm1 ro1)(gm2 ro2), so M1 and M2 each
+need gm/gds of sqrt(2 A), 44.7 for 60 dB. The PMOS half gives
+(gm1/gm4)(gm4 ro4)(gm3 ro3), so M3 and M4 need sqrt(2 A gm4/gm1). "Saturated"
+means that floor, read from the table at the device's own density and VSB,
+not VDS >= Vov. The tail and the bias sinks sit outside the gain path and are
+held to ``tail_gm_ro`` (10).
+
+The budget designs the two cascode biases itself, because the VDS that they
+leave moves with the corner. The target VDS1 is the worst corner's least plus
+``saturation_margin_v``, and ``vcasn`` sits VGS2 + VDS1 above the tail node,
+which is about Vth + 2 Vov. It comes from an nfet_01v8 diode whose source is
+the tail node itself, so it follows VGS1 when ``vicm`` or the corner moves
+it. We take the input common mode from the tail node rather than a reference
+port, because the block has no port that carries ``vicm``. The replica's unit
+current flows into the tail, so M5 carries I_T plus that current. ``vcasp``
+sits VSD4 + VSG3 below VDD and comes from a pfet_01v8 diode. Both diodes have
+a large overdrive, so their VGS falls from cold to hot faster than VGS2 and
+VSG3 do, and VDS1 and VSD4 grow at the hot corners by 70 to 130 mV. That
+comes out of the swing, which is why the stack terms read VDS1 and VSD4 as the
+diodes set them at each corner, not as designed.
+
+The swing term gates nothing, because swing is a stretch row of the
+specification. The same floor that makes the binding terms safe makes the swing
+figure conservative, since at the swing's edge only one half of one side is
+squeezed.
+
+When a binding term fails, the verdict is ``does_not_fit``. ``arcgm size``
+prints every failing term with its numbers and the advice to use a folded
+cascode, writes nothing and exits 1. A specification with ``vicm`` tied to
+``vocm`` ends there, at the lower stack at fast_hot, because M1 and M2 then
+share only VGS1.
+
+Tail current and gm1
+--------------------
+
+The tail current comes from the differential slew rate,
+I_T = (1 + ``slew_margin``) SR C_total, since the difference of the outputs
+moves at I_T/C. gm1 comes from the GBW equation,
+gm1 = 2 pi GBW C_total, with GBW raised by ``gbw_margin``, because gm1 at
+slow_hot is about 0.82 of typical at the same current. The input pair's gm/ID
+follows as gm1/(I_T/2), and C_total cancels in it, so the budget can read
+M1's density before any size is known.
+
+C_total on each output is CL, plus Cc and, in phase 2, Cs, plus the drain
+capacitance of M2 and M3 from the tables at their bias, plus the junctions and
+wiring that the generator's estimate gives for ``outp``
+(``arcgm.layout.estimate``, held against ``signoff extract`` in
+``studies/node_capacitance.txt``). The sizes depend on C_total and C_total on
+the sizes, so the step is repeated until C_total settles, and ``arcgm size``
+prints the sum.
+
+Sizes
+-----
+
+Each device is drawn in fingers of the tables' 3 um width, so its finger
+count is its width. The count is rounded up, so gm/ID ends at or above the
+choice and gm1 never falls short, and to the multiple that its row needs (4
+for the input pair's common centroid, 2 for the others). Gate lengths are
+table lengths.
+
+The bias devices are sized at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Function
+   * - reference
+     - diode on ``ibias``, one tail finger at the unit current
+   * - m5
+     - tail, both sides plus the vcasn replica's unit current
+   * - casp_sink, casp_diode
+     - the ``vcasp`` branch
+   * - casn_source, casn_diode
+     - the ``vcasn`` replica on the tail node, fed by a pfet with its gate
+       on ``vcasp``
+   * - bref_sink, bref_load, bref_cascode
+     - the cascoded replica of the load that makes ``vbref``
+
+The load replica is the load and its cascode divided by the greatest common
+divisor of their finger counts, at the load's current density, so ``vbref`` is
+the gate voltage that carries I_T/2 at the loads' VSD. The unit current is
+set so that the replica's sink is a whole number of tail fingers, as near
+``bias_current_ua`` as that allows. The diodes take the table length and
+finger count whose VGS comes nearest their target. A 3 um finger at a few uA
+stays near threshold even at 4 um, so the ``vcasn`` replica may be a stack of
+fingers in series on one gate (``series = true`` in the sizing file). We read
+such a stack as one finger at the stack's count times the density, which
+leaves out the body effect of the upper fingers.
+
+Checks at every corner
+----------------------
+
+With the sizes fixed, the operating point is solved again at each of the five
+corners from the tables: the tail node from ``vicm`` - VGS1, ``vcasn`` from
+the replica, node x from ``vcasn`` - VGS2, ``vcasp`` from its diode, node y
+from ``vcasp`` + VSG3 and ``vbref`` from the replica of the load. Every device
+that must stay saturated gets its VDS margin over the least VDS that keeps its
+floor, and the gain is taken at ``vocm``. A negative margin or a gain under the
+target at any corner stops the flow with the device and corner named, and
+nothing is written.
+
+Predictions
+-----------
+
+The sizing file holds these figures at typical, slow_hot and fast_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From
+   * - gm1, GBW
+     - gm/ID of M1 at its density and the corner, times I_T/2, over
+       2 pi C_total
+   * - SR
+     - I_T / C_total, differential
+   * - DC gain
+     - gm1 times the two cascode resistances in parallel, with gmb in the
+       cascodes
+   * - phase margin
+     - unity feedback, with the other input's gate on the output, and the
+       poles of nodes x and y
+   * - sigma(Vos)
+     - Avt/sqrt(WL) of the pair, and of the load referred by gm4/gm1, from
+       the Pelgrom table
+   * - swing
+     - as in the budget, at the sized biases
+   * - input noise at 1 MHz
+     - thermal noise of M1 and M4, gamma 2/3, no flicker noise
+   * - area
+     - the generator's footprints of the cells that it draws today
+
+The area is not the whole OTA's until the floorplan exists, and the file says
+so. The predictions are not yet held against ngspice on the schematic or the
+extracted netlist. That comparison is the open item predictions:schematic.
+
+Documented example
+------------------
+
+*Telescopic Cascode*, section Quick design example, sizes for GBW 150 MHz,
+CL 0.5 pF and SR 100 V/us. SR CL gives at least 50 uA, and the document takes
+70 uA with 40 percent over it. 2 pi 150 MHz 0.5 pF gives gm1 0.471 mS, which
+at 35 uA a side is gm/ID 13.5. ``tests/cases/sizing/spec/documented_example.toml``
+sets CL as C_total (``parasitics = false``), ``slew_margin`` 0.4 and
+``gbw_margin`` 1, and ``test_documented_example`` checks 50 uA, 35 uA a side,
+gm1 within 2 percent and gm/ID within 5 percent. The example's 2.5 V supply
+is beyond the kit's 1.8 V devices, so the case keeps 1.8 V, which none of
+these figures depend on.
+
+The fault ``gbw_without_two_pi`` drops 2 pi from both uses of the GBW equation
+in a copy of the package under ``build/fault_gbw``, and runs this regression
+and the regeneration of the committed sizing against the copy. Both must fail,
+and the first names gm1.
+
+Our specification
+-----------------
+
+``arcgm size`` on ``designs/telescopic_ota/spec.toml`` at 6c361e2 (tables of
+that commit's sources) prints this verdict. Voltages are in V and the swing
+in Vpp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Worst corner
+     - Has
+     - Needs
+     - Margin
+   * - classic swing
+     - typical
+     - 2.220
+     - 1.000
+     - +1.220
+   * - classic ICMR
+     - typical
+     - 0.900
+     - 0.762
+     - +0.138
+   * - vicm
+     - slow_cold
+     - 0.900
+     - 0.777
+     - +0.123
+   * - VDS1
+     - slow_cold
+     - 0.225
+     - 0.182
+     - +0.043
+   * - stack low
+     - fast_hot
+     - 0.684
+     - 0.569
+     - +0.114
+   * - VSD4
+     - slow_cold
+     - 0.261
+     - 0.184
+     - +0.076
+   * - stack high
+     - fast_hot
+     - 0.750
+     - 0.593
+     - +0.157
+   * - vcasp
+     - slow_cold
+     - 0.315
+     - 0.126
+     - +0.189
+   * - swing (stretch)
+     - fast_hot
+     - 0.458
+     - 1.000
+     - -0.542
+
+The stack fits. VDS1 is 0.225 V at slow_cold and 0.355 V at fast_hot, the
+replica's 130 mV from cold to hot. The swing falls short of the stretch row's
+1.0 Vpp at the hot corners. The design review's half circuit kept 60 dB over
+0.74 Vpp at ff/125 C, and our figure is lower because the floor holds both
+halves to the gain target, where at the swing's edge only one half of each
+side is squeezed.
+
+The flow then gives C_total 652.4 fF (CL 500, CMFB 75, drains of M2 and M3
+16.8, junctions and wiring 60.5), I_T 62.63 uA against 52.19 uA from SR alone,
+and gm1 0.5534 mS, which is gm/ID 17.67 at 31.31 uA a side. Its predictions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_hot
+     - fast_cold
+   * - gm1 (mS)
+     - 0.5588
+     - 0.4646
+     - 0.6522
+   * - GBW (MHz)
+     - 136.6
+     - 113.6
+     - 159.3
+   * - SR, differential (V/us)
+     - 96.2
+     - 96.2
+     - 96.1
+   * - DC gain (dB)
+     - 75.5
+     - 74.2
+     - 75.3
+   * - phase margin (deg)
+     - 66.8
+     - 67.4
+     - 66.2
+   * - sigma(Vos) (mV)
+     - 1.44
+     - 1.44
+     - 1.45
+   * - supply current (uA)
+     - 78.3
+     - 78.3
+     - 78.3
+   * - swing (Vpp)
+     - 1.13
+     - 0.61
+     - 1.41
+   * - input noise at 1 MHz (nV/rtHz)
+     - 8.3
+     - 10.5
+     - 6.8
+   * - area of the drawn cells (um2)
+     - 1321
+     - 1321
+     - 1321
+
+The slow_hot GBW uses the tables' device capacitance and the nominal MIM
+value. The high-capacitance corner of sign-off is not modelled here, and the
+optimiser's guard band of 110 MHz at slow_hot is meant to cover it.
+
+Where it is weak
+----------------
+
+* The predictions are not yet compared with ngspice (predictions:schematic).
+* Mirror ratios are taken as exact. The tail and the sinks sit at other VDS
+  than the reference diode, which the tables could show but the flow doesn't
+  use yet.
+* The junctions are priced at zero bias, an upper bound, and the extracted
+  netlist carries more junction on ``xp`` and ``yp`` than is drawn (listed in
+  ``doc/misses.rst``).
+* A series stack in the ``vcasn`` replica is read without the body effect of
+  its upper fingers.
+* The noise figure has no flicker term.

@@ -2,15 +2,15 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The present sizing file is a hand-written first estimate, which `arcgm size` will replace once the sizing flow exists.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm size` from the design inputs in `designs/telescopic_ota/spec.toml`: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). It is not edited by hand. `make` writes it, and `make test` fails when it differs from the committed one.
 
 ## Set-up
 
 The tools that the project needs are on the design machine: `signoff` (the sign-off command), Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and ngspice, with the SKY130 kit in `$PDK_ROOT`. Python 3.11 or newer is needed. The Makefile makes a virtual environment in `.venv` and installs the package there with numpy, scipy, optuna, jinja2, gdstk, matplotlib (for the gm/ID charts) and pytest.
 
 ```
-make          # builds the lookup tables, then every netlist and layout from the sizing file
-make test     # the same build, then the unit tests, signoff run signoff/telescopic_ota.toml, the guard-ring check and the floating-net check
+make          # builds the lookup tables, runs arcgm size, then builds every netlist and layout from the sizing file
+make test     # the same build, then the sizing file against the committed one, the unit tests, signoff run signoff/telescopic_ota.toml, the guard-ring check and the floating-net check
 ```
 
 `make lut` alone builds the 45 tables, the Pelgrom fit and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
@@ -31,14 +31,16 @@ make test     # the same build, then the unit tests, signoff run signoff/telesco
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
-The cells' figures from `signoff run` at commit 6c51741, with the committed sizing file:
+The cells' figures from `signoff run` at commit 6c361e2, with the sizing file that `arcgm size` wrote there:
 
 | cell | area (um2) | wiring capacitance (fF) |
 |---|---|---|
-| input_pair | 154.28 | 30.86 |
-| ncascode_array | 55.05 | 12.02 |
-| pload_array | 244.38 | 79.35 |
+| input_pair | 207.38 | 43.64 |
+| ncascode_array | 151.46 | 39.77 |
+| pload_array | 635.55 | 196.53 |
 | cmfb_caps | 326.92 | 33.69 |
+
+Their areas add up to the 1321 um2 that the sizing file predicts, because the prediction is the same generator's footprint.
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
@@ -87,9 +89,9 @@ The wiring follows Magic's own rules from the kit's tech file: area and fringe c
 | folder | contents |
 |---|---|
 | arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit), `layout/` (rows, rings, cells) and `templates/` |
-| designs/telescopic_ota/ | the sizing file |
+| designs/telescopic_ota/ | the design inputs (`spec.toml`) and the sizing file that `arcgm size` writes from them |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/ | the guard-ring check (KLayout Python) and the floating-net check |
 | studies/ | one-off characterisation runs behind figures in `doc/`, with their output |
 | tests/ | pytest, with `cases/` (our own inputs) and `faults/` (planted bugs) |
-| doc/ | lookup tables, design review table, listed misses and timing |
+| doc/ | lookup tables, sizing flow, design review table, listed misses and timing |
