@@ -76,6 +76,7 @@ def run(spec, kit, pelgrom_folder=None):
     verdict = headroom.budget(spec, kit)
     if not verdict.fits:
         return Result(verdict)
+    telescopic.check_cmfb(spec)
     sized = _size(spec, kit, verdict)
     capacitance = layout_capacitance(sized.parts)
     points = {name: predict.solve(spec, kit, sized, name, verdict.design) for name in spec.corners}
@@ -122,6 +123,7 @@ def _operating_point(spec, result):
         "c_devices_ff": load.devices_ff, "c_layout_ff": load.layout_ff,
         "vds1": verdict.design["vds1"], "vsd4": verdict.design["vsd4"],
         "floor_n": verdict.design["floor_n"], "floor_p": verdict.design["floor_p"],
+        **{f"{key}_mismatch_3sigma_pct": value * 100 for key, value in telescopic.cmfb_mismatch(spec).items()},
     }
 
 

@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass, replace
 
 from .layout.roles import ROLES, UNIT_FINGER_WIDTH
+from .sizing import MIM_WIDTH_BIAS, unit_capacitance_ff
 from .lut.grid import LENGTHS_UM, WIDTH_UM, LutError
 
 # C_total settles to 0.1 percent within five passes, because the device share is a few percent
@@ -170,6 +171,32 @@ def nearest_diode(kit, model, corner, current_ua, target_vgs, vsb=0.0):
         raise SizingStepError(f"no {model} diode at {current_ua:.2f} uA falls in the tables")
     vgs, length, fingers = min(found, key=lambda item: (abs(item[0] - target_vgs), item[1], item[2]))
     return Part(model, length, fingers), vgs
+
+
+# CMFB capacitors
+
+# sw_mm_cmim of the kit's models_global.spice: each cap_mim_m3_1 draws a relative sigma of this over
+# sqrt(wc lc), with wc and lc the drawn sides plus the width bias
+MIM_MISMATCH_UM = 4.7e-3
+# e between the two halves that the CMFB tolerates (doc/cmfb_caps.rst, What the CMFB tolerates)
+CMFB_TOLERANCE = 0.008
+
+
+def cmfb_mismatch(spec):
+    """Three sigma of e between the two halves of Cc and of Cs, from the kit's random mismatch alone."""
+    side = spec.capacitors["unit"] + MIM_WIDTH_BIAS
+    unit_sigma = MIM_MISMATCH_UM / side
+    unit_ff = unit_capacitance_ff(round(spec.capacitors["unit"] * 1000))
+    return {key: 3 * math.sqrt(2 / max(round(spec.capacitors[key] / unit_ff), 1)) * unit_sigma
+            for key in ("cc", "cs")}
+
+
+def check_cmfb(spec):
+    for key, three_sigma in cmfb_mismatch(spec).items():
+        if three_sigma > CMFB_TOLERANCE:
+            raise SizingStepError(
+                f"capacitors: three sigma of {key}'s mismatch between the halves is {three_sigma:.2%} "
+                f"with {spec.capacitors['unit']:g} um units, over the {CMFB_TOLERANCE:.1%} that the CMFB tolerates")
 
 
 # C_total on each output

@@ -108,8 +108,11 @@ These figures hold for the committed unit and values only. Both parts of e grow
 as the unit shrinks. A 1 um unit with Cc of 10.58 fF, which the sizing reader
 accepts, has 0.87 percent of three-sigma random mismatch alone, and its
 extraction showed 0.755 percent of wiring imbalance in a probe run that was not
-committed. The sizing reader checks only what the generator can draw, so the
-sizing flow must hold the 0.8 percent when it chooses the capacitors.
+committed. The sizing reader checks only what the generator can draw, so ``arcgm size``
+holds three sigma of the random part for Cc and for Cs to the 0.8 percent
+before it sizes anything, and writes both figures to the sizing file. With Cs
+at two units a side it binds first, and the least unit is 1.62 um. The wiring
+part is not estimated there, because only the extracted array shows it.
 
 With no dummy left, there is no dummy plate to tie to ``vss``, and the cell has
 no ``vss`` port. ``checks/floating_nets.py`` fails any net that no DC path joins to a port,

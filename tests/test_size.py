@@ -195,3 +195,28 @@ def test_gain_just_under_the_target_is_a_shortfall(committed):
 def test_committed_sizing_has_no_shortfall(committed):
     spec, result = committed
     assert result.shortfalls(spec) == []
+
+
+# CMFB capacitors: Cs at two units a side binds, at 3 * 4.7e-3 um / (side + 0.15 um) <= 0.8 percent
+
+@pytest.mark.parametrize("unit, fits", [(1.63, True), (1.60, False)])
+def test_cmfb_mismatch_just_either_side_of_the_tolerance(unit, fits):
+    import dataclasses
+
+    from arcgm.sizing import unit_capacitance_ff
+
+    spec = spec_file.load(SPEC)
+    unit_ff = unit_capacitance_ff(round(unit * 1000))
+    spec = dataclasses.replace(spec, capacitors={"unit": unit, "cc": 4 * unit_ff, "cs": 2 * unit_ff})
+    assert telescopic.cmfb_mismatch(spec)["cs"] == pytest.approx(3 * 4.7e-3 / (unit + 0.15))
+    if fits:
+        telescopic.check_cmfb(spec)
+    else:
+        with pytest.raises(telescopic.SizingStepError, match="capacitors: three sigma of cs's mismatch"):
+            telescopic.check_cmfb(spec)
+
+
+def test_cmfb_mismatch_of_the_committed_array_matches_the_capacitor_doc():
+    # doc/cmfb_caps.rst: 0.133 percent sigma for Cc at four units a side of 2.35 um
+    found = telescopic.cmfb_mismatch(spec_file.load(SPEC))
+    assert found["cc"] / 3 == pytest.approx(0.00133, rel=0.01)
