@@ -86,9 +86,9 @@ budget.
        and no fault reruns the optimiser.
      - ``.ci/run`` on two cores, timed, with the table kept in
        ``doc/timing.rst``.
-     - Not complete. The timing table holds only the layout and sign-off
-       steps so far. The time with LUTs, sizing and benches is not
-       measured yet.
+     - Not complete. The timing table holds the tables, the sizing flow,
+       the layout and sign-off steps (6 min 14 s for ``.ci/run`` on two
+       cores at 43a1834). The time with benches is not measured yet.
    * - R6
      - medium
      - Area minimisation with hard limits lands on the boundary. Wiring,

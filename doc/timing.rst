@@ -48,6 +48,14 @@ guard-ring check).
      - 8
      - 61 s
      - 6c51741
+   * - ``arcgm size`` on the committed spec, tables built
+     - 2
+     - 3.8 to 4.7 s
+     - 43a1834
+   * - ``.ci/run``
+     - 2
+     - 6 min 14 s
+     - 43a1834
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -60,10 +68,15 @@ lvs, 4 s for drc and 14 s for the five faults, and pytest takes 41 s.
 ``make check-floating``, which extracts the four cells again, took 2.0 s on
 the same two cores in the same clone afterwards.
 
+In the two-core run at 43a1834, pytest takes 1 min 56 s (it now sizes the
+specification and its cases several times, and the headroom cases bisect the
+verdict 20 times each), and ``signoff run`` reports 28 s for the six faults.
+The sizing flow itself takes under 5 s, against the 2 minutes that the plan
+allows for sizing with one ngspice check.
+
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
 ``signoff run`` spends its time in DRC, LVS, extraction and the four faults.
 The pytest share of ``.ci/run`` is 34 s, and ``make lut`` takes most of the
-rest. The sizing flow, the benches and the prediction comparison are not
-measured yet. The plan expects them to bring a two-core run to about
+rest. The benches and the prediction comparison are not measured yet. The plan expects them to bring a two-core run to about
 32 minutes, and the table will be renewed as each step lands.
