@@ -68,9 +68,10 @@ lvs, 4 s for drc and 14 s for the five faults, and pytest takes 41 s.
 ``make check-floating``, which extracts the four cells again, took 2.0 s on
 the same two cores in the same clone afterwards.
 
-In the two-core run at 43a1834, pytest takes 1 min 56 s (it now sizes the
-specification and its cases several times, and the headroom cases bisect the
-verdict 20 times each), and ``signoff run`` reports 28 s for the six faults.
+In the two-core run at 43a1834, pytest takes 1 min 56 s against 41 s at
+5dfba25, and ``signoff run`` reports 28 s for the six faults. On 8 cores the
+longest tests are the two headroom cases (11 s and 9 s, each bisecting the
+verdict 20 times), then the direct ngspice runs of 4 to 6 s each.
 The sizing flow itself takes under 5 s, against the 2 minutes that the plan
 allows for sizing with one ngspice check.
 
