@@ -342,6 +342,13 @@ The slow_hot GBW uses the tables' device capacitance and the nominal MIM
 value. The high-capacitance corner of sign-off is not modelled here, and the
 optimiser's guard band of 110 MHz at slow_hot is meant to cover it.
 
+One headroom figure is held against ngspice.
+``test_vgs1_and_gm_ro_at_slow_cold_against_a_direct_op`` builds one side of
+the input pair as sized (12 fingers of 3 um, nf=1) at slow_cold, with its gate
+at ``vicm``, its drain at node x as the flow solves it and its current drawn
+from the source. At 4aa754f the tables give VGS1 0.6501 V and gm/gds 57.65,
+and ngspice 0.6503 V and 58.73 (limits 10 mV and 10 percent).
+
 Where it is weak
 ----------------
 
