@@ -34,7 +34,7 @@ class Term:
 @dataclass(frozen=True)
 class Verdict:
     terms: tuple
-    design: dict        # the VDS1 and VSD4 that the biases aim at, and the gain floors
+    design: dict        # VDS1 and VSD4 that the biases aim at, the gain floors and the bias diodes
 
     @property
     def fits(self):
