@@ -1,6 +1,7 @@
 """Running `arcgm size` and writing what it found."""
 
 import sys
+from contextlib import suppress
 from pathlib import Path
 
 from . import headroom, size
@@ -8,7 +9,7 @@ from . import sizing as sizing_file
 from . import spec as spec_file
 from .devices import Kit
 from .layout.drawing import LayoutError
-from .lut.grid import LutError
+from .lut.grid import LutError, OutsideTablesError
 from .telescopic import SizingStepError
 
 
@@ -19,12 +20,19 @@ def _fail(message):
 
 def _write(path, content):
     path = Path(path)
+    if not path.name or path.is_dir():
+        raise sizing_file.SizingError(f"--out {path} is a folder, not a file")
+    # replacing a device or a pipe would put a regular file in its place
+    if path.exists() and not path.is_file():
+        raise sizing_file.SizingError(f"--out {path} is not a regular file")
+    partial = path.with_name(path.name + ".partial")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(path.name + ".partial")
         partial.write_text(content)
         partial.replace(path)
     except OSError as error:
+        with suppress(OSError):
+            partial.unlink()
         raise sizing_file.SizingError(f"cannot write {path}: {error}") from error
 
 
@@ -34,6 +42,8 @@ def main(arguments):
         result = size.run(spec, Kit(arguments.tables))
     except spec_file.SpecError as error:
         return _fail(error)
+    except OutsideTablesError as error:
+        return _fail(f"the design asks the tables for a bias they do not hold: {error}")
     except LutError as error:
         return _fail(f"{error} (make lut builds the tables)")
     except (SizingStepError, sizing_file.SizingError, LayoutError) as error:

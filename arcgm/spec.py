@@ -5,7 +5,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .lut.grid import CORNERS, LENGTHS_UM, TEMPERATURES
+from . import sizing as sizing_file
+from . import telescopic
+from .lut.grid import CORNERS, LENGTHS_UM, TEMPERATURES, VDS
 
 DEFAULT_SPEC = Path("designs/telescopic_ota/spec.toml")
 
@@ -144,8 +146,25 @@ def _temperature(tables, corners):
     return low, high
 
 
+def _capacitors(tables):
+    found = {key: _number(tables, f"choices.capacitors.{key}", *limits) for key, limits in CAPACITORS.items()}
+    try:
+        sizing_file.capacitors({"capacitors": found})
+    except sizing_file.SizingError as error:
+        raise SpecError(f"choices.capacitors do not make the capacitor array: {error}") from error
+    return found
+
+
+def _check_input_gm_id(spec):
+    gm_id = telescopic.input_gm_id(spec)
+    if not GM_ID[0] <= gm_id <= GM_ID[1]:
+        raise SpecError(f"targets.gbw_mhz, targets.slew_rate_vus, choices.gbw_margin and choices.slew_margin "
+                        f"give the input pair a gm/ID of {gm_id:.3g} /V, outside {GM_ID[0]:g} to {GM_ID[1]:g}")
+
+
 def parse(tables, path="spec"):
-    vdd = _number(tables, "supply.vdd", 0.5, 5)
+    # the tables' VDS axis ends at 1.8 V
+    vdd = _number(tables, "supply.vdd", 0.5, float(VDS[-1]))
     parasitics = _field(tables, "load.parasitics")
     if not isinstance(parasitics, bool):
         raise SpecError(f"load.parasitics = {parasitics!r} must be true or false")
@@ -154,7 +173,7 @@ def parse(tables, path="spec"):
     for key in ("vicm", "vocm"):
         if not 0 < choices[key] < vdd:
             raise SpecError(f"choices.{key} = {choices[key]:g} V is not between 0 and supply.vdd = {vdd:g} V")
-    return Spec(
+    spec = Spec(
         path=str(path),
         vdd=vdd,
         cl_f=_number(tables, "load.cl_pf", 0.001, 1000) * 1e-12,
@@ -164,8 +183,10 @@ def parse(tables, path="spec"):
         targets={key: _number(tables, f"targets.{key}", *limits) for key, limits in TARGETS.items()},
         choices=choices,
         roles=_roles(tables),
-        capacitors={key: _number(tables, f"choices.capacitors.{key}", *limits) for key, limits in CAPACITORS.items()},
+        capacitors=_capacitors(tables),
     )
+    _check_input_gm_id(spec)
+    return spec
 
 
 def load(path=DEFAULT_SPEC):

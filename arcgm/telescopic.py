@@ -236,6 +236,21 @@ def first_load(spec):
     return spec.cl_f + cmfb * 1e-15
 
 
+def check_gate_area(spec, parts, density):
+    """Stop before the drawing when the gates of both sides of M1 to M4 alone exceed the area target.
+
+    The junction estimate draws every finger, and its time grows with the square of the count, so a
+    gm/ID deep in weak inversion would otherwise run for hours.
+    """
+    gates = {name: 2 * part.w_um * part.length_um for name, part in parts.items()}
+    total, target = sum(gates.values()), spec.targets["area_um2"]
+    if total > target:
+        name = max(gates, key=gates.get)
+        raise SizingStepError(
+            f"the gates of M1 to M4 take {total:.0f} um2 for both sides, more than targets.area_um2 = {target:g}; "
+            f"the largest is {name} with {parts[name].fingers} fingers at {density[name]:.3g} uA/um")
+
+
 def size_stack(spec, kit, density, estimate):
     """I_T, gm1 and M1 to M4, with C_total taken again from each pass's sizes until it settles.
 
@@ -245,6 +260,7 @@ def size_stack(spec, kit, density, estimate):
     for _ in range(PASSES):
         flow = currents(spec, capacitance)
         parts = stack(spec, density, flow.tail_a * 1e6)
+        check_gate_area(spec, parts, density)
         drains = [(parts[name], kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um,
                                        0.3, 0.3).point) for name, part in parts.items() if name in ("m2", "m3")]
         load = output_load(spec, drains, estimate(parts) if spec.parasitics else 0.0)

@@ -207,6 +207,10 @@ The gm/ID and current density ranges are the ones that every neighbouring grid
 point can give, and their quoted ends are rounded inwards, so both can be asked
 for.
 
+These errors are of their own kind (``OutsideTablesError``, a ``LutError``),
+so ``arcgm size`` reports them as a bias that the tables do not hold and keeps
+the advice to run ``make lut`` for a table that is missing or damaged.
+
 Accuracy
 --------
 

@@ -46,3 +46,19 @@ listed here with what was found.
        and the real devices' AD and AS agree with it exactly, so a
        simulation of the extracted OTA will see more capacitance on ``xp``
        and ``yp`` than the sizing flow predicts.
+   * - ``tests/test_size_inputs.py::test_vicm_above_the_stack_gives_a_verdict``
+     - With vicm at 1.3 V (``tests/cases/sizing/spec/vicm_above_stack.toml``)
+       the headroom budget reads M2 at VSB 1.24 V and stops on the lookup
+       error, where a does_not_fit verdict is expected. At 1.1 and 1.2 V the
+       verdict is does_not_fit on the stack low term.
+     - The budget reads every corner from the tables, and the tables end at
+       VSB 1.2 V. ``arcgm size`` reports the lookup as a bias that the tables
+       do not hold and writes nothing.
+   * - ``tests/test_size_inputs.py::test_a_floor_the_tables_never_reach_names_its_field``
+       with ``gain_floor_unreachable.toml`` and ``tail_floor_unreachable.toml``
+     - A dc_gain_db target of 80 asks M1 for a gm/gds of 141, and the best of
+       nfet_01v8_lvt at L 1 um is 98.35 at VDS 1.8 V. A tail_gm_ro of 1000
+       asks nfet_01v8 at L 2 um for more than its best of 236.1. Both errors
+       name the table and the floor but not the spec field that set it.
+     - ``min_vds`` raises when a floor is never reached, and the budget does
+       not say which target or choice the floor came from.

@@ -12,6 +12,10 @@ class LutError(Exception):
     pass
 
 
+class OutsideTablesError(LutError):
+    """A request that the tables cannot answer, as opposed to a table that is missing or damaged."""
+
+
 DEVICES = {"nfet_01v8_lvt": "n", "nfet_01v8": "n", "pfet_01v8": "p"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)

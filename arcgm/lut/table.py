@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .build import FORMAT, table_path
-from .grid import LENGTHS_UM, QUANTITIES, VDS, VGS, VSB, WIDTH_UM, LutError, job
+from .grid import LENGTHS_UM, QUANTITIES, VDS, VGS, VSB, WIDTH_UM, LutError, OutsideTablesError, job
 
 AXES = ("length_um", "vsb", "vds", "vgs")
 GRID = {"length_um": np.array(LENGTHS_UM), "vsb": VSB, "vds": VDS, "vgs": VGS}
@@ -163,7 +163,7 @@ def _bracket(axis, value, name, unit, logarithmic=False):
     """Neighbouring indices and weights of `value` on a rising axis; outside it raises, never clamps."""
     low, high = float(axis[0]), float(axis[-1])
     if not (math.isfinite(value) and low - 1e-9 <= value <= high + 1e-9):
-        raise LutError(f"{name} {value:.9g} {unit} is outside the table's {low:g} to {high:g} {unit}")
+        raise OutsideTablesError(f"{name} {value:.9g} {unit} is outside the table's {low:g} to {high:g} {unit}")
 
     # a value within float noise of a grid point is that point, with no second neighbour
     hits = np.flatnonzero(np.abs(axis - value) <= 1e-9)
@@ -269,7 +269,7 @@ class Table:
         low, high = _density_range(neighbours)
         if not (math.isfinite(density) and low <= density <= high):
             quoted_low, quoted_high = _inward(low, high)
-            raise LutError(f"current density {density:.9g} uA/um is outside the table's {quoted_low} to "
+            raise OutsideTablesError(f"current density {density:.9g} uA/um is outside the table's {quoted_low} to "
                            f"{quoted_high} uA/um for {_bias(self.job, length, vds, vsb)}")
         return _at_density(density, neighbours)
 
@@ -299,7 +299,7 @@ class Table:
             below = (float(vds), gain)
             if best is None or gain > best[1]:
                 best = below
-        raise LutError(_floor_missed(floor, best, density, self.job, length, vsb, self._axis("vds")))
+        raise OutsideTablesError(_floor_missed(floor, best, density, self.job, length, vsb, self._axis("vds")))
 
 
 def _bias(job, length, vds, vsb):
@@ -328,7 +328,7 @@ def _check_gm_id(gm_id, branches, job, length, vds, vsb):
     high = min(float(branch.gm_id[0]) for branch in branches)
     if not (math.isfinite(gm_id) and low <= gm_id <= high):
         quoted_low, quoted_high = _inward(low, high)
-        raise LutError(f"gm/ID {gm_id:.9g} /V is outside the table's {quoted_low} to {quoted_high} /V for "
+        raise OutsideTablesError(f"gm/ID {gm_id:.9g} /V is outside the table's {quoted_low} to {quoted_high} /V for "
                        f"{_bias(job, length, vds, vsb)}")
 
 
