@@ -62,3 +62,9 @@ listed here with what was found.
        name the table and the floor but not the spec field that set it.
      - ``min_vds`` raises when a floor is never reached, and the budget does
        not say which target or choice the floor came from.
+   * - ``tests/test_predict_hand.py::test_a_stretch_swing_target_over_the_classic_swing_does_not_stop_the_flow``
+     - With swing_vpp at 2.23 Vpp the classic swing of the design inputs,
+       2.22 Vpp, fails a binding term and the verdict is does_not_fit.
+     - The spec marks swing_vpp as a stretch target, and the corner swing
+       term is reported as one that stops nothing, but the classic swing
+       term is compared with the same target and binds.
