@@ -60,6 +60,8 @@ class Spec:
 
 def _read(path):
     path = Path(path)
+    if path.is_dir():
+        raise SpecError(f"spec file {path} is a folder, not a file")
     if not path.is_file():
         raise SpecError(f"spec file {path} not found")
     try:
@@ -128,6 +130,10 @@ def _roles(tables):
     flavour = _field(tables, "choices.input_flavour")
     if flavour not in INPUT_FLAVOURS:
         raise SpecError(f"choices.input_flavour = {flavour!r} is not one of {', '.join(INPUT_FLAVOURS)}")
+    for name, source in (("m1", "the GBW and slew targets"), ("m5", "choices.bias_current_ua")):
+        table = _field(tables, f"choices.{name}")
+        if isinstance(table, dict) and "gm_id" in table:
+            raise SpecError(f"choices.{name}.gm_id would be ignored: the gm/ID of {name} follows from {source}")
     roles = {"m1": Role(flavour, _length(tables, "m1"))}
     for name, model in ROLE_MODELS.items():
         gm_id = _number(tables, f"choices.{name}.gm_id", *GM_ID) if name in ROLES_WITH_GM_ID else None

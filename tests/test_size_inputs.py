@@ -64,6 +64,20 @@ def test_capacitors_the_array_refuses_are_named_in_the_spec(spec_tables, key, va
     assert words in str(error.value)
 
 
+@pytest.mark.parametrize("name, source", [("m1", "the GBW and slew targets"), ("m5", "choices.bias_current_ua")])
+def test_a_gm_id_that_the_flow_would_ignore_is_refused(spec_tables, name, source):
+    spec_tables["choices"][name]["gm_id"] = 12
+    with pytest.raises(spec_file.SpecError) as error:
+        spec_file.parse(spec_tables)
+    assert str(error.value) == f"choices.{name}.gm_id would be ignored: the gm/ID of {name} follows from {source}"
+
+
+def test_a_spec_that_is_a_folder_is_named(tmp_path, capsys, lut_folder):
+    code, out = _size(tmp_path, lut_folder, tmp_path)
+    assert code == 1 and not out.exists()
+    assert f"spec file {tmp_path} is a folder, not a file" in capsys.readouterr().err
+
+
 # the gates of the stack against the area target
 
 def _parts(m3_fingers, m4_fingers):
