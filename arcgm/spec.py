@@ -6,7 +6,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import sizing as sizing_file
-from . import telescopic
 from .lut.grid import CORNERS, LENGTHS_UM, TEMPERATURES, VDS
 
 DEFAULT_SPEC = Path("designs/telescopic_ota/spec.toml")
@@ -161,13 +160,6 @@ def _capacitors(tables):
     return found
 
 
-def _check_input_gm_id(spec):
-    gm_id = telescopic.input_gm_id(spec)
-    if not GM_ID[0] <= gm_id <= GM_ID[1]:
-        raise SpecError(f"targets.gbw_mhz, targets.slew_rate_vus, choices.gbw_margin and choices.slew_margin "
-                        f"give the input pair a gm/ID of {gm_id:.3g} /V, outside {GM_ID[0]:g} to {GM_ID[1]:g}")
-
-
 def parse(tables, path="spec"):
     # the tables' VDS axis ends at 1.8 V
     vdd = _number(tables, "supply.vdd", 0.5, float(VDS[-1]))
@@ -179,7 +171,7 @@ def parse(tables, path="spec"):
     for key in ("vicm", "vocm"):
         if not 0 < choices[key] < vdd:
             raise SpecError(f"choices.{key} = {choices[key]:g} V is not between 0 and supply.vdd = {vdd:g} V")
-    spec = Spec(
+    return Spec(
         path=str(path),
         vdd=vdd,
         cl_f=_number(tables, "load.cl_pf", 0.001, 1000) * 1e-12,
@@ -191,8 +183,6 @@ def parse(tables, path="spec"):
         roles=_roles(tables),
         capacitors=_capacitors(tables),
     )
-    _check_input_gm_id(spec)
-    return spec
 
 
 def load(path=DEFAULT_SPEC):

@@ -6,6 +6,7 @@ from dataclasses import dataclass, replace
 from .layout.roles import ROLES, UNIT_FINGER_WIDTH
 from .sizing import MIM_WIDTH_BIAS, unit_capacitance_ff
 from .lut.grid import LENGTHS_UM, WIDTH_UM, LutError
+from .spec import GM_ID
 
 # C_total settles to 0.1 percent within five passes, because the device share is a few percent
 PASSES = 8
@@ -34,11 +35,16 @@ def tail_for_slew(slew_v_per_s, capacitance_f):
 
 
 def input_gm_id(spec):
-    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels."""
+    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels; it must lie in the spec's gm/ID range."""
     capacitance = spec.cl_f
     gm1 = gm_for_gbw(spec.targets["gbw_mhz"] * 1e6 * spec.choices["gbw_margin"], capacitance)
     tail = (1 + spec.choices["slew_margin"]) * tail_for_slew(spec.targets["slew_rate_vus"] * 1e6, capacitance)
-    return gm1 / (tail / 2)
+    gm_id = gm1 / (tail / 2)
+    low, high = GM_ID
+    if not low <= gm_id <= high:
+        raise SizingStepError(f"targets.gbw_mhz, targets.slew_rate_vus, choices.gbw_margin and choices.slew_margin "
+                              f"give the input pair a gm/ID of {gm_id:.3g} /V, outside {low:g} to {high:g}")
+    return gm_id
 
 
 @dataclass(frozen=True)

@@ -21,7 +21,7 @@ def _size(tmp_path, lut_folder, spec, out=None):
     return code, out
 
 
-# spec fields that only the tables or the capacitor array limit
+# spec fields that only the tables or the capacitor array limit, and the input pair's gm/ID
 
 @pytest.mark.parametrize("vdd, fits", [(1.8, True), (1.801, False)])
 def test_vdd_just_past_the_tables_is_named(spec_tables, vdd, fits):
@@ -42,11 +42,12 @@ def _gbw_for_input_gm_id(tables, gm_id):
 @pytest.mark.parametrize("gm_id, fits", [(24.97, True), (25.03, False), (3.003, True), (2.997, False)])
 def test_input_gm_id_just_past_either_end_names_the_targets(spec_tables, gm_id, fits):
     spec_tables["targets"]["gbw_mhz"] = _gbw_for_input_gm_id(spec_tables, gm_id)
+    spec = spec_file.parse(spec_tables)
     if fits:
-        assert telescopic.input_gm_id(spec_file.parse(spec_tables)) == pytest.approx(gm_id, rel=1e-9)
+        assert telescopic.input_gm_id(spec) == pytest.approx(gm_id, rel=1e-9)
         return
-    with pytest.raises(spec_file.SpecError) as error:
-        spec_file.parse(spec_tables)
+    with pytest.raises(telescopic.SizingStepError) as error:
+        telescopic.input_gm_id(spec)
     assert "targets.gbw_mhz, targets.slew_rate_vus" in str(error.value)
     assert f"gm/ID of {gm_id:.3g} /V, outside 3 to 25" in str(error.value)
 
