@@ -1,5 +1,5 @@
 # The design inputs of telescopic_ota with an 80 dB gain target, whose gm/gds floor of 141
-# no input device of L 1 um reaches.
+# the input pair, nfet_01v8_lvt at L 1 um, never reaches (98.35 at best).
 
 [supply]
 vdd = 1.8

@@ -1,5 +1,5 @@
 # The design inputs of telescopic_ota with a tail gm/gds of 1000, which nfet_01v8 at L 2 um
-# never reaches.
+# never reaches (236.1 at best).
 
 [supply]
 vdd = 1.8
