@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .lut import table as tables
-from .lut.grid import WIDTH_UM
+from .lut.grid import WIDTH_UM, OutsideTablesError
 
 DEFAULT_TABLES = Path("build/lut")
 
@@ -52,8 +52,12 @@ class Kit:
         point = self.table(model, corner).at_current(density, length, vds, vsb)
         return Bias(point, density, vds, vsb)
 
-    def min_vds(self, model, corner, density, length, vsb, floor):
-        return self.table(model, corner).min_vds(density, length, vsb, floor)
+    def min_vds(self, model, corner, density, length, vsb, floor, source):
+        """The least VDS at the floor; source names the spec field that set the floor, for the error."""
+        try:
+            return self.table(model, corner).min_vds(density, length, vsb, floor)
+        except OutsideTablesError as error:
+            raise OutsideTablesError(f"{error}; the floor comes from {source}") from None
 
     def diode(self, model, corner, density, length, vsb=0.0):
         """A device with its gate on its drain, so VDS = VGS."""

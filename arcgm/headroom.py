@@ -11,6 +11,10 @@ ADVICE = "the stack does not fit; use a folded cascode"
 # VDS at which the typical densities are read
 NOMINAL_VDS = 0.3
 
+# spec fields that set the gm/gds floors
+GAIN_FIELD = "targets.dc_gain_db"
+TAIL_FIELD = "choices.tail_gm_ro"
+
 
 @dataclass(frozen=True)
 class Term:
@@ -103,8 +107,9 @@ def _design(spec, kit, density, floor_n, floor_p):
         m1 = kit.on_source(roles["m1"].model, corner, density["m1"], roles["m1"].length_um,
                            NOMINAL_VDS, choices["vicm"])
         least_vds1.append(kit.min_vds(roles["m1"].model, corner, density["m1"], roles["m1"].length_um,
-                                      m1.vsb, floor_n))
-        least_vsd4.append(kit.min_vds(roles["m4"].model, corner, density["m4"], roles["m4"].length_um, 0.0, floor_p))
+                                      m1.vsb, floor_n, GAIN_FIELD))
+        least_vsd4.append(kit.min_vds(roles["m4"].model, corner, density["m4"], roles["m4"].length_um, 0.0, floor_p,
+                                      GAIN_FIELD))
     vds1 = max(least_vds1) + choices["saturation_margin_v"]
     vsd4 = max(least_vsd4) + choices["saturation_margin_v"]
 
@@ -133,11 +138,11 @@ def _lower(spec, kit, density, corner, design):
     return {
         "vgs1": m1.vgs, "tail": tail, "x": node_x, "vds1": node_x - source,
         "least_vds1": kit.min_vds(roles["m1"].model, corner, density["m1"], roles["m1"].length_um,
-                                  source, design["floor_n"]),
+                                  source, design["floor_n"], GAIN_FIELD),
         "vds2": kit.min_vds(roles["m2"].model, corner, density["m2"], roles["m2"].length_um,
-                            max(node_x, 0.0), design["floor_n"]),
+                            max(node_x, 0.0), design["floor_n"], GAIN_FIELD),
         "vds5": kit.min_vds(roles["m5"].model, corner, density["m5"], roles["m5"].length_um, 0.0,
-                            spec.choices["tail_gm_ro"]),
+                            spec.choices["tail_gm_ro"], TAIL_FIELD),
     }
 
 
@@ -151,11 +156,12 @@ def _upper(spec, kit, density, corner, design):
     return {
         "vcasp": vcasp, "vsg3": m3.vgs, "vsd4": vsd4,
         "least_vsd4": kit.min_vds(roles["m4"].model, corner, density["m4"], roles["m4"].length_um,
-                                  0.0, design["floor_p"]),
-        "vsd3": kit.min_vds(roles["m3"].model, corner, density["m3"], roles["m3"].length_um, vsd4, design["floor_p"]),
+                                  0.0, design["floor_p"], GAIN_FIELD),
+        "vsd3": kit.min_vds(roles["m3"].model, corner, density["m3"], roles["m3"].length_um, vsd4, design["floor_p"],
+                            GAIN_FIELD),
         # the vcasp sink is a tail-sized finger at the unit current
         "sink": kit.min_vds(roles["m5"].model, corner, density["m5"], roles["m5"].length_um, 0.0,
-                            spec.choices["tail_gm_ro"]),
+                            spec.choices["tail_gm_ro"], TAIL_FIELD),
     }
 
 
@@ -173,8 +179,9 @@ def _classic(spec, kit, density):
     vovs = ", ".join(f"{name} {value * 1000:.0f}" for name, value in overdrive.items())
     icmr = points["m1"].vth + overdrive["m1"] + overdrive["m5"]
     return [
-        Term("classic swing", "typical", swing, spec.targets["swing_vpp"], "Vpp", True,
-             f"2 (VDD - sum of Vov), Vov {vovs} mV"),
+        Term("classic swing", "typical", swing, 0.0, "Vpp", True,
+             f"2 (VDD - sum of Vov) must leave the outputs some range, Vov {vovs} mV; "
+             f"the swing target {spec.targets['swing_vpp']:g} Vpp is a stretch row, held by the swing term"),
         Term("classic ICMR", "typical", spec.choices["vicm"], icmr, "V", True,
              f"vicm against Vth1 {points['m1'].vth:.3f} + Vov1 + Vov5"),
     ]

@@ -8,7 +8,6 @@ from .lut.grid import VDS
 
 BOLTZMANN = 1.380649e-23
 GAMMA = 2 / 3
-NOISE_HZ = 1e6
 PASSES = 6
 LEAST_VDS = float(VDS[0])
 
@@ -83,7 +82,8 @@ def solve(spec, kit, sized, corner_name, floors):
     limits = {**{name: floors[key] for name, key in STACKED.items()},
               **{name: spec.choices["tail_gm_ro"] for name in SATURATED}}
     least = {name: kit.min_vds(sized.parts[name].model, corner, sized.parts[name].density(amps[name]),
-                               sized.parts[name].length_um, vsb.get(name, 0.0), floor)
+                               sized.parts[name].length_um, vsb.get(name, 0.0), floor,
+                               "targets.dc_gain_db" if name in STACKED else "choices.tail_gm_ro")
              for name, floor in limits.items()}
     return OperatingPoint(corner_name, nodes, vds, points, least, limits)
 
@@ -122,7 +122,10 @@ def phase_margin_deg(sized, op, amps, c_out_ff, layout):
 
 
 def noise_nv(op, amps, temperature_c):
-    """Thermal noise of both sides referred to the differential input, long-channel gamma, no flicker."""
+    """Thermal noise of both sides referred to the differential input, long-channel gamma, no flicker.
+
+    White, so the same at 1 MHz as anywhere below the poles.
+    """
     gm1, gm4 = _gm(op.points["m1"], amps["m1"]), _gm(op.points["m4"], amps["m4"])
     kelvin = temperature_c + 273.15
     density = 2 * 4 * BOLTZMANN * kelvin * GAMMA / gm1 * (1 + gm4 / gm1)

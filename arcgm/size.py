@@ -10,6 +10,12 @@ from .lut import pelgrom as pelgrom_table
 # cells that the generator draws today, whose footprints make the predicted area
 DRAWN_CELLS = ("input_pair", "ncascode_array", "pload_array", "cmfb_caps")
 PREDICTED = {("tt", 27): "typical", ("ss", 125): "slow_hot", ("ff", -40): "fast_cold"}
+# predicted figure: (bound, binding)
+TARGETS = {
+    "gbw_mhz": ("min", True), "dc_gain_db": ("min", True), "phase_margin_deg": ("min", True),
+    "supply_current_ua": ("max", True), "offset_sigma_mv": ("max", True), "area_um2": ("max", True),
+    "slew_rate_vus": ("min", False), "swing_vpp": ("min", False), "input_noise_nv": ("max", False),
+}
 STACK_ROLES = {"m1": "input pair", "m2": "nmos cascode", "m3": "pmos cascode", "m4": "pmos load", "m5": "tail"}
 BIAS_ROLES = {
     "reference": "reference diode on ibias",
@@ -31,6 +37,19 @@ class Result:
     predictions: dict = None
     margins: dict = None
     gains: dict = None
+
+    def misses(self, spec):
+        """(binding, text) of every predicted figure on the wrong side of its target, at any predicted corner.
+
+        The area is the drawn cells' alone, so it is only a floor under the whole OTA's.
+        """
+        found = []
+        for corner, figures in self.predictions.items():
+            for name, (bound, binding) in TARGETS.items():
+                value, target = figures[name], spec.targets[name]
+                if (value < target) if bound == "min" else (value > target):
+                    found.append((binding, f"{name} at {corner}: {value:.6g} against the target's {target:g}"))
+        return found
 
     def shortfalls(self, spec):
         """Every device below its floor and every gain below the target, at any corner."""

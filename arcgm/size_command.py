@@ -55,6 +55,13 @@ def main(arguments):
     shortfalls = result.shortfalls(spec)
     if shortfalls:
         return _fail("the sized stack fails its checks at the corners:\n  " + "\n  ".join(shortfalls))
+    misses = result.misses(spec)
+    for binding, text in misses:
+        if not binding:
+            print(f"short (stretch): {text}")
+    binding = [text for is_binding, text in misses if is_binding]
+    if binding:
+        return _fail("the predictions miss binding targets:\n  " + "\n  ".join(binding))
     content = size.text(spec, result, arguments.spec)
     # the written file must read back as the netlist and layout commands read it
     try:

@@ -22,6 +22,7 @@ class Device:
     w: int          # total width, nm
     l: int          # nm
     fingers: int
+    series: bool = False    # fingers in series on one gate, as the vcasn replica may be
 
     @property
     def finger_width(self):
@@ -133,7 +134,12 @@ def device(sizing, name):
         raise SizingError(f"device {name}: w = {table['w']} um does not split into {fingers} fingers on the {GRID} nm grid")
     _check_kit(name, model, limits, w // fingers, l)
     _check_drawn(name, w // fingers, l)
-    return Device(name, model, w, l, fingers)
+    series = table.get("series", False)
+    if not isinstance(series, bool):
+        raise SizingError(f"device {name}: series = {series!r} must be true or false")
+    if series and name in ROLES:
+        raise SizingError(f"device {name}: the {name} row draws its fingers side by side, not in series")
+    return Device(name, model, w, l, fingers, series)
 
 
 def _check_role(name, model, kind, fingers):

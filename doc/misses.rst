@@ -54,17 +54,3 @@ listed here with what was found.
      - The budget reads every corner from the tables, and the tables end at
        VSB 1.2 V. ``arcgm size`` reports the lookup as a bias that the tables
        do not hold and writes nothing.
-   * - ``tests/test_size_inputs.py::test_a_floor_the_tables_never_reach_names_its_field``
-       with ``gain_floor_unreachable.toml`` and ``tail_floor_unreachable.toml``
-     - A dc_gain_db target of 80 asks M1 for a gm/gds of 141, and the best of
-       nfet_01v8_lvt at L 1 um is 98.35 at VDS 1.8 V. A tail_gm_ro of 1000
-       asks nfet_01v8 at L 2 um for more than its best of 236.1. Both errors
-       name the table and the floor but not the spec field that set it.
-     - ``min_vds`` raises when a floor is never reached, and the budget does
-       not say which target or choice the floor came from.
-   * - ``tests/test_predict_hand.py::test_a_stretch_swing_target_over_the_classic_swing_does_not_stop_the_flow``
-     - With swing_vpp at 2.23 Vpp the classic swing of the design inputs,
-       2.22 Vpp, fails a binding term and the verdict is does_not_fit.
-     - The spec marks swing_vpp as a stretch target, and the corner swing
-       term is reported as one that stops nothing, but the classic swing
-       term is compared with the same target and binds.

@@ -28,11 +28,13 @@ its gm/ID choice, and at every other corner the same density is read back from
 the table of that corner, which is what a device of fixed W at a mirrored
 current does.
 
-The classic terms come first, at typical. The swing is
-2 (VDD - sum of Vov) over the five devices and the ICMR lower bound is
-Vth1 + Vov1 + Vov5, with Vov taken as 2/(gm/ID). That form of Vov also holds
-in weak inversion, where VGS - Vth goes negative and would grant a swing larger
-than the supply.
+The classic terms come first, at typical. The five overdrives must leave the
+outputs some range, 2 (VDD - sum of Vov) above zero, and the ICMR lower bound
+Vth1 + Vov1 + Vov5 must stay under ``vicm``, with Vov taken as 2/(gm/ID). That
+form of Vov also holds in weak inversion, where VGS - Vth goes negative and
+would grant a swing larger than the supply. The classic swing is not held to
+the swing target, because that is a stretch row, and the swing term below
+reports it.
 
 The terms read from the tables follow, each at all five corners, and the
 worst corner is reported:
@@ -197,7 +199,10 @@ The sizing file holds these figures at typical, slow_hot and fast_cold:
      - the generator's footprints of the cells that it draws today
 
 The area is not the whole OTA's until the floorplan exists, and the file says
-so. The predictions are not yet held against ngspice on the schematic or the
+so. ``arcgm size`` compares each prediction with its target at the three
+corners. A binding figure on the wrong side stops it with the figure and
+corner named, and nothing is written. A stretch figure short of its target is
+printed and stops nothing. The predictions are not yet held against ngspice on the schematic or the
 extracted netlist. That comparison is the open item predictions:schematic.
 
 Documented example
@@ -348,6 +353,29 @@ the input pair as sized (12 fingers of 3 um, nf=1) at slow_cold, with its gate
 at ``vicm``, its drain at node x as the flow solves it and its current drawn
 from the source. At 4aa754f the tables give VGS1 0.6501 V and gm/gds 57.65,
 and ngspice 0.6503 V and 58.73 (limits 10 mV and 10 percent).
+
+``tests/test_half_circuit.py`` runs one side of the sized stack in ngspice
+(M1 to M4 as sized, one instance per finger, the tail node and the bias
+voltages as the flow solves them and a servo holding the output at ``vocm``).
+At typical it gives node x 0.5918 V against 0.5916 V, node y 1.5389 V against
+1.5378 V and a gain of 75.52 dB against 75.49 dB, and at fast_hot 73.31 dB
+against 73.30 dB (run at abf8580, whose sizing file is the committed one).
+Because the tail node is forced to the predicted voltage, VDS1 agrees by
+construction, and the current of M1 is the real check on VGS1. The hand
+calculations of every predicted figure are in ``tests/test_predict_hand.py``.
+
+Bad input
+---------
+
+A spec field that is missing, of the wrong type or out of its range stops the
+flow with the field named. ``supply.vdd`` ends at the tables' 1.8 V, the input
+pair's gm/ID that the targets and margins give must lie between 3 and 25 /V,
+and the CMFB capacitors must be ones that the array can draw. A gm/gds floor
+that the tables never reach is reported with the spec field that set it. A
+stack whose gates alone exceed the area target stops before the generator
+draws it, because a PMOS past its gm/ID plateau can ask for thousands of
+fingers. Missing tables stop with an error that names ``make lut``, and a bias
+that the tables don't hold is reported as such.
 
 Where it is weak
 ----------------

@@ -164,9 +164,17 @@ def test_classic_terms_by_hand(spec_tables, real, vicm, holds):
     assert icmr.holds == holds
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the classic swing term binds on targets.swing_vpp, which the spec and the corner swing "
-    "term treat as a stretch target, so a stretch target just over 2.22 Vpp stops the flow"))
+# five overdrives of 2 / (gm/ID) each, summing to 10 mV either side of VDD
+@pytest.mark.parametrize("total, holds", [(1.79, True), (1.81, False)])
+def test_classic_swing_binds_only_when_the_overdrives_leave_no_range(spec_tables, real, total, holds):
+    spec = spec_file.parse(spec_tables)
+    points = {index: replace(real, gm_id=10 / total, vth=0.5) for index in range(5)}
+    density = dict(zip(("m1", "m2", "m3", "m4", "m5"), range(5)))
+    swing, _ = headroom._classic(spec, _Kit(points), density)
+    assert swing.have == pytest.approx(2 * (1.8 - total), rel=1e-9)
+    assert (swing.need, swing.binding, swing.holds) == (0.0, True, holds)
+
+
 def test_a_stretch_swing_target_over_the_classic_swing_does_not_stop_the_flow(spec_tables, lut_folder):
     spec_tables["targets"]["swing_vpp"] = 2.23
     result = headroom.budget(spec_file.parse(spec_tables), Kit(lut_folder))

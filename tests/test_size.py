@@ -220,3 +220,29 @@ def test_cmfb_mismatch_of_the_committed_array_matches_the_capacitor_doc():
     # doc/cmfb_caps.rst: 0.133 percent sigma for Cc at four units a side of 2.35 um
     found = telescopic.cmfb_mismatch(spec_file.load(SPEC))
     assert found["cc"] / 3 == pytest.approx(0.00133, rel=0.01)
+
+
+def _with_predictions(result, predictions):
+    return size.Result(result.verdict, result.sized, result.layout, predictions, result.margins, result.gains)
+
+
+def test_a_binding_figure_just_past_its_target_is_a_miss_in_either_order(committed):
+    spec, result = committed
+    typical = dict(result.predictions["typical"])
+    short = dict(typical, gbw_mhz=99.99)
+    for predictions in ({"typical": typical, "slow_hot": short}, {"slow_hot": short, "typical": typical}):
+        misses = _with_predictions(result, predictions).misses(spec)
+        assert misses == [(True, "gbw_mhz at slow_hot: 99.99 against the target's 100")]
+
+
+def test_a_maximum_just_over_is_a_miss_and_a_stretch_figure_does_not_bind(committed):
+    spec, result = committed
+    figures = dict(result.predictions["typical"], supply_current_ua=100.01, swing_vpp=0.99)
+    misses = _with_predictions(result, {"typical": figures}).misses(spec)
+    assert (True, "supply_current_ua at typical: 100.01 against the target's 100") in misses
+    assert (False, "swing_vpp at typical: 0.99 against the target's 1") in misses
+
+
+def test_the_committed_predictions_miss_only_stretch_targets(committed):
+    spec, result = committed
+    assert all(not binding for binding, _ in result.misses(spec))

@@ -168,12 +168,8 @@ def test_vicm_above_the_stack_gives_a_verdict(kit):
 
 
 @pytest.mark.parametrize("case, field", [
-    pytest.param("gain_floor_unreachable.toml", "targets.dc_gain_db", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: an 80 dB target asks M1 for gm/gds 141, which nfet_01v8_lvt at L 1 um never reaches, "
-        "and the error names the table, not the target"))),
-    pytest.param("tail_floor_unreachable.toml", "choices.tail_gm_ro", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: tail_gm_ro 1000 is never reached by nfet_01v8 at L 2 um, "
-        "and the error names the table, not the choice"))),
+    ("gain_floor_unreachable.toml", "targets.dc_gain_db"),
+    ("tail_floor_unreachable.toml", "choices.tail_gm_ro"),
 ])
 def test_a_floor_the_tables_never_reach_names_its_field(tmp_path, capsys, lut_folder, case, field):
     code, out = _size(tmp_path, lut_folder, SPECS / case)

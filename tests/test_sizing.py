@@ -74,3 +74,16 @@ def test_a_device_that_breaks_its_role_is_refused(name, values, words):
 def test_the_least_finger_count_of_a_role_is_accepted(name, model, fingers):
     table = {"model": model, "w": round(1.47 * fingers, 2), "l": 0.33, "fingers": fingers}
     assert sizing_file.device({"device": {name: table}}, name).fingers == fingers
+
+
+def test_series_fingers_are_read_and_a_garbled_flag_is_refused():
+    sizing = one_device("casn_diode", w=12.0, l=4.0, fingers=4, series=True)
+    assert sizing_file.device(sizing, "casn_diode").series
+    sizing["device"]["casn_diode"]["series"] = "yes"
+    with pytest.raises(sizing_file.SizingError, match="casn_diode: series = 'yes' must be true or false"):
+        sizing_file.device(sizing, "casn_diode")
+
+
+def test_a_drawn_row_in_series_is_refused():
+    with pytest.raises(sizing_file.SizingError, match="m2: the m2 row draws its fingers side by side"):
+        sizing_file.device(one_device("m2", series=True), "m2")
