@@ -227,7 +227,8 @@ Our specification
 -----------------
 
 ``arcgm size`` on ``designs/telescopic_ota/spec.toml`` at 6c361e2 (tables of
-that commit's sources) prints this verdict. Voltages are in V and the swing
+that commit's sources) printed this verdict. At 286d77b only the classic
+swing's need has changed, to 0 Vpp, and every other figure below is the same. Voltages are in V and the swing
 in Vpp.
 
 .. list-table::
@@ -241,8 +242,8 @@ in Vpp.
    * - classic swing
      - typical
      - 2.220
-     - 1.000
-     - +1.220
+     - 0.000
+     - +2.220
    * - classic ICMR
      - typical
      - 0.900
@@ -359,7 +360,7 @@ and ngspice 0.6503 V and 58.73 (limits 10 mV and 10 percent).
 voltages as the flow solves them and a servo holding the output at ``vocm``).
 At typical it gives node x 0.5918 V against 0.5916 V, node y 1.5389 V against
 1.5378 V and a gain of 75.52 dB against 75.49 dB, and at fast_hot 73.31 dB
-against 73.30 dB (run at abf8580, whose sizing file is the committed one).
+against 73.30 dB (run at 286d77b).
 Because the tail node is forced to the predicted voltage, VDS1 agrees by
 construction, and the current of M1 is the real check on VGS1. The hand
 calculations of every predicted figure are in ``tests/test_predict_hand.py``.
