@@ -70,21 +70,26 @@ def unit_capacitance_ff(side_nm):
     return MIM_AREA_FF * (side_nm / 1000 + MIM_WIDTH_BIAS) ** 2
 
 
-def load(path=DEFAULT_SIZING):
+def read_toml(path, kind, error_type):
+    """A TOML file's tables; every way it can't be read raises error_type naming the kind of file."""
     path = Path(path)
     if path.is_dir():
-        raise SizingError(f"sizing file {path} is a folder, not a file")
+        raise error_type(f"{kind} file {path} is a folder, not a file")
     if not path.is_file():
-        raise SizingError(f"sizing file {path} not found")
+        raise error_type(f"{kind} file {path} not found")
     try:
         with path.open("rb") as handle:
             return tomllib.load(handle)
     except UnicodeDecodeError as error:
-        raise SizingError(f"sizing file {path} is not UTF-8 text: {error}") from error
+        raise error_type(f"{kind} file {path} is not UTF-8 text: {error}") from error
     except tomllib.TOMLDecodeError as error:
-        raise SizingError(f"sizing file {path} is not valid TOML: {error}") from error
+        raise error_type(f"{kind} file {path} is not valid TOML: {error}") from error
     except OSError as error:
-        raise SizingError(f"sizing file {path} cannot be read: {error}") from error
+        raise error_type(f"{kind} file {path} cannot be read: {error}") from error
+
+
+def load(path=DEFAULT_SIZING):
+    return read_toml(path, "sizing", SizingError)
 
 
 def parse_text(content, where="sizing text"):

@@ -1,7 +1,6 @@
 """Reading and checking the design inputs of `arcgm size`."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -55,23 +54,6 @@ class Spec:
     @property
     def typical(self):
         return self.corners["typical"]
-
-
-def _read(path):
-    path = Path(path)
-    if path.is_dir():
-        raise SpecError(f"spec file {path} is a folder, not a file")
-    if not path.is_file():
-        raise SpecError(f"spec file {path} not found")
-    try:
-        with path.open("rb") as handle:
-            return tomllib.load(handle)
-    except UnicodeDecodeError as error:
-        raise SpecError(f"spec file {path} is not UTF-8 text: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"spec file {path} is not valid TOML: {error}") from error
-    except OSError as error:
-        raise SpecError(f"spec file {path} cannot be read: {error}") from error
 
 
 def _field(tables, dotted):
@@ -186,4 +168,4 @@ def parse(tables, path="spec"):
 
 
 def load(path=DEFAULT_SPEC):
-    return parse(_read(path), path)
+    return parse(sizing_file.read_toml(path, "spec", SpecError), path)

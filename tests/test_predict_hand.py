@@ -1,4 +1,4 @@
-"""The figures of arcgm size against the same formulas worked by hand, on Points built from a real one."""
+"""The figures of arcgm size against their formulas written out again here, on Points built from a real one."""
 
 import math
 from dataclasses import replace
