@@ -56,6 +56,10 @@ guard-ring check).
      - 2
      - 6 min 14 s
      - 43a1834
+   * - ``.ci/run``
+     - 2
+     - 7 min 31 s
+     - 983f7a6
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -71,7 +75,9 @@ the same two cores in the same clone afterwards.
 In the two-core run at 43a1834, pytest takes 1 min 56 s against 41 s at
 5dfba25, and ``signoff run`` reports 28 s for the six faults. On 8 cores the
 longest tests are the two headroom cases (11 s and 9 s, each bisecting the
-verdict 20 times), then the direct ngspice runs of 4 to 6 s each.
+verdict 20 times), then the direct ngspice runs of 4 to 6 s each. At 983f7a6
+the hand checks, the half circuit in ngspice and the input cases of the sizing
+flow bring the two-core run to 7 min 31 s.
 The sizing flow itself takes under 5 s, against the 2 minutes that the plan
 allows for sizing with one ngspice check.
 
