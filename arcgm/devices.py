@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .lut import table as tables
-from .lut.grid import WIDTH_UM, OutsideTablesError
+from .lut.grid import OutsideTablesError
 
 DEFAULT_TABLES = Path("build/lut")
 
@@ -17,7 +17,6 @@ class Bias:
     """One device at one corner: the table point and the node voltages that it was read at."""
 
     point: tables.Point
-    density: float        # uA/um
     vds: float
     vsb: float
 
@@ -50,7 +49,7 @@ class Kit:
 
     def at(self, model, corner, density, length, vds, vsb):
         point = self.table(model, corner).at_current(density, length, vds, vsb)
-        return Bias(point, density, vds, vsb)
+        return Bias(point, vds, vsb)
 
     def min_vds(self, model, corner, density, length, vsb, floor, source):
         """The least VDS at the floor; source names the spec field that set the floor, for the error."""
@@ -78,7 +77,3 @@ class Kit:
             bias = self.at(model, corner, density, length, vds, vsb)
             vsb = max(gate_to_bulk - bias.vgs, 0.0)
         return self.at(model, corner, density, length, vds, vsb)
-
-
-def density_of(current_ua, fingers):
-    return current_ua / (fingers * WIDTH_UM)

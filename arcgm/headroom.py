@@ -101,7 +101,7 @@ def budget(spec, kit, density=None):
 
 def _design(spec, kit, density, floor_n, floor_p):
     """VDS1 and VSD4 that the cascode biases aim at (the worst corner's least plus a margin), and the bias diodes."""
-    roles, choices, typical = spec.roles, spec.choices, spec.typical
+    roles, choices = spec.roles, spec.choices
     least_vds1, least_vsd4 = [], []
     for corner in spec.corners.values():
         m1 = kit.on_source(roles["m1"].model, corner, density["m1"], roles["m1"].length_um,
@@ -113,15 +113,7 @@ def _design(spec, kit, density, floor_n, floor_p):
     vds1 = max(least_vds1) + choices["saturation_margin_v"]
     vsd4 = max(least_vsd4) + choices["saturation_margin_v"]
 
-    m1 = kit.on_source(roles["m1"].model, typical, density["m1"], roles["m1"].length_um, vds1, choices["vicm"])
-    tail = max(choices["vicm"] - m1.vgs, 0.0)
-    m2 = kit.at(roles["m2"].model, typical, density["m2"], roles["m2"].length_um,
-                max(choices["vocm"] - tail - vds1, NOMINAL_VDS), tail + vds1)
-    m3 = kit.at(roles["m3"].model, typical, density["m3"], roles["m3"].length_um,
-                max(spec.vdd - vsd4 - choices["vocm"], NOMINAL_VDS), vsd4)
-    unit = choices["bias_current_ua"]
-    casp, _ = telescopic.nearest_diode(kit, telescopic.BIAS_MODELS["p"], typical, unit, vsd4 + m3.vgs)
-    casn = telescopic.casn_replica(kit, typical, unit, m2.vgs + vds1, tail)
+    casp, casn = telescopic.bias_diodes(spec, kit, density, vds1, vsd4, choices["bias_current_ua"])
     return {"vds1": vds1, "vsd4": vsd4, "floor_n": floor_n, "floor_p": floor_p, "casp": casp, "casn": casn}
 
 

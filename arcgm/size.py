@@ -76,13 +76,12 @@ def sizing_dict_devices(parts):
 def _size(spec, kit, verdict):
     density = headroom.densities(spec, kit)
     flow, load, stack = telescopic.size_stack(spec, kit, density, lambda parts: layout_capacitance(parts)["out"])
-    stack = telescopic.fit_replica(spec, stack, flow.tail_a * 1e6)
     mirror = telescopic.mirror(spec, stack, flow.tail_a * 1e6)
     amps = telescopic.branch_currents(mirror)
     actual = {name: part.density(amps[name]) for name, part in stack.items()}
     bias = telescopic.bias_parts(spec, kit, stack, mirror, verdict.design, actual)
     parts = {**stack, **bias}
-    return telescopic.Sized(flow, load, parts, mirror, {name: part.density(amps[name]) for name, part in parts.items()})
+    return telescopic.Sized(flow, load, parts, mirror)
 
 
 def area_um2(spec, parts):

@@ -13,6 +13,8 @@ PASSES = 8
 BIAS_FINGERS = range(1, 13)
 SERIES_FINGERS = range(1, 9)
 DIODE_TOLERANCE = 0.01     # V
+# least VDS at which the cascodes' VGS targets are read, where vocm leaves less
+STACK_VDS = 0.3
 
 
 class SizingStepError(ValueError):
@@ -36,10 +38,7 @@ def tail_for_slew(slew_v_per_s, capacitance_f):
 
 def input_gm_id(spec):
     """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels; it must lie in the spec's gm/ID range."""
-    capacitance = spec.cl_f
-    gm1 = gm_for_gbw(spec.targets["gbw_mhz"] * 1e6 * spec.choices["gbw_margin"], capacitance)
-    tail = (1 + spec.choices["slew_margin"]) * tail_for_slew(spec.targets["slew_rate_vus"] * 1e6, capacitance)
-    gm_id = gm1 / (tail / 2)
+    gm_id = currents(spec, spec.cl_f).gm_id1
     low, high = GM_ID
     if not low <= gm_id <= high:
         raise SizingStepError(f"targets.gbw_mhz, targets.slew_rate_vus, choices.gbw_margin and choices.slew_margin "
@@ -234,7 +233,6 @@ class Sized:
     load: Load
     parts: dict            # every device by its name in the sizing file
     mirror: Mirror
-    density: dict          # uA/um of every part
 
 
 def first_load(spec):
@@ -258,14 +256,14 @@ def check_gate_area(spec, parts, density):
 
 
 def size_stack(spec, kit, density, estimate):
-    """I_T, gm1 and M1 to M4, with C_total taken again from each pass's sizes until it settles.
+    """I_T, gm1 and M1 to M4 with the replica's added fingers, with C_total taken again from each pass's sizes.
 
     estimate(parts) gives the generator's junction and wiring capacitance on an output in fF.
     """
     typical, capacitance = spec.typical, first_load(spec)
     for _ in range(PASSES):
         flow = currents(spec, capacitance)
-        parts = stack(spec, density, flow.tail_a * 1e6)
+        parts = fit_replica(spec, stack(spec, density, flow.tail_a * 1e6), flow.tail_a * 1e6)
         check_gate_area(spec, parts, density)
         drains = [(parts[name], kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um,
                                        0.3, 0.3).point) for name, part in parts.items() if name in ("m2", "m3")]
@@ -302,22 +300,24 @@ def casn_replica(kit, corner, unit_ua, target_vgs, tail):
     return Part(BIAS_MODELS["n"], length, count, series=count > 1)
 
 
+def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua):
+    """The vcasp diode for VSD4 + VSG3 and the vcasn replica for VGS2 + VDS1, both aimed at typical."""
+    roles, choices, typical = spec.roles, spec.choices, spec.typical
+    m1 = kit.on_source(roles["m1"].model, typical, density["m1"], roles["m1"].length_um, vds1, choices["vicm"])
+    tail = max(choices["vicm"] - m1.vgs, 0.0)
+    m2 = kit.at(roles["m2"].model, typical, density["m2"], roles["m2"].length_um,
+                max(choices["vocm"] - tail - vds1, STACK_VDS), tail + vds1)
+    m3 = kit.at(roles["m3"].model, typical, density["m3"], roles["m3"].length_um,
+                max(spec.vdd - vsd4 - choices["vocm"], STACK_VDS), vsd4)
+    casp, _ = nearest_diode(kit, BIAS_MODELS["p"], typical, unit_ua, vsd4 + m3.vgs)
+    return casp, casn_replica(kit, typical, unit_ua, m2.vgs + vds1, tail)
+
+
 def bias_parts(spec, kit, parts, mirror_, design, density):
     """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load."""
-    typical, choices, roles = spec.typical, spec.choices, spec.roles
-    unit, tail_length = mirror_.unit_ua, roles["m5"].length_um
-
-    m1 = kit.on_source(roles["m1"].model, typical, density["m1"], roles["m1"].length_um, design["vds1"], choices["vicm"])
-    tail = choices["vicm"] - m1.vgs
-    drain_x = tail + design["vds1"]
-    m2 = kit.at(roles["m2"].model, typical, density["m2"], roles["m2"].length_um, choices["vocm"] - drain_x, drain_x)
-    m3 = kit.at(roles["m3"].model, typical, density["m3"], roles["m3"].length_um,
-                spec.vdd - design["vsd4"] - choices["vocm"], design["vsd4"])
-
-    casp_diode, _ = nearest_diode(kit, BIAS_MODELS["p"], typical, unit, design["vsd4"] + m3.vgs)
-    casn_diode = casn_replica(kit, typical, unit, m2.vgs + design["vds1"], tail)
-    scale = mirror_.replica_scale
-    bias = {
+    tail_length, scale = spec.roles["m5"].length_um, mirror_.replica_scale
+    casp_diode, casn_diode = bias_diodes(spec, kit, density, design["vds1"], design["vsd4"], mirror_.unit_ua)
+    return {
         "m5": Part(BIAS_MODELS["n"], tail_length, mirror_.tail_fingers),
         "reference": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_sink": Part(BIAS_MODELS["n"], tail_length, 1),
@@ -328,7 +328,6 @@ def bias_parts(spec, kit, parts, mirror_, design, density):
         "bref_load": Part(parts["m4"].model, parts["m4"].length_um, parts["m4"].fingers // scale),
         "bref_cascode": Part(parts["m3"].model, parts["m3"].length_um, parts["m3"].fingers // scale),
     }
-    return bias
 
 
 def branch_currents(mirror_):

@@ -476,14 +476,6 @@ def test_density_range_is_what_both_neighbours_give(tmp_path, scaled, factor, en
     tables.at_current(edge * (0.99 if end == "top" else 1.01), 1.0, 0.875, 0.0)
 
 
-def test_at_current_quotes_a_range_inside_the_table(synthetic):
-    with pytest.raises(LutError) as refused:
-        synthetic.at_current(1e6, 0.7, 0.63, 0.31)
-    low, high = re.search(r"outside the table's (\S+) to (\S+) uA/um", str(refused.value)).groups()
-    synthetic.at_current(float(low), 0.7, 0.63, 0.31)
-    synthetic.at_current(float(high), 0.7, 0.63, 0.31)
-
-
 def test_current_that_falls_with_vgs_ends_the_rising_curve(tmp_path):
     arrays = synthetic_arrays()
     arrays["id"][5, 0, 17, 20] = arrays["id"][5, 0, 17, 22]
@@ -632,12 +624,15 @@ def test_grid_value_with_float_noise_is_the_grid_point(synthetic):
     assert synthetic.lookup(3.0, 1.0 + 1e-15, 0.1 + 0.05, 0.2 * 3) == exact
 
 
-def test_quoted_gm_id_range_is_inside_the_table(synthetic):
+# gm/ID for lookup, current density for at_current
+@pytest.mark.parametrize("method, request_value, unit", [("lookup", 1000.0, "/V"), ("at_current", 1e6, "uA/um")])
+def test_quoted_range_is_inside_the_table(synthetic, method, request_value, unit):
+    ask = getattr(synthetic, method)
     with pytest.raises(LutError) as refused:
-        synthetic.lookup(1000.0, 0.7, 0.63, 0.31)
-    low, high = re.search(r"outside the table's (\S+) to (\S+) /V", str(refused.value)).groups()
-    synthetic.lookup(float(low), 0.7, 0.63, 0.31)
-    synthetic.lookup(float(high), 0.7, 0.63, 0.31)
+        ask(request_value, 0.7, 0.63, 0.31)
+    low, high = re.search(rf"outside the table's (\S+) to (\S+) {re.escape(unit)}", str(refused.value)).groups()
+    ask(float(low), 0.7, 0.63, 0.31)
+    ask(float(high), 0.7, 0.63, 0.31)
 
 
 def test_refused_axis_value_is_quoted_in_full(synthetic):
