@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from . import headroom, layout, predict, telescopic
 from . import sizing as sizing_file
+from . import spec as spec_file
 from .layout.estimate import node_capacitance
 from .lut import pelgrom as pelgrom_table
 
@@ -156,6 +157,14 @@ def _devices(sized):
     return lines
 
 
+def _switches(spec):
+    lines = []
+    for name, (model, width, length) in spec.switches.items():
+        role = spec_file.SWITCHES[name][1]
+        lines += _table(f"device.{name}", {"role": role, "model": model, "w": width, "l": length, "fingers": 1})
+    return lines
+
+
 def _headroom(verdict):
     lines = _table("headroom", {"verdict": verdict.word})
     for term in verdict.terms:
@@ -180,6 +189,7 @@ def text(spec, result, spec_path):
     lines += _table("operating_point", _operating_point(spec, result))
     lines += _headroom(result.verdict)
     lines += _devices(result.sized)
+    lines += _switches(spec)
     lines += _table("capacitors", dict(spec.capacitors))
     for corner, figures in result.predictions.items():
         lines += _table(f"predictions.{corner}", figures)

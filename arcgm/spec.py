@@ -25,6 +25,13 @@ CHOICES = {
 }
 GM_ID = (3, 25)
 CAPACITORS = {"unit": (0.5, 50), "cc": (1, 10000), "cs": (1, 10000)}
+# CMFB switches and clock inverters: model and role; choices.switches gives their finger widths and one length
+SWITCHES = {
+    "switch_n": ("nfet_01v8", "NMOS of each CMFB transmission gate"),
+    "switch_p": ("pfet_01v8", "PMOS of each CMFB transmission gate"),
+    "clock_n": ("nfet_01v8", "NMOS of the clock inverters"),
+    "clock_p": ("pfet_01v8", "PMOS of the clock inverters"),
+}
 
 
 class SpecError(ValueError):
@@ -50,6 +57,7 @@ class Spec:
     choices: dict
     roles: dict              # m1..m5: Role
     capacitors: dict         # unit (um), cc and cs (fF)
+    switches: dict           # name: (model, width um, length um), one finger each
 
     @property
     def typical(self):
@@ -142,6 +150,18 @@ def _capacitors(tables):
     return found
 
 
+def _switches(tables):
+    length = _number(tables, "choices.switches.l", 0.01, 10)
+    found = {name: (model, _number(tables, f"choices.switches.{name}", 0.01, 100), length)
+             for name, (model, _) in SWITCHES.items()}
+    for name, (model, width, _) in found.items():
+        try:
+            sizing_file.device({"device": {name: {"model": model, "w": width, "l": length, "fingers": 1}}}, name)
+        except sizing_file.SizingError as error:
+            raise SpecError(f"choices.switches.{name}: {error}") from error
+    return found
+
+
 def parse(tables, path="spec"):
     # the tables' VDS axis ends at 1.8 V
     vdd = _number(tables, "supply.vdd", 0.5, float(VDS[-1]))
@@ -164,6 +184,7 @@ def parse(tables, path="spec"):
         choices=choices,
         roles=_roles(tables),
         capacitors=_capacitors(tables),
+        switches=_switches(tables),
     )
 
 

@@ -65,6 +65,32 @@ def test_capacitors_the_array_refuses_are_named_in_the_spec(spec_tables, key, va
     assert words in str(error.value)
 
 
+@pytest.mark.parametrize("key, value, words", [
+    ("l", 0.15, None),
+    ("l", 0.145, "l = 0.145 um is under the 0.15 um minimum of nfet_01v8"),
+    ("switch_p", 0.42, None),
+    ("switch_p", 0.415, "finger width 0.415 um is under the 0.42 um minimum of pfet_01v8"),
+    ("clock_n", 0.4225, "w = 0.4225 um is off the 5 nm grid"),
+    ("switch_n", "wide", "choices.switches.switch_n = 'wide' is not a number"),
+])
+def test_switch_sizes_past_the_kit_minimum_are_named_in_the_spec(spec_tables, key, value, words):
+    spec_tables["choices"]["switches"][key] = value
+    if words is None:
+        spec = spec_file.parse(spec_tables)
+        name = "switch_p" if key == "switch_p" else "switch_n"
+        assert spec.switches[name][1 if key != "l" else 2] == value
+        return
+    with pytest.raises(spec_file.SpecError) as error:
+        spec_file.parse(spec_tables)
+    assert words in str(error.value)
+
+
+def test_missing_switch_table_is_named(spec_tables):
+    del spec_tables["choices"]["switches"]
+    with pytest.raises(spec_file.SpecError, match="choices.switches"):
+        spec_file.parse(spec_tables)
+
+
 @pytest.mark.parametrize("name, source", [("m1", "the GBW and slew targets"), ("m5", "choices.bias_current_ua")])
 def test_a_gm_id_that_the_flow_would_ignore_is_refused(spec_tables, name, source):
     spec_tables["choices"][name]["gm_id"] = 12

@@ -65,3 +65,10 @@ l = 2.0
 unit = 2.35
 cc = 50.0
 cs = 25.0
+
+[choices.switches]
+l = 0.15
+switch_n = 0.42
+switch_p = 0.84
+clock_n = 0.42
+clock_p = 0.84

@@ -69,3 +69,10 @@ l = 2.0
 unit = 2.35     # um, side of the square unit top plate
 cc = 50.0       # fF, each output to cmfb
 cs = 25.0       # fF, switched between vcm/vbref and the output/cmfb
+
+[choices.switches]
+l = 0.15
+switch_n = 0.42
+switch_p = 0.84
+clock_n = 0.42
+clock_p = 0.84
