@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 
 from arcgm import cli
-from arcgm.layout.mos import MIN_GATE_LENGTH
 from arcgm.layout.roles import ROLES, UNIT_FINGER_WIDTH, drawn_minimum
 from arcgm.lut import build, decks, grid, ngspice, table
 from arcgm.lut.grid import LutError
@@ -90,7 +89,7 @@ def test_deck_sweeps_the_generator_finger(monkeypatch):
     widths = set(re.findall(r" w=(\S+) ", deck))
     lengths = re.findall(r" l=(\S+) ", deck)
     assert widths == {f"{UNIT_FINGER_WIDTH / 1000:g}"}
-    assert float(lengths[0]) * 1000 == MIN_GATE_LENGTH
+    assert float(lengths[0]) == 0.33
     assert len(lengths) == len(grid.LENGTHS_UM) == 12 and float(lengths[-1]) == 4.0
 
 

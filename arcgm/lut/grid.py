@@ -4,7 +4,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..layout.mos import MIN_GATE_LENGTH
 from ..layout.roles import UNIT_FINGER_WIDTH
 
 
@@ -21,7 +20,9 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 
 WIDTH_UM = UNIT_FINGER_WIDTH / 1000
-LENGTHS_UM = (MIN_GATE_LENGTH / 1000, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
+# 0.33 um is the shortest gate that the long-gate form of the MOS row draws; shorter gates are
+# drawn only for the CMFB switches, which are never looked up
+LENGTHS_UM = (0.33, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
 
 # magnitudes, applied with the opposite sign in a PMOS deck
 VGS = np.round(np.arange(0, 91) * 0.02, 3)
