@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import layout, netlist
 from .lut import command as lut_command
-from . import size_command
+from . import optimize_command, size_command
 from . import sizing as sizing_file
 from . import spec as spec_file
 from .devices import DEFAULT_TABLES
@@ -31,6 +31,15 @@ def parse(argv):
     command.add_argument("--spec", default=str(spec_file.DEFAULT_SPEC))
     command.add_argument("--out", default=str(sizing_file.DEFAULT_SIZING))
     command.add_argument("--tables", default=str(DEFAULT_TABLES))
+    command = commands.add_parser("optimize")
+    command.add_argument("--spec", default=str(spec_file.DEFAULT_SPEC))
+    command.add_argument("--out", default=str(sizing_file.DEFAULT_SIZING))
+    command.add_argument("--tables", default=str(DEFAULT_TABLES))
+    command.add_argument("--trials", type=int, help="trial count (default: the spec's optimizer.trials)")
+    command.add_argument("--seed", type=int, help="sampler seed (default: the spec's optimizer.seed)")
+    command.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
+    command.add_argument("--stretch", action="store_true", help="hold the stretch rows to guard bands as well")
+    command.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: the cores we may use, at most 4)")
     command = commands.add_parser("lut")
     command.add_argument("--out", default="build/lut")
     command.add_argument("-j", "--jobs", type=int, default=None, help="ngspice runs at once (default: the cores we may use)")
@@ -76,6 +85,8 @@ def main(argv=None):
         return lut_command.main(arguments)
     if arguments.command == "size":
         return size_command.main(arguments)
+    if arguments.command == "optimize":
+        return optimize_command.main(arguments)
     try:
         sizing = sizing_file.load(arguments.sizing)
         if arguments.command == "footprint":

@@ -35,9 +35,10 @@ class Result:
     verdict: headroom.Verdict
     sized: telescopic.Sized = None
     layout: dict = None
-    predictions: dict = None
+    predictions: dict = None   # the predicted corners only
     margins: dict = None
     gains: dict = None
+    corners: dict = None       # the same figures at every corner
 
     def misses(self, spec):
         """(binding, text) of every predicted figure on the wrong side of its target, at any predicted corner.
@@ -62,16 +63,31 @@ class Result:
         return found
 
 
+_ESTIMATES = {}
+
+
 def layout_capacitance(parts):
-    """Junction and wiring capacitance of the generator's drawing on outp, xp and yp, in fF."""
-    found = node_capacitance(sizing_file.parts(sizing_dict_devices(parts), ("m1", "m2", "m3", "m4")))
-    return {key: found[net].total_ff for key, net in
-            (("out", "outp"), ("x", "xp"), ("y", "yp"))}
+    """Junction and wiring capacitance of the generator's drawing on outp, xp and yp, in fF.
+
+    The estimate draws M1 to M4 and takes a quarter second, so each set of their sizes is estimated
+    once a process; the sizing passes and the optimiser's trials ask for the same sizes again and again.
+    """
+    stack = {name: parts[name] for name in ("m1", "m2", "m3", "m4")}
+    key = tuple(sorted(stack.items()))
+    if key not in _ESTIMATES:
+        found = node_capacitance(sizing_file.parts(sizing_dict_devices(stack), tuple(stack)))
+        _ESTIMATES[key] = {key: found[net].total_ff for key, net in
+                           (("out", "outp"), ("x", "xp"), ("y", "yp"))}
+    return dict(_ESTIMATES[key])
 
 
 def sizing_dict_devices(parts):
-    return {"device": {name: {"model": part.model, "w": part.w_um, "l": part.length_um, "fingers": part.fingers}
-                       for name, part in parts.items()}}
+    devices = {}
+    for name, part in parts.items():
+        devices[name] = {"model": part.model, "w": part.w_um, "l": part.length_um, "fingers": part.fingers}
+        if part.series:
+            devices[name]["series"] = True
+    return {"device": devices}
 
 
 def _size(spec, kit, verdict):
@@ -102,11 +118,11 @@ def run(spec, kit, pelgrom_folder=None):
     pelgrom = pelgrom_table.load(pelgrom_folder or kit.folder)
     area = area_um2(spec, sized.parts)
     amps = telescopic.branch_currents(sized.mirror)
-    predictions = {name: predict.figures(spec, sized, points[name], pelgrom, capacitance, area)
-                   for name in spec.corners if spec.corners[name] in PREDICTED}
+    corners = {name: predict.figures(spec, sized, points[name], pelgrom, capacitance, area) for name in spec.corners}
+    predictions = {name: figures for name, figures in corners.items() if spec.corners[name] in PREDICTED}
     gains = {name: predict.gain_db(point, amps) for name, point in points.items()}
     margins = {name: predict.margins(point) for name, point in points.items()}
-    return Result(verdict, sized, capacitance, predictions, margins, gains)
+    return Result(verdict, sized, capacitance, predictions, margins, gains, corners)
 
 
 # the sizing file
@@ -117,7 +133,7 @@ def number(value):
     return text if any(mark in text for mark in ".en") else text + ".0"
 
 
-def _table(title, values):
+def table(title, values):
     lines = [f"[{title}]"]
     for key, value in values.items():
         if isinstance(value, str):
@@ -153,7 +169,7 @@ def _devices(sized):
         values = {"role": role, "model": part.model, "w": part.w_um, "l": part.length_um, "fingers": part.fingers}
         if part.series:
             values["series"] = True
-        lines += _table(f"device.{name}", values)
+        lines += table(f"device.{name}", values)
     return lines
 
 
@@ -161,12 +177,12 @@ def _switches(spec):
     lines = []
     for name, (model, width, length) in spec.switches.items():
         role = spec_file.SWITCHES[name][1]
-        lines += _table(f"device.{name}", {"role": role, "model": model, "w": width, "l": length, "fingers": 1})
+        lines += table(f"device.{name}", {"role": role, "model": model, "w": width, "l": length, "fingers": 1})
     return lines
 
 
 def _headroom(verdict):
-    lines = _table("headroom", {"verdict": verdict.word})
+    lines = table("headroom", {"verdict": verdict.word})
     for term in verdict.terms:
         lines += _table_array("headroom.term", {"name": term.name, "corner": term.corner, "have": term.have,
                                                 "need": term.need, "unit": term.unit, "binding": term.binding})
@@ -174,28 +190,30 @@ def _headroom(verdict):
 
 
 def _table_array(title, values):
-    return [f"[[{title}]]"] + _table(title, values)[1:]
+    return [f"[[{title}]]"] + table(title, values)[1:]
 
 
-def text(spec, result, spec_path):
+def text(spec, result, spec_path, writer="arcgm size", extra=()):
+    """The sizing file; extra holds the lines of further tables, written after the predictions."""
     lines = [
-        f"# Written by `arcgm size` from {spec_path}; change that file and run make, never this one.",
+        f"# Written by `{writer}` from {spec_path}; change that file and run make, never this one.",
         "# Widths and lengths in um. A device's finger width is w / fingers.",
         "# area_um2 is the sum of the footprints of the cells that the generator draws today",
         f"# ({', '.join(DRAWN_CELLS)}); the bias, the CMFB switches and the floorplan of",
         "# the whole OTA are not drawn yet, so it is not the area of the whole OTA.",
         "",
     ]
-    lines += _table("operating_point", _operating_point(spec, result))
+    lines += table("operating_point", _operating_point(spec, result))
     lines += _headroom(result.verdict)
     lines += _devices(result.sized)
     lines += _switches(spec)
-    lines += _table("capacitors", dict(spec.capacitors))
+    lines += table("capacitors", dict(spec.capacitors))
     for corner, figures in result.predictions.items():
-        lines += _table(f"predictions.{corner}", figures)
+        lines += table(f"predictions.{corner}", figures)
     for corner, margins in result.margins.items():
-        lines += _table(f"margins.{corner}", {"dc_gain_db": result.gains[corner] - spec.targets["dc_gain_db"],
+        lines += table(f"margins.{corner}", {"dc_gain_db": result.gains[corner] - spec.targets["dc_gain_db"],
                                               **{f"{name}_vds": value for name, value in margins.items()}})
+    lines += list(extra)
     return "\n".join(lines).rstrip() + "\n"
 
 

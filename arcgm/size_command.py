@@ -18,7 +18,7 @@ def _fail(message):
     return 1
 
 
-def _write(path, content):
+def write_sizing(path, content):
     path = Path(path)
     if not path.name or path.is_dir():
         raise sizing_file.SizingError(f"--out {path} is a folder, not a file")
@@ -67,7 +67,7 @@ def main(arguments):
     try:
         sizing = sizing_file.parse_text(content)
         sizing_file.parts(sizing, list(sizing["device"]) + ["capacitors"])
-        _write(arguments.out, content)
+        write_sizing(arguments.out, content)
     except (sizing_file.SizingError, LayoutError) as error:
         return _fail(error)
     print(size.summary(result))

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import sizing as sizing_file
 from .cells import input_pair, ncascode_array, pload_array
+from . import floorplan
 from .drawing import Drawing, LayoutError
 from .mim import cmfb_caps
 
@@ -17,21 +18,37 @@ CELLS = {
 }
 
 
+# the whole OTA, placed from every cell above
+TOP = "telescopic_ota"
+
+
 def build(cell, sizing) -> Drawing:
+    if cell == TOP:
+        return floorplan.telescopic_ota(_group_drawings(sizing))
     if cell not in CELLS:
         raise LayoutError(f"no generator for cell {cell}")
     draw, device_names = CELLS[cell]
     return draw(*sizing_file.parts(sizing, device_names).values())
 
 
+def _group_drawings(sizing):
+    return {cell: build(cell, sizing) for cell in floorplan.CELLS}
+
+
+def _footprint_nm2(cell, sizing):
+    if cell == TOP:
+        return floorplan.footprint_nm2(_group_drawings(sizing))
+    return build(cell, sizing).footprint_nm2()
+
+
 def footprint(cell, sizing):
     """Bounding-box area in um2, drawn in memory and never written."""
-    return build(cell, sizing).footprint_um2()
+    return _footprint_nm2(cell, sizing) / 1e6
 
 
 def footprint_text(cell, sizing):
     """The footprint as an exact decimal in um2, the figure that signoff's area is compared with."""
-    area = Decimal(build(cell, sizing).footprint_nm2()).scaleb(-6)
+    area = Decimal(_footprint_nm2(cell, sizing)).scaleb(-6)
     return f"{area.normalize():f}"
 
 

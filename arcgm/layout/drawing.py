@@ -38,6 +38,7 @@ class Drawing:
     groups: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)   # {"top", "bottom", "box"} of every unit that is not a dummy
     nets: dict = field(default_factory=dict)         # layer -> net of each shape in order, None where unnamed
+    references: list = field(default_factory=list)   # (Drawing, dx, dy) of every placed subcell
 
     def rect(self, layer, x0, y0, x1, y1, net=None):
         if layer not in rules.LAYERS:
@@ -71,6 +72,15 @@ class Drawing:
             x0, y0, x1, y1 = group["box"]
             self.groups.append(dict(group, box=(x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
 
+    def reference(self, other, dx=0, dy=0):
+        """Place a subcell by reference; its groups are carried up, moved with it."""
+        if dx % rules.GRID or dy % rules.GRID:
+            raise LayoutError(f"{other.name} placed at ({dx}, {dy}) nm, off the {rules.GRID} nm grid")
+        self.references.append((other, dx, dy))
+        for group in other.groups:
+            x0, y0, x1, y1 = group["box"]
+            self.groups.append(dict(group, box=(x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
+
     def bbox(self, layers=None):
         boxes = [
             box
@@ -78,6 +88,9 @@ class Drawing:
             if layers is None or layer in layers
             for box in shapes
         ]
+        for other, dx, dy in self.references:
+            x0, y0, x1, y1 = other.bbox(layers)
+            boxes.append((x0 + dx, y0 + dy, x1 + dx, y1 + dy))
         if not boxes:
             raise LayoutError(f"{self.name} has no shapes")
         return (
@@ -115,9 +128,28 @@ class Drawing:
             cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=pin_layer, datatype=pin_type))
         return cell
 
+    def cells(self):
+        """This drawing and every subcell below it, each once, as gdstk cells."""
+        import gdstk
+
+        found = {}
+
+        def walk(drawing):
+            if drawing.name in found:
+                return found[drawing.name]
+            cell = drawing.to_gdstk()
+            found[drawing.name] = cell
+            for other, dx, dy in drawing.references:
+                cell.add(gdstk.Reference(walk(other), (dx / 1000, dy / 1000)))
+            return cell
+
+        walk(self)
+        return list(found.values())
+
     def write_gds(self, path):
         import gdstk
 
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.to_gdstk())
+        for cell in self.cells():
+            library.add(cell)
         library.write_gds(str(path))

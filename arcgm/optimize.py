@@ -1,0 +1,293 @@
+"""The search for the smallest footprint: Optuna's TPE sampler over lengths, gm/ID and the bias unit current.
+
+Each trial runs the whole sizing flow on a copy of the spec with the trial's choices, predicts every
+figure at the five corners, and asks the generator for the floorplan's footprint. A trial counts as
+feasible only inside guard bands that leave room for extraction, the high MIM corner and a 30-sample
+sigma. Trials are asked in batches of a fixed size and told in order, so the same seed and tables give
+the same sizing whatever the number of worker processes.
+"""
+
+import math
+import os
+from collections import Counter
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+
+import optuna
+
+from . import size, spec as spec_file, telescopic
+from .devices import Kit
+from .layout.drawing import LayoutError
+from .layout.estimate import EstimateError
+from .lut.grid import LutError, OutsideTablesError
+from .sizing import SizingError
+
+BATCH = 4
+# each missed band adds this to a trial's value, so that TPE ranks it behind every feasible trial
+PENALTY = 1e5
+# the high MIM corner's capacitance over the typical one's
+HIGH_MIM = 1.115
+
+
+@dataclass(frozen=True)
+class Band:
+    name: str
+    figure: str
+    bound: str             # "min" or "max"
+    limit: float
+    corner: str = None     # None: every corner
+
+
+GUARD_BANDS = (
+    Band("offset_sigma", "offset_sigma_mv", "max", 2.4),
+    Band("gbw", "gbw_high_mhz", "min", 110, "slow_hot"),
+    Band("dc_gain", "dc_gain_db", "min", 63),
+    Band("phase_margin", "phase_margin_deg", "min", 65),
+    Band("supply_current", "supply_current_ua", "max", 92),
+)
+# the stretch rows with ten percent of room each
+STRETCH_BANDS = (
+    Band("swing", "swing_vpp", "min", 1.1),
+    Band("input_noise", "input_noise_nv", "max", 13.5),
+    Band("slew_rate", "slew_rate_vus", "min", 88),
+)
+
+# the search space: name -> ("category", choices) or ("float", low, high, step)
+LENGTHS = {
+    "m1": (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0),
+    "m2": (0.33, 0.4, 0.5, 0.6, 0.8, 1.0),
+    "m3": (0.33, 0.4, 0.5, 0.6, 0.8, 1.0),
+    "m4": (0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0),
+    "m5": (1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0),
+}
+SPACE = {
+    "input_flavour": ("category", spec_file.INPUT_FLAVOURS),
+    **{f"{name}.l": ("category", lengths) for name, lengths in LENGTHS.items()},
+    "m2.gm_id": ("float", 10.0, 22.0, 0.5),
+    "m3.gm_id": ("float", 8.0, 18.0, 0.5),
+    "m4.gm_id": ("float", 6.0, 16.0, 0.5),
+    "gbw_margin": ("float", 1.15, 1.6, 0.01),
+    "slew_margin": ("float", 0.05, 0.4, 0.01),
+    "bias_current_ua": ("float", 2.0, 8.0, 0.5),
+}
+
+
+class OptimizeError(ValueError):
+    pass
+
+
+# a trial's spec
+
+def start(spec):
+    """The spec's own choices as a point of the search space, the first trial of every run."""
+    point = {"input_flavour": spec.roles["m1"].model}
+    for name in LENGTHS:
+        point[f"{name}.l"] = spec.roles[name].length_um
+    for name in ("m2", "m3", "m4"):
+        point[f"{name}.gm_id"] = spec.roles[name].gm_id
+    for key in ("gbw_margin", "slew_margin", "bias_current_ua"):
+        point[key] = spec.choices[key]
+    return point
+
+
+def variant(spec, point):
+    """A copy of the spec with the choices of a point of the search space."""
+    roles = dict(spec.roles)
+    roles["m1"] = replace(roles["m1"], model=point["input_flavour"])
+    for name in LENGTHS:
+        roles[name] = replace(roles[name], length_um=point[f"{name}.l"])
+    for name in ("m2", "m3", "m4"):
+        roles[name] = replace(roles[name], gm_id=point[f"{name}.gm_id"])
+    choices = dict(spec.choices)
+    for key in ("gbw_margin", "slew_margin", "bias_current_ua"):
+        choices[key] = point[key]
+    return replace(spec, roles=roles, choices=choices)
+
+
+def suggest(trial):
+    point = {}
+    for name, (kind, *values) in SPACE.items():
+        if kind == "category":
+            point[name] = trial.suggest_categorical(name, values[0])
+        else:
+            low, high, step = values
+            point[name] = round(trial.suggest_float(name, low, high, step=step), 6)
+    return point
+
+
+# one trial
+
+@dataclass(frozen=True)
+class Outcome:
+    point: dict
+    reason: str                 # "feasible", the first band missed, or what stopped the flow
+    detail: str = ""
+    missed: tuple = ()          # every band missed, in order
+    worst: dict = None          # band name -> worst value over its corners
+    footprint_um2: float = None
+
+    @property
+    def feasible(self):
+        return self.reason == "feasible"
+
+    @property
+    def value(self):
+        if self.footprint_um2 is None:
+            return PENALTY * (len(GUARD_BANDS) + len(STRETCH_BANDS) + 2)
+        return self.footprint_um2 + PENALTY * len(self.missed)
+
+
+def bands_for(spec, stretch):
+    """The guard bands, the stretch bands when asked for, and the area target, which the footprint must meet."""
+    area = Band("area", "area_um2", "max", spec.targets["area_um2"])
+    return GUARD_BANDS + (STRETCH_BANDS if stretch else ()) + (area,)
+
+
+def corner_figures(result):
+    """Each corner's predicted figures, with GBW also taken with the CMFB capacitors at the high MIM corner."""
+    cmfb_ff = result.sized.load.cmfb_ff
+    found = {}
+    for corner, figures in result.corners.items():
+        high_ff = figures["c_total_ff"] + (HIGH_MIM - 1) * cmfb_ff
+        gbw_high = telescopic.gbw_of(figures["gm1_ms"] * 1e-3, high_ff * 1e-15) / 1e6
+        found[corner] = dict(figures, gbw_high_mhz=gbw_high)
+    return found
+
+
+def worst(band, corners):
+    values = [figures[band.figure] for name, figures in corners.items() if band.corner in (None, name)]
+    if not values:
+        raise OptimizeError(f"guard band {band.name} names corner {band.corner}, which the spec does not have")
+    return min(values) if band.bound == "min" else max(values)
+
+
+def judge(bands, corners):
+    """(every band missed, in order, and the worst value of each band)."""
+    found = {band.name: worst(band, corners) for band in bands}
+    missed = tuple(band.name for band in bands
+                   if (found[band.name] < band.limit if band.bound == "min" else found[band.name] > band.limit))
+    return missed, found
+
+
+def evaluate(spec, kit, point, bands):
+    """Size the trial's spec and judge it. A refusal of the flow, the tables or the generator is an
+    infeasible outcome with its reason; a missing table stops the search."""
+    try:
+        trial_spec = variant(spec, point)
+        result = size.run(trial_spec, kit)
+    except OutsideTablesError as error:
+        return Outcome(point, "tables", str(error))
+    except (LayoutError, EstimateError) as error:
+        return Outcome(point, "generator", str(error))
+    except (telescopic.SizingStepError, SizingError, spec_file.SpecError) as error:
+        return Outcome(point, "sizing", str(error))
+    if not result.verdict.fits:
+        failing = [term.name for term in result.verdict.terms if term.binding and term.have < term.need]
+        return Outcome(point, "headroom", ", ".join(failing))
+    shortfalls = result.shortfalls(trial_spec)
+    if shortfalls:
+        return Outcome(point, "saturation", shortfalls[0])
+    missed, found = judge(bands, corner_figures(result))
+    footprint = result.corners["typical"]["area_um2"]
+    return Outcome(point, missed[0] if missed else "feasible", "", missed, found, footprint)
+
+
+# the search
+
+_WORKER = {}
+
+
+def _start_worker(spec, tables, bands):
+    _WORKER.update(spec=spec, kit=Kit(tables), bands=bands)
+
+
+def _evaluate_in_worker(point):
+    return evaluate(_WORKER["spec"], _WORKER["kit"], point, _WORKER["bands"])
+
+
+def sampler_for(name, seed):
+    if name == "tpe":
+        return optuna.samplers.TPESampler(seed=seed)
+    if name == "random":
+        return optuna.samplers.RandomSampler(seed=seed)
+    raise OptimizeError(f"sampler {name!r} is neither tpe nor random")
+
+
+@dataclass(frozen=True)
+class Search:
+    outcomes: list
+    bands: tuple
+
+    @property
+    def best(self):
+        """The feasible trial with the least footprint, the earlier of two equal ones; None if none is feasible."""
+        feasible = [(outcome.footprint_um2, number) for number, outcome in enumerate(self.outcomes) if outcome.feasible]
+        return min(feasible)[1] if feasible else None
+
+    def counts(self):
+        """Trials by outcome: feasible first, then the bands in order, then what stopped the flow."""
+        found = Counter(outcome.reason for outcome in self.outcomes)
+        order = ["feasible"] + [band.name for band in self.bands] + ["headroom", "saturation", "sizing", "tables", "generator"]
+        return [(reason, found[reason]) for reason in order if found[reason]]
+
+    def most_missed(self):
+        """The guard band that trials missed most often, counting every band a trial missed, the earlier band
+        of two equal counts; what stopped the flow most often where no trial reached the bands."""
+        found = Counter(name for outcome in self.outcomes for name in outcome.missed)
+        if not found:
+            found = Counter(outcome.reason for outcome in self.outcomes if not outcome.feasible)
+        if not found:
+            return None
+        return max(found.items(), key=lambda item: (item[1], -self._rank(item[0])))[0]
+
+    def _rank(self, reason):
+        names = [band.name for band in self.bands]
+        return names.index(reason) if reason in names else len(names)
+
+
+def search(spec, tables, trials, seed, sampler="tpe", stretch=False, jobs=1, progress=None):
+    """Run the trials; the spec's own choices are the first."""
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
+        raise OptimizeError(f"trials = {trials!r} must be a whole number of at least 1")
+    bands = bands_for(spec, stretch)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize", sampler=sampler_for(sampler, seed))
+    study.enqueue_trial(start(spec))
+    outcomes = []
+    pool = ProcessPoolExecutor(jobs, initializer=_start_worker, initargs=(spec, tables, bands)) if jobs > 1 else None
+    if pool is None:
+        _start_worker(spec, tables, bands)
+    try:
+        while len(outcomes) < trials:
+            batch = [study.ask() for _ in range(min(BATCH, trials - len(outcomes)))]
+            points = [suggest(trial) for trial in batch]
+            found = list(pool.map(_evaluate_in_worker, points)) if pool else [_evaluate_in_worker(p) for p in points]
+            for trial, outcome in zip(batch, found):
+                study.tell(trial, outcome.value)
+                outcomes.append(outcome)
+                if progress:
+                    progress(Search(outcomes, bands), trials)
+    finally:
+        if pool:
+            pool.shutdown()
+    return Search(outcomes, bands)
+
+
+def default_jobs():
+    return max(1, min(BATCH, len(os.sched_getaffinity(0))))
+
+
+def progress_line(found, trials):
+    outcome = found.outcomes[-1]
+    best = found.best
+    text = f"trial {len(found.outcomes):>3}/{trials}  {outcome.reason:<15}"
+    text += f" {outcome.footprint_um2:9.1f} um2" if outcome.footprint_um2 is not None else " " * 14
+    if best is not None:
+        text += f"  best {found.outcomes[best].footprint_um2:.1f} um2 (trial {best + 1})"
+    return text
+
+
+def outcome_table(found):
+    lines = ["outcome          trials"]
+    lines += [f"{reason:<16} {count:>6}" for reason, count in found.counts()]
+    return "\n".join(lines)

@@ -1,0 +1,96 @@
+"""Running `arcgm optimize` and writing the best feasible sizing."""
+
+import sys
+
+from . import optimize, size
+from . import sizing as sizing_file
+from . import spec as spec_file
+from .devices import Kit
+from .layout.drawing import LayoutError
+from .lut.grid import LutError, OutsideTablesError
+from .size_command import write_sizing
+from .telescopic import SizingStepError
+
+TRIALS = (1, 10000)
+
+
+def _fail(message):
+    print(f"arcgm optimize: {message}", file=sys.stderr)
+    return 1
+
+
+def settings(path, arguments):
+    """Seed and trial count from the spec's [optimizer] table, unless the command line gives them."""
+    tables = sizing_file.read_toml(path, "spec", spec_file.SpecError)
+    found = tables.get("optimizer")
+    if not isinstance(found, dict):
+        raise spec_file.SpecError("optimizer must be a table of seed and trials")
+    values = {}
+    for key, low, high in (("seed", 0, 2**31 - 1), ("trials", *TRIALS)):
+        given = getattr(arguments, key)
+        value = given if given is not None else found.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
+            raise spec_file.SpecError(f"optimizer.{key} = {value!r} must be a whole number from {low} to {high}")
+        values[key] = value
+    return values["seed"], values["trials"]
+
+
+def extra_tables(found, best, seed, sampler, stretch):
+    outcome = found.outcomes[best]
+    lines = size.table("optimizer", {
+        "sampler": sampler, "seed": seed, "trials": len(found.outcomes), "stretch": stretch,
+        "feasible": sum(1 for item in found.outcomes if item.feasible), "best_trial": best + 1,
+        "footprint_um2": outcome.footprint_um2,
+    })
+    lines += size.table("optimizer.choices", outcome.point)
+    for band in found.bands:
+        lines += size.table(f"optimizer.guard_bands.{band.name}", {
+            "figure": band.figure, "corner": band.corner or "every", "bound": band.bound,
+            "limit": band.limit, "worst": outcome.worst[band.name]})
+    return lines
+
+
+def _best_result(spec, kit, point):
+    """The best trial sized again in this process, with the checks that arcgm size makes."""
+    trial_spec = optimize.variant(spec, point)
+    result = size.run(trial_spec, kit)
+    problems = result.shortfalls(trial_spec) + [text for binding, text in result.misses(trial_spec) if binding]
+    if not result.verdict.fits or problems:
+        raise optimize.OptimizeError("the best trial, sized again, fails: " + "; ".join(problems or ["headroom"]))
+    return trial_spec, result
+
+
+def main(arguments):
+    try:
+        spec = spec_file.load(arguments.spec)
+        seed, trials = settings(arguments.spec, arguments)
+        kit = Kit(arguments.tables)
+        found = optimize.search(spec, arguments.tables, trials, seed, arguments.sampler, arguments.stretch,
+                                arguments.jobs or optimize.default_jobs(),
+                                lambda search, count: print(optimize.progress_line(search, count), flush=True))
+        print(optimize.outcome_table(found))
+        best = found.best
+        if best is None:
+            missed = found.most_missed()
+            if any(outcome.missed for outcome in found.outcomes):
+                return _fail(f"no feasible sizing in {trials} trials; the guard band missed most often is {missed}")
+            return _fail(f"no feasible sizing in {trials} trials; no trial reached the guard bands, "
+                         f"and the flow stopped most often at {missed}")
+        trial_spec, result = _best_result(spec, kit, found.outcomes[best].point)
+        content = size.text(trial_spec, result, arguments.spec, "arcgm optimize",
+                            extra_tables(found, best, seed, arguments.sampler, arguments.stretch))
+        sizing = sizing_file.parse_text(content)
+        sizing_file.parts(sizing, list(sizing["device"]) + ["capacitors"])
+        write_sizing(arguments.out, content)
+    except spec_file.SpecError as error:
+        return _fail(error)
+    except OutsideTablesError as error:
+        return _fail(f"the design asks the tables for a bias they do not hold: {error}")
+    except LutError as error:
+        return _fail(f"{error} (make lut builds the tables)")
+    except (optimize.OptimizeError, SizingStepError, sizing_file.SizingError, LayoutError) as error:
+        return _fail(error)
+    print(size.summary(result))
+    print(f"footprint {found.outcomes[best].footprint_um2:.1f} um2, trial {best + 1} of {trials}")
+    print(arguments.out)
+    return 0

@@ -1,0 +1,283 @@
+import tomllib
+
+import pytest
+
+from arcgm import cli, optimize, size, spec as spec_file
+from arcgm.devices import Kit
+from arcgm.layout.drawing import LayoutError
+from conftest import CASES, SPEC
+
+SPECS = CASES / "sizing" / "spec"
+CORNERS = ("typical", "slow_hot", "fast_cold", "slow_cold", "fast_hot")
+# figures of every corner that meet every guard band with room
+COMFORTABLE = {
+    "offset_sigma_mv": 1.5, "gbw_high_mhz": 130.0, "dc_gain_db": 70.0, "phase_margin_deg": 70.0,
+    "supply_current_ua": 80.0, "swing_vpp": 1.3, "input_noise_nv": 10.0, "slew_rate_vus": 95.0, "area_um2": 2000.0,
+}
+AREA = optimize.Band("area", "area_um2", "max", 3000.0)
+BANDS = optimize.GUARD_BANDS + optimize.STRETCH_BANDS + (AREA,)
+
+
+def corners(**changed):
+    """Every corner comfortable, with figure=(corner, value) changed where asked."""
+    found = {name: dict(COMFORTABLE) for name in CORNERS}
+    for figure, (corner, value) in changed.items():
+        found[corner][figure] = value
+    return found
+
+
+# each band just inside and just outside, at the corner it is judged at
+
+def _cases():
+    for band in BANDS:
+        corner = band.corner or "fast_hot"
+        step = 1e-3 * band.limit
+        inside = band.limit + step if band.bound == "min" else band.limit - step
+        outside = band.limit - step if band.bound == "min" else band.limit + step
+        yield pytest.param(band, corner, inside, (), id=f"{band.name}-inside")
+        yield pytest.param(band, corner, outside, (band.name,), id=f"{band.name}-outside")
+
+
+@pytest.mark.parametrize("band, corner, value, missed", list(_cases()))
+def test_each_band_just_inside_and_just_outside(band, corner, value, missed):
+    found, worst = optimize.judge(BANDS, corners(**{band.figure: (corner, value)}))
+    assert found == missed
+    assert worst[band.name] == value
+
+
+def test_the_limits_are_the_guard_bands_of_the_review():
+    limits = {band.name: (band.bound, band.limit, band.corner) for band in optimize.GUARD_BANDS}
+    assert limits == {
+        "offset_sigma": ("max", 2.4, None), "gbw": ("min", 110, "slow_hot"), "dc_gain": ("min", 63, None),
+        "phase_margin": ("min", 65, None), "supply_current": ("max", 92, None),
+    }
+
+
+def test_gbw_is_judged_at_slow_hot_only():
+    missed, _ = optimize.judge(BANDS, corners(gbw_high_mhz=("typical", 50.0)))
+    assert missed == ()
+    missed, _ = optimize.judge(BANDS, corners(gbw_high_mhz=("slow_hot", 109.9)))
+    assert missed == ("gbw",)
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 62.0), (62.0, 60.0)])
+def test_the_worst_corner_is_found_in_either_order(first, second):
+    found = corners(dc_gain_db=("slow_cold", first))
+    found["fast_hot"]["dc_gain_db"] = second
+    _, worst = optimize.judge(BANDS, found)
+    assert worst["dc_gain"] == 60.0
+
+
+@pytest.mark.parametrize("first, second", [(2.5, 2.3), (2.3, 2.5)])
+def test_the_largest_sigma_is_found_in_either_order(first, second):
+    found = corners(offset_sigma_mv=("typical", first))
+    found["fast_cold"]["offset_sigma_mv"] = second
+    missed, worst = optimize.judge(BANDS, found)
+    assert worst["offset_sigma"] == 2.5 and missed == ("offset_sigma",)
+
+
+def test_missed_bands_keep_their_order():
+    missed, _ = optimize.judge(BANDS, corners(supply_current_ua=("typical", 93.0), offset_sigma_mv=("typical", 3.0)))
+    assert missed == ("offset_sigma", "supply_current")
+
+
+def test_a_band_at_a_corner_the_spec_lacks_is_refused():
+    band = optimize.Band("gbw", "gbw_high_mhz", "min", 110, "nokit_corner")
+    with pytest.raises(optimize.OptimizeError, match="nokit_corner"):
+        optimize.judge((band,), corners())
+
+
+def test_a_missing_figure_is_not_a_pass():
+    found = corners()
+    del found["typical"]["dc_gain_db"]
+    with pytest.raises(KeyError):
+        optimize.judge(BANDS, found)
+
+
+def test_high_mim_gbw_against_hand_calculation():
+    """gm1 0.5 mS into 650 fF with 75 fF of CMFB capacitance at 1.115 times: 0.5e-3 / (2 pi 658.625 fF)."""
+
+    class Load:
+        cmfb_ff = 75.0
+
+    class Sized:
+        load = Load()
+
+    class Result:
+        sized = Sized()
+        corners = {"slow_hot": {"gm1_ms": 0.5, "c_total_ff": 650.0}}
+
+    found = optimize.corner_figures(Result())["slow_hot"]["gbw_high_mhz"]
+    assert found == pytest.approx(120.825, abs=0.01)
+
+
+# counting outcomes
+
+def _outcome(reason, missed=(), footprint=None):
+    return optimize.Outcome({}, reason, missed=missed, footprint_um2=footprint)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_best_is_the_least_feasible_footprint_in_either_order(order):
+    outcomes = [_outcome("feasible", footprint=2100.0), _outcome("feasible", footprint=1900.0), _outcome("gbw", ("gbw",), 1500.0)]
+    if order:
+        outcomes = outcomes[::-1]
+    search = optimize.Search(outcomes, BANDS)
+    assert search.outcomes[search.best].footprint_um2 == 1900.0
+
+
+def test_equal_footprints_keep_the_earlier_trial():
+    search = optimize.Search([_outcome("gbw", ("gbw",), 10.0), _outcome("feasible", footprint=5.0),
+                              _outcome("feasible", footprint=5.0)], BANDS)
+    assert search.best == 1
+
+
+def test_no_feasible_trial_has_no_best():
+    assert optimize.Search([_outcome("headroom")], BANDS).best is None
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_most_missed_band_in_either_order(order):
+    outcomes = [_outcome("gbw", ("gbw", "dc_gain")), _outcome("dc_gain", ("dc_gain",)), _outcome("headroom")]
+    if order:
+        outcomes = outcomes[::-1]
+    assert optimize.Search(outcomes, BANDS).most_missed() == "dc_gain"
+
+
+def test_most_missed_counts_bands_before_what_stopped_the_flow():
+    outcomes = [_outcome("headroom"), _outcome("headroom"), _outcome("gbw", ("gbw",))]
+    assert optimize.Search(outcomes, BANDS).most_missed() == "gbw"
+
+
+def test_most_missed_names_what_stopped_the_flow_when_no_band_was_reached():
+    outcomes = [_outcome("headroom"), _outcome("sizing"), _outcome("headroom")]
+    assert optimize.Search(outcomes, BANDS).most_missed() == "headroom"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_equal_counts_name_the_earlier_band_in_either_order(order):
+    outcomes = [_outcome("gbw", ("gbw",)), _outcome("offset_sigma", ("offset_sigma",))]
+    if order:
+        outcomes = outcomes[::-1]
+    assert optimize.Search(outcomes, BANDS).most_missed() == "offset_sigma"
+
+
+def test_counts_put_feasible_first_and_bands_in_order():
+    outcomes = [_outcome("generator"), _outcome("gbw", ("gbw",)), _outcome("feasible", footprint=1.0),
+                _outcome("offset_sigma", ("offset_sigma",))]
+    assert optimize.Search(outcomes, BANDS).counts() == [
+        ("feasible", 1), ("offset_sigma", 1), ("gbw", 1), ("generator", 1)]
+
+
+def test_an_infeasible_trial_ranks_behind_every_feasible_one():
+    feasible = _outcome("feasible", footprint=2900.0)
+    assert _outcome("gbw", ("gbw",), 100.0).value > feasible.value
+    assert _outcome("headroom").value > _outcome("gbw", ("gbw", "dc_gain", "area"), 2999.0).value
+
+
+# trials that the flow or the generator refuses
+
+@pytest.fixture(scope="module")
+def kit(lut_folder):
+    return Kit(lut_folder)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return spec_file.load(SPEC)
+
+
+def test_the_first_trial_is_the_spec_itself(spec):
+    point = optimize.start(spec)
+    same = optimize.variant(spec, point)
+    assert same.roles == spec.roles and same.choices == spec.choices
+
+
+def test_a_generator_refusal_is_an_infeasible_trial(spec, kit, monkeypatch):
+    def refuse(*arguments):
+        raise LayoutError("finger width 100 nm holds no contact")
+
+    monkeypatch.setattr(size, "area_um2", refuse)
+    outcome = optimize.evaluate(spec, kit, optimize.start(spec), optimize.bands_for(spec, False))
+    assert outcome.reason == "generator" and "holds no contact" in outcome.detail
+    assert not outcome.feasible and outcome.footprint_um2 is None
+
+
+def test_a_search_goes_on_past_a_generator_refusal(spec, lut_folder, monkeypatch):
+    real = size.area_um2
+    calls = []
+
+    def refuse_first(*arguments):
+        calls.append(1)
+        if len(calls) == 1:
+            raise LayoutError("refused on purpose by the test")
+        return real(*arguments)
+
+    monkeypatch.setattr(size, "area_um2", refuse_first)
+    found = optimize.search(spec, lut_folder, 3, 1, jobs=1)
+    assert [outcome.reason for outcome in found.outcomes][0] == "generator"
+    assert len(found.outcomes) == 3
+
+
+def test_a_headroom_failure_is_an_infeasible_trial(spec, kit):
+    point = dict(optimize.start(spec), **{"m4.gm_id": 6.0, "m3.gm_id": 8.0})
+    outcome = optimize.evaluate(spec, kit, point, optimize.bands_for(spec, False))
+    assert outcome.reason == "headroom" and "VSD4" in outcome.detail
+
+
+def test_an_unknown_sampler_is_refused():
+    with pytest.raises(optimize.OptimizeError, match="neither tpe nor random"):
+        optimize.sampler_for("grid", 1)
+
+
+@pytest.mark.parametrize("trials", [0, True, 2.5])
+def test_a_trial_count_that_is_no_count_is_refused(spec, lut_folder, trials):
+    with pytest.raises(optimize.OptimizeError, match="trials"):
+        optimize.search(spec, lut_folder, trials, 1)
+
+
+# the command
+
+def _optimize(tmp_path, lut_folder, *extra, spec=SPEC, out=None):
+    out = out or tmp_path / "sizing.toml"
+    code = cli.main(["optimize", "--spec", str(spec), "--tables", str(lut_folder), "--out", str(out), *extra])
+    return code, out
+
+
+def test_same_seed_and_tables_give_the_same_file_with_any_worker_count(tmp_path, lut_folder):
+    code_one, one = _optimize(tmp_path, lut_folder, "--trials", "6", "-j", "1", out=tmp_path / "one.toml")
+    code_two, two = _optimize(tmp_path, lut_folder, "--trials", "6", "-j", "2", out=tmp_path / "two.toml")
+    assert code_one == code_two == 0
+    assert one.read_text() == two.read_text()
+    written = tomllib.loads(one.read_text())
+    assert written["optimizer"]["trials"] == 6 and written["optimizer"]["seed"] == 1
+    assert one.read_text().startswith("# Written by `arcgm optimize`")
+
+
+def test_a_spec_no_trial_meets_names_the_band(tmp_path, lut_folder, capsys):
+    code, out = _optimize(tmp_path, lut_folder, "--trials", "8", spec=SPECS / "gbw_below_the_guard_band.toml")
+    assert code == 1 and not out.exists()
+    error = capsys.readouterr().err
+    assert "no feasible sizing in 8 trials; the guard band missed most often is gbw" in error
+    assert "Traceback" not in error
+
+
+@pytest.mark.parametrize("table, words", [
+    ("", "optimizer must be a table of seed and trials"),
+    ("[optimizer]\nseed = 1\ntrials = 0\n", "optimizer.trials = 0 must be a whole number from 1 to 10000"),
+    ("[optimizer]\nseed = 'one'\ntrials = 4\n", "optimizer.seed = 'one' must be a whole number"),
+    ("[optimizer]\ntrials = 4\n", "optimizer.seed = None"),
+])
+def test_bad_optimizer_settings_are_named(tmp_path, lut_folder, capsys, table, words):
+    text = SPEC.read_text().split("[optimizer]")[0] + table
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    code, out = _optimize(tmp_path, lut_folder, spec=spec)
+    assert code == 1 and not out.exists()
+    assert words in capsys.readouterr().err
+
+
+def test_missing_tables_name_make_lut(tmp_path, capsys):
+    code, out = _optimize(tmp_path, tmp_path / "no_tables", "--trials", "2", "-j", "1")
+    assert code == 1 and not out.exists()
+    assert "make lut" in capsys.readouterr().err
