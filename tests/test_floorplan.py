@@ -4,7 +4,7 @@ import pytest
 from arcgm.layout import floorplan
 from arcgm.layout.drawing import Drawing, LayoutError
 
-# stand-in cells of known size in nm, each a single met1 rectangle at its own origin
+# stand-in cells of known size in nm, each a met1 rectangle with its ports as pins
 SIZES = {
     "pload_array": (60000, 10000),
     "ncascode_array": (30000, 5000),
@@ -13,13 +13,23 @@ SIZES = {
     "cmfb_caps": (26000, 12000),
     "cmfb_switches": (20000, 8000),
 }
+PORTS = {
+    "pload_array": "outp outn vcasp cmfb vdd",
+    "ncascode_array": "xp xn outp outn vcasn vss",
+    "input_pair": "inp inn xp xn tail vss",
+    "tail_bias": "ibias tail vcasn vcasp vbref vdd vss",
+    "cmfb_caps": "outp outn cmfb csp_top csp_bottom csn_top csn_bottom",
+    "cmfb_switches": "ph1 ph2 vcm vbref outp outn cmfb csp_top csp_bottom csn_top csn_bottom vdd vss",
+}
 
 
 def stand_ins(sizes=SIZES):
     drawings = {}
     for name, (width, height) in sizes.items():
         drawing = Drawing(name)
-        drawing.rect("met1", -1000, -500, width - 1000, height - 500)
+        box = drawing.rect("met1", -1000, -500, width - 1000, height - 500)
+        for net in PORTS[name].split():
+            drawing.pin(net, "met1", box)
         drawings[name] = drawing
     return drawings
 
@@ -30,38 +40,76 @@ def _overlap(a, b):
 
 def test_no_two_cells_overlap():
     placed = floorplan.place(stand_ins())
+    assert sorted(item.cell for item in placed) == sorted(SIZES)
     for index, one in enumerate(placed):
         for other in placed[index + 1:]:
             assert not _overlap(one.box, other.box), (one.cell, other.cell)
 
 
-def test_every_channel_is_kept_free():
-    boxes = {item.cell: item.box for item in floorplan.place(stand_ins())}
-    assert boxes["pload_array"][1] - boxes["ncascode_array"][3] == floorplan.channel("below_loads")
-    assert boxes["pload_array"][1] - boxes["cmfb_caps"][3] == floorplan.channel("below_loads")
-    assert boxes["ncascode_array"][1] - boxes["input_pair"][3] == floorplan.channel("below_cascodes")
-    assert boxes["input_pair"][1] - boxes["tail_bias"][3] == floorplan.channel("below_pair")
-    assert boxes["cmfb_caps"][1] - boxes["cmfb_switches"][3] == floorplan.channel("below_caps")
-    stack_right = max(boxes[cell][2] for cell in ("ncascode_array", "input_pair", "tail_bias"))
-    assert boxes["cmfb_caps"][0] - stack_right >= floorplan.channel("beside_stack")
-
-
 def test_channel_width_against_hand_calculation():
-    """below_pair carries tail, inp, inn and vss: 2 x 600 nm of margin and 4 x 560 nm of tracks."""
-    assert floorplan.channel("below_pair") == 1200 + 4 * 560 == 3440
+    """tail, inp, inn and vss cross: 2 x 600 nm of margin and 4 x 560 nm of tracks."""
+    assert floorplan.channel(["tail", "inp", "inn", "vss"]) == 1200 + 4 * 560 == 3440
 
 
-def test_footprint_against_hand_calculation():
-    """The stack (30 um wide) and the CMFB column (26 um) sit side by side under 60 um of loads.
+@pytest.mark.parametrize("upper, lower", [
+    ([{"a", "b"}, {"c"}], [{"b", "c", "d"}]),
+    ([{"b", "c", "d"}], [{"a", "b"}, {"c"}]),
+])
+def test_crossing_nets_in_either_order(upper, lower):
+    assert floorplan.crossing(upper, lower) == ["b", "c"]
 
-    Width: the stack is centred under the loads at 15 um, so the CMFB column spans 45 + 5.68 (the channel
-    beside the stack, 1.2 + 8 x 0.56) to 76.68 um. Height: 10 um of loads, a 4.56 um channel, then the
-    stack's 5 + 2.88 + 9 + 3.44 + 12 = 32.32 um, longer than the CMFB column's 12 + 5.12 + 8 = 25.12 um.
+
+def test_every_way_of_cutting_the_path_is_tried():
+    """Eight ways to cut four cells into shelves, each CMFB cell at the end of one of k shelves or below them."""
+    found = floorplan.arrangements()
+    assert len(found) == 1 * 2 ** 2 + 3 * 3 ** 2 + 3 * 4 ** 2 + 1 * 5 ** 2 == 104
+    assert len(set(found)) == len(found)
+    for shelves in found:
+        assert sorted(cell for shelf in shelves for cell in shelf) == sorted(floorplan.CELLS)
+
+
+def test_one_arrangement_against_hand_calculation():
+    """Shelves: loads; cascodes and caps; pair and switches; tail and bias.
+
+    Widths: 60; 30 + 2.32 + 26, the cascodes and caps sharing outp and outn (1.2 + 2 x 0.56); 22 + 1.76 + 20,
+    the pair and the switches sharing vss alone; 26. The widest is 60.
+    Channels: under the loads outp, outn, vcasp, cmfb and vdd cross (4.0). Under the second shelf 13 nets
+    cross: the loads' five, xp, xn, vcasn, vss and the four Cs plates (8.48). Under the third tail, vcasn,
+    vcasp, vbref, vdd and vss cross (4.56). Heights 10 + 4 + 12 + 8.48 + 9 + 4.56 + 12 = 60.04 um.
     """
-    width = 45000 + floorplan.channel("beside_stack") + 26000
-    height = 10000 + floorplan.channel("below_loads") + 5000 + 2880 + 9000 + 3440 + 12000
-    assert (width, height) == (76680, 46880)
-    assert floorplan.footprint_nm2(stand_ins()) == width * height
+    groups = floorplan.groups(stand_ins())
+    shelves = (("pload_array",), ("ncascode_array", "cmfb_caps"), ("input_pair", "cmfb_switches"), ("tail_bias",))
+    placed = floorplan.arrange(groups, shelves)
+    x0, y0, x1, y1 = floorplan.outline(placed)
+    assert (x1 - x0, y1 - y0) == (60000, 60040)
+    boxes = {item.cell: item.box for item in placed}
+    assert boxes["cmfb_caps"][0] - boxes["ncascode_array"][2] == 2320
+    assert boxes["cmfb_switches"][0] - boxes["input_pair"][2] == 1760
+
+
+def test_the_least_area_within_the_aspect_limit_is_placed():
+    drawings = stand_ins()
+    groups = floorplan.groups(drawings)
+    areas = []
+    for shelves in floorplan.arrangements():
+        placed = floorplan.arrange(groups, shelves)
+        if floorplan.aspect(placed) <= floorplan.MAX_ASPECT:
+            areas.append(floorplan.area_nm2(placed))
+    assert floorplan.footprint_nm2(drawings) == min(areas)
+    assert floorplan.aspect(floorplan.place(drawings)) <= floorplan.MAX_ASPECT
+
+
+def test_every_gap_holds_its_channel():
+    drawings = stand_ins()
+    placed = floorplan.place(drawings)
+    for one in placed:
+        for other in placed:
+            below = one.box[1] >= other.box[3] and one.box[0] < other.box[2] and other.box[0] < one.box[2]
+            beside = other.box[0] >= one.box[2] and one.box[1] < other.box[3] and other.box[1] < one.box[3]
+            if below:
+                assert one.box[1] - other.box[3] >= 2 * floorplan.CHANNEL_MARGIN
+            if beside:
+                assert other.box[0] - one.box[2] >= 2 * floorplan.CHANNEL_MARGIN
 
 
 def test_footprint_equals_the_written_bounding_box(tmp_path):
@@ -76,9 +124,15 @@ def test_footprint_equals_the_written_bounding_box(tmp_path):
     assert sorted(reference.cell.name for reference in cell.references) == sorted(SIZES)
 
 
-def test_a_wider_stack_cell_widens_the_footprint():
+def test_a_larger_cell_never_shrinks_the_footprint():
     wider = dict(SIZES, input_pair=(40000, 9000))
-    assert floorplan.footprint_nm2(stand_ins(wider)) > floorplan.footprint_nm2(stand_ins())
+    assert floorplan.footprint_nm2(stand_ins(wider)) >= floorplan.footprint_nm2(stand_ins())
+
+
+def test_cells_that_no_arrangement_keeps_within_the_aspect_limit_are_refused():
+    thin = {name: (200000, 1000) for name in SIZES}
+    with pytest.raises(LayoutError, match="within 3:1"):
+        floorplan.place(stand_ins(thin))
 
 
 def test_rings_are_carried_up_with_their_cell():
