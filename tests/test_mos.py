@@ -1,7 +1,7 @@
 import pytest
 
 from arcgm.layout.drawing import LayoutError
-from arcgm.layout.mos import MIN_GATE_LENGTH, Gate, Row, draw_row, min_finger_width
+from arcgm.layout.mos import MIN_GATE_LENGTH, NARROWEST_FINGER, SHORTEST_GATE, Gate, Row, draw_row, min_finger_width
 
 REFUSED_WIDTH = "too narrow|holds no contact"
 
@@ -88,3 +88,108 @@ def test_unknown_dummy_side_is_refused():
     row.dummy_side = "left"
     with pytest.raises(LayoutError, match="dummy side left"):
         draw_row(row)
+
+
+# compact rows: short gates
+
+def single_finger(length, finger_width=420, side="top", **row):
+    return Row(islands=[["a", Gate("g"), "b"]], length=length, finger_width=finger_width,
+               gate_sides={"g": side}, tracks=["a", "b"], compact=True, **row)
+
+
+def poly_widths(plan):
+    return sorted({x1 - x0 for x0, _, x1, _ in plan.drawing.shapes["poly"]})
+
+
+def test_compact_row_takes_exactly_the_shortest_gate():
+    plan = draw_row(single_finger(SHORTEST_GATE))
+    x0, x1, _ = plan.gates[0]
+    assert (SHORTEST_GATE, x1 - x0) == (150, 150)
+    with pytest.raises(LayoutError, match="gate length 145 nm is below the 150 nm poly width of poly.1a"):
+        draw_row(single_finger(SHORTEST_GATE - 5))
+
+
+def test_short_head_is_padded_to_the_contact_length():
+    # (330 - 150) / 2 = 90 nm of poly on each side of the 150 nm gate
+    assert poly_widths(draw_row(single_finger(150))) == [150, 330]
+    # (330 - 155) / 2 = 87.5 rounds up to 90, so the pad is 335 wide
+    assert poly_widths(draw_row(single_finger(155))) == [155, 335]
+    assert poly_widths(draw_row(single_finger(MIN_GATE_LENGTH))) == [MIN_GATE_LENGTH]
+
+
+def test_columns_beside_pads_widen_by_them():
+    row = Row(islands=[["a", Gate(None), "a", Gate("g"), "b", Gate("g"), "a", Gate(None), "a"]], length=150,
+              finger_width=420, gate_sides={"g": "bottom"}, dummy_side="top", tracks=["a", "b"], compact=True)
+    plan = draw_row(row)
+    edges = [(x0, x1) for x0, x1, _ in plan.gates]
+    gaps = [right[0] - left[1] for left, right in zip(edges, edges[1:])]
+    # the dummies are padded and the two-finger run is not, so only the columns beside a dummy widen
+    assert gaps == [280 + 90, 280, 280 + 90]
+
+
+def test_strap_run_of_two_fingers_needs_no_pad():
+    row = Row(islands=[["a", Gate("g"), "b", Gate("g"), "a"]], length=150, finger_width=420,
+              gate_sides={"g": "top"}, tracks=["a", "b"], compact=True)
+    assert 330 not in poly_widths(draw_row(row))
+
+
+def test_row_that_is_not_compact_keeps_its_gate_length_limit():
+    row = single_finger(MIN_GATE_LENGTH - 5, finger_width=2000)
+    row.compact = False
+    with pytest.raises(LayoutError, match="below the 330 nm that the dummy and strap contacts need"):
+        draw_row(row)
+
+
+# compact rows: narrow fingers
+
+def test_compact_row_takes_exactly_the_narrowest_finger():
+    assert draw_row(single_finger(150, NARROWEST_FINGER)).height == 420
+    with pytest.raises(LayoutError, match="finger width 415 nm is below the 420 nm channel width of difftap.2"):
+        draw_row(single_finger(150, NARROWEST_FINGER - 5))
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_narrow_tracks_leave_the_diffusion_away_from_the_gate_strap(side):
+    plan = draw_row(single_finger(150, side=side))
+    a, b = plan.tracks["a"], plan.tracks["b"]
+    # listed bottom to top, one pitch apart
+    assert b[0] - a[0] == 420
+    gate = plan.gate_tracks[side]
+    if side == "top":
+        assert b[1] < gate[1] and a[0] < 0
+    else:
+        assert a[0] > gate[2] and b[1] > 420
+
+
+def test_narrow_tracks_with_straps_on_both_sides_are_refused():
+    row = Row(islands=[["a", Gate("g"), "b", Gate("h"), "a"]], length=150, finger_width=420,
+              gate_sides={"g": "top", "h": "bottom"}, tracks=["a", "b"], compact=True)
+    with pytest.raises(LayoutError, match="both sides of the row hold gate straps"):
+        draw_row(row)
+
+
+def test_compact_row_draws_as_before_where_the_old_form_fits():
+    def shapes(compact):
+        row = Row(islands=[["a", Gate(None), "a", Gate("g"), "b", Gate("g"), "a", Gate(None), "a"]], length=500,
+                  finger_width=2000, gate_sides={"g": "top"}, dummy_side="bottom", tracks=["a", "b"], compact=compact)
+        return draw_row(row).drawing.shapes
+
+    assert shapes(True) == shapes(False)
+
+
+# compact rows: gate exits
+
+def test_lone_gate_leaves_by_the_column_beside_it():
+    plan = draw_row(single_finger(150))
+    _, _, _, x0, x1 = plan.gate_tracks["top"]
+    columns = [x for x, _, _ in plan.columns]
+    assert any(x0 < x < x1 for x in columns)
+
+
+def test_lone_gate_between_dummy_heads_on_its_side_is_refused():
+    row = Row(islands=[["a", Gate(None), "a", Gate("g"), "b", Gate(None), "b"]], length=150, finger_width=420,
+              gate_sides={"g": "top"}, dummy_side="top", tracks=["a", "b"], compact=True)
+    with pytest.raises(LayoutError, match="no column beside it that is clear of the dummy heads"):
+        draw_row(row)
+    row.dummy_side = "bottom"
+    assert len(draw_row(row).gates) == 3

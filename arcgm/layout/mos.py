@@ -9,6 +9,10 @@ from .drawing import Drawing, LayoutError, spread
 # the dummy and strap heads each hold one licon between the poly end enclosures
 MIN_GATE_LENGTH = r.LICON + 2 * r.POLY_LICON_ENCLOSE_END
 
+# compact rows pad shorter heads out to MIN_GATE_LENGTH and carry tracks off a narrow diffusion
+SHORTEST_GATE = r.POLY_WIDTH
+NARROWEST_FINGER = r.GATE_WIDTH
+
 # contact column widths between gates and at an island's end
 INNER_COLUMN = r.snap(2 * r.LICON_GATE_SPACE + r.LICON)
 OUTER_COLUMN = r.snap(r.LICON_GATE_SPACE + r.LICON + r.LICON_DIFF_ENCLOSE_END)
@@ -42,6 +46,7 @@ class Row:
     dummy_side: str = "top"
     tracks: list = field(default_factory=list)       # source/drain nets, bottom to top, over the diffusion
     lvt: bool = False
+    compact: bool = False  # may draw short gates and narrow fingers, see _pads and _outside_centres
 
 
 @dataclass
@@ -67,6 +72,7 @@ class _Finger(NamedTuple):
     x1: int
     gate: Gate
     island: int
+    pad: int = 0           # poly added on each side of the head, in the strap band
 
 
 @dataclass(frozen=True)
@@ -104,7 +110,7 @@ class _Bands:
 def draw_row(row: Row, name="row") -> RowPlan:
     _check_row(row)
     drawing = Drawing(name)
-    columns, fingers, width = _lay_out_islands(row, drawing)
+    columns, fingers, width = _lay_out_islands(row, drawing, _pads(row))
     real, per_side = _check_gates(row, fingers)
     bands = _Bands.of(row)
 
@@ -113,8 +119,8 @@ def draw_row(row: Row, name="row") -> RowPlan:
     column_li = _draw_contact_columns(row, drawing, columns)
     poly_contacts[row.dummy_side] += _draw_dummy_heads(row, drawing, columns, fingers, bands, column_li)
     _draw_npc(drawing, bands, poly_contacts)
-    gate_tracks = _draw_gate_tracks(row, drawing, columns, real, per_side, bands)
-    tracks = _draw_source_drain_tracks(row, drawing, columns)
+    gate_tracks = _draw_gate_tracks(row, drawing, columns, fingers, per_side, bands)
+    tracks = _draw_source_drain_tracks(row, drawing, columns, per_side)
     _draw_implants(row, drawing, fingers, width)
 
     plan_columns = [(c.x, c.net, c.inner) for c in columns]
@@ -169,7 +175,9 @@ def _draw_via(drawing, x, y, net):
 
 def _check_row(row):
     wf, length = row.finger_width, row.length
-    if length < MIN_GATE_LENGTH:
+    if row.compact:
+        _check_compact(row)
+    elif length < MIN_GATE_LENGTH:
         raise LayoutError(f"gate length {length} nm is below the {MIN_GATE_LENGTH} nm that the dummy and strap contacts need")
     if wf % r.GRID or length % r.GRID:
         raise LayoutError(f"finger width {wf} nm or length {length} nm is off the {r.GRID} nm grid")
@@ -179,7 +187,7 @@ def _check_row(row):
         raise LayoutError(f"dummy side {row.dummy_side} is neither top nor bottom")
 
 
-def _lay_out_islands(row, drawing):
+def _lay_out_islands(row, drawing, pads):
     """Place columns and gates left to right, with a diffusion under every island; returns the right edge too."""
     columns, fingers = [], []
     x = 0
@@ -193,19 +201,19 @@ def _lay_out_islands(row, drawing):
         for index, item in enumerate(island):
             if index % 2 == 0:
                 outer = index in (0, last)
-                width = OUTER_COLUMN if outer else INNER_COLUMN
+                width = OUTER_COLUMN if outer else _inner_width(pads, len(fingers))
                 if outer and index == 0:
                     centre = x + width - r.LICON_GATE_SPACE - r.LICON // 2
                 elif outer:
                     centre = x + r.LICON_GATE_SPACE + r.LICON // 2
                 else:
-                    centre = x + width // 2
+                    centre = x + width // 2 - width // 2 % r.GRID
                 columns.append(_Column(centre, item, not outer, number))
                 x += width
             else:
                 if item.net is None and index not in (1, last - 1):
                     raise LayoutError("a dummy finger must sit at an island's end")
-                fingers.append(_Finger(x, x + row.length, item, number))
+                fingers.append(_Finger(x, x + row.length, item, number, pads.get(len(fingers), 0)))
                 x += row.length
         drawing.rect("diff", start, 0, x, row.finger_width)
     return columns, fingers, x
@@ -257,6 +265,9 @@ def _draw_gate_poly(row, drawing, columns, fingers, bands):
             y0 = -bands.strap_far
         net = finger.gate.net or _tie_column(columns, finger).net
         drawing.rect("poly", finger.x0, y0, finger.x1, y1, net)
+        if finger.pad:
+            p0, p1 = bands.strap(_strap_side(row, finger.gate))
+            drawing.rect("poly", finger.x0 - finger.pad, p0, finger.x1 + finger.pad, p1, net)
 
 
 def _strap_runs(fingers):
@@ -277,7 +288,7 @@ def _draw_straps(row, drawing, fingers, bands):
     poly_contacts = {"top": [], "bottom": []}
     for run in _strap_runs(fingers):
         side = row.gate_sides[run[0].gate.net]
-        x0, x1 = run[0].x0, run[-1].x1
+        x0, x1 = run[0].x0 - run[0].pad, run[-1].x1 + run[-1].pad
         net = run[0].gate.net
         y0, y1 = bands.strap(side)
         drawing.rect("poly", x0, y0, x1, y1, net)
@@ -340,18 +351,25 @@ def _draw_npc(drawing, bands, poly_contacts):
             drawing.rect("npc", min(xs) - r.NPC_LICON_ENCLOSE, y0, max(xs) + r.LICON + r.NPC_LICON_ENCLOSE, y1)
 
 
-def _draw_gate_tracks(row, drawing, columns, real, per_side, bands):
+def _draw_gate_tracks(row, drawing, columns, fingers, per_side, bands):
     """A gate track of each side in li1 and met2, joined at every inner column under it."""
     gate_tracks = {}
+    real = [f for f in fingers if f.gate.net is not None]
     inner_columns = [c for c in columns if c.inner]
     for side, nets in per_side.items():
         net = next(iter(nets))
         side_fingers = [f for f in real if row.gate_sides[f.gate.net] == side]
-        x0, x1 = side_fingers[0].x0, side_fingers[-1].x1
+        x0, x1 = side_fingers[0].x0 - side_fingers[0].pad, side_fingers[-1].x1 + side_fingers[-1].pad
         y0, y1 = bands.contact(side)
+        exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
+        if not exits and row.compact:
+            exits = _end_exits(row, side, columns, fingers, x0, x1)
+        if exits:
+            x0, x1 = min(x0, exits[0].x - r.MCON // 2), max(x1, exits[-1].x + r.MCON // 2)
         drawing.rect("li1", x0, y0, x1, y1, net)
         centre = (y0 + y1) // 2
-        exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
+        if not exits and row.compact:
+            raise LayoutError(f"gate net {net} has no column beside it that is clear of the dummy heads on its side")
         if not exits:
             raise LayoutError(f"gate net {net} has no inner column to leave the row by")
         for column in exits:
@@ -366,23 +384,26 @@ def _draw_gate_tracks(row, drawing, columns, real, per_side, bands):
     return gate_tracks
 
 
-def _draw_source_drain_tracks(row, drawing, columns):
-    """One met2 track a net over the diffusion, centred in the room the column strips leave."""
+def _draw_source_drain_tracks(row, drawing, columns, per_side):
+    """One met2 track a net, centred over the diffusion in the room the column strips leave, or off it
+    in a compact row too narrow for that."""
     tracks = {}
     if row.tracks:
         wf = row.finger_width
-        if not _tracks_fit(wf, len(row.tracks)):
+        if _tracks_fit(wf, len(row.tracks)):
+            centres, outside = _track_centres(wf, len(row.tracks)), False
+        elif row.compact:
+            centres, outside = _outside_centres(row, per_side), True
+        else:
             raise LayoutError(f"finger width {wf} nm is too narrow for {len(row.tracks)} source and drain tracks")
-        low, high = _track_room(wf)
-        needed = (len(row.tracks) - 1) * TRACK_PITCH
-        first = r.snap(low + (high - low - needed) // 2)
-        for number, net in enumerate(row.tracks):
-            centre = first + number * TRACK_PITCH
+        for net, centre in zip(row.tracks, centres):
             on_net = [c for c in columns if c.net == net]
             if not on_net:
                 raise LayoutError(f"track {net} has no column on it")
             for column in on_net:
                 _draw_via(drawing, column.x, centre, net)
+                if outside:
+                    _stretch_strip(drawing, wf, column, centre)
             tx0 = on_net[0].x - TRACK_END
             tx1 = on_net[-1].x + TRACK_END
             drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
@@ -400,3 +421,89 @@ def _draw_implants(row, drawing, fingers, width):
     if row.lvt:
         drawing.rect("lvtn", fingers[0].x0 - r.LVTN_ENCLOSE_GATE, -r.LVTN_ENCLOSE_GATE,
                      fingers[-1].x1 + r.LVTN_ENCLOSE_GATE, wf + r.LVTN_ENCLOSE_GATE)
+
+
+def _track_centres(finger_width, count):
+    low, high = _track_room(finger_width)
+    needed = (count - 1) * TRACK_PITCH
+    first = r.snap(low + (high - low - needed) // 2)
+    return [first + number * TRACK_PITCH for number in range(count)]
+
+
+# compact rows
+
+def _check_compact(row):
+    if row.length < SHORTEST_GATE:
+        raise LayoutError(f"gate length {row.length} nm is below the {SHORTEST_GATE} nm poly width of poly.1a")
+    if row.finger_width < NARROWEST_FINGER:
+        raise LayoutError(f"finger width {row.finger_width} nm is below the {NARROWEST_FINGER} nm channel width of difftap.2")
+
+
+def _pads(row):
+    """Poly added on each side of a head that is too short for its contact, by flat finger index.
+
+    A dummy and a finger that is alone on its strap run hold a licon in their own head, so under
+    MIN_GATE_LENGTH their head is padded to it. The columns beside a padded finger widen by the pad,
+    which leaves every spacing in the head bands as it is at MIN_GATE_LENGTH.
+    """
+    if not row.compact or row.length >= MIN_GATE_LENGTH:
+        return {}
+    pad = r.snap((MIN_GATE_LENGTH - row.length) / 2)
+    nets = [item.net for island in row.islands for item in island[1::2] if isinstance(item, Gate)]
+    pads = {}
+    for index, net in enumerate(nets):
+        neighbours = nets[max(index - 1, 0):index] + nets[index + 1:index + 2]
+        if net is None or net not in neighbours:
+            pads[index] = pad
+    return pads
+
+
+def _inner_width(pads, before):
+    """An inner column between flat fingers before - 1 and before, widened by their pads."""
+    return INNER_COLUMN + pads.get(before - 1, 0) + pads.get(before, 0)
+
+
+def _end_exits(row, side, columns, fingers, x0, x1):
+    """Exits of a compact gate track that spans no inner column: the island ends under it, or else
+    the nearer column beside it. A column next to a dummy head on the same side is never taken,
+    because the track's li1 would run into the head's."""
+    within = [c for c in columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
+    if within:
+        return within
+    beside = [max((c for c in columns if c.x < x0), key=lambda c: c.x, default=None),
+              min((c for c in columns if c.x > x1), key=lambda c: c.x, default=None)]
+    free = [c for c in beside if c is not None and not _next_to_dummy_head(row, side, c, fingers)]
+    return [min(free, key=lambda c: min(abs(c.x - x0), abs(c.x - x1)))] if free else []
+
+
+def _next_to_dummy_head(row, side, column, fingers):
+    if side != row.dummy_side:
+        return False
+    return any(f.gate.net is None and f.island == column.island and min(abs(f.x0 - column.x), abs(f.x1 - column.x)) < INNER_COLUMN
+               for f in fingers)
+
+
+def _outside_centres(row, per_side):
+    """Track centres stepping out from the diffusion on the side that holds no gate strap. The nearest
+    track sits where the column strips already take a via."""
+    if len(per_side) == 2:
+        raise LayoutError(
+            f"finger width {row.finger_width} nm is too narrow for {len(row.tracks)} source and drain tracks "
+            "over the diffusion, and both sides of the row hold gate straps"
+        )
+    strip_y0, strip_y1 = _met1_strip(_contact_rows(row.finger_width)[1])
+    reach = r.MET1_VIA_ENCLOSE_END + r.VIA // 2
+    count = len(row.tracks)
+    if "top" in per_side:
+        nearest = strip_y1 - reach
+        return [nearest - (count - 1 - number) * TRACK_PITCH for number in range(count)]
+    nearest = strip_y0 + reach
+    return [nearest + number * TRACK_PITCH for number in range(count)]
+
+
+def _stretch_strip(drawing, finger_width, column, centre):
+    """Run a column's met1 strip out to a via on its track."""
+    strip_y0, strip_y1 = _met1_strip(_contact_rows(finger_width)[1])
+    reach = r.MET1_VIA_ENCLOSE_END + r.VIA // 2
+    y0, y1 = min(strip_y0, centre - reach), max(strip_y1, centre + reach)
+    drawing.rect("met1", column.x - METAL_STRIP_HALF, y0, column.x + METAL_STRIP_HALF, y1, column.net)

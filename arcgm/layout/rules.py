@@ -43,12 +43,14 @@ PINS = {
 GRID = 5
 
 # poly
+POLY_WIDTH = 150              # poly.1a
 POLY_SPACE = 210              # poly.2
 POLY_ENDCAP = 130             # poly.8, gate extension past diff
 POLY_DIFF_SPACE = 75          # poly.4
 
 # diffusion and tap
 DIFF_SPACE = 270              # difftap.3
+GATE_WIDTH = 420              # difftap.2, diffusion across a gate
 SD_EXTENSION = 250            # poly.7, diff past the outer gate
 IMPLANT_ENCLOSE = 125         # nsd.5a / psd.5a
 LVTN_ENCLOSE_GATE = 180       # lvtn.4b
