@@ -174,16 +174,21 @@ def _check_drawn(name, finger_width, length):
     if drawn is None:
         return
     least_width, least_length = drawn
-    tracks = len(ROLES[name].tracks)
+    role = ROLES[name]
+    if role.compact:
+        width_need, length_need = "a channel (difftap.2)", "a gate (poly.1a)"
+    else:
+        width_need = f"the {len(role.tracks)} source and drain tracks over its row"
+        length_need = "the contacts on its dummy and strap heads"
     if finger_width < least_width:
         raise SizingError(
             f"device {name}: finger width {finger_width / 1000:g} um is under the {least_width / 1000:g} um "
-            f"that the generator needs for the {tracks} source and drain tracks over its row"
+            f"that the generator needs for {width_need}"
         )
     if length < least_length:
         raise SizingError(
             f"device {name}: l = {length / 1000:g} um is under the {least_length / 1000:g} um "
-            f"that the generator needs for the contacts on its dummy and strap heads"
+            f"that the generator needs for {length_need}"
         )
 
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .mos import MIN_GATE_LENGTH, min_finger_width
+from .mos import MIN_GATE_LENGTH, NARROWEST_FINGER, SHORTEST_GATE, min_finger_width
 
 
 @dataclass(frozen=True)
@@ -10,6 +10,7 @@ class Role:
     kind: str              # "n" or "p"
     multiple: int          # finger count multiple of its common-centroid or ABBA row
     tracks: tuple = ()     # source and drain nets over its row, bottom to top
+    compact: bool = False  # drawn in compact rows, down to the kit's own minimums
 
 
 # Every row draws its fingers at this width, so a device is sized by its finger count alone
@@ -24,12 +25,18 @@ ROLES = {
     "m3": Role("p", 2, ("outn", "yp", "yn", "outp")),
     "m4": Role("p", 2, ("yp", "vdd", "yn")),
     "m5": Role("n", 1),
+    "switch_n": Role("n", 1, compact=True),
+    "switch_p": Role("p", 1, compact=True),
+    "clock_n": Role("n", 1, compact=True),
+    "clock_p": Role("p", 1, compact=True),
 }
 
 
 def drawn_minimum(name):
     """Least finger width and gate length in nm that the row of a role can draw, or None while no cell draws it."""
     role = ROLES.get(name)
+    if role is not None and role.compact:
+        return NARROWEST_FINGER, SHORTEST_GATE
     if role is None or not role.tracks:
         return None
     return min_finger_width(len(role.tracks)), MIN_GATE_LENGTH
