@@ -13,6 +13,7 @@ CELLS = {
     "ncascode_array": ("m2",),
     "pload_array": ("m3", "m4"),
     "cmfb_caps": ("capacitors",),
+    "cmfb_switches": ("switch_n", "switch_p", "clock_n", "clock_p"),
 }
 
 

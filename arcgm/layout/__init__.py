@@ -8,12 +8,14 @@ from .. import sizing as sizing_file
 from .cells import input_pair, ncascode_array, pload_array
 from .drawing import Drawing, LayoutError
 from .mim import cmfb_caps
+from .switches import cmfb_switches
 
 CELLS = {
     "input_pair": (input_pair, ("m1",)),
     "ncascode_array": (ncascode_array, ("m2",)),
     "pload_array": (pload_array, ("m3", "m4")),
     "cmfb_caps": (cmfb_caps, ("capacitors",)),
+    "cmfb_switches": (cmfb_switches, ("switch_n", "switch_p", "clock_n", "clock_p")),
 }
 
 
