@@ -193,3 +193,15 @@ def test_lone_gate_between_dummy_heads_on_its_side_is_refused():
         draw_row(row)
     row.dummy_side = "bottom"
     assert len(draw_row(row).gates) == 3
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_lone_gate_leaves_by_the_nearer_column(flip):
+    # the column between the two lone gates widens by both pads, so the outer column beside g is nearer
+    island = ["a", Gate("g"), "b", Gate("h"), "c"]
+    row = Row(islands=[island[::-1] if flip else island], length=150, finger_width=2000,
+              gate_sides={"g": "top", "h": "bottom"}, tracks=["a", "b", "c"], compact=True)
+    plan = draw_row(row)
+    _, _, _, x0, x1 = plan.gate_tracks["top"]
+    exits = [net for x, net, _ in plan.columns if x0 < x < x1]
+    assert exits == ["a"]
