@@ -6,9 +6,10 @@ from arcgm import layout, netlist
 from arcgm import sizing as sizing_file
 from arcgm.layout.drawing import LayoutError
 
-ROLES = [("input_pair", "m1"), ("ncascode_array", "m2"), ("pload_array", "m3"), ("pload_array", "m4")]
-FINGER_WIDTHS = [420, 1000, 1465, 1470, 1475, 1825, 1830, 1835, 2000]
-LENGTHS = [150, 325, 330]
+ROLES = [("input_pair", "m1"), ("ncascode_array", "m2"), ("pload_array", "m3"), ("pload_array", "m4"),
+         *(("cmfb_switches", name) for name in ("switch_n", "switch_p", "clock_n", "clock_p"))]
+FINGER_WIDTHS = [415, 420, 1000, 1465, 1470, 1475, 1825, 1830, 1835, 2000]
+LENGTHS = [145, 150, 325, 330]
 
 
 def accepts(step, cell, sizing):

@@ -46,21 +46,23 @@ def _switch_row(part, mos_type, gate, p_side, n_side, name):
     return _row(part, mos_type, islands, gate, tracks, name)
 
 
+def _inverter_line(phase, clock_n, clock_p):
+    inverted = phase + "b"
+    return tuple(
+        _row(part, mos_type, [unit(supply, inverted, phase, part.fingers, part.name)], phase,
+             [supply, inverted], f"{phase}_inverter_{mos_type}")
+        for part, mos_type, supply in ((clock_n, "n", "vss"), (clock_p, "p", "vdd"))
+    )
+
+
 def _lines(switch_n, switch_p, clock_n, clock_p):
-    """NMOS and PMOS row of every line, bottom to top."""
-    lines = []
-    for phase in ("ph1", "ph2"):
-        inverted = phase + "b"
-        nmos = _row(clock_n, "n", [unit("vss", inverted, phase, clock_n.fingers, "clock_n")], phase,
-                    ["vss", inverted], f"{phase}_inverter_n")
-        pmos = _row(clock_p, "p", [unit("vdd", inverted, phase, clock_p.fingers, "clock_p")], phase,
-                    ["vdd", inverted], f"{phase}_inverter_p")
-        lines.append((nmos, pmos))
-        if phase == "ph1":
-            for name, (gate_n, gate_p, p_side, n_side) in SWITCH_LINES.items():
-                lines.append((_switch_row(switch_n, "n", gate_n, p_side, n_side, f"{name}_n"),
-                              _switch_row(switch_p, "p", gate_p, p_side, n_side, f"{name}_p")))
-    return lines
+    """NMOS and PMOS row of every line, bottom to top: an inverter, the four switch pairs, the other inverter."""
+    switches = [
+        (_switch_row(switch_n, "n", gate_n, p_side, n_side, f"{name}_n"),
+         _switch_row(switch_p, "p", gate_p, p_side, n_side, f"{name}_p"))
+        for name, (gate_n, gate_p, p_side, n_side) in SWITCH_LINES.items()
+    ]
+    return [_inverter_line("ph1", clock_n, clock_p), *switches, _inverter_line("ph2", clock_n, clock_p)]
 
 
 def _stack(lines):

@@ -29,6 +29,7 @@ make test     # the same build, then the sizing file against the committed one, 
 | ncascode_array | M2A and M2B interdigitated ABBA under one `vcasn` gate strap, dummies at the ends, in a P+ ring | xp, xn, outp, outn, vcasn, vss |
 | pload_array | M4A and M4B in common centroid (ABBA, gates on `cmfb`) above M3A and M3B interdigitated under one `vcasp` strap, dummies at every row end, in one n-well inside an N+ ring on `vdd` | outp, outn, vcasp, cmfb, vdd |
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
+| cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
 The cells' figures from `signoff run` at commit 6c361e2, with the sizing file that `arcgm size` wrote there:
@@ -40,7 +41,7 @@ The cells' figures from `signoff run` at commit 6c361e2, with the sizing file th
 | pload_array | 635.55 | 196.53 |
 | cmfb_caps | 326.92 | 33.69 |
 
-Their areas add up to the 1321 um2 that the sizing file predicts, because the prediction is the same generator's footprint.
+Their areas add up to the 1321 um2 that the sizing file predicts, because the prediction is the same generator's footprint. `cmfb_switches` is not in that sum. With the sizing file of c8f942c (every switch and inverter device one finger at L 0.15 um, 0.42 um wide for NMOS and 0.84 um for PMOS) it measures 132.57 um2 in `signoff run --only drc,lvs`.
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
@@ -63,7 +64,16 @@ A MOS row is built from diffusion islands with vertical poly fingers. Every sour
 
 The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outn` and `outp` (outn, outp, outp, outn), and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The array has two rows and every gap is 1.48 um, the least distance between capm on separate bottom plates (1.2 um of met3 space and 0.14 um of met3 past each capm). Each unit then has the array's edge on one side and a unit 1.48 um away on the others, and every unit on `outp` has one on `outn` in the same surroundings, as `csp` has `csn`. An edge effect falls on both halves alike and cancels in their ratio, so no dummy unit is drawn (`doc/cmfb_caps.rst` gives the matching figures). Top plates are connected in met4 and leave straight up or down to bus bands above and below the array. Met3 keeps 1.34 um from every capm (capm.11 as Magic checks it), and buses that don't overlap share a level, so each band holds two levels. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
-The rows set the smallest device that can be drawn. Every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. The sizing reader refuses anything smaller with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes. M5 is drawn by no cell yet and is held only to the kit's 0.42 um and 0.15 um.
+The rows set the smallest device that can be drawn. In the central cells every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. The sizing reader refuses anything smaller with the same limits that the rows use (`arcgm.layout.roles.drawn_minimum`), so `arcgm netlist` and `arcgm layout` accept exactly the same sizes. M5 is drawn by no cell yet and is held only to the kit's 0.42 um and 0.15 um.
+
+The switch and clock devices are drawn in compact rows, which go down to the kit's own 0.42 um and 0.15 um. A compact row draws exactly like a central one wherever that is possible, and changes only two things where it is not:
+
+- A dummy, or a finger that is alone on its gate strap, gets a poly pad as wide as 0.33 um in its head band when its gate is shorter, so its licon has its enclosure. The columns beside a padded finger widen by the pad, so every spacing in the head bands is the one at 0.33 um. A strap over two or more fingers is long enough without a pad.
+- When a finger is too narrow for its tracks, each column's met1 strip runs out of the diffusion on the side with no gate strap, and the tracks lie there one pitch apart, the nearest one where the strips already take a via. A row with gate straps on both sides can't do this and is refused.
+
+A lone gate with no inner column under its track leaves the row by the island ends under the track, or else by the nearer column beside it, never by one next to a dummy head on the same side.
+
+`cmfb_switches` stacks six lines, each an NMOS row and a PMOS row on the same source and drain nets: the `ph1` inverter, the four switch pairs and the `ph2` inverter. Every gate strap is on top. The PMOS row of a line is lifted so its tracks are level with the NMOS ones, and each track runs in met2 straight across both rings. The p-side switch and its n-side twin share a row, mirrored about its centre, and share their switched node where the finger count lets them. Nets on more than one line (`ph1`, `ph2`, `ph1b`, `ph2b` and the four capacitor nodes) meet on met1 joiners between the two rings, and the inverters' sources reach their ring's met1 through a via at the outer side.
 
 `arcgm footprint` prints the bounding-box area of a cell in um2 without writing a GDS, drawn by the same code that writes it. The value is exact (the box is in whole nm), so it can be compared digit for digit with the area figure of `signoff run`. A run of `arcgm netlist` or `arcgm layout` that refuses its input removes the views of every cell it was asked for, so no view from an earlier sizing file is left to stand in.
 
