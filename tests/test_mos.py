@@ -88,3 +88,37 @@ def test_unknown_dummy_side_is_refused():
     row.dummy_side = "left"
     with pytest.raises(LayoutError, match="dummy side left"):
         draw_row(row)
+
+
+# series stacks
+
+def series_row(internal=("n1", "n2")):
+    return Row(
+        islands=[["d", Gate(None), "d", Gate("g"), "n1", Gate("g"), "n2", Gate("g"), "s", Gate(None), "s"]],
+        length=500, finger_width=2000, gate_sides={"g": "top"}, dummy_side="bottom", tracks=["s", "d"],
+        internal=internal,
+    )
+
+
+def test_series_stack_leaves_its_inner_nodes_without_tracks():
+    plan = draw_row(series_row())
+    assert set(plan.tracks) == {"s", "d"}
+    assert [net for _, net, _ in plan.columns].count("n1") == 1
+
+
+def test_inner_node_not_named_internal_still_needs_a_track():
+    with pytest.raises(LayoutError, match=r"columns on \['n2'\] have no track"):
+        draw_row(series_row(internal=("n1",)))
+
+
+@pytest.mark.parametrize("islands, tracks, internal, message", [
+    ([["d", Gate("g"), "n1", Gate("g"), "s"]], ["s", "d", "n1"], ("n1",), r"internal nets \['n1'\] also have a track"),
+    ([["n1", Gate("g"), "d", Gate("g"), "s"]], ["s", "d"], ("n1",), "internal net n1 is on an island's end column"),
+    ([["d", Gate("g"), "n1", Gate("g"), "s", Gate("g"), "n1", Gate("g"), "d"]], ["s", "d"], ("n1",),
+     "internal net n1 is on 2 columns, not one"),
+])
+def test_bad_internal_nets_are_refused(islands, tracks, internal, message):
+    row = Row(islands=islands, length=500, finger_width=2000, gate_sides={"g": "top"}, tracks=tracks,
+              internal=internal)
+    with pytest.raises(LayoutError, match=message):
+        draw_row(row)

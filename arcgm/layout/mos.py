@@ -42,6 +42,7 @@ class Row:
     dummy_side: str = "top"
     tracks: list = field(default_factory=list)       # source/drain nets, bottom to top, over the diffusion
     lvt: bool = False
+    internal: tuple = ()   # column nets left without a track, such as the nodes inside a series stack
 
 
 @dataclass
@@ -387,10 +388,24 @@ def _draw_source_drain_tracks(row, drawing, columns):
             tx1 = on_net[-1].x + TRACK_END
             drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
             tracks[net] = (centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
-    missing = {c.net for c in columns} - set(tracks)
+    _check_untracked(row, columns, tracks)
+    return tracks
+
+
+def _check_untracked(row, columns, tracks):
+    """Every column net has a track, unless it is internal: one inner column that joins two fingers."""
+    internal = set(row.internal)
+    if internal & set(tracks):
+        raise LayoutError(f"internal nets {sorted(internal & set(tracks))} also have a track")
+    for net in sorted(internal):
+        found = [c for c in columns if c.net == net]
+        if len(found) != 1:
+            raise LayoutError(f"internal net {net} is on {len(found)} columns, not one")
+        if not found[0].inner:
+            raise LayoutError(f"internal net {net} is on an island's end column")
+    missing = {c.net for c in columns} - set(tracks) - internal
     if missing:
         raise LayoutError(f"columns on {sorted(missing)} have no track")
-    return tracks
 
 
 def _draw_implants(row, drawing, fingers, width):
