@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .layout.roles import ROLES, drawn_minimum
+from .layout.roles import ROLES, SHARED_ROWS, drawn_minimum
 from .layout.rules import CAPM_WIDTH, DEVICE_LIMITS, GRID
 
 DEFAULT_SIZING = Path("designs/telescopic_ota/sizing.toml")
@@ -142,7 +142,7 @@ def device(sizing, name):
     series = table.get("series", False)
     if not isinstance(series, bool):
         raise SizingError(f"device {name}: series = {series!r} must be true or false")
-    if series and name in ROLES:
+    if series and name in ROLES and not ROLES[name].series:
         raise SizingError(f"device {name}: the {name} row draws its fingers side by side, not in series")
     return Device(name, model, w, l, fingers, series)
 
@@ -231,4 +231,22 @@ def capacitors(sizing):
 
 def parts(sizing, names):
     """Devices and the capacitor array by their names in the sizing file, checked."""
-    return {name: capacitors(sizing) if name == "capacitors" else device(sizing, name) for name in names}
+    found = {name: capacitors(sizing) if name == "capacitors" else device(sizing, name) for name in names}
+    _check_shared_rows(found)
+    return found
+
+
+def _check_shared_rows(devices):
+    """Devices that one row draws must agree on its gate length and finger width."""
+    for names in SHARED_ROWS:
+        if not all(name in devices for name in names):
+            continue
+        first = devices[names[0]]
+        for name in names[1:]:
+            other = devices[name]
+            if other.l != first.l:
+                raise SizingError(f"device {name}: l = {other.l_um:g} um differs from the {first.l_um:g} um of "
+                                  f"{first.name}, and one row draws both")
+            if other.finger_width != first.finger_width:
+                raise SizingError(f"device {name}: finger width {other.finger_w_um:g} um differs from the "
+                                  f"{first.finger_w_um:g} um of {first.name}, and one row draws both")

@@ -15,7 +15,7 @@ def test_generator_minimum_finger_and_length_are_accepted():
 
 
 def test_kit_minimum_is_accepted_where_no_cell_draws_the_role():
-    part = sizing_file.device(one_device("m5", w=3.36, l=0.15), "m5")
+    part = sizing_file.device(one_device("spare", w=3.36, l=0.15), "spare")
     assert (part.finger_width, part.l) == (420, 150)
 
 
@@ -70,7 +70,7 @@ def test_a_device_that_breaks_its_role_is_refused(name, values, words):
         assert word in str(error.value)
 
 
-@pytest.mark.parametrize("name, model, fingers", [("m1", "nfet_01v8_lvt", 4), ("m4", "pfet_01v8", 2), ("m5", "nfet_01v8", 1)])
+@pytest.mark.parametrize("name, model, fingers", [("m1", "nfet_01v8_lvt", 4), ("m4", "pfet_01v8", 2), ("casn_diode", "nfet_01v8", 1)])
 def test_the_least_finger_count_of_a_role_is_accepted(name, model, fingers):
     table = {"model": model, "w": round(1.47 * fingers, 2), "l": 0.33, "fingers": fingers}
     assert sizing_file.device({"device": {name: table}}, name).fingers == fingers

@@ -10,6 +10,7 @@ class Role:
     kind: str              # "n" or "p"
     multiple: int          # finger count multiple of its common-centroid or ABBA row
     tracks: tuple = ()     # source and drain nets over its row, bottom to top
+    series: bool = False   # may be drawn as fingers in series on one gate
 
 
 # Every row draws its fingers at this width, so a device is sized by its finger count alone
@@ -17,14 +18,27 @@ class Role:
 # of the kit's models, which is harmless because the continuous models agree there.
 UNIT_FINGER_WIDTH = 3000   # nm
 
-# m5 is drawn by no cell yet, so only the kit's own minimum applies to it
+MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref")
+CASP_TRACKS = ("vdd", "vcasp", "vcasn")
+
 ROLES = {
     "m1": Role("n", 4, ("xp", "tail", "xn")),
     "m2": Role("n", 2, ("outn", "xp", "xn", "outp")),
     "m3": Role("p", 2, ("outn", "yp", "yn", "outp")),
     "m4": Role("p", 2, ("yp", "vdd", "yn")),
-    "m5": Role("n", 1),
+    "m5": Role("n", 1, MIRROR_TRACKS),
+    "reference": Role("n", 1, MIRROR_TRACKS),
+    "casp_sink": Role("n", 1, MIRROR_TRACKS),
+    "bref_sink": Role("n", 1, MIRROR_TRACKS),
+    "casn_diode": Role("n", 1, ("tail", "vcasn"), series=True),
+    "casp_diode": Role("p", 1, CASP_TRACKS),
+    "casn_source": Role("p", 1, CASP_TRACKS),
+    "bref_cascode": Role("p", 1, ("yref", "vbref")),
+    "bref_load": Role("p", 1, ("yref", "vdd")),
 }
+
+# devices drawn in one row, which must share its gate length and finger width
+SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink"), ("casp_diode", "casn_source"))
 
 
 def drawn_minimum(name):
