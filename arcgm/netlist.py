@@ -13,6 +13,8 @@ CELLS = {
     "ncascode_array": ("m2",),
     "pload_array": ("m3", "m4"),
     "cmfb_caps": ("capacitors",),
+    "tail_bias": ("reference", "m5", "casp_sink", "bref_sink", "casp_diode", "casn_source", "casn_diode",
+                  "bref_cascode", "bref_load"),
 }
 
 
