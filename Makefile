@@ -1,8 +1,8 @@
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 ARCGM = $(PYTHON) -m arcgm.cli
-CELLS = input_pair ncascode_array pload_array cmfb_caps
-RING_CELLS = input_pair ncascode_array pload_array
+CELLS = input_pair ncascode_array pload_array cmfb_caps tail_bias
+RING_CELLS = input_pair ncascode_array pload_array tail_bias
 SPEC = designs/telescopic_ota/spec.toml
 SIZING = designs/telescopic_ota/sizing.toml
 GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)

@@ -5,6 +5,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from .. import sizing as sizing_file
+from .bias import tail_bias
 from .cells import input_pair, ncascode_array, pload_array
 from .drawing import Drawing, LayoutError
 from .mim import cmfb_caps
@@ -14,6 +15,8 @@ CELLS = {
     "ncascode_array": (ncascode_array, ("m2",)),
     "pload_array": (pload_array, ("m3", "m4")),
     "cmfb_caps": (cmfb_caps, ("capacitors",)),
+    "tail_bias": (tail_bias, ("reference", "m5", "casp_sink", "bref_sink", "casp_diode", "casn_source", "casn_diode",
+                              "bref_cascode", "bref_load")),
 }
 
 
