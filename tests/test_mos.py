@@ -122,3 +122,23 @@ def test_bad_internal_nets_are_refused(islands, tracks, internal, message):
               internal=internal)
     with pytest.raises(LayoutError, match=message):
         draw_row(row)
+
+
+# a lone finger on its strap side
+
+def lone_finger(dummy_side):
+    return Row(islands=[["d", Gate(None), "d", Gate("g"), "s", Gate(None), "s"]], length=500, finger_width=2000,
+               gate_sides={"g": "top"}, dummy_side=dummy_side, tracks=["s", "d"])
+
+
+def test_lone_finger_leaves_by_the_inner_column_beside_it():
+    plan = draw_row(lone_finger("bottom"))
+    (_, x0, x1), = [(gate, x0, x1) for x0, x1, gate in plan.gates if gate.net == "g"]
+    inner = [x for x, _, is_inner in plan.columns if is_inner]
+    _, _, _, track_x0, track_x1 = plan.gate_tracks["top"]
+    assert track_x0 < min(inner) < x0 and track_x1 < x1
+
+
+def test_lone_finger_among_its_dummy_heads_is_refused():
+    with pytest.raises(LayoutError, match="gate net g has no inner column to leave the row by"):
+        draw_row(lone_finger("top"))

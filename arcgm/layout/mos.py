@@ -350,9 +350,9 @@ def _draw_gate_tracks(row, drawing, columns, real, per_side, bands):
         side_fingers = [f for f in real if row.gate_sides[f.gate.net] == side]
         x0, x1 = side_fingers[0].x0, side_fingers[-1].x1
         y0, y1 = bands.contact(side)
+        x0, x1, exits = _gate_exits(row, side, inner_columns, x0, x1)
         drawing.rect("li1", x0, y0, x1, y1, net)
         centre = (y0 + y1) // 2
-        exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
         if not exits:
             raise LayoutError(f"gate net {net} has no inner column to leave the row by")
         for column in exits:
@@ -365,6 +365,20 @@ def _draw_gate_tracks(row, drawing, columns, real, per_side, bands):
         drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
         gate_tracks[side] = (net, centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
     return gate_tracks
+
+
+def _gate_exits(row, side, inner_columns, x0, x1):
+    """The gate track's span and the inner columns under it.
+
+    A lone finger has no inner column under its strap, so its li1 is carried over the inner column
+    beside it. That is only done away from the dummy heads, whose li1 would sit too close.
+    """
+    exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
+    if exits or side == row.dummy_side or not inner_columns:
+        return x0, x1, exits
+    middle = (x0 + x1) // 2
+    column = min(inner_columns, key=lambda c: (abs(c.x - middle), c.x))
+    return min(x0, column.x - r.MCON // 2), max(x1, column.x + r.MCON // 2), [column]
 
 
 def _draw_source_drain_tracks(row, drawing, columns):
