@@ -12,16 +12,26 @@ GROUP_GAP = 600
 # a stub's via sits this far past the rows of its group
 STUB_MARGIN = 300
 STUB_HALF = 130
+# two PMOS strap bands that face each other need more than ROW_GAP between their npc
+FACING_GAP = 1400
+OTHER_SIDE = {"top": "bottom", "bottom": "top"}
 LEFT = {"nmos": ("ibias", "tail"), "pmos": ("yref",)}
 CROSSING = ("vcasp", "vbref", "vcasn")
 
 
 def _row(part, islands, gate, side, internal=()):
+    """Dummies on the strap side, except under a lone finger, which leaves the row past the dummies' side."""
     role = ROLES[part.name]
+    lone = sum(isinstance(item, Gate) for island in islands for item in island) == 1
     return Row(
         islands=with_dummies(islands), length=part.l, finger_width=part.finger_width, mos_type=role.kind,
-        gate_sides={gate: side}, dummy_side=side, tracks=list(role.tracks), internal=internal,
+        gate_sides={gate: side}, dummy_side=OTHER_SIDE[side] if lone else side, tracks=list(role.tracks),
+        internal=internal,
     )
+
+
+def _sides(row):
+    return set(row.gate_sides.values()) | {row.dummy_side}
 
 
 def mirror_row(reference, m5, casp_sink, bref_sink):
@@ -63,23 +73,27 @@ def pmos_rows(casp_diode, casn_source, bref_cascode, bref_load):
     ]
 
 
-def _stack(drawing, plans, wide):
-    """Place rows bottom to top, centred on the widest row of the cell; returns (plan, dx, dy) of each."""
+def _stack(drawing, rows, wide):
+    """Place (row, plan) bottom to top, centred on the widest row of the cell; returns (plan, dx, dy) of each."""
     placed, lift = [], 0
-    for plan in plans:
+    for index, (row, plan) in enumerate(rows):
+        if index:
+            below = rows[index - 1][0]
+            facing = "top" in _sides(below) and "bottom" in _sides(row)
+            lift += FACING_GAP if facing else ROW_GAP
         offset = (wide - plan.width) // 2
         offset -= offset % r.GRID
         drawing.place(plan.drawing, dx=offset, dy=lift)
         placed.append((plan, offset, lift))
-        lift += plan.height + ROW_GAP
+        lift += plan.height
     return placed
 
 
-def _group(name, kind, plans, wide, stub_y):
+def _group(name, kind, rows, wide, stub_y):
     """One ring group: rows, joiners, the crossing nets carried to their stub vias, the ring and its ties."""
     net = "vss" if kind == "nmos" else "vdd"
     drawing = Drawing(name)
-    placed = _stack(drawing, plans, wide)
+    placed = _stack(drawing, rows, wide)
 
     for index, joined in enumerate(LEFT[kind]):
         join(drawing, joined, _spans(placed, joined), -JOINER_GAP - index * JOINER_PITCH, label=kind == "nmos")
@@ -114,11 +128,10 @@ def tail_bias(reference, m5, casp_sink, bref_sink, casp_diode, casn_source, casn
     Each group joins its rows through met1 joiners beside them. vcasp, vbref and vcasn cross between the
     rings on met2 stubs, because a met1 crossing would short to the rings' met1.
     """
-    nmos = [_draw(mirror_row(reference, m5, casp_sink, bref_sink), "bias_mirror_row", m5),
-            _draw(casn_row(casn_diode), "bias_casn_row", casn_diode)]
-    pmos = [_draw(row, f"bias_{part.name}_row", part) for row, part in pmos_rows(casp_diode, casn_source,
-                                                                                  bref_cascode, bref_load)]
-    wide = max(plan.width for plan in nmos + pmos)
+    nmos = [(mirror_row(reference, m5, casp_sink, bref_sink), m5), (casn_row(casn_diode), casn_diode)]
+    pmos = pmos_rows(casp_diode, casn_source, bref_cascode, bref_load)
+    nmos, pmos = ([(row, _draw(row, f"bias_{part.name}_row", part)) for row, part in rows] for rows in (nmos, pmos))
+    wide = max(plan.width for _, plan in nmos + pmos)
 
     stub_y = {}
     lower = _group("bias_nmos", "nmos", nmos, wide, stub_y)
