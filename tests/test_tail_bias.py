@@ -109,8 +109,9 @@ def test_rings_pass_the_check(any_sizing, tmp_path, python_exe):
         capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "bias_nmos nmos vss: inside P+ ring on vss" in result.stdout
-    assert "bias_pmos pmos vdd: inside N+ ring on vdd" in result.stdout
+    for group in ("bias_mirror nmos vss: inside P+ ring on vss", "bias_casn nmos vss: inside P+ ring on vss",
+                  "bias_pmos pmos vdd: inside N+ ring on vdd"):
+        assert group in result.stdout
 
 
 def test_series_stack_nodes_stay_inside(sizing, tmp_path):

@@ -1,22 +1,29 @@
-"""The tail M5 and the bias branches, as mirror rows in a P+ ring and an N+ ring."""
+"""The tail M5 and the bias branches, as mirror rows in guard rings."""
 
 from . import rules as r
-from .cells import (JOINER_GAP, JOINER_PITCH, ROW_GAP, _draw, _ring_and_group, _spans, _tie_to_ring, _via, arrange,
-                    join, unit, with_dummies)
+from .cells import JOINER_GAP, JOINER_PITCH, _draw, _spans, _tie_to_ring, _via, arrange, join, unit, with_dummies
 from .drawing import Drawing
 from .mos import Gate, Row
+from .rings import MET1_INSET, MET1_WIDTH, NWELL_ENCLOSE, guard_ring
 from .roles import ROLES
 
-# tap to tap between the two rings, which leaves 420 nm from the n-well to the P+ ring
+# tap to tap between rings, which leaves 420 nm from the n-well to a P+ ring
 GROUP_GAP = 600
-# a stub's via sits this far past the rows of its group
-STUB_MARGIN = 300
-STUB_HALF = 130
-# two PMOS strap bands that face each other need more than ROW_GAP between their npc
-FACING_GAP = 1400
 OTHER_SIDE = {"top": "bottom", "bottom": "top"}
-LEFT = {"nmos": ("ibias", "tail"), "pmos": ("yref",)}
-CROSSING = ("vcasp", "vbref", "vcasn")
+
+# met2 lanes under the rows of the upper band, counted down from the rows; tail and yref never meet
+LANES = {"vcasn": 0, "tail": 1, "yref": 1, "vbref": 2, "vcasp": 3}
+LANE_PITCH = 420
+LANE_MARGIN = 300
+HALF = 130
+# a row's tracks end 160 nm past its last joiner and the next row's begin 15 nm before its edge
+ROW_SPACE = 400
+
+# stubs from the mirror's joiners up to the lanes; one clears the end of the lane below it
+STUB_MARGIN = 300
+STUB_PITCH = 560
+STUB_CLEARANCE = 300
+REACH = r.VIA // 2 + r.MET2_VIA_ENCLOSE_END
 
 
 def _row(part, islands, gate, side, internal=()):
@@ -28,10 +35,6 @@ def _row(part, islands, gate, side, internal=()):
         gate_sides={gate: side}, dummy_side=OTHER_SIDE[side] if lone else side, tracks=list(role.tracks),
         internal=internal,
     )
-
-
-def _sides(row):
-    return set(row.gate_sides.values()) | {row.dummy_side}
 
 
 def mirror_row(reference, m5, casp_sink, bref_sink):
@@ -60,89 +63,142 @@ def casn_row(casn_diode):
 
 
 def pmos_rows(casp_diode, casn_source, bref_cascode, bref_load):
-    """The vcasp diode beside its mirror casn_source, then the cascoded load replica, bottom to top."""
+    """The vcasp diode beside its mirror casn_source, then the cascode and load of the vbref replica, left to right."""
     casp = arrange([
         unit("vdd", "vcasp", "vcasp", casp_diode.fingers, "casp_diode")[::-1],
         unit("vdd", "vcasn", "vcasp", casn_source.fingers, "casn_source"),
     ])
     return [
-        (_row(casp_diode, casp, "vcasp", "bottom"), casp_diode),
+        (_row(casp_diode, casp, "vcasp", "top"), casp_diode),
         (_row(bref_cascode, [unit("yref", "vbref", "vcasp", bref_cascode.fingers, "bref_cascode")], "vcasp", "top"),
          bref_cascode),
         (_row(bref_load, [unit("vdd", "yref", "vbref", bref_load.fingers, "bref_load")], "vbref", "top"), bref_load),
     ]
 
 
-def _stack(drawing, rows, wide):
-    """Place (row, plan) bottom to top, centred on the widest row of the cell; returns (plan, dx, dy) of each."""
-    placed, lift = [], 0
-    for index, (row, plan) in enumerate(rows):
-        if index:
-            below = rows[index - 1][0]
-            facing = "top" in _sides(below) and "bottom" in _sides(row)
-            lift += FACING_GAP if facing else ROW_GAP
-        offset = (wide - plan.width) // 2
-        offset -= offset % r.GRID
-        drawing.place(plan.drawing, dx=offset, dy=lift)
-        placed.append((plan, offset, lift))
-        lift += plan.height
-    return placed
+def _hline(drawing, net, x0, x1, y):
+    drawing.rect("met2", x0 - REACH, y - HALF, x1 + REACH, y + HALF, net)
 
 
-def _group(name, kind, rows, wide, stub_y):
-    """One ring group: rows, joiners, the crossing nets carried to their stub vias, the ring and its ties."""
-    net = "vss" if kind == "nmos" else "vdd"
+def _vline(drawing, net, x, y0, y1, top=REACH):
+    """met2 up from a via at y0; it ends HALF past y1 where it meets a lane, so it clears the lane above."""
+    drawing.rect("met2", x - HALF, y0 - REACH, x + HALF, y1 + top, net)
+
+
+def _ring(drawing, name, kind, net, label):
+    inner = drawing.bbox()
+    drawing.groups.append({"name": name, "kind": kind, "net": net, "box": inner})
+    return guard_ring(drawing, inner, kind, net, label=label)
+
+
+def _lower_bar(box):
+    return box[1] + MET1_INSET + MET1_WIDTH // 2
+
+
+def _upper_bar(box):
+    return box[3] - MET1_INSET - MET1_WIDTH // 2
+
+
+def band_group(name, kind, rows, lane_top, pins=()):
+    """Rows side by side, each with its joiners on its right carried down to their lanes, in one ring.
+
+    Returns the drawing, the ring's outer box and the x of each lane's joiners.
+    """
+    supply = "vss" if kind == "nmos" else "vdd"
     drawing = Drawing(name)
-    placed = _stack(drawing, rows, wide)
+    lanes, ties, x = {}, [], 0
+    for row, plan in rows:
+        drawing.place(plan.drawing, dx=x)
+        joiner = x + plan.width + JOINER_GAP
+        for net in list(row.tracks) + [gate for gate in row.gate_sides if gate not in row.tracks]:
+            x0, y0, x1, y1 = join(drawing, net, _spans([(plan, x, 0)], net), joiner, label=net in pins)
+            if net == supply:
+                ties.append((x0, y1, x1))
+            else:
+                lane = lane_top - LANES[net] * LANE_PITCH
+                drawing.rect("met1", x0, lane - REACH, x1, y0, net)
+                _via(drawing, joiner, lane, net)
+                lanes.setdefault(net, []).append(joiner)
+            joiner += JOINER_PITCH
+        x = joiner - JOINER_PITCH + ROW_SPACE
 
-    for index, joined in enumerate(LEFT[kind]):
-        join(drawing, joined, _spans(placed, joined), -JOINER_GAP - index * JOINER_PITCH, label=kind == "nmos")
+    for net, xs in lanes.items():
+        _hline(drawing, net, min(xs), max(xs), lane_top - LANES[net] * LANE_PITCH)
+    box = _ring(drawing, name, kind, supply, label=kind == "pmos")
 
-    # crossing nets go up from the NMOS joiners and down from the PMOS ones
-    rows_box = drawing.bbox()
-    y = rows_box[3] + STUB_MARGIN if kind == "nmos" else rows_box[1] - STUB_MARGIN
-    y -= y % r.GRID
+    # supply joiners run down onto the ring's lower met1 bar
+    for x0, y1, x1 in ties:
+        drawing.rect("met1", x0, box[1] + MET1_INSET, x1, y1, supply)
+    return drawing, box, lanes
+
+
+def mirror_group(row, plan, tail_x, right_x):
+    """The mirror row with its joiners, the vias that its stubs start from, its P+ ring and the vss tie."""
+    drawing = Drawing("bias_mirror")
+    drawing.place(plan.drawing)
+    placed = [(plan, 0, 0)]
+    stub_y = drawing.bbox()[3] + STUB_MARGIN
+    stub_y -= stub_y % r.GRID
     reach = r.VIA // 2 + r.MET1_VIA_ENCLOSE_END
-    for index, crossing in enumerate(CROSSING):
-        x = wide + JOINER_GAP + index * JOINER_PITCH
-        x0, y0, x1, y1 = join(drawing, crossing, _spans(placed, crossing), x, label=kind == "nmos")
-        drawing.rect("met1", x0, min(y0, y - reach), x1, max(y1, y + reach), crossing)
-        _via(drawing, x, y, crossing)
-        stub_y.setdefault(crossing, []).append(y)
 
-    _ring_and_group(drawing, name, kind, net)
-    for span in _spans(placed, net):
-        _tie_to_ring(drawing, span, net)
-    return drawing
+    join(drawing, "ibias", _spans(placed, "ibias"), -JOINER_GAP)
+    for net, x in [("tail", tail_x), *zip(("vcasp", "vbref"), right_x)]:
+        x0, y0, x1, y1 = join(drawing, net, _spans(placed, net), x)
+        drawing.rect("met1", x0, y1, x1, stub_y + reach, net)
+        _via(drawing, x, stub_y, net)
 
-
-def _stub(drawing, x, ys, net):
-    low, high = min(ys), max(ys)
-    reach = r.VIA // 2 + r.MET2_VIA_ENCLOSE_END
-    drawing.rect("met2", x - STUB_HALF, low - reach, x + STUB_HALF, high + reach, net)
+    _ring(drawing, "bias_mirror", "nmos", "vss", label=True)
+    _tie_to_ring(drawing, _spans(placed, "vss")[0], "vss")
+    return drawing, stub_y
 
 
 def tail_bias(reference, m5, casp_sink, bref_sink, casp_diode, casn_source, casn_diode, bref_cascode, bref_load):
-    """The ibias mirror and the vcasn replica in a P+ ring, and the vcasp and vbref branches above in an N+ ring.
+    """The ibias mirror row in a P+ ring, with the vcasn replica in its own P+ ring and the PMOS rows in an N+ ring above.
 
-    Each group joins its rows through met1 joiners beside them. vcasp, vbref and vcasn cross between the
-    rings on met2 stubs, because a met1 crossing would short to the rings' met1.
+    The upper rows join through met2 lanes under them. tail, vcasp and vbref climb from the mirror's
+    joiners to their lanes on met2 stubs, because met1 would short to the rings' met1.
     """
-    nmos = [(mirror_row(reference, m5, casp_sink, bref_sink), m5), (casn_row(casn_diode), casn_diode)]
+    mirror = mirror_row(reference, m5, casp_sink, bref_sink)
+    mirror_plan = _draw(mirror, "bias_mirror_row", m5)
+    casn = [(casn_row(casn_diode), casn_diode)]
     pmos = pmos_rows(casp_diode, casn_source, bref_cascode, bref_load)
-    nmos, pmos = ([(row, _draw(row, f"bias_{part.name}_row", part)) for row, part in rows] for rows in (nmos, pmos))
-    wide = max(plan.width for _, plan in nmos + pmos)
+    casn, pmos = ([(row, _draw(row, f"bias_{part.name}_row", part)) for row, part in rows] for rows in (casn, pmos))
+    lane_top = min(plan.drawing.bbox()[1] for _, plan in casn + pmos) - LANE_MARGIN
+    lane_top -= lane_top % r.GRID
 
-    stub_y = {}
-    lower = _group("bias_nmos", "nmos", nmos, wide, stub_y)
-    upper = _group("bias_pmos", "pmos", pmos, wide, stub_y)
+    casn_drawing, casn_box, casn_lanes = band_group("bias_casn", "nmos", casn, lane_top, pins=("vcasn",))
+    pmos_drawing, pmos_box, pmos_lanes = band_group("bias_pmos", "pmos", pmos, lane_top)
 
-    # the PMOS ring's bottom sits GROUP_GAP above the NMOS ring's top
-    lift = lower.bbox(["tap"])[3] + GROUP_GAP - upper.bbox(["tap"])[1]
+    # the upper band starts at the mirror row's left edge, with the PMOS ring GROUP_GAP past the casn ring
+    casn_dx = -casn_box[0]
+    pmos_dx = casn_dx + casn_box[2] + GROUP_GAP + NWELL_ENCLOSE - pmos_box[0]
+    right_edge = max(mirror_plan.width + JOINER_GAP, pmos_dx + pmos_box[2] + NWELL_ENCLOSE + STUB_CLEARANCE)
+    right_x = (right_edge, right_edge + STUB_PITCH)
+    tail_x = -JOINER_GAP - JOINER_PITCH
+    lower, stub_y = mirror_group(mirror, mirror_plan, tail_x, right_x)
+
+    lower_box = lower.bbox(["tap"])
+    lift = lower_box[3] + GROUP_GAP - min(casn_box[1], pmos_box[1] - NWELL_ENCLOSE)
     drawing = Drawing("tail_bias")
     drawing.place(lower)
-    drawing.place(upper, dy=lift)
-    for index, net in enumerate(CROSSING):
-        below, above = stub_y[net]
-        _stub(drawing, wide + JOINER_GAP + index * JOINER_PITCH, (below, above + lift), net)
+    drawing.place(casn_drawing, dx=casn_dx, dy=lift)
+    drawing.place(pmos_drawing, dx=pmos_dx, dy=lift)
+
+    def lane(net):
+        return lane_top - LANES[net] * LANE_PITCH + lift
+
+    _hline(drawing, "vcasn", max(casn_lanes["vcasn"]) + casn_dx, min(pmos_lanes["vcasn"]) + pmos_dx, lane("vcasn"))
+    _hline(drawing, "tail", tail_x, min(casn_lanes["tail"]) + casn_dx, lane("tail"))
+    _vline(drawing, "tail", tail_x, stub_y, lane("tail"), top=HALF)
+    for net, x in zip(("vcasp", "vbref"), right_x):
+        _hline(drawing, net, max(pmos_lanes[net]) + pmos_dx, x, lane(net))
+        _vline(drawing, net, x, stub_y, lane(net), top=HALF)
+
+    # the replica's ring reaches vss through the mirror's ring
+    bridge = casn_dx + (casn_box[0] + casn_box[2]) // 2
+    bridge -= bridge % r.GRID
+    low, high = _upper_bar(lower_box), _lower_bar(casn_box) + lift
+    _via(drawing, bridge, low, "vss")
+    _via(drawing, bridge, high, "vss")
+    _vline(drawing, "vss", bridge, low, high)
     return drawing
