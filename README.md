@@ -29,6 +29,7 @@ make test     # the same build, then the sizing file against the committed one, 
 | ncascode_array | M2A and M2B interdigitated ABBA under one `vcasn` gate strap, dummies at the ends, in a P+ ring | xp, xn, outp, outn, vcasn, vss |
 | pload_array | M4A and M4B in common centroid (ABBA, gates on `cmfb`) above M3A and M3B interdigitated under one `vcasp` strap, dummies at every row end, in one n-well inside an N+ ring on `vdd` | outp, outn, vcasp, cmfb, vdd |
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
+| tail_bias | M5, the reference and the vcasp and vbref sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; the vcasp diode, casn_source and the cascoded load replica in one n-well inside an N+ ring on `vdd` | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
 | telescopic_ota | the whole OTA, not drawn yet | |
 
 The cells' figures from `signoff run` at commit 6c361e2, with the sizing file that `arcgm size` wrote there:
@@ -40,7 +41,7 @@ The cells' figures from `signoff run` at commit 6c361e2, with the sizing file th
 | pload_array | 635.55 | 196.53 |
 | cmfb_caps | 326.92 | 33.69 |
 
-Their areas add up to the 1321 um2 that the sizing file predicts, because the prediction is the same generator's footprint.
+Their areas add up to the 1321 um2 that the sizing file predicts, because the prediction is the same generator's footprint. `tail_bias` (759.95 um2 at the committed sizes) is not in that prediction yet.
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
@@ -55,6 +56,8 @@ Every port is a labelled pin on metal in the cell's top. Every device group sits
 
 Every net inside a cell must have a DC path to a port, a global net or ground. `checks/floating_nets.py` reads the netlist that `signoff extract` writes for each cell, joins nets through resistors, voltage sources, inductors, diodes and MOS channels, and fails on any group that holds no port, global net or ground. Capacitor plates, MOS gates and bulks, current sources and the 1e15 ohm resistors that signoff puts on netless metal are no DC path. An operating point of such a net is singular or rests on gmin, and LVS can't see it when it belongs to a dummy whose terminals are shorted, because LVS drops those. A device of a kind that the check doesn't know, a subcircuit call or a line that it can't read is an error, never a pass. `make check-floating` runs it on every cell after `signoff run`.
 
+In `tail_bias` the node between the cascode and the load of the vbref replica is `yref`, and the nodes inside a series vcasn replica are `stack1` to `stackN-1`, counted from `vcasn` down to `tail`. None of them carries a label.
+
 The internal nodes between M4 and M3 are `yp` and `yn`. They are joined across the two rows of `pload_array` by met1 at its sides and carry no label. The CMFB capacitor nodes are named by plate: `csp_top` is the top plate of Cs on the `outp` side, which the switches take to `vcm` in phase 1 and to `outp` in phase 2, and `csp_bottom` is its bottom plate, taken to `vbref` and then to `cmfb`.
 
 ## Layout
@@ -63,7 +66,9 @@ A MOS row is built from diffusion islands with vertical poly fingers. Every sour
 
 The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outn` and `outp` (outn, outp, outp, outn), and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The array has two rows and every gap is 1.48 um, the least distance between capm on separate bottom plates (1.2 um of met3 space and 0.14 um of met3 past each capm). Each unit then has the array's edge on one side and a unit 1.48 um away on the others, and every unit on `outp` has one on `outn` in the same surroundings, as `csp` has `csn`. An edge effect falls on both halves alike and cancels in their ratio, so no dummy unit is drawn (`doc/cmfb_caps.rst` gives the matching figures). Top plates are connected in met4 and leave straight up or down to bus bands above and below the array. Met3 keeps 1.34 um from every capm (capm.11 as Magic checks it), and buses that don't overlap share a level, so each band holds two levels. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
-The rows set the smallest device that can be drawn. Every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. The sizing reader refuses anything smaller with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes. M5 is drawn by no cell yet and is held only to the kit's 0.42 um and 0.15 um.
+The rows set the smallest device that can be drawn. Every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. In `tail_bias` the mirror row carries five tracks (2.19 um), the row of the vcasp diode and casn_source three (1.47 um), and the replica rows two (1.11 um). Devices that share a row must also share its length and finger width, which holds M5, the reference and the two sinks together, and the vcasp diode with casn_source. The sizing reader refuses anything else with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes.
+
+The columns inside a series stack (the vcasn replica with `series = true`) join two fingers each and carry no met2 track. A device with a single finger in its row has no inner column under its gate strap, so its gate leaves by the inner column beside it, and its dummy heads go to the other side of the row to keep their li1 clear. In the upper band of `tail_bias` the rows stand side by side, each with its joiners on its right, and the joiners drop to met2 lanes under the rows. `tail`, `vcasp` and `vbref` climb from the mirror's joiners to their lanes on met2, because met1 would short to the rings' met1.
 
 `arcgm footprint` prints the bounding-box area of a cell in um2 without writing a GDS, drawn by the same code that writes it. The value is exact (the box is in whole nm), so it can be compared digit for digit with the area figure of `signoff run`. A run of `arcgm netlist` or `arcgm layout` that refuses its input removes the views of every cell it was asked for, so no view from an earlier sizing file is left to stand in.
 
