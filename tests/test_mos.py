@@ -205,3 +205,57 @@ def test_lone_gate_leaves_by_the_nearer_column(flip):
     _, _, _, x0, x1 = plan.gate_tracks["top"]
     exits = [net for x, net, _ in plan.columns if x0 < x < x1]
     assert exits == ["a"]
+
+
+# series stacks
+
+def series_row(internal=("n1", "n2")):
+    return Row(
+        islands=[["d", Gate(None), "d", Gate("g"), "n1", Gate("g"), "n2", Gate("g"), "s", Gate(None), "s"]],
+        length=500, finger_width=2000, gate_sides={"g": "top"}, dummy_side="bottom", tracks=["s", "d"],
+        internal=internal,
+    )
+
+
+def test_series_stack_leaves_its_inner_nodes_without_tracks():
+    plan = draw_row(series_row())
+    assert set(plan.tracks) == {"s", "d"}
+    assert [net for _, net, _ in plan.columns].count("n1") == 1
+
+
+def test_inner_node_not_named_internal_still_needs_a_track():
+    with pytest.raises(LayoutError, match=r"columns on \['n2'\] have no track"):
+        draw_row(series_row(internal=("n1",)))
+
+
+@pytest.mark.parametrize("islands, tracks, internal, message", [
+    ([["d", Gate("g"), "n1", Gate("g"), "s"]], ["s", "d", "n1"], ("n1",), r"internal nets \['n1'\] also have a track"),
+    ([["n1", Gate("g"), "d", Gate("g"), "s"]], ["s", "d"], ("n1",), "internal net n1 is on an island's end column"),
+    ([["d", Gate("g"), "n1", Gate("g"), "s", Gate("g"), "n1", Gate("g"), "d"]], ["s", "d"], ("n1",),
+     "internal net n1 is on 2 columns, not one"),
+])
+def test_bad_internal_nets_are_refused(islands, tracks, internal, message):
+    row = Row(islands=islands, length=500, finger_width=2000, gate_sides={"g": "top"}, tracks=tracks,
+              internal=internal)
+    with pytest.raises(LayoutError, match=message):
+        draw_row(row)
+
+
+# a lone finger on its strap side
+
+def lone_finger(dummy_side):
+    return Row(islands=[["d", Gate(None), "d", Gate("g"), "s", Gate(None), "s"]], length=500, finger_width=2000,
+               gate_sides={"g": "top"}, dummy_side=dummy_side, tracks=["s", "d"])
+
+
+def test_lone_finger_leaves_by_the_inner_column_beside_it():
+    plan = draw_row(lone_finger("bottom"))
+    (_, x0, x1), = [(gate, x0, x1) for x0, x1, gate in plan.gates if gate.net == "g"]
+    inner = [x for x, _, is_inner in plan.columns if is_inner]
+    _, _, _, track_x0, track_x1 = plan.gate_tracks["top"]
+    assert track_x0 < min(inner) < x0 and track_x1 < x1
+
+
+def test_lone_finger_among_its_dummy_heads_is_refused():
+    with pytest.raises(LayoutError, match="gate net g has no inner column to leave the row by"):
+        draw_row(lone_finger("top"))

@@ -47,6 +47,7 @@ class Row:
     tracks: list = field(default_factory=list)       # source/drain nets, bottom to top, over the diffusion
     lvt: bool = False
     compact: bool = False  # may draw short gates and narrow fingers, see _pads and _outside_centres
+    internal: tuple = ()   # column nets left without a track, such as the nodes inside a series stack
 
 
 @dataclass
@@ -364,12 +365,13 @@ def _draw_gate_tracks(row, drawing, columns, fingers, per_side, bands):
         exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
         if not exits and row.compact:
             exits = _end_exits(row, side, columns, fingers, x0, x1)
-        if exits:
+            if not exits:
+                raise LayoutError(f"gate net {net} has no column beside it that is clear of the dummy heads on its side")
             x0, x1 = min(x0, exits[0].x - r.MCON // 2), max(x1, exits[-1].x + r.MCON // 2)
+        elif not exits:
+            x0, x1, exits = _gate_exits(row, side, inner_columns, x0, x1)
         drawing.rect("li1", x0, y0, x1, y1, net)
         centre = (y0 + y1) // 2
-        if not exits and row.compact:
-            raise LayoutError(f"gate net {net} has no column beside it that is clear of the dummy heads on its side")
         if not exits:
             raise LayoutError(f"gate net {net} has no inner column to leave the row by")
         for column in exits:
@@ -382,6 +384,20 @@ def _draw_gate_tracks(row, drawing, columns, fingers, per_side, bands):
         drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
         gate_tracks[side] = (net, centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
     return gate_tracks
+
+
+def _gate_exits(row, side, inner_columns, x0, x1):
+    """The gate track's span and the inner columns under it.
+
+    A lone finger has no inner column under its strap, so its li1 is carried over the inner column
+    beside it. That is only done away from the dummy heads, whose li1 would sit too close.
+    """
+    exits = [c for c in inner_columns if x0 <= c.x - r.MCON // 2 and c.x + r.MCON // 2 <= x1]
+    if exits or side == row.dummy_side or not inner_columns:
+        return x0, x1, exits
+    middle = (x0 + x1) // 2
+    column = min(inner_columns, key=lambda c: (abs(c.x - middle), c.x))
+    return min(x0, column.x - r.MCON // 2), max(x1, column.x + r.MCON // 2), [column]
 
 
 def _draw_source_drain_tracks(row, drawing, columns, per_side):
@@ -408,10 +424,24 @@ def _draw_source_drain_tracks(row, drawing, columns, per_side):
             tx1 = on_net[-1].x + TRACK_END
             drawing.rect("met2", tx0, centre - TRACK_HALF, tx1, centre + TRACK_HALF, net)
             tracks[net] = (centre - TRACK_HALF, centre + TRACK_HALF, tx0, tx1)
-    missing = {c.net for c in columns} - set(tracks)
+    _check_untracked(row, columns, tracks)
+    return tracks
+
+
+def _check_untracked(row, columns, tracks):
+    """Every column net has a track, unless it is internal: one inner column that joins two fingers."""
+    internal = set(row.internal)
+    if internal & set(tracks):
+        raise LayoutError(f"internal nets {sorted(internal & set(tracks))} also have a track")
+    for net in sorted(internal):
+        found = [c for c in columns if c.net == net]
+        if len(found) != 1:
+            raise LayoutError(f"internal net {net} is on {len(found)} columns, not one")
+        if not found[0].inner:
+            raise LayoutError(f"internal net {net} is on an island's end column")
+    missing = {c.net for c in columns} - set(tracks) - internal
     if missing:
         raise LayoutError(f"columns on {sorted(missing)} have no track")
-    return tracks
 
 
 def _draw_implants(row, drawing, fingers, width):
