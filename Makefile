@@ -9,7 +9,7 @@ GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
 LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2) arcgm/layout/roles.py
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
-.PHONY: all lut sizing netlists layouts test unit signoff check-sizing check-rings check-floating \
+.PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating \
 	fault-gbw-copy check-gbw-regression clean
 
 all: lut sizing netlists layouts
@@ -23,15 +23,22 @@ build/lut/.built: $(LUT_SOURCES) | $(VENV)/.installed
 $(CHARTS) &: build/lut/.built
 	$(ARCGM) lut --plot
 
-# the committed sizing file is written here, and check-sizing fails when it changed
+# the committed sizing file is written here by the optimiser, and check-sizing fails when it changed
 sizing: $(SIZING)
 
 $(SIZING): $(SPEC) build/lut/.built $(GENERATOR) arcgm/lut/table.py | $(VENV)/.installed
-	$(ARCGM) size --spec $(SPEC) --out $(SIZING)
+	$(ARCGM) optimize --spec $(SPEC) --out $(SIZING)
+
+# the search again with the stretch rows held to guard bands, for doc/optimizer.rst; not part of make
+stretch: build/optimize/stretch.toml
+
+build/optimize/stretch.toml: $(SPEC) build/lut/.built $(GENERATOR) arcgm/lut/table.py | $(VENV)/.installed
+	$(ARCGM) optimize --stretch --spec $(SPEC) --out $@
 
 netlists: $(CELLS:%=build/netlist/%.spice)
 
-layouts: $(CELLS:%=build/gds/%.gds)
+# the whole OTA is placed from the cells, not routed yet
+layouts: $(CELLS:%=build/gds/%.gds) build/gds/telescopic_ota.gds
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -88,4 +95,4 @@ check-floating:
 	done
 
 clean:
-	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw
+	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw build/optimize

@@ -90,6 +90,26 @@ def start(spec):
     return point
 
 
+def read_point(table):
+    """A point of the search space from a sizing file's [optimizer.choices], whose dotted keys TOML nests."""
+    if not isinstance(table, dict):
+        raise OptimizeError(f"optimizer.choices = {table!r} must be a table")
+    point = {}
+    for name, (kind, *values) in SPACE.items():
+        value = table
+        for key in name.split("."):
+            value = value.get(key) if isinstance(value, dict) else None
+        allowed = values[0] if kind == "category" else None
+        if value is None or isinstance(value, bool):
+            raise OptimizeError(f"optimizer.choices.{name} is missing")
+        if allowed is not None and value not in allowed:
+            raise OptimizeError(f"optimizer.choices.{name} = {value!r} is not one of {allowed}")
+        if allowed is None and not (isinstance(value, (int, float)) and values[0] <= value <= values[1]):
+            raise OptimizeError(f"optimizer.choices.{name} = {value!r} is outside {values[0]:g} to {values[1]:g}")
+        point[name] = value
+    return point
+
+
 def variant(spec, point):
     """A copy of the spec with the choices of a point of the search space."""
     roles = dict(spec.roles)

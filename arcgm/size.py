@@ -8,8 +8,6 @@ from . import spec as spec_file
 from .layout.estimate import node_capacitance
 from .lut import pelgrom as pelgrom_table
 
-# cells that the generator draws today, whose footprints make the predicted area
-DRAWN_CELLS = ("input_pair", "ncascode_array", "pload_array", "cmfb_caps")
 PREDICTED = {("tt", 27): "typical", ("ss", 125): "slow_hot", ("ff", -40): "fast_cold"}
 # predicted figure: (bound, binding)
 TARGETS = {
@@ -41,10 +39,7 @@ class Result:
     corners: dict = None       # the same figures at every corner
 
     def misses(self, spec):
-        """(binding, text) of every predicted figure on the wrong side of its target, at any predicted corner.
-
-        The area is the drawn cells' alone, so it is only a floor under the whole OTA's.
-        """
+        """(binding, text) of every predicted figure on the wrong side of its target, at any predicted corner."""
         found = []
         for corner, figures in self.predictions.items():
             for name, (bound, binding) in TARGETS.items():
@@ -102,9 +97,12 @@ def _size(spec, kit, verdict):
 
 
 def area_um2(spec, parts):
+    """The footprint of the whole OTA's floorplan, with its routing channels, as the generator places it."""
     sizing = sizing_dict_devices(parts)
+    for name, (model, width, length) in spec.switches.items():
+        sizing["device"][name] = {"model": model, "w": width, "l": length, "fingers": 1}
     sizing["capacitors"] = dict(spec.capacitors)
-    return sum(layout.footprint(cell, sizing) for cell in DRAWN_CELLS)
+    return layout.footprint(layout.TOP, sizing)
 
 
 def run(spec, kit, pelgrom_folder=None):
@@ -198,9 +196,8 @@ def text(spec, result, spec_path, writer="arcgm size", extra=()):
     lines = [
         f"# Written by `{writer}` from {spec_path}; change that file and run make, never this one.",
         "# Widths and lengths in um. A device's finger width is w / fingers.",
-        "# area_um2 is the sum of the footprints of the cells that the generator draws today",
-        f"# ({', '.join(DRAWN_CELLS)}); the bias, the CMFB switches and the floorplan of",
-        "# the whole OTA are not drawn yet, so it is not the area of the whole OTA.",
+        "# area_um2 is the footprint of the whole OTA's floorplan, every cell placed with the routing",
+        "# channels kept free for the wiring, before any routing is drawn.",
         "",
     ]
     lines += table("operating_point", _operating_point(spec, result))

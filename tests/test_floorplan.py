@@ -47,8 +47,8 @@ def test_no_two_cells_overlap():
 
 
 def test_channel_width_against_hand_calculation():
-    """tail, inp, inn and vss cross: 2 x 600 nm of margin and 4 x 560 nm of tracks."""
-    assert floorplan.channel(["tail", "inp", "inn", "vss"]) == 1200 + 4 * 560 == 3440
+    """tail, inp, inn and vss cross: 2 x 640 nm of margin and 4 x 420 nm of tracks."""
+    assert floorplan.channel(["tail", "inp", "inn", "vss"]) == 1280 + 4 * 420 == 2960
 
 
 @pytest.mark.parametrize("upper, lower", [
@@ -71,20 +71,20 @@ def test_every_way_of_cutting_the_path_is_tried():
 def test_one_arrangement_against_hand_calculation():
     """Shelves: loads; cascodes and caps; pair and switches; tail and bias.
 
-    Widths: 60; 30 + 2.32 + 26, the cascodes and caps sharing outp and outn (1.2 + 2 x 0.56); 22 + 1.76 + 20,
+    Widths: 60; 30 + 2.12 + 26, the cascodes and caps sharing outp and outn (1.28 + 2 x 0.42); 22 + 1.7 + 20,
     the pair and the switches sharing vss alone; 26. The widest is 60.
-    Channels: under the loads outp, outn, vcasp, cmfb and vdd cross (4.0). Under the second shelf 13 nets
-    cross: the loads' five, xp, xn, vcasn, vss and the four Cs plates (8.48). Under the third tail, vcasn,
-    vcasp, vbref, vdd and vss cross (4.56). Heights 10 + 4 + 12 + 8.48 + 9 + 4.56 + 12 = 60.04 um.
+    Channels: under the loads outp, outn, vcasp, cmfb and vdd cross (3.38). Under the second shelf 13 nets
+    cross: the loads' five, xp, xn, vcasn, vss and the four Cs plates (6.74). Under the third tail, vcasn,
+    vcasp, vbref, vdd and vss cross (3.8). Heights 10 + 3.38 + 12 + 6.74 + 9 + 3.8 + 12 = 56.92 um.
     """
     groups = floorplan.groups(stand_ins())
     shelves = (("pload_array",), ("ncascode_array", "cmfb_caps"), ("input_pair", "cmfb_switches"), ("tail_bias",))
     placed = floorplan.arrange(groups, shelves)
     x0, y0, x1, y1 = floorplan.outline(placed)
-    assert (x1 - x0, y1 - y0) == (60000, 60040)
+    assert (x1 - x0, y1 - y0) == (60000, 56920)
     boxes = {item.cell: item.box for item in placed}
-    assert boxes["cmfb_caps"][0] - boxes["ncascode_array"][2] == 2320
-    assert boxes["cmfb_switches"][0] - boxes["input_pair"][2] == 1760
+    assert boxes["cmfb_caps"][0] - boxes["ncascode_array"][2] == 2120
+    assert boxes["cmfb_switches"][0] - boxes["input_pair"][2] == 1700
 
 
 def test_the_least_area_within_the_aspect_limit_is_placed():

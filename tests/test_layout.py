@@ -40,6 +40,30 @@ def test_footprint_equals_gds_bounding_box(cell, sizing, tmp_path):
     assert area == pytest.approx((x1 - x0) * (y1 - y0), abs=1e-6)
 
 
+def test_whole_ota_footprint_equals_gds_bounding_box(sizing, tmp_path):
+    area = layout.footprint("telescopic_ota", sizing)
+    gds = layout.write("telescopic_ota", sizing, tmp_path)
+    top = read_top(gds)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert area == pytest.approx((x1 - x0) * (y1 - y0), abs=1e-6)
+    assert sorted(reference.cell.name for reference in top.references) == sorted(layout.floorplan.CELLS)
+    assert not top.polygons
+
+
+def test_sizing_file_area_is_the_whole_ota_footprint(sizing):
+    area = layout.footprint("telescopic_ota", sizing)
+    for corner in ("typical", "slow_hot", "fast_cold"):
+        assert sizing["predictions"][corner]["area_um2"] == pytest.approx(area, rel=5e-5)
+    assert sizing["optimizer"]["footprint_um2"] == pytest.approx(area, rel=5e-5)
+
+
+def test_whole_ota_rings_are_every_cell_ring(sizing, tmp_path):
+    layout.write("telescopic_ota", sizing, tmp_path)
+    groups = json.loads((tmp_path / "telescopic_ota.rings.json").read_text())["groups"]
+    names = sorted(group["name"] for cell in layout.floorplan.CELLS for group in layout.build(cell, sizing).groups)
+    assert sorted(group["name"] for group in groups) == names
+
+
 def test_footprint_writes_nothing(sizing, monkeypatch, tmp_path):
     def refuse(*args, **kwargs):
         raise AssertionError("footprint wrote a file")

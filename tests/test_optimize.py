@@ -245,8 +245,9 @@ def _optimize(tmp_path, lut_folder, *extra, spec=SPEC, out=None):
 
 
 def test_same_seed_and_tables_give_the_same_file_with_any_worker_count(tmp_path, lut_folder):
-    code_one, one = _optimize(tmp_path, lut_folder, "--trials", "6", "-j", "1", out=tmp_path / "one.toml")
-    code_two, two = _optimize(tmp_path, lut_folder, "--trials", "6", "-j", "2", out=tmp_path / "two.toml")
+    loose = SPECS / "loose_area.toml"
+    code_one, one = _optimize(tmp_path, lut_folder, "--trials", "6", "-j", "1", spec=loose, out=tmp_path / "one.toml")
+    code_two, two = _optimize(tmp_path, lut_folder, "--trials", "6", "-j", "2", spec=loose, out=tmp_path / "two.toml")
     assert code_one == code_two == 0
     assert one.read_text() == two.read_text()
     written = tomllib.loads(one.read_text())
@@ -255,10 +256,10 @@ def test_same_seed_and_tables_give_the_same_file_with_any_worker_count(tmp_path,
 
 
 def test_a_spec_no_trial_meets_names_the_band(tmp_path, lut_folder, capsys):
-    code, out = _optimize(tmp_path, lut_folder, "--trials", "8", spec=SPECS / "gbw_below_the_guard_band.toml")
+    code, out = _optimize(tmp_path, lut_folder, "--trials", "24", spec=SPECS / "gbw_below_the_guard_band.toml")
     assert code == 1 and not out.exists()
     error = capsys.readouterr().err
-    assert "no feasible sizing in 8 trials; the guard band missed most often is gbw" in error
+    assert "no feasible sizing in 24 trials; the guard band missed most often is gbw" in error
     assert "Traceback" not in error
 
 
@@ -281,3 +282,32 @@ def test_missing_tables_name_make_lut(tmp_path, capsys):
     code, out = _optimize(tmp_path, tmp_path / "no_tables", "--trials", "2", "-j", "1")
     assert code == 1 and not out.exists()
     assert "make lut" in capsys.readouterr().err
+
+
+# reading the choices back from a sizing file
+
+def test_choices_read_back_from_the_written_file(tmp_path, spec):
+    point = dict(optimize.start(spec), **{"m4.l": 0.5, "bias_current_ua": 3.5})
+    text = "\n".join(size.table("optimizer.choices", point))
+    assert optimize.read_point(tomllib.loads(text)["optimizer"]["choices"]) == point
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"m4.l": None}, "optimizer.choices.m4.l is missing"),
+    ({"input_flavour": "nokit_fet"}, "input_flavour = 'nokit_fet' is not one of"),
+    ({"bias_current_ua": 8.5}, "bias_current_ua = 8.5 is outside 2 to 8"),
+    ({"m2.gm_id": "wide"}, "m2.gm_id = 'wide' is outside"),
+])
+def test_choices_that_are_not_a_point_are_refused(spec, change, words):
+    point = dict(optimize.start(spec))
+    table = {}
+    for name, value in {**point, **change}.items():
+        if value is None:
+            continue
+        keys = name.split(".")
+        target = table
+        for key in keys[:-1]:
+            target = target.setdefault(key, {})
+        target[keys[-1]] = value
+    with pytest.raises(optimize.OptimizeError, match=words.replace("(", r"\(")):
+        optimize.read_point(table)

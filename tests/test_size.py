@@ -4,7 +4,7 @@ import tomllib
 
 import pytest
 
-from arcgm import cli, headroom, size, spec as spec_file, telescopic
+from arcgm import cli, headroom, optimize, size, spec as spec_file, telescopic
 from arcgm.devices import Kit
 from conftest import CASES, ROOT, SIZING, SPEC
 from test_lut_tables import LIBRARY, simulate
@@ -28,7 +28,10 @@ def kit(lut_folder):
 
 @pytest.fixture(scope="module")
 def committed(kit):
-    spec = spec_file.load(SPEC)
+    """The spec with the optimiser's choices that the committed sizing file records, sized again."""
+    written = tomllib.loads(SIZING.read_text())
+    point = optimize.read_point(written["optimizer"]["choices"])
+    spec = optimize.variant(spec_file.load(SPEC), point)
     return spec, size.run(spec, kit)
 
 
@@ -73,9 +76,11 @@ def test_documented_example_runs_the_whole_flow(kit):
     assert result.sized.currents.gm1_s == pytest.approx(0.471e-3, rel=0.02)
 
 
-def test_committed_sizing_is_what_arcgm_size_writes(committed):
+def test_committed_sizing_is_what_the_optimiser_writes_for_its_choices(committed):
     spec, result = committed
-    assert size.text(spec, result, "designs/telescopic_ota/spec.toml") == SIZING.read_text()
+    written = SIZING.read_text()
+    assert size.text(spec, result, "designs/telescopic_ota/spec.toml", "arcgm optimize") == \
+        written[:written.index("[optimizer]\n")].rstrip() + "\n"
 
 
 def test_predictions_and_margins_cover_the_corners(committed):

@@ -170,7 +170,7 @@ def _under_a_file(tmp_path):
 ])
 def test_an_out_that_cannot_take_the_file_is_named(tmp_path, capsys, lut_folder, out, words):
     before = set(tmp_path.iterdir())
-    code, _ = _size(tmp_path, lut_folder, SPEC, out(tmp_path))
+    code, _ = _size(tmp_path, lut_folder, SPECS / "loose_area.toml", out(tmp_path))
     assert code == 1
     assert words in capsys.readouterr().err
     assert not [path for path in set(tmp_path.iterdir()) - before if path.name.endswith(".partial")]

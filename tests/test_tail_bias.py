@@ -115,6 +115,7 @@ def test_rings_pass_the_check(any_sizing, tmp_path, python_exe):
 
 
 def test_series_stack_nodes_stay_inside(sizing, tmp_path):
+    sizing = resized(sizing, casn_diode=(4, 3.0, 4.0, True))
     part = sizing_file.device(sizing, "casn_diode")
     assert part.series and part.fingers == 4
     plan = draw_row(bias.casn_row(part))
@@ -175,7 +176,12 @@ def test_rows_take_exactly_their_least_finger_width_and_length(row, least_width,
     ("bref_load", {"series": True}, "bref_load: the bref_load row draws its fingers side by side"),
 ])
 def test_a_row_that_cannot_be_drawn_is_refused_by_both(name, values, message, sizing):
+    # the messages name the lengths set here, whatever the optimiser chose
     trial = copy.deepcopy(sizing)
+    for device in ("m5", "reference", "casp_sink", "bref_sink"):
+        trial["device"][device]["l"] = 2.0
+    for device in ("casp_diode", "casn_source"):
+        trial["device"][device]["l"] = 3.0
     trial["device"][name].update(values)
     for step in (layout.build, netlist.render):
         with pytest.raises(sizing_file.SizingError, match=message):

@@ -7,10 +7,11 @@ from . import rules as r
 from .drawing import Drawing, LayoutError
 
 # Routing channels are reserved here, so that the footprint the optimiser minimises already holds the
-# wiring of the routed layout. A channel carries one track, met1 or met2 at TRACK_PITCH, for every net
-# that must cross it, with CHANNEL_MARGIN to the ring or well on either side.
-TRACK_PITCH = 560
-CHANNEL_MARGIN = 600
+# wiring of the routed layout. A channel carries one track, met1 or met2 at TRACK_PITCH (twice the least
+# width, at the least space), for every net that must cross it, with CHANNEL_MARGIN to the ring or well
+# on either side. Two margins keep the 1.27 um that n-wells of two cells need between them.
+TRACK_PITCH = 420
+CHANNEL_MARGIN = 640
 
 # the signal path, top to bottom, and the CMFB cells that may join any shelf
 SIGNAL = ("pload_array", "ncascode_array", "input_pair", "tail_bias")
