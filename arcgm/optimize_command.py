@@ -6,10 +6,7 @@ from . import optimize, size
 from . import sizing as sizing_file
 from . import spec as spec_file
 from .devices import Kit
-from .layout.drawing import LayoutError
-from .lut.grid import LutError, OutsideTablesError
-from .size_command import write_sizing
-from .telescopic import SizingStepError
+from .size_command import REFUSALS, refusal, write_sizing
 
 TRIALS = (1, 10000)
 
@@ -82,14 +79,8 @@ def main(arguments):
         sizing = sizing_file.parse_text(content)
         sizing_file.parts(sizing, list(sizing["device"]) + ["capacitors"])
         write_sizing(arguments.out, content)
-    except spec_file.SpecError as error:
-        return _fail(error)
-    except OutsideTablesError as error:
-        return _fail(f"the design asks the tables for a bias they do not hold: {error}")
-    except LutError as error:
-        return _fail(f"{error} (make lut builds the tables)")
-    except (optimize.OptimizeError, SizingStepError, sizing_file.SizingError, LayoutError) as error:
-        return _fail(error)
+    except (*REFUSALS, optimize.OptimizeError) as error:
+        return _fail(refusal(error))
     print(size.summary(result))
     print(f"footprint {found.outcomes[best].footprint_um2:.1f} um2, trial {best + 1} of {trials}")
     print(arguments.out)

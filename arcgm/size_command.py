@@ -13,9 +13,21 @@ from .lut.grid import LutError, OutsideTablesError
 from .telescopic import SizingStepError
 
 
+# what the spec, the tables, the flow or the generator can refuse
+REFUSALS = (spec_file.SpecError, LutError, SizingStepError, sizing_file.SizingError, LayoutError)
+
+
 def _fail(message):
     print(f"arcgm size: {message}", file=sys.stderr)
     return 1
+
+
+def refusal(error):
+    if isinstance(error, OutsideTablesError):
+        return f"the design asks the tables for a bias they do not hold: {error}"
+    if isinstance(error, LutError):
+        return f"{error} (make lut builds the tables)"
+    return str(error)
 
 
 def write_sizing(path, content):
@@ -40,14 +52,8 @@ def main(arguments):
     try:
         spec = spec_file.load(arguments.spec)
         result = size.run(spec, Kit(arguments.tables))
-    except spec_file.SpecError as error:
-        return _fail(error)
-    except OutsideTablesError as error:
-        return _fail(f"the design asks the tables for a bias they do not hold: {error}")
-    except LutError as error:
-        return _fail(f"{error} (make lut builds the tables)")
-    except (SizingStepError, sizing_file.SizingError, LayoutError) as error:
-        return _fail(error)
+    except REFUSALS as error:
+        return _fail(refusal(error))
 
     print(headroom.table(result.verdict))
     if not result.verdict.fits:

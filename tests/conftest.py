@@ -1,5 +1,6 @@
 import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -22,6 +23,16 @@ def python_exe():
     path = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
     assert shutil.which(path), f"PYTHON_EXE {path} is not there, so the KLayout checks can't run"
     return path
+
+
+@pytest.fixture
+def ring_check(python_exe):
+    """Runs checks/guard_ring.py on a GDS with the rings.json of the same name beside it."""
+    def run(gds):
+        gds = Path(gds)
+        return subprocess.run([python_exe, str(ROOT / "checks" / "guard_ring.py"), str(gds),
+                               str(gds.with_suffix(".rings.json"))], capture_output=True, text=True)
+    return run
 
 
 LUT = ROOT / "build" / "lut"

@@ -1,7 +1,6 @@
 import copy
 import json
 import re
-import subprocess
 from collections import Counter
 
 import pytest
@@ -11,7 +10,7 @@ from arcgm import sizing as sizing_file
 from arcgm.layout import switches
 from arcgm.layout.drawing import Drawing, LayoutError
 from arcgm.layout.switches import SWITCH_LINES, _switch_row
-from conftest import ROOT
+
 from test_layout import assert_pins, boxes, overlap, read_top
 from test_netlist import assert_fingers
 
@@ -94,14 +93,11 @@ def test_switch_rows_mirror_the_p_side_onto_the_n_side(line, fingers, sizing):
 
 # guard rings
 
-def test_rings_pass_the_check(any_sizing, tmp_path, python_exe):
+def test_rings_pass_the_check(any_sizing, tmp_path, ring_check):
     gds = layout.write("cmfb_switches", any_sizing, tmp_path)
     data = json.loads((tmp_path / "cmfb_switches.rings.json").read_text())
     assert [(g["kind"], g["net"]) for g in data["groups"]] == [("nmos", "vss"), ("pmos", "vdd")]
-    result = subprocess.run(
-        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(gds), str(tmp_path / "cmfb_switches.rings.json")],
-        capture_output=True, text=True,
-    )
+    result = ring_check(gds)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "switch_n_clock_n nmos vss: inside P+ ring on vss" in result.stdout
     assert "switch_p_clock_p pmos vdd: inside N+ ring on vdd" in result.stdout

@@ -1,5 +1,4 @@
 import json
-import subprocess
 
 import gdstk
 import pytest
@@ -141,17 +140,14 @@ def test_input_pair_is_common_centroid(sizing):
 # rings, judged by the project's own check
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_generated_rings_pass_the_check(cell, sizing, tmp_path, python_exe):
+def test_generated_rings_pass_the_check(cell, sizing, tmp_path, ring_check):
     gds = layout.write(cell, sizing, tmp_path)
-    result = subprocess.run(
-        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(gds), str(tmp_path / f"{cell}.rings.json")],
-        capture_output=True, text=True,
-    )
+    result = ring_check(gds)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.strip().endswith("guard_ring: PASS")
 
 
-def test_nwell_ring_around_pmos_row_passes_the_check(tmp_path, python_exe):
+def test_nwell_ring_around_pmos_row_passes_the_check(tmp_path, ring_check):
     row = Row(
         islands=[["vdd", Gate(None), "vdd", Gate("bias"), "out", Gate("bias"), "vdd", Gate(None), "vdd"]],
         length=500, finger_width=2000, mos_type="p", gate_sides={"bias": "top"}, dummy_side="bottom",
@@ -165,10 +161,7 @@ def test_nwell_ring_around_pmos_row_passes_the_check(tmp_path, python_exe):
     drawing.write_gds(tmp_path / "pmos_row.gds")
     groups = [dict(g, box=[v / 1000 for v in g["box"]]) for g in drawing.groups]
     (tmp_path / "pmos_row.rings.json").write_text(json.dumps({"cell": "pmos_row", "groups": groups}))
-    result = subprocess.run(
-        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(tmp_path / "pmos_row.gds"), str(tmp_path / "pmos_row.rings.json")],
-        capture_output=True, text=True,
-    )
+    result = ring_check(tmp_path / "pmos_row.gds")
     assert result.returncode == 0, result.stdout + result.stderr
 
 

@@ -1,13 +1,12 @@
 import json
 import re
-import subprocess
 
 import pytest
 
 from arcgm import cli, layout, netlist
 from arcgm import sizing as sizing_file
 from arcgm.layout.rings import RING_WIDTH
-from conftest import ROOT
+
 from test_layout import assert_pins, boxes, overlap, read_top
 from test_netlist import assert_fingers
 
@@ -106,12 +105,9 @@ def test_rings_json_declares_one_pmos_group_on_vdd(sizing, tmp_path):
     assert (group["name"], group["kind"], group["net"]) == ("m3_m4", "pmos", "vdd")
 
 
-def test_ring_passes_the_check(sizing, tmp_path, python_exe):
+def test_ring_passes_the_check(sizing, tmp_path, ring_check):
     gds = layout.write("pload_array", sizing, tmp_path)
-    result = subprocess.run(
-        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(gds), str(tmp_path / "pload_array.rings.json")],
-        capture_output=True, text=True,
-    )
+    result = ring_check(gds)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "m3_m4 pmos vdd: inside N+ ring on vdd" in result.stdout
     assert result.stdout.strip().endswith("guard_ring: PASS")

@@ -1,5 +1,4 @@
 import copy
-import subprocess
 from collections import Counter
 
 import pytest
@@ -102,12 +101,9 @@ def test_every_port_is_a_pin_on_met1(any_sizing, tmp_path):
     assert_pins(read_top(layout.write("tail_bias", any_sizing, tmp_path)), dict.fromkeys(PORTS, 68))
 
 
-def test_rings_pass_the_check(any_sizing, tmp_path, python_exe):
+def test_rings_pass_the_check(any_sizing, tmp_path, ring_check):
     gds = layout.write("tail_bias", any_sizing, tmp_path)
-    result = subprocess.run(
-        [python_exe, str(ROOT / "checks" / "guard_ring.py"), str(gds), str(tmp_path / "tail_bias.rings.json")],
-        capture_output=True, text=True,
-    )
+    result = ring_check(gds)
     assert result.returncode == 0, result.stdout + result.stderr
     for group in ("bias_mirror nmos vss: inside P+ ring on vss", "bias_casn nmos vss: inside P+ ring on vss",
                   "bias_pmos pmos vdd: inside N+ ring on vdd"):
