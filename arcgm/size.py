@@ -64,7 +64,7 @@ _ESTIMATES = {}
 def layout_capacitance(parts):
     """Junction and wiring capacitance of the generator's drawing on outp, xp and yp, in fF.
 
-    The estimate draws M1 to M4 and takes a quarter second, so each set of their sizes is estimated
+    The estimate draws M1 to M4 and takes over 100 ms, so each set of their sizes is estimated
     once a process; the sizing passes and the optimiser's trials ask for the same sizes again and again.
     """
     stack = {name: parts[name] for name in ("m1", "m2", "m3", "m4")}

@@ -87,8 +87,10 @@ budget.
      - ``.ci/run`` on two cores, timed, with the table kept in
        ``doc/timing.rst``.
      - Not complete. The timing table holds the tables, the sizing flow,
-       the layout and sign-off steps (6 min 14 s for ``.ci/run`` on two
-       cores at 43a1834). The time with benches is not measured yet.
+       the optimiser, the layout and sign-off steps (``doc/timing.rst``).
+       ``arcgm optimize`` takes 138 s on two cores at 8aeb790 and runs once
+       in ``make``, never inside a fault. The time with benches is not
+       measured yet.
    * - R6
      - medium
      - Area minimisation with hard limits lands on the boundary. Wiring,
@@ -101,9 +103,16 @@ budget.
        every corner, supply current at most 92 uA. The best trial is
        simulated at five corners.
      - Optimiser tests with trials just inside and just outside each guard
-       band (optimizer:footprint), and signoff at five corners
+       band, the best trial in ngspice at five corners
+       (predictions:schematic), and signoff at five corners
        (telescopic_ota:spec).
-     - Not built yet. There is no optimiser and no bench.
+     - Partly built. ``arcgm optimize`` keeps only trials inside the five
+       bands at every corner (``tests/test_optimize.py`` has a trial just
+       inside and just outside each band), and the committed sizing is at
+       worst 2.03 mV, 110.8 MHz, 71.1 dB, 68.2 deg and 73.6 uA
+       (``doc/optimizer.rst``). The best trial is not simulated with
+       ngspice yet, because no netlist of the whole OTA exists, and there
+       is no bench for signoff to judge.
    * - R7
      - medium
      - At 1.2 V the classic VDD - 5 Vov test passes, but pfet_01v8 needs

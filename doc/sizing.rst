@@ -5,9 +5,11 @@ Sizing flow
 into the sizing file ``designs/telescopic_ota/sizing.toml``, which the
 templates and the layout generator read. It reads the kit's devices only
 through the lookup tables (``doc/lut.rst``), so it runs in a few seconds and
-needs no simulator. ``make`` runs it after the tables and before the netlists
-and layouts, and ``make test`` fails when the file that it writes differs from
-the committed one, so the committed sizing is always the flow's output.
+needs no simulator. ``arcgm optimize`` runs the same flow for every trial of
+its search and writes the committed sizing file (``doc/optimizer.rst``), and
+``make`` runs the optimiser, not ``arcgm size``. ``make test`` fails when the
+file that it writes differs from the committed one, so the committed sizing
+is always the flow's output.
 
 The spec file has two parts. The targets are the specification's figures,
 never looser (``test_no_spec_figure_is_looser_than_the_locked_limits`` holds
@@ -345,8 +347,9 @@ and gm1 0.5534 mS, which is gm/ID 17.67 at 31.31 uA a side. Its predictions:
      - 1321
 
 The slow_hot GBW uses the tables' device capacitance and the nominal MIM
-value. The high-capacitance corner of sign-off is not modelled here, and the
-optimiser's guard band of 110 MHz at slow_hot is meant to cover it.
+value. The high-capacitance corner of sign-off is not modelled here. The
+optimiser's guard band judges GBW at slow_hot again with the MIM capacitance
+11.5 percent high, and asks for 110 MHz.
 
 One headroom figure is held against ngspice.
 ``test_vgs1_and_gm_ro_at_slow_cold_against_a_direct_op`` builds one side of

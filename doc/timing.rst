@@ -60,6 +60,14 @@ guard-ring check).
      - 2
      - 7 min 31 s
      - 983f7a6
+   * - ``arcgm optimize`` on the committed spec, tables built
+     - 8
+     - 84 s
+     - 8aeb790
+   * - ``arcgm optimize`` on the committed spec, tables built
+     - 2
+     - 138 s
+     - 8aeb790
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -79,7 +87,10 @@ verdict 20 times), then the direct ngspice runs of 4 to 6 s each. At 983f7a6
 the hand checks, the half circuit in ngspice and the input cases of the sizing
 flow bring the two-core run to 7 min 31 s.
 The sizing flow itself takes under 5 s, against the 2 minutes that the plan
-allows for sizing with one ngspice check.
+allows for sizing with one ngspice check. From 8aeb790 ``make`` runs
+``arcgm optimize`` instead, 240 trials of the same flow in four worker
+processes (two on two cores), and the unit tests of the optimiser run short
+searches of their own.
 
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so

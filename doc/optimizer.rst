@@ -1,0 +1,216 @@
+Optimiser
+=========
+
+``arcgm optimize`` writes the committed sizing file. It searches the designer's
+choices of ``designs/telescopic_ota/spec.toml`` for the sizing whose whole-OTA
+floorplan has the least bounding box, runs the sizing flow (``doc/sizing.rst``)
+once for every trial, and keeps only trials whose predicted figures sit inside
+guard bands at all five corners. ``make`` runs it after the tables and before
+the netlists and layouts, and ``make test`` fails when the file differs from
+the committed one.
+
+The objective is the footprint that the layout generator itself reports for
+``telescopic_ota``, not a sum of W*L. The generator draws every cell in memory
+and places them (section Floorplan below) without writing a GDS, which takes
+about 40 ms for the committed sizing at 8aeb790. A whole trial, with the sizing flow and
+the node-capacitance estimate, took 1.4 s of one core on average in the
+benchmark below.
+
+Search space
+------------
+
+Optuna's TPE sampler with the seed and trial count of the spec's
+``[optimizer]`` table (seed 1, 240 trials) chooses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Choice
+     - Values
+   * - input pair flavour
+     - nfet_01v8_lvt or nfet_01v8
+   * - L of M1 and M4
+     - 0.5, 0.6, 0.8, 1.0, 1.25, 1.5 or 2.0 um
+   * - L of M2 and M3
+     - 0.33, 0.4, 0.5, 0.6, 0.8 or 1.0 um
+   * - L of M5, and of the reference and the two sinks in its row
+     - 1.0, 1.25, 1.5, 2.0, 2.5, 3.0 or 4.0 um
+   * - gm/ID of M2, M3 and M4
+     - 10 to 22, 8 to 18 and 6 to 16 per volt, in steps of 0.5
+   * - GBW margin
+     - 1.15 to 1.6, in steps of 0.01
+   * - slew margin
+     - 0.05 to 0.4, in steps of 0.01
+   * - bias unit current
+     - 2 to 8 uA, in steps of 0.5
+
+The flow derives the rest from these: I_T from the slew rate, gm1 and so the
+gm/ID of M1 from the GBW, and every finger count from W/L at the row's finger
+width. The lengths are those of the tables, so no length is interpolated
+between bins. ``vicm``, ``vocm`` and the CMFB capacitors stay at the spec's
+values. The first trial of every run is the spec's own choices, and trials are
+asked in batches of four and told to the sampler in order, so the result does
+not depend on the number of worker processes (``-j``).
+
+Guard bands
+-----------
+
+A trial is feasible only when every prediction is inside its band at every
+corner, and the footprint is within the specification's area limit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Figure
+     - Bound
+   * - offset_sigma
+     - predicted sigma(Vos)
+     - at most 2.4 mV
+   * - gbw
+     - GBW at slow_hot with the MIM capacitors 11.5 percent high and the
+       wiring estimate
+     - at least 110 MHz
+   * - dc_gain
+     - DC gain
+     - at least 63 dB
+   * - phase_margin
+     - phase margin
+     - at least 65 deg
+   * - supply_current
+     - supply current
+     - at most 92 uA
+   * - area
+     - floorplan footprint
+     - at most the specification's area limit
+
+The bands leave room for what the predictions do not hold: a 30-sample sigma
+reads up to 1.26 times high, extraction adds wiring, and the high MIM corner
+loads the output more (finding R6 of ``doc/design_review.rst``). A trial that
+the flow refuses (headroom, saturation margin at a corner, a sizing step, a
+bias outside the tables, a generator refusal) is an infeasible trial with its
+reason, never a crash. Each missed band adds a penalty of 1e5 to the value
+that the sampler sees, so TPE ranks every feasible trial ahead of every
+infeasible one.
+
+``arcgm optimize`` prints a progress line per trial and, at the end, the
+trials by outcome (feasible, or the first band missed, or where the flow
+stopped). It writes the best feasible trial with its footprint, its choices
+(``[optimizer.choices]``) and the worst value of each band. When no trial is
+feasible it ends with ``no feasible sizing in N trials`` and names the band
+that trials missed most often. ``make test`` checks the committed file by
+sizing its recorded choices again, as well as by rerunning the search.
+
+``--stretch`` adds the stretch rows as bands with ten percent of room: swing
+at least 1.1 Vpp, input noise at most 13.5 nV/rtHz and slew rate at least
+88 V/us.
+
+Floorplan
+---------
+
+The floorplan places the four cells of the signal path (``pload_array``,
+``ncascode_array``, ``input_pair``, ``tail_bias``) top to bottom in shelves,
+and the two CMFB cells (``cmfb_caps``, ``cmfb_switches``) at the end of a
+shelf or in a shelf of their own. Every way of cutting the signal path into
+shelves is tried with every home of the CMFB cells (104 arrangements), and
+the one with the least bounding box whose sides are within 3:1 is kept.
+Between two neighbours the generator reserves a routing channel of 1.28 um
+plus one 0.42 um track for every net that has a pin on both sides of it. The
+two margins of 0.64 um also keep the 1.27 um that two n-wells need. Nothing is
+routed yet, so the channels are an estimate, and the whole OTA stays out of
+signoff until it is routed.
+
+For the committed sizing the floorplan is 64.82 by 44.485 um (2883.52 um2),
+with ``pload_array`` and ``ncascode_array`` on the top shelf, ``input_pair``,
+``cmfb_caps`` and ``cmfb_switches`` on the middle one and ``tail_bias``, the
+widest cell, alone at the bottom. The cells themselves cover 1965.42 um2, so
+channels and the ragged shelf ends take 32 percent of the box.
+
+Benchmark
+---------
+
+``studies/optimizer_benchmark.py`` ran the searches below at commit 8aeb790,
+each with seed 1 and 240 trials, and its output is
+``studies/optimizer_benchmark.txt``. The first estimate is the spec's own
+choices sized once, which is also the first trial of every search. It meets
+the five guard bands, but its footprint is above the area limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Feasible trials
+     - Least footprint (um2)
+     - Against the first estimate
+   * - first estimate (spec's choices)
+     - misses area
+     - 3503.19
+     - 1
+   * - TPE
+     - 22
+     - 2883.52 (trial 133)
+     - 0.823
+   * - random sampling
+     - 0
+     - none below the first estimate
+     - 1
+   * - TPE with the stretch bands
+     - 0
+     - 2883.52 without swing
+     - 0.823 without swing
+
+Random sampling with the same seed and trial count found no feasible sizing.
+Of its 240 trials, 155 stopped at the headroom budget, and the 13 that met
+every guard band but area include the first estimate, which is the least of
+them. The smallest footprint of any random trial that reached the bands is
+3300.02 um2, and that trial missed a guard band. TPE reached its first
+feasible trial at trial 123, and the committed one at trial 133 (progress
+lines of ``make`` at 8aeb790).
+
+The stretch run found no feasible sizing either, and swing was the band
+missed most often (111 trials). The best swing that any trial reached at its
+worst corner is 0.843 Vpp, against a band of 1.1 Vpp and the specification's
+1.0 Vpp. The predicted swing is four times the distance from ``vocm`` to the nearer
+end of the output range, where M2 or M3 reaches its gain floor. In the
+committed sizing at fast_hot the lower end (node x plus the least VDS of M2)
+is 0.107 V under ``vocm`` and the upper end 0.199 V above it, so the swing is
+0.43 Vpp. Even with ``vocm`` centred, which the search can't move, the range
+would give 0.61 Vpp there. Noise and slew rate cost no area in these
+predictions, which have no flicker term. Seven trials missed only swing, and
+the least of them is the committed sizing itself, at 10.44 nV/rtHz and
+94.4 V/us at its worst corners. A hand-sized schematic run with an ideal
+common-mode servo, reported when this step was planned and not repeated here,
+missed swing (0.82 Vpp) and noise (16.3 nV/rtHz) at the hot corners and met
+both only with M1 and M4 doubled.
+
+Wall time of ``arcgm optimize`` on the committed spec with the tables built,
+at commit 8aeb790, on the design machine (8 cores, AMD EPYC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - Worker processes
+     - Wall time
+   * - 8
+     - 4 (the batch size)
+     - 84 s
+   * - 2 (``taskset -c 0,1``)
+     - 2
+     - 138 s
+
+Both runs wrote a file identical to the committed sizing. A trial whose
+fingers are many can take much longer than the average, because the
+node-capacitance estimate draws every finger; the area band is judged after
+it, so such trials are paid for in full.
+
+Limits
+------
+
+The best trial is not simulated with ngspice before it is written, as the
+architecture plan asks, because no netlist of the whole OTA exists yet
+(``predictions:schematic`` in ``signoff/pending``). The predictions are the
+sizing flow's own, checked against ngspice on a half circuit in the tests of
+the sizing flow. The floorplan's channels are sized by counting nets, not by
+routing them, so the footprint will move when the OTA is routed, and the
+committed sizing has 116 um2 of room under the area limit.

@@ -2,14 +2,14 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm size` from the design inputs in `designs/telescopic_ota/spec.toml`: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
 
 ## Set-up
 
 The tools that the project needs are on the design machine: `signoff` (the sign-off command), Magic, Netgen, KLayout with its Python module in `$PYTHON_EXE`, and ngspice, with the SKY130 kit in `$PDK_ROOT`. Python 3.11 or newer is needed. The Makefile makes a virtual environment in `.venv` and installs the package there with numpy, scipy, optuna, jinja2, gdstk, matplotlib (for the gm/ID charts) and pytest.
 
 ```
-make          # builds the lookup tables, runs arcgm size, then builds every netlist and layout from the sizing file
+make          # builds the lookup tables, runs arcgm optimize, then builds every netlist and layout from the sizing file
 make test     # the same build, then the sizing file against the committed one, the unit tests, signoff run signoff/telescopic_ota.toml, the guard-ring check and the floating-net check
 ```
 
@@ -31,18 +31,20 @@ make test     # the same build, then the sizing file against the committed one, 
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | tail_bias | M5, the reference and the vcasp and vbref sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; the vcasp diode, casn_source and the cascoded load replica in one n-well inside an N+ ring on `vdd` | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
 | cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
-| telescopic_ota | the whole OTA, not drawn yet | |
+| telescopic_ota | every cell above placed in shelves with routing channels kept free, not routed yet and so not in signoff | none yet |
 
-The cells' figures from `signoff run` at commit 6c361e2, with the sizing file that `arcgm size` wrote there:
+The cells' areas from `signoff run` at commit 8aeb790, with the sizing file that `arcgm optimize` wrote there:
 
-| cell | area (um2) | wiring capacitance (fF) |
-|---|---|---|
-| input_pair | 207.38 | 43.64 |
-| ncascode_array | 151.46 | 39.77 |
-| pload_array | 635.55 | 196.53 |
-| cmfb_caps | 326.92 | 33.69 |
+| cell | area (um2) |
+|---|---|
+| input_pair | 207.38 |
+| ncascode_array | 119.33 |
+| pload_array | 347.91 |
+| cmfb_caps | 326.92 |
+| tail_bias | 831.32 |
+| cmfb_switches | 132.57 |
 
-Their areas add up to the 1321 um2 that the sizing file predicted at that commit, because the prediction is the same generator's footprint. `tail_bias` (759.95 um2 at the committed sizes) and `cmfb_switches` (132.57 um2 with the sizing file of c8f942c, every switch and inverter device one finger at L 0.15 um, 0.42 um wide for NMOS and 0.84 um for PMOS, measured in `signoff run --only drc,lvs`) were not in that sum.
+They add up to 1965.42 um2. The floorplan of the whole OTA is 64.82 by 44.485 um (2883.52 um2), and that footprint is the area that the sizing file predicts. The rest of the box is routing channels and the ends of shorter shelves (`doc/optimizer.rst`, section Floorplan). The same run gives 33.69 fF of wiring capacitance in `cmfb_caps`.
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
@@ -80,7 +82,9 @@ A lone gate with no inner column under its track leaves the row by the island en
 
 The columns inside a series stack (the vcasn replica with `series = true`) join two fingers each and carry no met2 track. A device with a single finger in its row has no inner column under its gate strap, so its gate leaves by the inner column beside it, and its dummy heads go to the other side of the row to keep their li1 clear. In the upper band of `tail_bias` the rows stand side by side, each with its joiners on its right, and the joiners drop to met2 lanes under the rows. `tail`, `vcasp` and `vbref` climb from the mirror's joiners to their lanes on met2, because met1 would short to the rings' met1.
 
-`arcgm footprint` prints the bounding-box area of a cell in um2 without writing a GDS, drawn by the same code that writes it. The value is exact (the box is in whole nm), so it can be compared digit for digit with the area figure of `signoff run`. A run of `arcgm netlist` or `arcgm layout` that refuses its input removes the views of every cell it was asked for, so no view from an earlier sizing file is left to stand in.
+`telescopic_ota` places the six cells as subcells. The signal path runs top to bottom in shelves (`pload_array`, `ncascode_array`, `input_pair`, `tail_bias`), and each CMFB cell goes at the end of a shelf or on a shelf of its own below. Of every such arrangement the generator keeps the one with the least bounding box within 3:1. Between neighbours it keeps a channel of 0.64 um on each side plus a 0.42 um track for every net with pins on both sides, so the footprint holds an estimate of the room that the routing will need. Nothing is routed yet, so the estimate is not checked.
+
+`arcgm footprint` prints the bounding-box area of a cell in um2 without writing a GDS, drawn by the same code that writes it, and `arcgm footprint telescopic_ota` the floorplan's. The value is exact (the box is in whole nm), so it can be compared digit for digit with the area figure of `signoff run`. A run of `arcgm netlist` or `arcgm layout` that refuses its input removes the views of every cell it was asked for, so no view from an earlier sizing file is left to stand in.
 
 ### Node capacitance
 
@@ -95,7 +99,7 @@ The sizing flow needs the capacitance that the layout adds to the inner nodes be
 | wiring_ff | capacitance of the net's li1, met1, met2 and field poly, with every other net taken as AC ground |
 | wiring_by_net | wiring_ff by the other net, with `substrate` for the substrate and the wells |
 
-The wiring follows Magic's own rules from the kit's tech file: area and fringe capacitance to the substrate, the spread of the fringe and its shielding by nearby shapes, sidewall coupling within a layer, and overlap and fringe coupling between layers. They are applied to the shapes that the generator draws, each of which carries its net. The junction is priced at zero bias, its largest value in normal operation, since the reverse bias at the operating point lowers it. The OTA's top-level wiring is not drawn yet and is not included. For the committed sizing an estimate takes about 70 ms.
+The wiring follows Magic's own rules from the kit's tech file: area and fringe capacitance to the substrate, the spread of the fringe and its shielding by nearby shapes, sidewall coupling within a layer, and overlap and fringe coupling between layers. They are applied to the shapes that the generator draws, each of which carries its net. The junction is priced at zero bias, its largest value in normal operation, since the reverse bias at the operating point lowers it. The OTA's top-level wiring is not drawn yet and is not included. For the committed sizing at 8aeb790 an estimate takes about 130 ms.
 
 `studies/node_capacitance.txt` compares the estimate with `signoff extract`. The junction geometry of the devices agrees exactly and the wiring within 4 percent. The extracted netlist gives xp and yp much more diffusion than is drawn, however, because ext2spice writes the whole diffusion of a net a second time on a terminal of a dummy whose gate, source and drain are all on it (`doc/misses.rst`).
 
@@ -104,9 +108,9 @@ The wiring follows Magic's own rules from the kit's tech file: area and fringe c
 | folder | contents |
 |---|---|
 | arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit), `layout/` (rows, rings, cells) and `templates/` |
-| designs/telescopic_ota/ | the design inputs (`spec.toml`) and the sizing file that `arcgm size` writes from them |
+| designs/telescopic_ota/ | the design inputs (`spec.toml`) and the sizing file that `arcgm optimize` writes from them |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/ | the guard-ring check (KLayout Python) and the floating-net check |
 | studies/ | one-off characterisation runs behind figures in `doc/`, with their output |
 | tests/ | pytest, with `cases/` (our own inputs) and `faults/` (planted bugs) |
-| doc/ | lookup tables, sizing flow, design review table, listed misses and timing |
+| doc/ | lookup tables, sizing flow, optimiser and floorplan, design review table, listed misses and timing |
