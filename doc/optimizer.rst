@@ -124,7 +124,10 @@ For the committed sizing the floorplan is 64.82 by 44.485 um (2883.52 um2),
 with ``pload_array`` and ``ncascode_array`` on the top shelf, ``input_pair``,
 ``cmfb_caps`` and ``cmfb_switches`` on the middle one and ``tail_bias``, the
 widest cell, alone at the bottom. The cells themselves cover 1965.42 um2, so
-channels and the ragged shelf ends take 32 percent of the box.
+channels and the ragged shelf ends take 32 percent of the box. The placed
+cell is clean in DRC: ``signoff run --only drc`` on a scratch copy of the
+configuration in which ``telescopic_ota`` has its layout passed all seven
+cells at 1281f21. LVS of the placed cell can't pass before it is routed.
 
 Benchmark
 ---------
