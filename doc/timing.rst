@@ -68,6 +68,10 @@ guard-ring check).
      - 2
      - 138 s
      - 8aeb790
+   * - ``.ci/run``
+     - 2
+     - 8 min 10 s
+     - 1281f21
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -90,7 +94,8 @@ The sizing flow itself takes under 5 s, against the 2 minutes that the plan
 allows for sizing with one ngspice check. From 8aeb790 ``make`` runs
 ``arcgm optimize`` instead, 240 trials of the same flow in four worker
 processes (two on two cores), and the unit tests of the optimiser run short
-searches of their own.
+searches of their own. In the two-core run at 1281f21 pytest takes 2 min 20 s
+and the faults of ``signoff run`` 23 s.
 
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
