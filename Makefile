@@ -6,7 +6,7 @@ RING_CELLS = input_pair ncascode_array pload_array tail_bias cmfb_switches
 SPEC = designs/telescopic_ota/spec.toml
 SIZING = designs/telescopic_ota/sizing.toml
 GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
-LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2) arcgm/layout/roles.py
+LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2)
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
 .PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating \

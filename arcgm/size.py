@@ -100,7 +100,7 @@ def area_um2(spec, parts):
     """The footprint of the whole OTA's floorplan, with its routing channels, as the generator places it."""
     sizing = sizing_dict_devices(parts)
     for name, (model, width, length) in spec.switches.items():
-        sizing["device"][name] = {"model": model, "w": width, "l": length, "fingers": 1}
+        sizing["device"][name] = spec_file.switch_device(model, width, length)
     sizing["capacitors"] = dict(spec.capacitors)
     return layout.footprint(layout.TOP, sizing)
 
@@ -175,7 +175,7 @@ def _switches(spec):
     lines = []
     for name, (model, width, length) in spec.switches.items():
         role = spec_file.SWITCHES[name][1]
-        lines += table(f"device.{name}", {"role": role, "model": model, "w": width, "l": length, "fingers": 1})
+        lines += table(f"device.{name}", {"role": role, **spec_file.switch_device(model, width, length)})
     return lines
 
 

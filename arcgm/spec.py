@@ -150,13 +150,18 @@ def _capacitors(tables):
     return found
 
 
+def switch_device(model, width, length):
+    """A switch or clock device as the sizing file's device table holds it, with one finger."""
+    return {"model": model, "w": width, "l": length, "fingers": 1}
+
+
 def _switches(tables):
     length = _number(tables, "choices.switches.l", 0.01, 10)
     found = {name: (model, _number(tables, f"choices.switches.{name}", 0.01, 100), length)
              for name, (model, _) in SWITCHES.items()}
     for name, (model, width, _) in found.items():
         try:
-            sizing_file.device({"device": {name: {"model": model, "w": width, "l": length, "fingers": 1}}}, name)
+            sizing_file.device({"device": {name: switch_device(model, width, length)}}, name)
         except sizing_file.SizingError as error:
             raise SpecError(f"choices.switches.{name}: {error}") from error
     return found

@@ -4,7 +4,7 @@ from . import rules as r
 from .cells import JOINER_GAP, JOINER_PITCH, _draw, _spans, _tie_to_ring, _via, arrange, join, unit, with_dummies
 from .drawing import Drawing
 from .mos import Gate, Row
-from .rings import MET1_INSET, MET1_WIDTH, NWELL_ENCLOSE, guard_ring
+from .rings import MET1_INSET, MET1_WIDTH, NWELL_ENCLOSE, ring_around
 from .roles import ROLES
 
 # tap to tap between rings, which leaves 420 nm from the n-well to a P+ ring
@@ -85,12 +85,6 @@ def _vline(drawing, net, x, y0, y1, top=REACH):
     drawing.rect("met2", x - HALF, y0 - REACH, x + HALF, y1 + top, net)
 
 
-def _ring(drawing, name, kind, net, label):
-    inner = drawing.bbox()
-    drawing.groups.append({"name": name, "kind": kind, "net": net, "box": inner})
-    return guard_ring(drawing, inner, kind, net, label=label)
-
-
 def _lower_bar(box):
     return box[1] + MET1_INSET + MET1_WIDTH // 2
 
@@ -124,7 +118,7 @@ def band_group(name, kind, rows, lane_top, pins=()):
 
     for net, xs in lanes.items():
         _hline(drawing, net, min(xs), max(xs), lane_top - LANES[net] * LANE_PITCH)
-    box = _ring(drawing, name, kind, supply, label=kind == "pmos")
+    box = ring_around(drawing, name, kind, supply, label=kind == "pmos")
 
     # supply joiners run down onto the ring's lower met1 bar
     for x0, y1, x1 in ties:
@@ -147,7 +141,7 @@ def mirror_group(row, plan, tail_x, right_x):
         drawing.rect("met1", x0, y1, x1, stub_y + reach, net)
         _via(drawing, x, stub_y, net)
 
-    _ring(drawing, "bias_mirror", "nmos", "vss", label=True)
+    ring_around(drawing, "bias_mirror", "nmos", "vss", label=True)
     _tie_to_ring(drawing, _spans(placed, "vss")[0], "vss")
     return drawing, stub_y
 

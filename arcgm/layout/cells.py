@@ -3,7 +3,7 @@
 from . import rules as r
 from .drawing import Drawing, LayoutError
 from .mos import Gate, Row, draw_row
-from .rings import MET1_INSET, MET1_WIDTH, guard_ring
+from .rings import MET1_INSET, MET1_WIDTH, ring_around
 from .roles import ROLES
 
 ROW_GAP = 1200
@@ -91,9 +91,7 @@ def _draw(row, name, device):
 
 
 def _ring_and_group(drawing, group, kind="nmos", net="vss"):
-    inner = drawing.bbox()
-    drawing.groups.append({"name": group, "kind": kind, "net": net, "box": inner})
-    guard_ring(drawing, inner, kind, net)
+    ring_around(drawing, group, kind, net)
     return drawing
 
 

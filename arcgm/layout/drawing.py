@@ -68,15 +68,16 @@ class Drawing:
             if box is not None:
                 box = (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
             self.labels.append(Label(label.text, label.layer, label.x + dx, label.y + dy, box))
-        for group in other.groups:
-            x0, y0, x1, y1 = group["box"]
-            self.groups.append(dict(group, box=(x0 + dx, y0 + dy, x1 + dx, y1 + dy)))
+        self._carry_groups(other, dx, dy)
 
     def reference(self, other, dx=0, dy=0):
         """Place a subcell by reference; its groups are carried up, moved with it."""
         if dx % rules.GRID or dy % rules.GRID:
             raise LayoutError(f"{other.name} placed at ({dx}, {dy}) nm, off the {rules.GRID} nm grid")
         self.references.append((other, dx, dy))
+        self._carry_groups(other, dx, dy)
+
+    def _carry_groups(self, other, dx, dy):
         for group in other.groups:
             x0, y0, x1, y1 = group["box"]
             self.groups.append(dict(group, box=(x0 + dx, y0 + dy, x1 + dx, y1 + dy)))

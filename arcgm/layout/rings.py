@@ -36,6 +36,13 @@ def _cuts(drawing, li, layer, size, space, end, net):
             drawing.rect(layer, bx0, y, bx1, y + size, net)
 
 
+def ring_around(drawing: Drawing, group, kind, net, label=True):
+    """Declare everything drawn so far as a device group for the ring check, and ring it; returns the outer box."""
+    inner = drawing.bbox()
+    drawing.groups.append({"name": group, "kind": kind, "net": net, "box": inner})
+    return guard_ring(drawing, inner, kind, net, label=label)
+
+
 def guard_ring(drawing: Drawing, inner, kind, net, label=True):
     """Draw a closed ring around the box `inner` and return its outer box."""
     if kind not in ("nmos", "pmos"):

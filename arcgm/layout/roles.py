@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from ..lut.grid import WIDTH_NM
 from .mos import MIN_GATE_LENGTH, NARROWEST_FINGER, SHORTEST_GATE, min_finger_width
 
 
@@ -14,10 +15,10 @@ class Role:
     series: bool = False   # may be drawn as fingers in series on one gate
 
 
-# Every row draws its fingers at this width, so a device is sized by its finger count alone
-# and the lookup tables, swept at this width, scale exactly with it. 3 um sits on a bin edge
-# of the kit's models, which is harmless because the continuous models agree there.
-UNIT_FINGER_WIDTH = 3000   # nm
+# Every row draws its fingers at the tables' swept width, so a device is sized by its finger count
+# alone and the tables scale exactly with it. 3 um sits on a bin edge of the kit's models, which is
+# harmless because the continuous models agree there.
+UNIT_FINGER_WIDTH = WIDTH_NM
 
 MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref")
 CASP_TRACKS = ("vdd", "vcasp", "vcasn")

@@ -4,7 +4,7 @@ from . import rules as r
 from .cells import arrange, join, unit
 from .drawing import Drawing, LayoutError
 from .mos import Row, draw_row
-from .rings import MET1_INSET, MET1_WIDTH, RING_CLEARANCE, RING_WIDTH, guard_ring
+from .rings import MET1_INSET, MET1_WIDTH, RING_CLEARANCE, RING_WIDTH, ring_around
 
 LINE_GAP = 300
 JOINER_CLEARANCE = 300
@@ -85,9 +85,7 @@ def _block(name, plans, kind, net, group):
     block = Drawing(name)
     for plan, dx, dy in plans:
         block.place(plan.drawing, dx=dx, dy=dy)
-    inner = block.bbox()
-    block.groups.append({"name": group, "kind": kind, "net": net, "box": inner})
-    return block, guard_ring(block, inner, kind, net)
+    return block, ring_around(block, group, kind, net)
 
 
 def _moved(span, dx, dy):

@@ -4,8 +4,6 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..layout.roles import UNIT_FINGER_WIDTH
-
 
 class LutError(Exception):
     pass
@@ -19,7 +17,9 @@ DEVICES = {"nfet_01v8_lvt": "n", "nfet_01v8": "n", "pfet_01v8": "p"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 
-WIDTH_UM = UNIT_FINGER_WIDTH / 1000
+# the width of every swept device; the layout's rows draw their fingers at exactly this width
+WIDTH_NM = 3000
+WIDTH_UM = WIDTH_NM / 1000
 # 0.33 um is the shortest gate that the long-gate form of the MOS row draws; shorter gates are
 # drawn only for the CMFB switches, which are never looked up
 LENGTHS_UM = (0.33, 0.4, 0.5, 0.6, 0.8, 1.0, 1.25, 1.5, 2.0, 2.5, 3.0, 4.0)
