@@ -35,7 +35,10 @@ stretch: build/optimize/stretch.toml
 build/optimize/stretch.toml: $(SPEC) build/lut/.built $(GENERATOR) arcgm/lut/table.py | $(VENV)/.installed
 	$(ARCGM) optimize --stretch --spec $(SPEC) --out $@
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice) build/netlist/telescopic_ota.spice
+
+# the whole OTA's netlist brings the operating point that the benches include
+build/netlist/telescopic_ota.spice: arcgm/templates/operating_point.spice.j2
 
 # the whole OTA is placed from the cells, not routed yet
 layouts: $(CELLS:%=build/gds/%.gds) build/gds/telescopic_ota.gds

@@ -17,18 +17,44 @@ CELLS = {
                   "bref_cascode", "bref_load"),
     "cmfb_switches": ("switch_n", "switch_p", "clock_n", "clock_p"),
 }
+# the whole OTA is checked against every part that its cells take
+TOP = "telescopic_ota"
+CELLS[TOP] = tuple(name for names in CELLS.values() for name in names)
+
+
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
 
 
 def render(cell, sizing, source="the sizing file"):
     if cell not in CELLS:
         raise sizing_file.SizingError(f"no netlist template for cell {cell}")
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
     parts = sizing_file.parts(sizing, CELLS[cell])
-    return environment.get_template(f"{cell}.spice.j2").render(source=source, **parts)
+    text = _environment().get_template(f"{cell}.spice.j2").render(source=source, **parts)
+    if cell == TOP:
+        operating_point(sizing, source)
+    return text
+
+
+def operating_point(sizing, source="the sizing file"):
+    """The bench parameters that the sizing chose: vicm, vocm and the reference current."""
+    point = sizing.get("operating_point")
+    if not isinstance(point, dict):
+        raise sizing_file.SizingError("operating_point is not in the sizing file")
+    values = {}
+    for key in ("vicm", "vocm", "ibias_ua"):
+        value = point.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1000:
+            raise sizing_file.SizingError(f"operating_point: {key} = {value!r} is not a positive number")
+        values[key] = value
+    if not values["vicm"] < values["vocm"] < point.get("vdd", 1.8):
+        raise sizing_file.SizingError(f"operating_point: vocm {values['vocm']} V must lie between vicm {values['vicm']} V and vdd")
+    template = _environment().get_template("operating_point.spice.j2")
+    return template.render(source=source, **values)
 
 
 def write(cell, sizing, folder, source="the sizing file"):
@@ -37,4 +63,7 @@ def write(cell, sizing, folder, source="the sizing file"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{cell}.spice"
     path.write_text(text)
+    # the benches read the operating point beside the whole OTA
+    if cell == TOP:
+        (folder / f"{TOP}.operating_point.spice").write_text(operating_point(sizing, source))
     return path
