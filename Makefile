@@ -10,7 +10,7 @@ LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2)
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
 .PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating \
-	fault-gbw-copy check-gbw-regression clean
+	fault-gbw-copy check-gbw-regression views-from-sizing clean
 
 all: lut sizing netlists layouts
 
@@ -70,6 +70,12 @@ signoff:
 check-sizing:
 	@git diff --quiet -- $(SIZING) || { git diff --stat -- $(SIZING); \
 		echo "check-sizing: arcgm size wrote another $(SIZING) than the committed one"; exit 1; }
+
+# every netlist and layout again from the sizing file as it stands, without the optimiser, for the
+# faults that patch the sizing file
+views-from-sizing: | $(VENV)/.installed
+	$(ARCGM) netlist $(CELLS) telescopic_ota --sizing $(SIZING)
+	$(ARCGM) layout $(CELLS) telescopic_ota --sizing $(SIZING)
 
 # the package copied to build/ with the gbw_without_two_pi patch, for its fault
 fault-gbw-copy:

@@ -24,6 +24,7 @@ CONVERGENCE_NOTES = (
     re.compile(r"^Warning: (Dynamic|True) gmin stepping failed$"),
     re.compile(r"^Warning: Eta0 = -?[0-9.eE+-]+ is negative\.$"),
     re.compile(r"^Warning: Pdibl1 = -?[0-9.eE+-]+ is negative\.$"),
+    re.compile(r"^Warning: A2 = [0-9.eE+-]+ is larger than 1\. A2 is set to 1 and A1 is set to 0\.$"),
 )
 PROBLEM = re.compile(r"error|warning|failed|no such vector|not available", re.IGNORECASE)
 

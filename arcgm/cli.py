@@ -13,7 +13,7 @@ from .devices import DEFAULT_TABLES
 from .layout.drawing import LayoutError
 from .output import OutputError, out_folder
 
-VIEWS = {"netlist": (".spice",), "layout": (".gds", ".rings.json")}
+VIEWS = {"netlist": (".spice", ".operating_point.spice"), "layout": (".gds", ".rings.json")}
 
 
 def parse(argv):
