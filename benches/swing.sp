@@ -55,6 +55,10 @@ foreach phase 1 2
     let side = side + 1
   end
   let swing_vpp = edges[0] + edges[1]
+  let swing_high_v = edges[0]
+  let swing_low_v = -edges[1]
+  echo "swing_high_v = $&swing_high_v"
+  echo "swing_low_v = $&swing_low_v"
   echo "swing_vpp = $&swing_vpp"
 end
 .endc
