@@ -1,4 +1,4 @@
-* differential DC loop: each output back to the input that it follows, shifted by vicm - vocm, through
+* differential DC loop: each output back to the input on its own side (outp to inp), shifted by vicm - vocm, through
 * 1 GH, so the outputs balance at DC (or sit at vshiftp + vshiftn apart) and the loop is open at AC; vid drives the inputs through 1 F
 Bfbp fbp 0 V=v(outp)+vicm-vocm
 Bfbn fbn 0 V=v(outn)+vicm-vocm

@@ -4,7 +4,7 @@ telescopic_ota input-referred offset of one mismatch sample
 .include benches/dut.spice
 .include benches/static_clocks.spice
 
-* feedback factor 1: each output straight back to the input that it follows, shifted by vicm - vocm,
+* feedback factor 1: each output straight back to the input on its own side (outp to inp), shifted by vicm - vocm,
 * so the differential output is the input-referred offset times A/(1 + A)
 Bfbp inp 0 V=v(outp)+vicm-vocm
 Bfbn inn 0 V=v(outn)+vicm-vocm

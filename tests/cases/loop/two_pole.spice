@@ -1,0 +1,26 @@
+* two-pole differential amplifier of ideal transconductors and RC, in place of the OTA and its bench parts
+.param vicm=0.9 vocm=1.05 phase=1
+
+* first stage
+G1p n1p 0 inp 0 10u
+G1n n1n 0 inn 0 10u
+R1p n1p 0 1meg
+R1n n1n 0 1meg
+C1p n1p 0 1p
+C1n n1n 0 1p
+Rx n1p n1n 1meg
+
+* second stage, non-inverting, so each output follows the other side's input
+G2p 0 outp n1p 0 1m
+G2n 0 outn n1n 0 1m
+R2p outp 0 20k
+R2n outn 0 20k
+C2p outp 0 {phase == 1 ? 0.2e-12 : 0.05e-12}
+C2n outn 0 {phase == 1 ? 0.2e-12 : 0.05e-12}
+Cx outp outn 0.1p
+
+* input load
+Rinp inp 0 50k
+Rinn inn 0 50k
+Cinp inp 0 0.2p
+Cinn inn 0 0.2p

@@ -21,6 +21,8 @@ make test     # the same build, then the sizing file against the committed one, 
 
 `signoff run signoff/telescopic_ota.toml` judges what `make` has built against the locked specification in `signoff/telescopic_ota.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every open item with its reason.
 
+The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them.
+
 ## Cells
 
 | cell | contents | ports |
@@ -31,7 +33,7 @@ make test     # the same build, then the sizing file against the committed one, 
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
 | tail_bias | M5, the reference and the vcasp and vbref sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; the vcasp diode, casn_source and the cascoded load replica in one n-well inside an N+ ring on `vdd` | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
 | cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
-| telescopic_ota | every cell above placed in shelves with routing channels kept free, not routed yet and so not in signoff | none yet |
+| telescopic_ota | the whole OTA: in the netlist, the six cells above wired as `doc/ota.rst` describes; in the layout, every cell placed in shelves with routing channels kept free, not routed yet, so signoff judges its rows on the schematic only | vdd, vss, inp, inn, outp, outn, ibias, vcm, ph1, ph2 in the netlist; none in the layout yet |
 
 The cells' areas from `signoff run` at commit 8aeb790, with the sizing file that `arcgm optimize` wrote there:
 
