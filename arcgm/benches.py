@@ -73,7 +73,8 @@ def run(deck_text, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # the kit's own ngspice settings: its compatibility mode, and no model check, which loads faster
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "deck.spice").write_text(deck_text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
