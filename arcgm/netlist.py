@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 
 from . import sizing as sizing_file
+from .layout import junctions
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -31,13 +32,41 @@ def _environment():
 
 
 def render(cell, sizing, source="the sizing file"):
+    """The cell's subcircuit. Every kit MOS instance carries the AD, AS, PD and PS of its fingers as the
+    layout generator draws the cell (arcgm.layout.junctions), so the schematic sees the junctions too."""
     if cell not in CELLS:
         raise sizing_file.SizingError(f"no netlist template for cell {cell}")
     parts = sizing_file.parts(sizing, CELLS[cell])
-    text = _environment().get_template(f"{cell}.spice.j2").render(source=source, **parts)
+    template = _environment().get_template(f"{cell}.spice.j2")
+    if cell in junctions.CELLS:
+        found = junctions.junctions(cell, sizing, instances(cell, sizing, source))
+        text = template.render(source=source, junction=_writer(cell, found), **parts)
+    else:
+        text = template.render(source=source, **parts)
     if cell == TOP:
         operating_point(sizing, source)
     return text
+
+
+def instances(cell, sizing, source="the sizing file"):
+    """The kit MOS instances that the cell's template writes, before their junctions are known."""
+    if cell not in junctions.CELLS:
+        raise sizing_file.SizingError(f"cell {cell} has no kit MOS instances; those with them are {', '.join(junctions.CELLS)}")
+    parts = sizing_file.parts(sizing, CELLS[cell])
+    text = _environment().get_template(f"{cell}.spice.j2").render(source=source, junction=_bare, **parts)
+    return junctions.parse_instances(text, cell)
+
+
+def _bare(name):
+    return ""
+
+
+def _writer(cell, found):
+    def junction(name):
+        if name not in found:
+            raise junctions.JunctionError(f"{cell}: the template writes {name}, which has no junctions")
+        return " " + found[name].spice()
+    return junction
 
 
 def operating_point(sizing, source="the sizing file"):

@@ -4,6 +4,7 @@ import re
 import pytest
 
 from arcgm import cli, netlist
+from arcgm.layout import junctions
 from conftest import CASES
 
 
@@ -24,24 +25,38 @@ def instances(text):
     return found
 
 
+def subcircuit(text):
+    return next(line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt"))
+
+
 def assert_fingers(text, sides, sizing):
-    """Each side once per finger, at the finger width with nf=1, on the side's own nodes."""
+    """Each side once per finger, at the finger width with nf=1, on the side's own nodes, with the drain
+    and source junctions that the drawn cell gives that instance (AD, AS in um2, PD, PS in um)."""
     found = instances(text)
     expected = {f"{side}_{finger}" for side, (device, _) in sides.items()
                 for finger in range(sizing["device"][device]["fingers"])}
     assert set(found) == expected
+    drawn = junctions.cell_junctions(subcircuit(text), sizing)
 
     for side, (device, nodes) in sides.items():
         table = sizing["device"][device]
         total = 0.0
         for finger in range(table["fingers"]):
-            fields = found[f"{side}_{finger}"]
+            name = f"{side}_{finger}"
+            fields = found[name]
             assert fields[:5] == [*nodes.split(), f"sky130_fd_pr__{table['model']}"], side
             values = dict(field.split("=") for field in fields[5:])
-            assert set(values) == {"W", "L", "nf"}, side
+            assert len(values) == len(fields) - 5, f"{name} gives a value twice"
+            assert set(values) == {"W", "L", "nf", "AD", "AS", "PD", "PS"}, side
             assert float(values["W"]) == pytest.approx(table["w"] / table["fingers"]), side
             assert float(values["L"]) == pytest.approx(table["l"]), side
             assert values["nf"] == "1", side
+            junction = drawn[name]
+            for key, value in (("AD", junction.ad), ("AS", junction.as_), ("PD", junction.pd), ("PS", junction.ps)):
+                assert float(values[key]) == pytest.approx(value, rel=1e-8), (name, key)
+            # an area is never empty, and a perimeter holds at least the gate edge, as permod = 1 wants
+            assert float(values["AD"]) > 0 and float(values["AS"]) > 0, name
+            assert min(float(values["PD"]), float(values["PS"])) >= float(values["W"]), name
             total += float(values["W"])
         assert total == pytest.approx(table["w"]), side
 
@@ -57,7 +72,7 @@ def test_sizing_change_reaches_the_netlist(first_estimate):
     changed["device"]["m2"].update(w=16.0, l=0.6)
     for cell in SIDES:
         assert_fingers(netlist.render(cell, changed), SIDES[cell], changed)
-    assert netlist.render("ncascode_array", changed).count("W=4.0 L=0.6 nf=1\n") == 8
+    assert netlist.render("ncascode_array", changed).count("W=4.0 L=0.6 nf=1 AD=") == 8
     assert "XM1B_11 " in netlist.render("input_pair", changed)
 
 

@@ -1,10 +1,11 @@
 * tail_bias: the tail M5 and the bias branches of telescopic_ota
 * Written by arcgm netlist from {{ source }}; edit the template, not this file.
-* One instance per finger, as Magic extracts the rows and as the lookup tables were swept.
+* One instance per finger, as Magic extracts the rows and as the lookup tables were swept, with its drawn AD, AS (um2), PD, PS (um).
 .subckt tail_bias ibias tail vcasn vcasp vbref vdd vss
 {%- macro fingers(name, part, drain, gate, source, body) %}
 {%- for finger in range(part.fingers) %}
-X{{ name }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ part.kit_model }} W={{ part.finger_w_um }} L={{ part.l_um }} nf=1
+{%- set instance = "X%s_%d" % (name, finger) %}
+{{ instance }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ part.kit_model }} W={{ part.finger_w_um }} L={{ part.l_um }} nf=1{{ junction(instance) }}
 {%- endfor %}
 {%- endmacro %}
 {{- fingers("REF", reference, "ibias", "ibias", "vss", "vss") }}
@@ -15,7 +16,8 @@ X{{ name }}_{{ finger }} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ part.
 {{- fingers("CASNSOURCE", casn_source, "vcasn", "vcasp", "vdd", "vdd") }}
 {%- if casn_diode.series %}
 {%- for finger in range(casn_diode.fingers) %}
-XCASNDIODE_{{ finger }} {{ "vcasn" if loop.first else "stack%d" % finger }} vcasn {{ "tail" if loop.last else "stack%d" % (finger + 1) }} vss {{ casn_diode.kit_model }} W={{ casn_diode.finger_w_um }} L={{ casn_diode.l_um }} nf=1
+{%- set instance = "XCASNDIODE_%d" % finger %}
+{{ instance }} {{ "vcasn" if loop.first else "stack%d" % finger }} vcasn {{ "tail" if loop.last else "stack%d" % (finger + 1) }} vss {{ casn_diode.kit_model }} W={{ casn_diode.finger_w_um }} L={{ casn_diode.l_um }} nf=1{{ junction(instance) }}
 {%- endfor %}
 {%- else %}
 {{- fingers("CASNDIODE", casn_diode, "vcasn", "vcasn", "tail", "vss") }}
