@@ -2,7 +2,7 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
 
 ## Set-up
 
@@ -102,6 +102,12 @@ The sizing flow needs the capacitance that the layout adds to the inner nodes be
 The wiring follows Magic's own rules from the kit's tech file: area and fringe capacitance to the substrate, the spread of the fringe and its shielding by nearby shapes, sidewall coupling within a layer, and overlap and fringe coupling between layers. They are applied to the shapes that the generator draws, each of which carries its net. The junction is priced at zero bias, its largest value in normal operation, since the reverse bias at the operating point lowers it. The OTA's top-level wiring is not drawn yet and is not included. For the committed sizing at 8aeb790 an estimate takes about 130 ms.
 
 `studies/node_capacitance.txt` compares the estimate with `signoff extract`. The junction geometry of the devices agrees exactly and the wiring within 4 percent. The extracted netlist gives xp and yp much more diffusion than is drawn, however, because ext2spice writes the whole diffusion of a net a second time on a terminal of a dummy whose gate, source and drain are all on it (`doc/misses.rst`).
+
+### Junctions in the netlists
+
+Every kit MOS instance in the netlists of `input_pair`, `ncascode_array`, `pload_array`, `tail_bias` and `cmfb_switches` carries AD and AS in um2 and PD and PS in um (the kit's combined library sets `.option scale=1.0u`, as for W and L). `arcgm netlist` takes them from the cell drawn in memory: `arcgm.layout.junctions` reads each net's source and drain diffusion with the estimate's own functions, pairs each drawn gate with the instance on the same gate, drain and source nets and of the same W and L, and splits the diffusion as Magic does, half of a column to each gate beside it, with the gate edge in the perimeter (the models set permod = 1). The schematic has no dummies, so the columns beside a dummy finger go whole to the real finger next to them, and the instances on a net add up to all the diffusion drawn on it. A drawing and a netlist that don't pair up stop `arcgm netlist`.
+
+Magic's real fingers then carry the same diffusion less the dummies' share, and the copy of a net's whole diffusion that ext2spice writes on a shorted dummy of each device type equals the netlist's sum over that type (`tests/test_junctions.py`). At the committed sizing the netlists give `outp` 13.80 um2 and 108.62 um, `xp` 15.21 um2 and 118.14 um, `yp` 17.73 um2 and 137.82 um, and `tail` 24.45 um2 and 190.30 um, where they gave none before, and the ac bench's GBW on the schematic drops by about 2 percent.
 
 ## Repository
 
