@@ -61,8 +61,10 @@ def deck(bench_text, corner="typical", vdd=1.8):
 
 
 def problems(log_text):
+    """Error and warning lines; a printed figure such as cm_error_mv = 3.7 is not one."""
     lines = (line.strip() for line in log_text.splitlines())
-    return [line for line in lines if PROBLEM.search(line) and not any(note.match(line) for note in CONVERGENCE_NOTES)]
+    return [line for line in lines if PROBLEM.search(line) and not VALUE.match(line)
+            and not any(note.match(line) for note in CONVERGENCE_NOTES)]
 
 
 def run(deck_text, folder):
