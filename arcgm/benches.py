@@ -4,17 +4,18 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 CELLS = ("input_pair", "ncascode_array", "pload_array", "cmfb_caps", "tail_bias", "cmfb_switches", "telescopic_ota")
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-
-# process and temperature of the corners that our checks use; the high and low MIM corners are signoff's
-CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 125), "fast_cold": ("ff", -40),
-           "slow_cold": ("ss", -40), "fast_hot": ("ff", 125)}
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+LIMITS = ROOT / "signoff" / "telescopic_ota.limits.toml"
+# the kit's names of the resistor and capacitor corners
+SPREADS = {None: "nom", "high": "high", "low": "low"}
+RESCAP = {None: "typical", "high": "high", "low": "low"}
 
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 INCLUDE = re.compile(r"^\.include\s+['\"]?([^'\"\s]+)['\"]?\s*$", re.IGNORECASE | re.MULTILINE)
@@ -43,20 +44,42 @@ def _resolve(text, where):
     return INCLUDE.sub(include, text)
 
 
+def corners():
+    """The specification's corners by name: process, temperature, and resistor and capacitor spread."""
+    with LIMITS.open("rb") as handle:
+        found = tomllib.load(handle).get("corner", [])
+    if not found:
+        raise BenchError(f"{LIMITS} names no corner")
+    return {corner["name"]: corner for corner in found}
+
+
+def kit_header(corner):
+    """The kit's model files at one corner, as the sections of its combined library are built."""
+    process, res, cap = corner["process"], corner.get("res"), corner.get("cap")
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{SPREADS[res]}.spice",
+             f"continuous/parameters_cap_{SPREADS[cap]}.spice",
+             *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+             f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+             f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice", f"rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice"]
+    missing = [name for name in files if not (KIT / name).is_file()]
+    if missing:
+        raise BenchError(f"the kit has no {missing[0]} in {KIT}")
+    switches = ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    return "\n".join([switches, *(f'.include "{KIT / name}"' for name in files)])
+
+
 def deck(bench_text, corner="typical", vdd=1.8):
     """A deck that ngspice runs on its own: the kit at the corner, every cell netlist, and the bench."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner}; the corners are {', '.join(CORNERS)}")
-    if not LIBRARY.is_file():
-        raise BenchError(f"the kit's model library {LIBRARY} is missing")
-    process, temperature = CORNERS[corner]
+    known = corners()
+    if corner not in known:
+        raise BenchError(f"unknown corner {corner}; the corners are {', '.join(known)}")
     missing = [cell for cell in CELLS if not (NETLISTS / f"{cell}.spice").is_file()]
     if missing:
         raise BenchError(f"netlists of {', '.join(missing)} are missing: run make netlists")
     lines = bench_text.strip().splitlines()
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     cells = "\n".join(f'.include "{NETLISTS / cell}.spice"' for cell in CELLS)
-    return (f"{lines[0]}\n.lib \"{LIBRARY}\" {process}\n.temp {temperature}\n.param vdd={vdd}\n"
+    return (f"{lines[0]}\n{kit_header(known[corner])}\n.temp {known[corner]['temp']}\n.param vdd={vdd}\n"
             f".option seed=1\n{cells}\n{_resolve(body, 'bench')}\n.end\n")
 
 

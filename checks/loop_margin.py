@@ -201,7 +201,7 @@ def run(corner="typical", folder=RUNS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical", choices=list(benches.CORNERS))
+    parser.add_argument("--corner", default="typical", choices=list(benches.corners()))
     arguments = parser.parse_args(argv)
     try:
         loop_values, verdict = run(arguments.corner)

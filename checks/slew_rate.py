@@ -324,7 +324,7 @@ def report(measured, prediction):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="typical", choices=list(benches.CORNERS))
+    parser.add_argument("--corner", default="typical", choices=list(benches.corners()))
     arguments = parser.parse_args(argv)
     try:
         measured, prediction = run(arguments.corner)

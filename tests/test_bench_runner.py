@@ -32,3 +32,17 @@ def test_figures_in_order_and_none_is_an_error():
     assert benches.figures(values, "pm_deg") == [79.2, 80.2]
     with pytest.raises(benches.BenchError):
         benches.figures(values, "gain_db")
+
+
+def test_the_kit_header_follows_the_corner_spread():
+    known = benches.corners()
+    slow_hot, fast_cold = benches.kit_header(known["slow_hot"]), benches.kit_header(known["fast_cold"])
+    assert "parameters_fet_ss.spice" in slow_hot and "parameters_cap_high.spice" in slow_hot
+    assert "res_high__cap_high.spice" in slow_hot
+    assert "parameters_fet_ff.spice" in fast_cold and "res_low__cap_low__lin.spice" in fast_cold
+    assert "parameters_cap_nom.spice" in benches.kit_header(known["typical"])
+
+
+def test_a_process_the_kit_lacks_fails():
+    with pytest.raises(benches.BenchError, match="has no"):
+        benches.kit_header({"name": "odd", "process": "nokit", "temp": 27})
