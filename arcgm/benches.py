@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NETLISTS = ROOT / "build" / "netlist"
 CELLS = ("input_pair", "ncascode_array", "pload_array", "cmfb_caps", "tail_bias", "cmfb_switches", "telescopic_ota")
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
 LIMITS = ROOT / "signoff" / "telescopic_ota.limits.toml"
 # the kit's names of the resistor and capacitor corners
 SPREADS = {None: "nom", "high": "high", "low": "low"}

@@ -167,7 +167,7 @@ def test_the_mismatched_counts_of_margins_and_responses_fail():
         loop_margin.compare([SYNTHETIC_DEG], [two_pole(), two_pole()])
 
 
-# the probe of the loop bench on a loop known by hand
+# the probe of the loop bench on a two-pole loop whose margin the test works out in closed form
 
 def bench_on(case):
     """benches/loop.sp with the OTA and its bench parts replaced by a case deck."""
