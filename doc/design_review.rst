@@ -30,11 +30,17 @@ budget.
      - The SR row is taken on the differential output, which matches
        I_T >= SR*CL. The step bench also prints the single-output rate.
      - Step bench at five corners, and SR within 30 percent in the
-       prediction comparison (telescopic_ota:spec, predictions:schematic).
+       prediction comparison (stretch:slew_rate, predictions:schematic).
      - Partly built. ``arcgm size`` sizes I_T from the differential SR
        (``test_documented_example`` in ``tests/test_size.py``) and predicts
-       SR as I_T/C_total. There is no step bench and no prediction
-       comparison yet.
+       SR as I_T/C_total. The step bench prints ``sr_vus`` on ``outp`` -
+       ``outn`` and ``sr_single_vus`` beside it at five corners, 76.0 to
+       85.7 and 39 to 44 V/us on the schematic at 601a443
+       (``doc/ota.rst``). ``checks/slew_rate.py`` holds ``sr_vus`` within 15
+       percent of I_T/C_total from the .op at typical (10.7 percent high).
+       The prediction comparison against the sizing file is not built yet
+       (predictions:schematic). The sizing file's C_total leaves out the
+       other input's gate, so its 94.6 V/us at typical is high.
    * - R2
      - high
      - With ``vicm`` tied to ``vocm``, M1 and M2 share only VGS1 (about
@@ -43,12 +49,16 @@ budget.
        feedback factor of 1 shift the DC level by ``vocm - vicm`` with a
        bench source.
      - spec:dc_gain on the extracted netlist at five corners
-       (telescopic_ota:spec). A sizing case with tied common modes must
+       (telescopic_ota:spec:dc_gain). A sizing case with tied common modes must
        return ``does_not_fit`` (sizing:headroom_cases).
      - Partly built. ``tests/cases/sizing/spec/tied_common_modes.toml``
        returns ``does_not_fit`` at the lower stack at fast_hot
        (``test_tied_common_modes_do_not_fit_at_the_lower_stack`` in
-       ``tests/test_headroom.py``). There is no gain bench yet.
+       ``tests/test_headroom.py``). The loop, step and offset benches shift
+       the feedback path by ``vicm`` - ``vocm``, and the ac bench reads 71.26
+       to 74.67 dB at five corners on the schematic at 601a443. The
+       extracted netlist waits for the routed layout
+       (telescopic_ota:spec:dc_gain).
    * - R3
      - high
      - ``vcasn`` made from ``ibias`` is referred to ground while the source
@@ -110,9 +120,11 @@ budget.
        bands at every corner (``tests/test_optimize.py`` has a trial just
        inside and just outside each band), and the committed sizing is at
        worst 2.03 mV, 110.8 MHz, 71.1 dB, 68.2 deg and 73.6 uA
-       (``doc/optimizer.rst``). The best trial is not simulated with
-       ngspice yet, because no netlist of the whole OTA exists, and there
-       is no bench for signoff to judge.
+       (``doc/optimizer.rst``). The optimiser does not simulate its best
+       trial with ngspice yet. signoff judges the committed sizing on the
+       schematic at five corners, where every binding row is met at
+       601a443 (``doc/ota.rst``), and the extracted netlist waits for the
+       routed layout.
    * - R7
      - medium
      - At 1.2 V the classic VDD - 5 Vov test passes, but pfet_01v8 needs
@@ -132,18 +144,25 @@ budget.
      - ac and loop run in each phase and print each figure under the same
        name, so signoff judges both.
      - ac and loop benches in both phases at five corners
-       (telescopic_ota:spec).
-     - Not built yet. There are no ac or loop benches.
+       (telescopic_ota:spec:gbw and telescopic_ota:spec:phase_margin).
+     - Built on the schematic. The ac and loop benches run phase 1 and
+       phase 2 at five corners and print each figure in both. At 601a443
+       phase 2 is the slower one, with GBW at slow_hot 116.7 MHz in phase 1
+       and 112.8 MHz in phase 2. The extracted netlist waits for the routed
+       layout (telescopic_ota:spec:gbw).
    * - R9
      - medium
      - The SC CMFB passes any error of ``vbref`` to the output common mode
        one for one. A diode ``vbref`` gives about 10 to 12 mV.
      - ``vbref`` comes from a cascoded replica of the load at the loads'
        VSD. A stretch row holds the settled error after start-up.
-     - Step bench, ``cm_error_mv`` at five corners (telescopic_ota:spec).
-     - Partly built. ``arcgm size`` sizes the cascoded replica of the load
-       (``bref_load`` and ``bref_cascode``) at the load's current density.
-       The bias cell and the step bench are not built yet.
+     - Step bench, ``cm_error_mv`` at five corners.
+     - Built on the schematic. ``tail_bias`` holds the cascoded replica of
+       the load (``bref_load`` and ``bref_cascode``) at the load's current
+       density. The step bench starts from a supply ramp with every
+       capacitor empty and the clocks running, and the settled error is
+       3.3 to 6.1 mV at the five corners at 601a443, within the stretch
+       row's 10 mV. The extracted netlist waits for the routed layout.
    * - R10
      - low
      - The classic formula grants about 2 Vpp, but a half circuit keeps
@@ -152,10 +171,16 @@ budget.
        The swing row stays stretch, and a shortfall is recorded with its
        analysis.
      - Swing bench, and the budget's swing compared with the bench at one
-       point (telescopic_ota:spec, sizing:headroom).
+       point (stretch:swing).
      - Partly built. The budget's swing term uses the gm/gds floor at the
        worst corner and is reported as a stretch term that stops nothing.
-       There is no swing bench to compare it with yet.
+       The swing bench reads 0.82 Vpp at fast_hot and 1.39 Vpp at typical on
+       the schematic at 601a443, against a prediction of 0.58 Vpp at
+       slow_hot and 1.10 Vpp at typical in the sizing file, and
+       ``tests/test_swing.py`` holds the bench's edges to the gain read 5 mV
+       either side. The shortfall at the hot corners stands in
+       ``signoff/pending`` (stretch:swing). The comparison with a bound is
+       the prediction comparison's (predictions:schematic).
    * - R11
      - low
      - Both Cc plates on ``cmfb`` are one net, so a short between them is

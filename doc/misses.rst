@@ -32,11 +32,12 @@ listed here with what was found.
        crossing buses in both bands.
    * - ``tests/test_estimate_extraction.py::test_the_whole_junction_agrees_with_what_the_netlist_simulates[xp]``
        and ``[yp]``
-     - The extracted netlists carry 12.29 um2 of AD plus AS on ``xp`` and
-       19.01 um2 on ``yp``, where 8.46 um2 and 10.14 um2 of diffusion are
-       drawn. At zero bias ngspice then prices the junction of ``xp`` at
-       27.97 fF and of ``yp`` at 37.48 fF, against 21.61 fF and 23.78 fF
-       for the drawn diffusion (``studies/node_capacitance.txt``).
+     - With the committed sizing at 601a443 the extracted netlists carry
+       28.29 um2 of AD plus AS on ``xp`` and 33.33 um2 on ``yp``, where
+       15.21 um2 and 17.73 um2 of diffusion are drawn, and the estimate
+       prices the drawn diffusion at 39.55 fF and 42.02 fF at zero bias.
+       The figures of ``studies/node_capacitance.txt`` come from an
+       earlier sizing.
      - Magic gives no area to one terminal of a dummy whose gate, source
        and drain are on one net, and ext2spice writes the whole diffusion
        of that net on it (``as=5.1`` on the first dummy of
@@ -45,7 +46,11 @@ listed here with what was found.
        signoff simulates keeps them. The estimate gives the drawn figure,
        and the real devices' AD and AS agree with it exactly, so a
        simulation of the extracted OTA will see more capacitance on ``xp``
-       and ``yp`` than the sizing flow predicts.
+       and ``yp`` than the sizing flow predicts. The schematic's AD, AS, PD
+       and PS (``arcgm/layout/junctions.py``) give each net exactly its
+       drawn diffusion. ext2spice writes the second copy once for each
+       device type on a net, so in ``tail_bias`` both ``vcasn`` and
+       ``vcasp`` get one on an nfet dummy and one on a pfet dummy.
    * - ``tests/test_size_inputs.py::test_vicm_above_the_stack_gives_a_verdict``
      - With vicm at 1.3 V (``tests/cases/sizing/spec/vicm_above_stack.toml``)
        the headroom budget reads M2 at VSB 1.24 V and stops on the lookup

@@ -1,0 +1,338 @@
+The whole OTA
+=============
+
+``telescopic_ota`` is a fully differential telescopic cascode OTA with NMOS
+inputs and a switched-capacitor CMFB. Each side is one stack from the tail up:
+the tail M5, the input M1, the NMOS cascode M2, the PMOS cascode M3 and the
+PMOS load M4, with the outputs at the drains of M2 and M3. The netlist is
+written by ``arcgm netlist telescopic_ota`` from the sizing file and calls the
+six cells that the layout generator draws, so a device has the same cell in
+both views.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V and ground
+   * - inp, inn
+     - input
+     - differential input, at ``vicm`` in every bench
+   * - outp, outn
+     - output
+     - differential output, 0.5 pF on each in every bench
+   * - ibias
+     - input
+     - reference current sunk into the block, drawn from ``vdd``
+   * - vcm
+     - input
+     - output common-mode reference, at ``vocm`` in every bench
+   * - ph1, ph2
+     - input
+     - non-overlapping CMFB clocks, active high
+
+Raising ``inp`` pulls ``outp`` down, so ``outp`` follows ``inn``. A feedback
+factor of 1 therefore takes ``outp`` back to ``inp`` and ``outn`` back to
+``inn``. The nets between the cells are ``xp``/``xn`` (M1 to M2), ``tail``,
+``vcasn``, ``vcasp``, ``vbref``, ``cmfb`` and the four plates of Cs
+(``csp_top``, ``csp_bottom``, ``csn_top``, ``csn_bottom``). The benches
+reach them as ``xdut.cmfb`` and so on.
+
+Every finger is its own kit instance with nf=1, and each carries the drain
+and source area and perimeter that the generator draws for it, dummies'
+share included (``arcgm/layout/junctions.py``). The kit defaults AD, AS, PD
+and PS to zero, which left the schematic without junction capacitance on the
+outputs and the cascode nodes. With them, GBW fell by 2.0 to 2.3 percent at
+typical and slow_hot.
+
+Bias
+----
+
+``tail_bias`` takes ``ibias`` into a diode-connected NMOS reference, which
+mirrors into M5 and into the sinks of two bias branches. The ``vcasp`` branch
+is a PMOS diode from ``vdd``. A PMOS with its gate on ``vcasp`` feeds the
+``vcasn`` replica, an NMOS stack whose source sits on the tail node, so
+``vcasn`` follows ``vicm`` - VGS1 and holds VDS1 across corners. The
+``vbref`` branch is a cascoded replica of the load at the load's current
+density, so ``vbref`` is the gate voltage that carries I_T/2 at the loads'
+VSD. ``doc/sizing.rst`` gives the sizes.
+
+The bench parameters come from the sizing file, in
+``build/netlist/telescopic_ota.operating_point.spice``: ``vicm`` 0.9 V,
+``vocm`` 1.05 V and 3.065 uA of reference current for the committed sizing.
+
+How the CMFB settles
+--------------------
+
+Cc (50 fF a side) ties each output to ``cmfb``, the gates of the loads. In
+phase 1 the switches charge Cs (25 fF a side) between ``vcm`` and ``vbref``.
+In phase 2 they put Cs across Cc, from the output to ``cmfb``. Charge flows
+until Cc holds ``vcm`` - ``vbref``, and then the loads get ``vbref`` when the
+output common mode is ``vcm``. Each cycle takes Cs/(Cs + Cc), a third, of the
+remaining error away, so after 30 cycles of 100 ns a start-up error of a few
+hundred mV is gone. What stays is the error of ``vbref`` itself, the charge
+that the switches inject, and the leakage of the switch junctions on
+``cmfb``. The step bench measures 3.3 to 6.1 mV of it at the five corners.
+
+``cmfb`` has no DC path while the clocks are static, so an operating point
+alone leaves it floating. The benches that hold the clocks in one phase add a
+servo that drives ``xdut.cmfb`` through 1 GH until the output common mode
+equals ``vcm``. The servo's source follows ``vbref`` plus 1000 times the
+common-mode error, so the error it leaves is under 1 mV. The inductor is a
+short at DC and open at every frequency that the benches read, so the AC
+figures see the real capacitor network. The cmfb bench raises that inductor
+to 1e15 H for its AC runs, because at 100 Hz the 1 GH servo still moves
+``cmfb`` by more than Cc does.
+
+Benches
+-------
+
+Every bench is an ngspice deck in ``benches/`` and prints its figures as
+``name = value``. They share three pieces: ``dut.spice`` (the reference
+current from ``vdd``, ``vcm`` and the loads), ``static_clocks.spice`` (the
+supply, one clock phase held static and the common-mode servo) and
+``dc_loop.spice`` (a differential loop closed at DC through 1 GH, with the AC
+drive through 1 F on each input). A bench with static clocks runs phase 1 and
+then phase 2 and prints each figure under the same name in both, so signoff
+judges both. Phase 2 puts Cs on the outputs and is the slower one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures
+   * - op
+     - .op in each phase, inputs held at ``vicm`` by the DC loop. The
+       supply current includes the reference, since ``ibias`` is drawn from
+       ``vdd``.
+     - idd_ua
+   * - ac
+     - Open loop, the DC loop through 1 GH, .ac from 1 Hz to 10 GHz in each
+       phase. Gain at 10 Hz, GBW at the last unity crossing.
+     - gain_db, gbw_mhz
+   * - loop
+     - Feedback factor 1 with the ``vicm`` - ``vocm`` shift in series, and a
+       double-injection probe (voltage and current) in both feedback paths,
+       driven in antiphase so that it reads the differential loop. The loop
+       gain is T = (Tv Ti - 1)/(Tv + Ti + 2).
+     - pm_deg, ugf_mhz
+   * - noise
+     - .noise of ``outp`` - ``outn`` referred to the differential input, at
+       1 MHz, in each phase.
+     - vn_nv
+   * - cmfb
+     - A command bench (``benches/cmfb.py``). It moves every gate on
+       ``cmfb`` to a net of its own (``benches/cmfb_probe.py``), joins the
+       two with a double-injection probe and reads the common-mode loop in
+       each phase.
+     - pm_deg, gain_db at 100 Hz, ugf_mhz
+   * - step
+     - Running clocks at 10 MHz and no servo. The supply, the reference
+       current and ``vcm`` ramp up from 0 with every capacitor empty, the
+       CMFB settles for 30 cycles, and then the level shifts of a feedback
+       factor of 1 step the differential output from -0.4 V to +0.4 V and
+       back. The slope is taken from 30 to 70 percent of each edge, because
+       the input gates pass about a fifth of the step straight to the
+       outputs.
+     - sr_vus (the smaller edge of ``outp`` - ``outn``), sr_single_vus,
+       cm_error_mv (read at the end of a phase 2 before the step)
+   * - swing
+     - The DC loop holds the differential output at a target, and .ac reads
+       the gain there. Each side is stepped out 100 mV at a time until the
+       gain falls under 60 dB, and the edge is then halved down to 3 mV.
+     - swing_vpp, with swing_high_v and swing_low_v
+   * - offset
+     - .op with a feedback factor of 1 and the level shift, so the
+       differential output is the input-referred offset. signoff draws one
+       mismatch sample a run and takes the sigma of 30.
+     - vos_mv
+
+The offset bench runs phase 1 only, because signoff's sigma takes one value
+a sample. The capacitors are open at DC, and the two phases gave the same
+offset within 6 uV on every one of the 30 samples at typical.
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/telescopic_ota.toml`` at 601a443 judged every row on
+the schematic at the five corners, because the whole OTA is not routed yet.
+Each figure is the worse of the two clock phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+     - slow_cold
+     - fast_hot
+   * - DC gain (dB)
+     - at least 60
+     - 73.69
+     - 71.26
+     - 74.67
+     - 73.80
+     - 71.87
+   * - GBW (MHz)
+     - at least 100
+     - 138.1
+     - 112.8
+     - 164.1
+     - 162.6
+     - 114.5
+   * - Phase margin (deg)
+     - at least 60
+     - 78.5
+     - 79.0
+     - 77.9
+     - 77.7
+     - 79.2
+   * - Supply current (uA)
+     - at most 100
+     - 71.3
+     - 71.8
+     - 70.8
+     - 70.2
+     - 72.4
+   * - Swing (Vpp), stretch
+     - at least 1.0
+     - 1.39
+     - 0.95
+     - 1.65
+     - 1.69
+     - 0.82
+   * - Slew rate (V/us), stretch
+     - at least 80
+     - 80.8
+     - 76.0
+     - 85.5
+     - 85.7
+     - 77.2
+   * - Input noise (nV/rtHz), stretch
+     - at most 15
+     - 12.30
+     - 15.94
+     - 9.82
+     - 9.92
+     - 15.77
+   * - CMFB phase margin (deg), stretch
+     - at least 45
+     - 81.0
+     - 80.2
+     - 81.5
+     - 78.1
+     - 81.6
+   * - CM error (mV), stretch
+     - at most 10
+     - 3.63
+     - 5.36
+     - 4.03
+     - 3.26
+     - 6.08
+
+sigma(Vos) is 1.56 mV over the 30 samples at typical, against at most 3 mV.
+Every binding row is met on the schematic. Each still stands in
+``signoff/pending``, because the specification holds it on the extracted
+netlist and there is no routed layout to extract.
+
+Three stretch rows are missed at the hot corners, and are listed in
+``signoff/pending``:
+
+- The swing falls to 0.82 Vpp at fast_hot, where VGS1 is smallest and the
+  stack has the least room. The sizing flow's stretch swing term also fails
+  there, at 0.38 Vpp in the sizing file's headroom table. The bench reads
+  1.39 Vpp at typical, where the sizing file predicts 1.10 Vpp.
+- The slew rate falls to 76.0 V/us at slow_hot. The tail current is sized
+  from I_T/C_total, and C_total leaves out the gate of the other input that a
+  feedback factor of 1 puts on each output (185 fF at typical by the
+  cross-check below). The step bench is 10.7 percent above I_T/C_total with
+  that gate in.
+- The noise reaches 15.9 nV/rtHz at slow_hot. The sizing flow takes the
+  long-channel gamma of 2/3, and the kit's models give more thermal noise at
+  these lengths.
+
+With a feedback factor of 1 the input gates also load the outputs in the
+loop bench. Its loop crosses unity at 88 to 93 MHz at the hot corners, where
+the ac bench, whose inputs are driven from ideal sources, gives a GBW of 113
+to 120 MHz. The gbw row as written is met, but a designer who closes the
+loop should expect the lower figure.
+
+Checks of our measurements
+--------------------------
+
+Each of these runs its own ngspice decks through ``arcgm/benches.py``, not
+through signoff, at typical, and pytest runs it. Each also has tests with a
+damaged case that must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Compared with
+     - Bound
+     - Result at typical
+   * - ``checks/loop_margin.py``
+     - The open loop broken at the inputs through 1 GH and 1 F, with a copy
+       of the input gates and cascodes on the outputs, so that the outputs
+       carry what they carry in the closed loop.
+     - 5 deg
+     - 79.201 against 79.197 deg in phase 1, 80.235 against 80.231 deg in
+       phase 2
+   * - ``checks/cmfb_gain.py``
+     - The capacitive divider from the outputs to ``cmfb``, times gm of the
+       loads, times the common-mode output resistance, from the .op. The
+       ``cmfb`` node capacitance takes the loads' gate-drain capacitance
+       with its Miller gain, which is about three times cgg at low frequency.
+     - 2 dB
+     - 61.99 against 62.11 dB in phase 1, 64.73 against 64.92 dB in phase 2
+   * - ``checks/slew_rate.py``
+     - I_T/C_total: I_T into the input pair from the .op (59.21 uA) and, on
+       each output, the load, Cc and Cs, the junctions and overlaps of the
+       output devices and switches, and the gate of the other input (790.2
+       fF in phase 2).
+     - 15 percent
+     - 82.95 against 74.93 V/us, 10.7 percent high
+
+The slew-rate check prices the input gate at its small-signal value at
+balance. While the pair is switched, one input has no channel and the other's
+source follows its gate, so the real load is smaller and the bench runs fast.
+At the cold corners the difference grows to 16 and 19 percent, so the check
+holds only at typical.
+
+The swing bench is held to a second reading too. ``tests/test_swing.py``
+puts the output 5 mV inside and 5 mV outside each edge that the bench found,
+and the gain must be at least 60 dB inside and under 60 dB outside.
+
+Faults
+------
+
+Two faults of the specification patch the sizing file and rebuild every
+netlist and layout from it (``make views-from-sizing``), without the
+optimiser. signoff then simulates the row that must catch them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+     - Figure in the run at 601a443
+   * - pmos_cascode_shrunk
+     - M3 from 20 fingers (60 um) to 2 (6 um), so its source rises and the
+       load leaves saturation
+     - spec:dc_gain on the schematic
+     - 51.94 dB at slow_hot, under 60 dB at every corner
+   * - input_pair_halved
+     - M1 from 36 um to 18 um, the same 12 fingers at 1.5 um
+     - spec:gbw on the schematic
+     - 92.77 MHz at slow_hot, under 100 MHz at three of the ten readings
+
+A patch names lines of the committed sizing file, so when the optimiser
+writes another sizing the patches must be made again, and ``signoff run``
+fails the fault until they are.
