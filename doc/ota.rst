@@ -322,16 +322,17 @@ optimiser. signoff then simulates the row that must catch them.
    * - Fault
      - Patch
      - Caught by
-     - Figure in the run at 601a443
+     - Figure in the two-core ``.ci/run`` at 49821ce
    * - pmos_cascode_shrunk
      - M3 from 20 fingers (60 um) to 2 (6 um), so its source rises and the
        load leaves saturation
      - spec:dc_gain on the schematic
-     - 51.94 dB at slow_hot, under 60 dB at every corner
+     - 51.94 dB at slow_hot, under 60 dB in all ten readings (five corners,
+       two phases)
    * - input_pair_halved
      - M1 from 36 um to 18 um, the same 12 fingers at 1.5 um
      - spec:gbw on the schematic
-     - 92.77 MHz at slow_hot, under 100 MHz at three of the ten readings
+     - 90.75 MHz at slow_hot, under 100 MHz in four of the ten readings
 
 A patch names lines of the committed sizing file, so when the optimiser
 writes another sizing the patches must be made again, and ``signoff run``

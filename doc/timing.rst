@@ -72,6 +72,14 @@ guard-ring check).
      - 2
      - 8 min 10 s
      - 1281f21
+   * - ``signoff run signoff/telescopic_ota.toml`` with the benches
+     - 8
+     - 43 s
+     - 601a443
+   * - ``.ci/run``
+     - 2
+     - 11 min 21 s
+     - 49821ce
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -97,9 +105,20 @@ processes (two on two cores), and the unit tests of the optimiser run short
 searches of their own. In the two-core run at 1281f21 pytest takes 2 min 20 s
 and the faults of ``signoff run`` 23 s.
 
+From 601a443 signoff runs the eight benches of the whole OTA at the five
+corners, on the schematic until the OTA is routed, with 30 mismatch samples
+for the offset, and the two sizing faults simulate their rows again. In the
+two-core run at 49821ce the spec check took 84 s and the eight faults 31 s,
+and pytest took 3 min 22 s. The test files that run our own bench decks
+(``test_swing``, ``test_loop_margin``, ``test_cmfb_gain``, ``test_cmfb_probe``,
+``test_slew_rate`` and ``test_bench_runner``) took 35 s together on 8 cores.
+On 8 cores at 601a443 the spec check took 24 s and the faults 18 s. One run of
+the step bench, the longest, takes 8 to 10 s on one core.
+
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
 ``signoff run`` spends its time in DRC, LVS, extraction and the four faults.
 The pytest share of ``.ci/run`` is 34 s, and ``make lut`` takes most of the
-rest. The benches and the prediction comparison are not measured yet. The plan expects them to bring a two-core run to about
-32 minutes, and the table will be renewed as each step lands.
+rest. The prediction comparison is not measured yet. The plan expects the whole
+flow to take about 32 minutes on two cores, and the table will be renewed as
+each step lands.
