@@ -75,12 +75,12 @@ def operating_point(sizing, source="the sizing file"):
     if not isinstance(point, dict):
         raise sizing_file.SizingError("operating_point is not in the sizing file")
     values = {}
-    for key in ("vicm", "vocm", "ibias_ua"):
+    for key in ("vdd", "vicm", "vocm", "ibias_ua"):
         value = point.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 1000:
             raise sizing_file.SizingError(f"operating_point: {key} = {value!r} is not a positive number")
         values[key] = value
-    if not values["vicm"] < values["vocm"] < point.get("vdd", 1.8):
+    if not values["vicm"] < values["vocm"] < values["vdd"]:
         raise sizing_file.SizingError(f"operating_point: vocm {values['vocm']} V must lie between vicm {values['vicm']} V and vdd")
     template = _environment().get_template("operating_point.spice.j2")
     return template.render(source=source, **values)

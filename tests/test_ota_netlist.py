@@ -51,7 +51,8 @@ def test_operating_point_follows_the_sizing_file(sizing, tmp_path):
     assert ".param vicm=0.85 vocm=1.1 ibias=4.25u" in text
 
 
-@pytest.mark.parametrize("key, value", [("vicm", None), ("vocm", "1.05"), ("ibias_ua", 0), ("vicm", 1.2)])
+@pytest.mark.parametrize("key, value", [("vicm", None), ("vdd", None), ("vocm", "1.05"), ("ibias_ua", 0),
+                                        ("vicm", 1.2), ("vocm", 1.8)])
 def test_a_bad_operating_point_stops_the_netlist(sizing, key, value):
     changed = json.loads(json.dumps(sizing))
     if value is None:
