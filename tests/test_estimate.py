@@ -123,7 +123,7 @@ def test_a_wiring_shape_without_a_net_is_refused():
     drawing = Drawing("bare")
     drawing.rect("li1", 0, 0, 170, 1000)
     with pytest.raises(EstimateError, match=r"bare: the li1 shape at \(0, 0\) nm carries no net"):
-        estimate._conductors("bare", drawing)
+        estimate.drawn_conductors("bare", drawing)
 
 
 def test_diffusion_contacted_by_two_nets_is_refused():
@@ -132,4 +132,4 @@ def test_diffusion_contacted_by_two_nets_is_refused():
     drawing.rect("li1", 100, 100, 270, 900, "a")
     drawing.rect("li1", 600, 100, 770, 900, "b")
     with pytest.raises(EstimateError, match=r"at \(0, 0\) nm is contacted by \['a', 'b'\], not by exactly one"):
-        estimate._conductors("short", drawing)
+        estimate.drawn_conductors("short", drawing)

@@ -102,9 +102,9 @@ def _cell(cell, devices):
         drawing = draw(*(devices[name] for name in names))
     except LayoutError as error:
         raise EstimateError(str(error)) from error
-    conductors = _conductors(cell, drawing)
+    conductors = drawn_conductors(cell, drawing)
     junction = JUNCTION[_model(cell, devices, names)]
-    diffusion = _diffusion(conductors)
+    diffusion = diffusion_by_net(conductors)
     wiring = capacitance_af(conductors, NODES)
     found = {}
     for net in NODES:
@@ -158,7 +158,7 @@ def _by_net(cell, drawing, layer):
     return by_net
 
 
-def _conductors(cell, drawing):
+def drawn_conductors(cell, drawing):
     """Every conductor of a cell as (box, net, kind), the boxes of one net and kind disjoint."""
     conductors = []
     for layer in ("li1", "met1", "met2"):
@@ -184,7 +184,7 @@ def _conductors(cell, drawing):
     return conductors
 
 
-def _diffusion(conductors):
+def diffusion_by_net(conductors):
     """Area (um2), perimeter and gate edge (um) of every net's source and drain diffusion, and the share
     of area and perimeter that Magic gives to dummies, as it halves a column between the gates beside it."""
     gates = [(box, net) for box, net, kind in conductors if kind == "fet"]
@@ -192,7 +192,7 @@ def _diffusion(conductors):
     for box, net, kind in conductors:
         if kind != "diff":
             continue
-        edges = [(_shared_edge(box, gate), gate_net) for gate, gate_net in gates]
+        edges = [(shared_edge(box, gate), gate_net) for gate, gate_net in gates]
         edges = [(length, gate_net) for length, gate_net in edges if length]
         # a dummy finger has its gate on the net of the diffusion beside it
         dummy = sum(1 for _, gate_net in edges if gate_net == net) / len(edges) if edges else 0.0
@@ -204,7 +204,7 @@ def _diffusion(conductors):
     return found
 
 
-def _shared_edge(a, b):
+def shared_edge(a, b):
     """Length in nm of the boundary that two abutting boxes share."""
     if a[0] == b[2] or a[2] == b[0]:
         return max(0, min(a[3], b[3]) - max(a[1], b[1]))

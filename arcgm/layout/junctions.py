@@ -1,18 +1,4 @@
-"""Drain and source junctions (AD, AS, PD, PS) of every kit MOS instance that a cell's netlist writes,
-taken from the layout generator's own drawing of that cell.
-
-The schematic writes one instance per finger and no dummy, so the diffusion is split as follows.
-Magic gives each gate the diffusion pieces beside it, halving a piece between two gates, and counts
-the gate edge in the perimeter (the kit's models set permod = 1). A dummy finger has its gate, source
-and drain on one net and stands for no instance, so the pieces beside a dummy are taken as one
-stretch of diffusion, which goes to the real fingers beside that stretch, split evenly among them.
-A stretch with no real finger beside it is spread evenly over every instance terminal on its net.
-Every net's terminals then add up to the whole diffusion that is drawn on it, the dummies' share
-included, since that junction is there all the same.
-
-Areas are in um2 and lengths in um, as the instances give W and L: the kit's combined library sets
-`.option scale=1.0u`, so AD=0.42 is 0.42 um2 and PD=3.28 is 3.28 um.
-"""
+"""Drain and source junctions (AD, AS, PD, PS) of every kit MOS instance of a cell, from the generator's drawing."""
 
 import math
 import re
@@ -20,7 +6,7 @@ from dataclasses import dataclass
 
 from . import build
 from .drawing import LayoutError
-from .estimate import EstimateError, _conductors, _diffusion, _shared_edge
+from .estimate import EstimateError, diffusion_by_net, drawn_conductors, shared_edge
 
 # the cells whose netlists hold kit MOS instances; cmfb_caps holds none
 CELLS = ("input_pair", "ncascode_array", "pload_array", "tail_bias", "cmfb_switches")
@@ -141,20 +127,20 @@ class _Gate:
 class _Drawn:
     pieces: list
     gates: list
-    totals: dict          # net -> (area um2, perimeter um), as estimate._diffusion sums it
+    totals: dict          # net -> (area um2, perimeter um), as estimate.diffusion_by_net sums it
     dummy_share: dict     # net -> (area um2, perimeter um) beside dummy fingers
 
 
 def _drawn(cell, drawing):
     try:
-        conductors = _conductors(cell, drawing)
+        conductors = drawn_conductors(cell, drawing)
     except EstimateError as error:
         raise JunctionError(str(error)) from error
     pieces = [_Piece(box, net, []) for box, net, kind in conductors if kind == "diff"]
     gates = [_Gate(box, net, []) for box, net, kind in conductors if kind == "fet"]
     for index, gate in enumerate(gates):
         for number, piece in enumerate(pieces):
-            edge = _shared_edge(piece.box, gate.box)
+            edge = shared_edge(piece.box, gate.box)
             if edge:
                 gate.pieces.append((number, edge))
                 piece.gates.append(index)
@@ -162,7 +148,7 @@ def _drawn(cell, drawing):
             raise JunctionError(f"{cell}: the gate on {gate.net} at ({gate.box[0]}, {gate.box[1]}) nm has "
                                 f"{len(gate.pieces)} source or drain pieces beside it, not two")
         gate.piece_nets = tuple(pieces[number].net for number, _ in gate.pieces)
-    totals = {net: (values[0], values[1]) for net, values in _diffusion(conductors).items()}
+    totals = {net: (values[0], values[1]) for net, values in diffusion_by_net(conductors).items()}
     drawn = _Drawn(pieces, gates, totals, {})
     drawn.dummy_share = _dummy_share(drawn)
     return drawn
@@ -219,7 +205,14 @@ def _stretches(drawn):
 
 
 def _split(cell, drawn, real):
-    """Area and perimeter of each real gate's terminal on each side, by (gate index, net)."""
+    """Area and perimeter of each real gate's terminal on each side, by (gate index, net).
+
+    Magic gives each gate the diffusion pieces beside it, halving a piece between two gates, and counts
+    the gate edge in the perimeter (the kit's models set permod = 1). The schematic has no dummies, so
+    the pieces joined across dummy fingers form one stretch, which goes to the real fingers beside it,
+    split evenly. A stretch with no real finger beside it is spread over every terminal on its net.
+    Every net's terminals then add up to all the diffusion drawn on it, the dummies' share included.
+    """
     terminals = {(index, net): [0.0, 0.0] for index in real for net in drawn.gates[index].piece_nets}
     orphans = {}
     real_set = set(real)
@@ -360,5 +353,6 @@ def _check_sums(cell, found, instances, totals):
 
 
 def _number(value):
-    """A value in um or um2 as the netlist writes it: enough digits for a sum of many to stay exact."""
+    """A value in um or um2 as the netlist writes it: enough digits for a sum of many to stay exact.
+    The kit's combined library sets `.option scale=1.0u`, so AD=0.42 is 0.42 um2 and PD=3.28 is 3.28 um."""
     return f"{value:.9g}"
