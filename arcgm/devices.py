@@ -1,5 +1,6 @@
 """The kit's devices at a bias, read from the lookup tables."""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,10 @@ DEFAULT_TABLES = Path("build/lut")
 
 # passes of the fixed points below; each moves VGS by well under 1 mV after the third
 PASSES = 4
+# Newton steps on the density for a VGS, and the most that one step may scale it by
+GATE_STEPS = 12
+GATE_STEP_LIMIT = 2.0
+GATE_TOLERANCE = 1e-6    # V
 
 
 @dataclass(frozen=True)
@@ -50,6 +55,22 @@ class Kit:
     def at(self, model, corner, density, length, vds, vsb):
         point = self.table(model, corner).at_current(density, length, vds, vsb)
         return Bias(point, vds, vsb)
+
+    def at_gate(self, model, corner, vgs, length, vds, vsb, start=1.0):
+        """The device at a VGS, found by Newton steps on the density from start (uA/um).
+
+        d ln(ID) / dVGS is gm/ID, so each step scales the density by exp(gm/ID * error).
+        """
+        density = start
+        for _ in range(GATE_STEPS):
+            bias = self.at(model, corner, density, length, vds, vsb)
+            error = vgs - bias.vgs
+            if abs(error) < GATE_TOLERANCE:
+                return bias
+            step = max(-GATE_STEP_LIMIT, min(GATE_STEP_LIMIT, bias.point.gm_id * error))
+            density *= math.exp(step)
+        raise OutsideTablesError(f"{model} at VGS {vgs:.4f} V, L {length:g} um, VDS {vds:.3f} V: no density "
+                                 f"within {GATE_TOLERANCE * 1e6:g} uV after {GATE_STEPS} steps")
 
     def min_vds(self, model, corner, density, length, vsb, floor, source):
         """The least VDS at the floor; source names the spec field that set the floor, for the error."""

@@ -73,7 +73,7 @@ def gain_floors(spec, gm_id1, gm_id4):
 def densities(spec, kit):
     """Drain-current density of every role at typical, in uA/um."""
     typical, roles = spec.typical, spec.roles
-    gm_id1 = telescopic.input_gm_id(spec)
+    gm_id1 = telescopic.input_gm_id(spec, kit)
     tail_guess = max(spec.choices["vicm"] - 0.6, 0.0)
     found = {
         "m1": kit.density(roles["m1"].model, typical, gm_id1, roles["m1"].length_um, NOMINAL_VDS, tail_guess),
@@ -91,7 +91,7 @@ def densities(spec, kit):
 def budget(spec, kit, density=None):
     """The verdict, from the classic terms at typical and the worst corner of each table term."""
     density = density or densities(spec, kit)
-    gm_id1 = telescopic.input_gm_id(spec)
+    gm_id1 = telescopic.input_gm_id(spec, kit)
     floor_n, floor_p = gain_floors(spec, gm_id1, spec.roles["m4"].gm_id)
     design = _design(spec, kit, density, floor_n, floor_p)
     corners = {name: _corner(spec, kit, density, corner, design) for name, corner in spec.corners.items()}

@@ -7,13 +7,15 @@ from . import telescopic
 from .lut.grid import VDS
 
 BOLTZMANN = 1.380649e-23
-GAMMA = 2 / 3
 PASSES = 6
 LEAST_VDS = float(VDS[0])
 
 # which floor each device that must stay saturated is held to
 STACKED = {"m1": "floor_n", "m2": "floor_n", "m3": "floor_p", "m4": "floor_p"}
 SATURATED = ("m5", "casp_sink", "casn_source", "bref_sink", "bref_cascode")
+# The cascodes' noise reaches the output divided by gm ro of the device under them, so M1 and M4
+# carry all but a few percent of it.
+NOISY = ("m1", "m4")
 
 
 @dataclass(frozen=True)
@@ -24,6 +26,8 @@ class OperatingPoint:
     points: dict       # table Point of each part at its bias
     least_vds: dict    # V at which each checked part reaches its floor
     floors: dict
+    amps: dict = None  # uA of each part, one side's for the stack, as the mirrors copy at their own VDS
+    noise: dict = None  # drain noise of M1 and M4 at 1 MHz over 4kT gm, thermal and flicker
 
 
 def _at(kit, part, corner, current_ua, vds, vsb):
@@ -67,11 +71,52 @@ def _upper_stack(spec, kit, sized, corner, amps):
             {"m3": vsd3, "m4": vsd4, "casp_diode": diode.vgs, "bref_load": vsd4, "bref_cascode": node_y - vbref})
 
 
+def _copy(kit, part, corner, vgs, vds, nominal_ua):
+    """uA that a mirror device carries at the reference's VGS and its own VDS."""
+    bias = kit.at_gate(part.model, corner, vgs, part.length_um, max(vds, LEAST_VDS), 0.0,
+                       start=part.density(nominal_ua))
+    return part.current(bias.point.id_per_w_ua_um)
+
+
+def mirrored(spec, kit, sized, corner, nodes):
+    """Every branch current, each mirror read at the VDS that its node gives it.
+
+    The reference diode sits at its VGS, while M5 sees only the tail node, so the tail carries
+    a few percent less than the finger ratio says, and the sinks on vcasp and vbref carry more.
+    casn_source copies the replica's load from vbref and returns its current to the tail node.
+    """
+    parts, nominal = sized.parts, telescopic.branch_currents(sized.mirror)
+    reference = parts["reference"]
+    vgs = kit.diode(reference.model, corner, reference.density(nominal["reference"]), reference.length_um).vgs
+    tail = _copy(kit, parts["m5"], corner, vgs, nodes["tail"], nominal["m5"])
+    casp = _copy(kit, parts["casp_sink"], corner, vgs, nodes["vcasp"], nominal["casp_sink"])
+    bref = _copy(kit, parts["bref_sink"], corner, vgs, nodes["vbref"], nominal["bref_sink"])
+    load = _at(kit, parts["bref_load"], corner, bref, nodes["vsd_ref"], 0.0)
+    casn = _copy(kit, parts["casn_source"], corner, load.vgs, spec.vdd - nodes["vcasn"], nominal["casn_source"])
+    side = (tail - casn) / 2
+    return {**dict.fromkeys(("m1", "m2", "m3", "m4"), side), "m5": tail, "reference": nominal["reference"],
+            "casp_sink": casp, "casp_diode": casp, "casn_source": casn, "casn_diode": casn,
+            "bref_sink": bref, "bref_load": bref, "bref_cascode": bref}
+
+
+def supply_current_ua(amps):
+    """The tail, which carries the vcasn branch too, the reference and the vcasp and vbref branches."""
+    return amps["m5"] + amps["reference"] + amps["casp_sink"] + amps["bref_sink"]
+
+
+def _nodes(spec, kit, sized, corner):
+    amps = telescopic.branch_currents(sized.mirror)
+    for _ in range(PASSES):
+        lower_nodes, lower_vds = _lower_stack(spec, kit, sized, corner, amps)
+        upper_nodes, upper_vds = _upper_stack(spec, kit, sized, corner, amps)
+        nodes = {**lower_nodes, **upper_nodes, "vsd_ref": upper_vds["bref_load"]}
+        amps = mirrored(spec, kit, sized, corner, nodes)
+    return amps, lower_nodes, lower_vds, upper_nodes, upper_vds
+
+
 def solve(spec, kit, sized, corner_name, floors):
     corner = spec.corners[corner_name]
-    amps = telescopic.branch_currents(sized.mirror)
-    lower_nodes, lower_vds = _lower_stack(spec, kit, sized, corner, amps)
-    upper_nodes, upper_vds = _upper_stack(spec, kit, sized, corner, amps)
+    amps, lower_nodes, lower_vds, upper_nodes, upper_vds = _nodes(spec, kit, sized, corner)
     nodes = {**lower_nodes, **upper_nodes}
     vds = {**lower_vds, **upper_vds, "m5": nodes["tail"], "casp_sink": nodes["vcasp"],
            "casn_source": spec.vdd - nodes["vcasn"], "bref_sink": nodes["vbref"]}
@@ -85,7 +130,13 @@ def solve(spec, kit, sized, corner_name, floors):
                                sized.parts[name].length_um, vsb.get(name, 0.0), floor,
                                "targets.dc_gain_db" if name in STACKED else "choices.tail_gm_ro")
              for name, floor in limits.items()}
-    return OperatingPoint(corner_name, nodes, vds, points, least, limits)
+    noise = {name: _noise_factor(kit, sized.parts[name], corner, points[name], vds[name]) for name in NOISY}
+    return OperatingPoint(corner_name, nodes, vds, points, least, limits, amps, noise)
+
+
+def _noise_factor(kit, part, corner, point, vds):
+    found = kit.noise(part.model, corner, point.gm_id, part.length_um, max(vds, LEAST_VDS))
+    return found.gamma + found.flicker_1mhz
 
 
 # figures
@@ -109,26 +160,35 @@ def output_capacitance_ff(spec, sized, op, layout):
     return telescopic.output_load(spec, drains, layout["out"]).total_ff
 
 
-def phase_margin_deg(sized, op, amps, c_out_ff, layout):
-    """Unity feedback: the output also carries the other input's gate, and the cascode nodes give two poles."""
+def input_gate_ff(spec, sized, op):
+    """The other input's gate, which a feedback factor of 1 puts on each output, at the balanced bias."""
+    if not spec.parasitics:
+        return 0.0
+    return sized.parts["m1"].w_um * op.points["m1"].cgg_per_w_ff_um
+
+
+def phase_margin_deg(sized, op, amps, c_loop_ff, layout):
+    """Unity feedback crossing against the pole at the NMOS cascode's source x.
+
+    c_loop_ff is the output's capacitance with the other input's gate. The PMOS cascode's node y is
+    no pole of the loop: it only shunts the load's output resistance, and at the crossing the
+    output capacitance is a far lower impedance than what is left of that resistance.
+    """
     p, w = op.points, {name: part.w_um for name, part in sized.parts.items()}
-    gm1 = _gm(p["m1"], amps["m1"])
-    loop = telescopic.gbw_of(gm1, (c_out_ff + w["m1"] * p["m1"].cgg_per_w_ff_um) * 1e-15)
+    loop = telescopic.gbw_of(_gm(p["m1"], amps["m1"]), c_loop_ff * 1e-15)
     c_x = w["m2"] * p["m2"].cgs_per_w_ff_um + w["m1"] * p["m1"].cdd_per_w_ff_um + layout["x"]
-    c_y = w["m3"] * p["m3"].cgs_per_w_ff_um + w["m4"] * p["m4"].cdd_per_w_ff_um + layout["y"]
     pole_x = _gm(p["m2"], amps["m2"]) * (1 + p["m2"].gmb_gm) / (2 * math.pi * c_x * 1e-15)
-    pole_y = _gm(p["m3"], amps["m3"]) * (1 + p["m3"].gmb_gm) / (2 * math.pi * c_y * 1e-15)
-    return 90 - math.degrees(math.atan(loop / pole_x) + math.atan(loop / pole_y)), pole_x, pole_y
+    return 90 - math.degrees(math.atan(loop / pole_x)), pole_x
 
 
 def noise_nv(op, amps, temperature_c):
-    """Thermal noise of both sides referred to the differential input, long-channel gamma, no flicker.
+    """Drain noise of M1 and M4 of both sides at 1 MHz, referred to the differential input.
 
-    White, so the same at 1 MHz as anywhere below the poles.
+    Each device gives 4kT gm times its factor from the kit's own .noise runs, thermal and flicker.
     """
     gm1, gm4 = _gm(op.points["m1"], amps["m1"]), _gm(op.points["m4"], amps["m4"])
     kelvin = temperature_c + 273.15
-    density = 2 * 4 * BOLTZMANN * kelvin * GAMMA / gm1 * (1 + gm4 / gm1)
+    density = 2 * 4 * BOLTZMANN * kelvin * (op.noise["m1"] * gm1 + op.noise["m4"] * gm4) / gm1 ** 2
     return math.sqrt(density) * 1e9
 
 
@@ -150,22 +210,23 @@ def swing_vpp(spec, op):
 
 
 def figures(spec, sized, op, pelgrom, layout, area_um2):
-    amps = telescopic.branch_currents(sized.mirror)
+    amps = op.amps
     c_out = output_capacitance_ff(spec, sized, op, layout)
+    c_loop = c_out + input_gate_ff(spec, sized, op)
     gm1 = _gm(op.points["m1"], amps["m1"])
-    margin, pole_x, pole_y = phase_margin_deg(sized, op, amps, c_out, layout)
+    margin, pole_x = phase_margin_deg(sized, op, amps, c_loop, layout)
     temperature = spec.corners[op.corner][1]
     return {
         "gm1_ms": gm1 * 1e3,
         "c_total_ff": c_out,
+        "c_slew_ff": c_loop,
         "gbw_mhz": telescopic.gbw_of(gm1, c_out * 1e-15) / 1e6,
-        "slew_rate_vus": sized.currents.tail_a / (c_out * 1e-15) / 1e6,
+        "slew_rate_vus": 2 * amps["m1"] * 1e-6 / (c_loop * 1e-15) / 1e6,
         "dc_gain_db": gain_db(op, amps),
         "phase_margin_deg": margin,
         "pole_x_mhz": pole_x / 1e6,
-        "pole_y_mhz": pole_y / 1e6,
         "offset_sigma_mv": offset_sigma_mv(sized, op, pelgrom, amps),
-        "supply_current_ua": telescopic.supply_current_ua(sized.mirror),
+        "supply_current_ua": supply_current_ua(amps),
         "swing_vpp": swing_vpp(spec, op),
         "input_noise_nv": noise_nv(op, amps, temperature),
         "area_um2": area_um2,

@@ -1,5 +1,6 @@
 """`arcgm size`: the headroom verdict, the sizing steps and the predictions, written to the sizing file."""
 
+import math
 from dataclasses import dataclass
 
 from . import headroom, layout, predict, telescopic
@@ -20,7 +21,7 @@ BIAS_ROLES = {
     "reference": "reference diode on ibias",
     "casp_sink": "sink of the vcasp branch",
     "casp_diode": "diode that makes vcasp",
-    "casn_source": "source of the vcasn branch, gate on vcasp",
+    "casn_source": "source of the vcasn branch, gate on vbref",
     "casn_diode": "replica that makes vcasn, source on the tail node",
     "bref_sink": "sink of the vbref branch",
     "bref_load": "replica of the load, gate and cascode drain on vbref",
@@ -115,12 +116,52 @@ def run(spec, kit, pelgrom_folder=None):
     points = {name: predict.solve(spec, kit, sized, name, verdict.design) for name in spec.corners}
     pelgrom = pelgrom_table.load(pelgrom_folder or kit.folder)
     area = area_um2(spec, sized.parts)
-    amps = telescopic.branch_currents(sized.mirror)
     corners = {name: predict.figures(spec, sized, points[name], pelgrom, capacitance, area) for name in spec.corners}
     predictions = {name: figures for name, figures in corners.items() if spec.corners[name] in PREDICTED}
-    gains = {name: predict.gain_db(point, amps) for name, point in points.items()}
+    gains = {name: predict.gain_db(point, point.amps) for name, point in points.items()}
     margins = {name: predict.margins(point) for name, point in points.items()}
     return Result(verdict, sized, capacitance, predictions, margins, gains, corners)
+
+
+# the predictions of a written sizing file's own devices, without sizing again
+
+def _written_parts(devices):
+    return {name: telescopic.Part(entry["model"], entry["l"], entry["fingers"], bool(entry.get("series", False)))
+            for name, entry in devices.items() if name in STACK_ROLES or name in BIAS_ROLES}
+
+
+def _written_mirror(parts, point):
+    scale = math.gcd(parts["m3"].fingers, parts["m4"].fingers)
+    sink, casn = parts["bref_sink"].fingers, parts["casn_source"].fingers
+    units, left = divmod(casn * sink, parts["bref_load"].fingers)
+    if left:
+        raise sizing_file.SizingError(f"casn_source's {casn} fingers carry no whole number of unit currents at "
+                                      f"the density of bref_load's {parts['bref_load'].fingers} fingers")
+    return telescopic.Mirror(point["ibias_ua"], scale, sink, casn, units)
+
+
+def predictions_of(spec, kit, written, pelgrom_folder=None):
+    """The figures at the predicted corners for the devices of a sizing file, as this package predicts them.
+
+    written is the parsed sizing file; spec carries the choices that wrote it.
+    """
+    try:
+        point = written["operating_point"]
+        parts = _written_parts(written["device"])
+        mirror = _written_mirror(parts, point)
+    except (KeyError, TypeError) as error:
+        raise sizing_file.SizingError(f"the sizing file has no {error} where the predictions need it") from None
+    sized = telescopic.Sized(None, None, parts, mirror)
+    design = {"floor_n": point["floor_n"], "floor_p": point["floor_p"]}
+    capacitance = layout_capacitance(parts)
+    pelgrom = pelgrom_table.load(pelgrom_folder or kit.folder)
+    area = area_um2(spec, parts)
+    found = {}
+    for name, corner in spec.corners.items():
+        if corner in PREDICTED:
+            op = predict.solve(spec, kit, sized, name, design)
+            found[name] = predict.figures(spec, sized, op, pelgrom, capacitance, area)
+    return found
 
 
 # the sizing file
@@ -152,7 +193,8 @@ def _operating_point(spec, result):
         "vdd": spec.vdd, "vicm": spec.choices["vicm"], "vocm": spec.choices["vocm"],
         "tail_current_ua": flow.tail_a * 1e6, "slew_tail_ua": flow.tail_min_a * 1e6,
         "ibias_ua": sized.mirror.unit_ua, "gm1_ms": flow.gm1_s * 1e3, "gm_id1": flow.gm_id1,
-        "c_total_ff": flow.c_total_f * 1e15, "c_load_ff": load.cl_ff, "c_cmfb_ff": load.cmfb_ff,
+        "c_total_ff": flow.c_total_f * 1e15, "c_slew_ff": flow.c_slew_f * 1e15, "c_load_ff": load.cl_ff,
+        "c_cmfb_ff": load.cmfb_ff,
         "c_devices_ff": load.devices_ff, "c_layout_ff": load.layout_ff,
         "vds1": verdict.design["vds1"], "vsd4": verdict.design["vsd4"],
         "floor_n": verdict.design["floor_n"], "floor_p": verdict.design["floor_p"],
@@ -226,7 +268,8 @@ def summary(result):
     flow = result.sized.currents
     lines = [
         load_sum(result),
-        f"I_T {flow.tail_a * 1e6:.2f} uA (SR * C_total {flow.tail_min_a * 1e6:.2f} uA), "
+        f"I_T {flow.tail_a * 1e6:.2f} uA (SR * C_total with the input gate, {flow.c_slew_f * 1e15:.1f} fF, "
+        f"{flow.tail_min_a * 1e6:.2f} uA), "
         f"gm1 {flow.gm1_s * 1e3:.4f} mS, gm/ID1 {flow.gm_id1:.2f} /V at {flow.side_a * 1e6:.2f} uA a side",
     ]
     names = list(next(iter(result.predictions.values())))

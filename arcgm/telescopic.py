@@ -36,10 +36,46 @@ def tail_for_slew(slew_v_per_s, capacitance_f):
     return slew_v_per_s * capacitance_f
 
 
-def input_gm_id(spec):
-    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels; it must lie in the spec's gm/ID range."""
+# least VDS and the tail node's guess at which the input gate's share is read
+GATE_VDS = 0.3
+GATE_BISECTIONS = 40
+
+
+def gate_share(spec, kit, gm_id):
+    """The input gate over the slewing capacitance, Cg / (C + Cg), for M1 at a gm/ID at typical.
+
+    The slew rate is taken with a feedback factor of 1, so each output carries the other input's
+    gate as well. That gate grows with the tail current, as I_T / 2 / density * cgg per um, and the
+    share comes out free of C: share = cgg / density * SR * (1 + slew_margin) / 2.
+    """
+    role = spec.roles["m1"]
+    point = kit.table(role.model, spec.typical).lookup(gm_id, role.length_um, GATE_VDS,
+                                                        max(spec.choices["vicm"] - 0.6, 0.0))
+    slew = spec.targets["slew_rate_vus"] * 1e6 * (1 + spec.choices["slew_margin"])
+    return point.cgg_per_w_ff_um / point.id_per_w_ua_um * 1e-9 * slew / 2
+
+
+def _with_gate(spec, kit, gm_id):
+    """gm/ID of M1 once the tail also slews the input gate, where gm_id (1 - share) meets itself."""
+    low, high = GM_ID[0], gm_id
+    for _ in range(GATE_BISECTIONS):
+        middle = (low + high) / 2
+        if middle < gm_id * (1 - gate_share(spec, kit, middle)):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def input_gm_id(spec, kit=None):
+    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels; it must lie in the spec's gm/ID range.
+
+    With parasitics and the tables, the tail also slews the other input's gate.
+    """
     gm_id = currents(spec, spec.cl_f).gm_id1
     low, high = GM_ID
+    if kit is not None and spec.parasitics and low <= gm_id <= high:
+        gm_id = _with_gate(spec, kit, gm_id)
     if not low <= gm_id <= high:
         raise SizingStepError(f"targets.gbw_mhz, targets.slew_rate_vus, choices.gbw_margin and choices.slew_margin "
                               f"give the input pair a gm/ID of {gm_id:.3g} /V, outside {low:g} to {high:g}")
@@ -49,9 +85,10 @@ def input_gm_id(spec):
 @dataclass(frozen=True)
 class Currents:
     c_total_f: float
-    tail_min_a: float      # SR * C_total
+    tail_min_a: float      # SR * C_slew
     tail_a: float          # with the slew margin
     gm1_s: float           # at typical, for gbw_margin times the GBW target
+    c_slew_f: float = None  # C_total and the other input's gate
 
     @property
     def side_a(self):
@@ -62,11 +99,13 @@ class Currents:
         return self.gm1_s / self.side_a
 
 
-def currents(spec, c_total_f):
+def currents(spec, c_total_f, c_slew_f=None):
+    """c_slew_f: what each output carries in the slewing loop, C_total and the other input's gate."""
     slew = spec.targets["slew_rate_vus"] * 1e6
-    tail_min = tail_for_slew(slew, c_total_f)
+    c_slew_f = c_total_f if c_slew_f is None else c_slew_f
+    tail_min = tail_for_slew(slew, c_slew_f)
     gm1 = gm_for_gbw(spec.targets["gbw_mhz"] * 1e6 * spec.choices["gbw_margin"], c_total_f)
-    return Currents(c_total_f, tail_min, (1 + spec.choices["slew_margin"]) * tail_min, gm1)
+    return Currents(c_total_f, tail_min, (1 + spec.choices["slew_margin"]) * tail_min, gm1, c_slew_f)
 
 
 # finger counts
@@ -105,6 +144,12 @@ class Part:
             return current_ua * self.fingers / WIDTH_UM
         return current_ua / (self.fingers * WIDTH_UM)
 
+    def current(self, density):
+        """uA at a density, the inverse of density()."""
+        if self.series:
+            return density * WIDTH_UM / self.fingers
+        return density * self.fingers * WIDTH_UM
+
 
 def stack(spec, density, tail_ua):
     """M1 to M4 of one side, each at the current of one side."""
@@ -115,22 +160,35 @@ def stack(spec, density, tail_ua):
 
 @dataclass(frozen=True)
 class Mirror:
-    """Unit current of the NMOS mirrors and the scale of the load replica."""
+    """Unit current of the NMOS mirrors, the scale of the load replica and the size of the vcasn branch."""
 
     unit_ua: float         # each tail-sized finger, and the reference
     replica_scale: int     # the load replica is the load over this
     sink_fingers: int      # of the load replica's sink
+    casn_fingers: int = 1  # of casn_source, a copy of the load replica's load on vbref
+    casn_units: int = 1    # unit currents that casn_source gives the vcasn replica
 
     @property
     def tail_fingers(self):
-        # both sides, and the unit current of the vcasn replica on the tail node
-        return 2 * self.replica_scale * self.sink_fingers + 1
+        # both sides, and the vcasn replica's current, which it returns to the tail node
+        return 2 * self.replica_scale * self.sink_fingers + self.casn_units
+
+
+def casn_branch(load_fingers, sink_fingers):
+    """Fingers of casn_source and its current in units, at the density of the replica's load.
+
+    The replica's load carries sink_fingers units in load_fingers fingers, and the tail gives back
+    whole units only, so casn_source takes the fewest fingers that carry a whole number of them.
+    """
+    common = math.gcd(load_fingers, sink_fingers)
+    return load_fingers // common, sink_fingers // common
 
 
 def mirror(spec, parts, tail_ua):
     scale = math.gcd(parts["m3"].fingers, parts["m4"].fingers)
     sink = max(1, round(tail_ua / (2 * scale * spec.choices["bias_current_ua"])))
-    return Mirror(tail_ua / (2 * scale * sink), scale, sink)
+    casn_fingers, casn_units = casn_branch(parts["m4"].fingers // scale, sink)
+    return Mirror(tail_ua / (2 * scale * sink), scale, sink, casn_fingers, casn_units)
 
 
 def fit_replica(spec, parts, tail_ua):
@@ -260,15 +318,18 @@ def size_stack(spec, kit, density, estimate):
 
     estimate(parts) gives the generator's junction and wiring capacitance on an output in fF.
     """
-    typical, capacitance = spec.typical, first_load(spec)
+    typical, capacitance, gate = spec.typical, first_load(spec), 0.0
     for _ in range(PASSES):
-        flow = currents(spec, capacitance)
+        flow = currents(spec, capacitance, capacitance + gate)
         parts = fit_replica(spec, stack(spec, density, flow.tail_a * 1e6), flow.tail_a * 1e6)
         check_gate_area(spec, parts, density)
-        drains = [(parts[name], kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um,
-                                       0.3, 0.3).point) for name, part in parts.items() if name in ("m2", "m3")]
-        load = output_load(spec, drains, estimate(parts) if spec.parasitics else 0.0)
+        points = {name: kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um, 0.3, 0.3).point
+                  for name, part in parts.items() if name in ("m1", "m2", "m3")}
+        load = output_load(spec, [(parts[name], points[name]) for name in ("m2", "m3")],
+                           estimate(parts) if spec.parasitics else 0.0)
         capacitance = load.total_ff * 1e-15
+        if spec.parasitics:
+            gate = parts["m1"].w_um * points["m1"].cgg_per_w_ff_um * 1e-15
     return flow, load, parts
 
 
@@ -300,7 +361,7 @@ def casn_replica(kit, corner, unit_ua, target_vgs, tail):
     return Part(BIAS_MODELS["n"], length, count, series=count > 1)
 
 
-def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua):
+def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua, casn_ua=None):
     """The vcasp diode for VSD4 + VSG3 and the vcasn replica for VGS2 + VDS1, both aimed at typical."""
     roles, choices, typical = spec.roles, spec.choices, spec.typical
     m1 = kit.on_source(roles["m1"].model, typical, density["m1"], roles["m1"].length_um, vds1, choices["vicm"])
@@ -310,22 +371,28 @@ def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua):
     m3 = kit.at(roles["m3"].model, typical, density["m3"], roles["m3"].length_um,
                 max(spec.vdd - vsd4 - choices["vocm"], STACK_VDS), vsd4)
     casp, _ = nearest_diode(kit, BIAS_MODELS["p"], typical, unit_ua, vsd4 + m3.vgs)
-    return casp, casn_replica(kit, typical, unit_ua, m2.vgs + vds1, tail)
+    return casp, casn_replica(kit, typical, casn_ua or unit_ua, m2.vgs + vds1, tail)
 
 
 def bias_parts(spec, kit, parts, mirror_, design, density):
-    """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load."""
+    """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load.
+
+    casn_source mirrors the replica's load from vbref. vcasp would leave it no room above its VDSAT,
+    because vcasp sits VSD4 + VSG3 below vdd.
+    """
     tail_length, scale = spec.roles["m5"].length_um, mirror_.replica_scale
-    casp_diode, casn_diode = bias_diodes(spec, kit, density, design["vds1"], design["vsd4"], mirror_.unit_ua)
+    casp_diode, casn_diode = bias_diodes(spec, kit, density, design["vds1"], design["vsd4"], mirror_.unit_ua,
+                                         mirror_.unit_ua * mirror_.casn_units)
+    load = parts["m4"]
     return {
         "m5": Part(BIAS_MODELS["n"], tail_length, mirror_.tail_fingers),
         "reference": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_sink": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_diode": casp_diode,
-        "casn_source": casp_diode,
+        "casn_source": Part(load.model, load.length_um, mirror_.casn_fingers),
         "casn_diode": casn_diode,
         "bref_sink": Part(BIAS_MODELS["n"], tail_length, mirror_.sink_fingers),
-        "bref_load": Part(parts["m4"].model, parts["m4"].length_um, parts["m4"].fingers // scale),
+        "bref_load": Part(load.model, load.length_um, load.fingers // scale),
         "bref_cascode": Part(parts["m3"].model, parts["m3"].length_um, parts["m3"].fingers // scale),
     }
 
@@ -337,7 +404,7 @@ def branch_currents(mirror_):
     return {
         "m1": side, "m2": side, "m3": side, "m4": side, "m5": unit * mirror_.tail_fingers,
         "reference": unit, "casp_sink": unit, "casp_diode": unit,
-        "casn_source": unit, "casn_diode": unit,
+        "casn_source": unit * mirror_.casn_units, "casn_diode": unit * mirror_.casn_units,
         "bref_sink": unit * mirror_.sink_fingers, "bref_load": unit * mirror_.sink_fingers,
         "bref_cascode": unit * mirror_.sink_fingers,
     }

@@ -63,3 +63,21 @@ def first_estimate():
     from arcgm import sizing as sizing_file
 
     return sizing_file.load(CASES / "sizing" / "first_estimate.toml")
+
+
+@pytest.fixture(scope="session")
+def committed_flow(lut_folder):
+    """The committed sizing's choices sized again, with the flow's operating point at every corner."""
+    import tomllib
+    from types import SimpleNamespace
+
+    from arcgm import optimize, predict, size, spec as spec_file
+    from arcgm.devices import Kit
+
+    written = tomllib.loads(SIZING.read_text())
+    spec = optimize.variant(spec_file.load(SPEC), optimize.read_point(written["optimizer"]["choices"]))
+    kit = Kit(lut_folder)
+    result = size.run(spec, kit)
+    assert result.sized is not None, "the committed choices no longer give a sizing"
+    points = {name: predict.solve(spec, kit, result.sized, name, result.verdict.design) for name in spec.corners}
+    return SimpleNamespace(spec=spec, kit=kit, result=result, points=points)

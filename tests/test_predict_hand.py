@@ -32,8 +32,9 @@ def points(real):
     }
 
 
-def _op(points, nodes=None, least=None, corner="typical"):
-    return predict.OperatingPoint(corner, nodes or {}, {}, points, least or {}, {})
+def _op(points, nodes=None, least=None, corner="typical", amps=None, noise=None):
+    return predict.OperatingPoint(corner, nodes or {}, {}, points, least or {}, {}, amps,
+                                  noise or {"m1": 1.0, "m4": 1.0})
 
 
 def _sized(**extra):
@@ -50,22 +51,25 @@ def test_gain_is_gm1_times_the_two_cascode_resistances_in_parallel(points):
     assert predict.gain_db(_op(points), AMPS) == pytest.approx(hand, rel=1e-9)
 
 
-def test_phase_margin_from_the_loop_gbw_and_the_cascode_poles(points):
+def test_phase_margin_from_the_loop_crossing_and_the_pole_at_x(points):
     layout = {"x": 10.0, "y": 15.0}
     loop = 600e-6 / (2 * math.pi * (600 + 36 * 5.0) * 1e-15)                     # 122.4 MHz
     pole_x = 600e-6 * 1.2 / (2 * math.pi * (48 * 2.0 + 36 * 0.3 + 10) * 1e-15)   # 981.1 MHz
-    pole_y = 300e-6 * 1.25 / (2 * math.pi * (48 * 3.0 + 72 * 0.5 + 15) * 1e-15)  # 306.1 MHz
-    hand = 90 - math.degrees(math.atan(loop / pole_x) + math.atan(loop / pole_y))
-    assert hand == pytest.approx(61.086, abs=1e-3)
-    margin, found_x, found_y = predict.phase_margin_deg(_sized(), _op(points), AMPS, 600.0, layout)
-    assert (margin, found_x, found_y) == pytest.approx((hand, pole_x, pole_y), rel=1e-9)
+    hand = 90 - math.degrees(math.atan(loop / pole_x))
+    assert hand == pytest.approx(82.887, abs=1e-3)
+    margin, found_x = predict.phase_margin_deg(_sized(), _op(points), AMPS, 600.0 + 36 * 5.0, layout)
+    assert (margin, found_x) == pytest.approx((hand, pole_x), rel=1e-9)
 
 
 @pytest.mark.parametrize("celsius", [27, 125])
-def test_noise_is_8_k_t_gamma_over_gm1_with_the_load_share(points, celsius):
-    hand = math.sqrt(8 * BOLTZMANN * (celsius + 273.15) * (2 / 3) / 600e-6 * (1 + 240e-6 / 600e-6)) * 1e9
-    assert hand == pytest.approx({27: 7.181, 125: 8.271}[celsius], abs=1e-3)
-    assert predict.noise_nv(_op(points), AMPS, celsius) == pytest.approx(hand, rel=1e-9)
+@pytest.mark.parametrize("factors", [{"m1": 1.2, "m4": 2.0}, {"m1": 2.0, "m4": 1.2}])
+def test_noise_is_8_k_t_over_gm1_squared_with_each_device_factor(points, celsius, factors):
+    hand = math.sqrt(8 * BOLTZMANN * (celsius + 273.15) * (factors["m1"] * 600e-6 + factors["m4"] * 240e-6)
+                     / 600e-6 ** 2) * 1e9
+    expected = {(27, 1.2): 10.512, (125, 1.2): 12.107, (27, 2.0): 11.706, (125, 2.0): 13.482}[celsius, factors["m1"]]
+    assert hand == pytest.approx(expected, abs=0.01)
+    op = predict.OperatingPoint("typical", {}, {}, points, {}, {}, AMPS, factors)
+    assert predict.noise_nv(op, AMPS, celsius) == pytest.approx(hand, rel=1e-9)
 
 
 def test_offset_is_the_pair_and_the_referred_load_in_quadrature(points):
@@ -88,32 +92,47 @@ def test_swing_is_four_times_the_nearer_end(spec_tables, points, vocm, nearer):
     assert predict.swing_vpp(spec, op) == pytest.approx(hand, rel=1e-9)
 
 
-def test_figures_gbw_and_slew_over_the_output_capacitance_by_hand(spec_tables, points):
+def test_figures_gbw_over_the_output_and_slew_over_it_with_the_input_gate_by_hand(spec_tables, points):
     spec = spec_file.parse(spec_tables)
-    sized = _sized(mirror=telescopic.Mirror(3.75, 8, 1), currents=SimpleNamespace(tail_a=60e-6))
-    op = _op(points, nodes={"x": 0.4, "y": 1.4}, least={"m2": 0.15, "m3": 0.2})
+    sized = _sized(mirror=telescopic.Mirror(3.75, 8, 1))
+    amps = {**AMPS, "m5": 63.0, "reference": 3.0, "casp_sink": 3.5, "bref_sink": 4.0}
+    op = _op(points, nodes={"x": 0.4, "y": 1.4}, least={"m2": 0.15, "m3": 0.2}, amps=amps)
     pelgrom = {"nfet_01v8_lvt": {"avt_mv_um": 7.29}, "pfet_01v8": {"avt_mv_um": 8.79}}
     found = predict.figures(spec, sized, op, pelgrom, {"out": 20.0, "x": 10.0, "y": 15.0}, 1000.0)
     c_out = 500 + 50 + 25 + 48 * 0.4 + 48 * 0.6 + 20                        # 643 fF
+    c_slew = c_out + 36 * 5.0                                               # 823 fF with the other gate
     assert found["c_total_ff"] == pytest.approx(c_out, rel=1e-9)
+    assert found["c_slew_ff"] == pytest.approx(c_slew, rel=1e-9)
     assert found["gbw_mhz"] == pytest.approx(600e-6 / (2 * math.pi * c_out * 1e-15) / 1e6, rel=1e-9)   # 148.5
-    assert found["slew_rate_vus"] == pytest.approx(60e-6 / (c_out * 1e-15) / 1e6, rel=1e-9)            # 93.3
+    assert found["slew_rate_vus"] == pytest.approx(60e-6 / (c_slew * 1e-15) / 1e6, rel=1e-9)           # 72.9
+    # the tail, the reference and the two sinks, not the finger ratio
+    assert found["supply_current_ua"] == pytest.approx(63.0 + 3.0 + 3.5 + 4.0, rel=1e-12)
 
 
 # bias currents
 
+@pytest.mark.parametrize("load_fingers, sink_fingers, casn", [(1, 1, (1, 1)), (1, 2, (1, 2)), (2, 1, (2, 1)),
+                                                                (4, 6, (2, 3)), (6, 4, (3, 2))])
+def test_casn_source_carries_whole_units_at_the_replica_load_density(load_fingers, sink_fingers, casn):
+    fingers, units = telescopic.casn_branch(load_fingers, sink_fingers)
+    assert (fingers, units) == casn
+    assert units / fingers == pytest.approx(sink_fingers / load_fingers, rel=1e-12)
+
+
 def test_branch_currents_add_up_to_the_tail_and_the_supply():
-    mirror = telescopic.Mirror(3.5, 6, 2)
+    mirror = telescopic.Mirror(3.5, 6, 2, casn_fingers=1, casn_units=2)
     amps = telescopic.branch_currents(mirror)
-    assert mirror.tail_fingers == 2 * 6 * 2 + 1
+    assert mirror.tail_fingers == 2 * 6 * 2 + 2
     assert amps["m1"] == amps["m4"] == pytest.approx(3.5 * 6 * 2)                      # 42 uA a side
     # the tail carries both sides and the vcasn replica, which its source feeds
     assert amps["m5"] == pytest.approx(2 * amps["m1"] + amps["casn_diode"])
-    assert amps["casn_source"] == amps["casn_diode"] and amps["casp_diode"] == amps["casp_sink"]
+    assert amps["casn_source"] == amps["casn_diode"] == pytest.approx(7.0)
+    assert amps["casp_diode"] == amps["casp_sink"]
     assert amps["bref_load"] == amps["bref_cascode"] == amps["bref_sink"] == pytest.approx(7.0)
     supply = amps["m5"] + amps["reference"] + amps["casp_diode"] + amps["bref_load"]
-    assert supply == pytest.approx(101.5)
+    assert supply == pytest.approx(105.0)
     assert telescopic.supply_current_ua(mirror) == pytest.approx(supply, rel=1e-12)
+    assert predict.supply_current_ua(amps) == pytest.approx(supply, rel=1e-12)
 
 
 # gain floors
@@ -176,7 +195,8 @@ def test_classic_swing_binds_only_when_the_overdrives_leave_no_range(spec_tables
 
 
 def test_a_stretch_swing_target_over_the_classic_swing_does_not_stop_the_flow(spec_tables, lut_folder):
-    spec_tables["targets"]["swing_vpp"] = 2.23
+    spec_tables["targets"]["swing_vpp"] = 2.19
     result = headroom.budget(spec_file.parse(spec_tables), Kit(lut_folder))
-    assert result.term("classic swing").have == pytest.approx(2.22, abs=0.005)
+    # M1's gm/ID counts the input gate that the tail slews
+    assert result.term("classic swing").have == pytest.approx(2.177, abs=0.005)
     assert result.fits
