@@ -63,16 +63,20 @@ def casn_row(casn_diode):
 
 
 def pmos_rows(casp_diode, casn_source, bref_cascode, bref_load):
-    """The vcasp diode beside its mirror casn_source, then the cascode and load of the vbref replica, left to right."""
-    casp = arrange([
-        unit("vdd", "vcasp", "vcasp", casp_diode.fingers, "casp_diode")[::-1],
-        unit("vdd", "vcasn", "vcasp", casn_source.fingers, "casn_source"),
+    """The load replica with its copy casn_source, the replica's cascode and the vcasp diode, left to right.
+
+    casn_source ends the first row, next to the vcasn replica's ring, so the vcasn lane stays short.
+    """
+    load = arrange([
+        unit("vdd", "yref", "vbref", bref_load.fingers, "bref_load")[::-1],
+        unit("vdd", "vcasn", "vbref", casn_source.fingers, "casn_source"),
     ])
     return [
-        (_row(casp_diode, casp, "vcasp", "top"), casp_diode),
+        (_row(bref_load, load, "vbref", "top"), bref_load),
         (_row(bref_cascode, [unit("yref", "vbref", "vcasp", bref_cascode.fingers, "bref_cascode")], "vcasp", "top"),
          bref_cascode),
-        (_row(bref_load, [unit("vdd", "yref", "vbref", bref_load.fingers, "bref_load")], "vbref", "top"), bref_load),
+        (_row(casp_diode, [unit("vdd", "vcasp", "vcasp", casp_diode.fingers, "casp_diode")], "vcasp", "top"),
+         casp_diode),
     ]
 
 

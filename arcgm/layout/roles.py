@@ -21,7 +21,7 @@ class Role:
 UNIT_FINGER_WIDTH = WIDTH_NM
 
 MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref")
-CASP_TRACKS = ("vdd", "vcasp", "vcasn")
+LOAD_TRACKS = ("vdd", "yref", "vcasn")
 
 ROLES = {
     "m1": Role("n", 4, ("xp", "tail", "xn")),
@@ -33,18 +33,18 @@ ROLES = {
     "casp_sink": Role("n", 1, MIRROR_TRACKS),
     "bref_sink": Role("n", 1, MIRROR_TRACKS),
     "casn_diode": Role("n", 1, ("tail", "vcasn"), series=True),
-    "casp_diode": Role("p", 1, CASP_TRACKS),
-    "casn_source": Role("p", 1, CASP_TRACKS),
+    "casp_diode": Role("p", 1, ("vdd", "vcasp")),
+    "casn_source": Role("p", 1, LOAD_TRACKS),
     "bref_cascode": Role("p", 1, ("yref", "vbref")),
-    "bref_load": Role("p", 1, ("yref", "vdd")),
+    "bref_load": Role("p", 1, LOAD_TRACKS),
     "switch_n": Role("n", 1, compact=True),
     "switch_p": Role("p", 1, compact=True),
     "clock_n": Role("n", 1, compact=True),
     "clock_p": Role("p", 1, compact=True),
 }
 
-# devices drawn in one row, which must share its gate length and finger width
-SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink"), ("casp_diode", "casn_source"))
+# devices drawn in one row, which must share its model, gate length and finger width
+SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink"), ("bref_load", "casn_source"))
 
 
 def drawn_minimum(name):

@@ -13,7 +13,7 @@
 {{- fingers("CASPSINK", casp_sink, "vcasp", "ibias", "vss", "vss") }}
 {{- fingers("BREFSINK", bref_sink, "vbref", "ibias", "vss", "vss") }}
 {{- fingers("CASPDIODE", casp_diode, "vcasp", "vcasp", "vdd", "vdd") }}
-{{- fingers("CASNSOURCE", casn_source, "vcasn", "vcasp", "vdd", "vdd") }}
+{{- fingers("CASNSOURCE", casn_source, "vcasn", "vbref", "vdd", "vdd") }}
 {%- if casn_diode.series %}
 {%- for finger in range(casn_diode.fingers) %}
 {%- set instance = "XCASNDIODE_%d" % finger %}
