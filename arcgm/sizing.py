@@ -242,13 +242,16 @@ def parts(sizing, names):
 
 
 def _check_shared_rows(devices):
-    """Devices that one row draws must agree on its gate length and finger width."""
+    """Devices that one row draws must agree on its model, gate length and finger width."""
     for names in SHARED_ROWS:
         if not all(name in devices for name in names):
             continue
         first = devices[names[0]]
         for name in names[1:]:
             other = devices[name]
+            if other.model != first.model:
+                raise SizingError(f"device {name}: model {other.model} differs from the {first.model} of "
+                                  f"{first.name}, and one row draws both")
             if other.l != first.l:
                 raise SizingError(f"device {name}: l = {other.l_um:g} um differs from the {first.l_um:g} um of "
                                   f"{first.name}, and one row draws both")
