@@ -62,12 +62,16 @@ def resized(sizing, **devices):
 
 VARIANTS = {
     "committed": {},
-    # a parallel vcasn replica, an odd mirror and lone fingers beside dummies
-    "parallel": dict(casn_diode=(3, 1.11, 0.33, False), bref_load=(1, 3.0, 2.0), bref_cascode=(5, 1.11, 0.33),
-                     m5=(12, 2.19, 0.5), bref_sink=(3, 2.19, 0.5), reference=(2, 2.19, 0.5), casp_sink=(2, 2.19, 0.5)),
-    # switches with padded heads and three fingers, other central devices
+    # casn_source on vbref as one more finger of the load replica's row
+    "vbref source": dict(bref_load=(1, 3.0, 0.5), casn_source=(1, 3.0, 0.5)),
+    # a parallel vcasn replica, an odd mirror, lone fingers beside dummies and two fingers of casn_source
+    "parallel": dict(casn_diode=(3, 1.11, 0.33, False), bref_load=(1, 3.0, 2.0), casn_source=(2, 3.0, 2.0),
+                     bref_cascode=(5, 1.11, 0.33), m5=(12, 2.19, 0.5), bref_sink=(3, 2.19, 0.5),
+                     reference=(2, 2.19, 0.5), casp_sink=(2, 2.19, 0.5)),
+    # switches with padded heads and three fingers, other central devices, two fingers of the load replica
     "odd": dict(switch_n=(3, 0.42, 0.155), switch_p=(3, 0.84, 0.155), clock_n=(1, 0.42, 0.2), clock_p=(3, 0.84, 0.15),
-                m1=(8, 2.0, 0.5), m2=(6, 2.5, 0.4), m3=(4, 2.0, 0.6), m4=(6, 1.5, 1.0), casn_diode=(2, 3.0, 4.0, True)),
+                m1=(8, 2.0, 0.5), m2=(6, 2.5, 0.4), m3=(4, 2.0, 0.6), m4=(6, 1.5, 1.0), casn_diode=(2, 3.0, 4.0, True),
+                bref_load=(2, 1.47, 0.5), casn_source=(1, 1.47, 0.5)),
 }
 
 

@@ -37,10 +37,10 @@ l = 3.0
 fingers = 1
 
 [device.casn_source]
-role = "source of the vcasn branch, gate on vcasp"
+role = "source of the vcasn branch, gate on vbref"
 model = "pfet_01v8"
 w = 3.0
-l = 3.0
+l = 1.0
 fingers = 1
 
 [device.casn_diode]
