@@ -53,12 +53,50 @@ Bias
 
 ``tail_bias`` takes ``ibias`` into a diode-connected NMOS reference, which
 mirrors into M5 and into the sinks of two bias branches. The ``vcasp`` branch
-is a PMOS diode from ``vdd``. A PMOS with its gate on ``vcasp`` feeds the
-``vcasn`` replica, an NMOS stack whose source sits on the tail node, so
-``vcasn`` follows ``vicm`` - VGS1 and holds VDS1 across corners. The
-``vbref`` branch is a cascoded replica of the load at the load's current
-density, so ``vbref`` is the gate voltage that carries I_T/2 at the loads'
-VSD. ``doc/sizing.rst`` gives the sizes.
+is a PMOS diode from ``vdd``. The ``vbref`` branch is a cascoded replica of
+the load at the load's current density, so ``vbref`` is the gate voltage that
+carries I_T/2 at the loads' VSD. ``doc/sizing.rst`` gives the sizes.
+
+The ``vcasn`` replica is an NMOS stack whose source sits on the tail node, so
+``vcasn`` follows ``vicm`` - VGS1 and holds VDS1 across corners. The PMOS
+``casn_source`` feeds it from ``vdd`` with its gate on ``vbref``. It has the
+model, gate length and finger width of the load replica ``bref_load``, so
+each of its fingers carries about the current of a ``bref_load`` finger. Its
+finger count may differ from the replica's. The layout draws the two in one
+row under a ``vbref`` gate strap.
+
+Up to 4530174 ``casn_source`` was a copy of the ``vcasp`` diode, with its
+gate on ``vcasp``. That gate sits 1.24 to 1.43 V below ``vdd``, because
+``vcasp`` must hold VSD4 + VSG3, and it left the device too little VSD. The
+table gives the schematic's operating point at the five corners, for the
+sizing committed at 4530174 and for the same sizing with ``casn_source``
+moved to ``vbref`` as one finger of 3 um by 0.5 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - casn_source VDSAT (V)
+     - casn_source VSD (V)
+     - VSD - VDSAT (V)
+     - casn_source current (uA)
+   * - ``vcasp``, L 4 um
+     - 0.260 to 0.347
+     - 0.340 to 0.498
+     - -0.001 to 0.233
+     - 2.92 to 2.97
+   * - ``vbref``, L 0.5 um
+     - 0.114 to 0.154
+     - 0.323 to 0.484
+     - 0.172 to 0.367
+     - 3.10 to 3.19
+
+On ``vcasp`` the device ran 1 mV out of saturation at slow_hot and
+fast_hot. On ``vbref`` the least margin is 172 mV, at fast_hot, and the
+current stays within 0.14 uA of the 3.03 to 3.12 uA in ``bref_load``. VSD is
+``vdd`` - ``vcasn``, which the replica stack sets, so it hardly moves with
+the gate. The figures come from the circuit of ``benches/op.sp`` in phase 1,
+at typical, slow_hot, fast_hot, fast_cold and slow_cold.
 
 The bench parameters come from the sizing file, in
 ``build/netlist/telescopic_ota.operating_point.spice``: ``vicm`` 0.9 V,

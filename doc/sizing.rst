@@ -142,7 +142,7 @@ The bias devices are sized at typical:
      - the ``vcasp`` branch
    * - casn_source, casn_diode
      - the ``vcasn`` replica on the tail node, fed by a pfet with its gate
-       on ``vcasp``
+       on ``vbref``, drawn as ``bref_load`` is
    * - bref_sink, bref_load, bref_cascode
      - the cascoded replica of the load that makes ``vbref``
 
