@@ -14,7 +14,7 @@ CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(d
 
 all: lut sizing netlists layouts
 
-# 45 sweep decks and the mismatch deck, one ngspice run per core (arcgm lut -j N to change)
+# 45 sweep decks, the mismatch deck and 10 noise decks, one ngspice run per core (arcgm lut -j N to change)
 lut: build/lut/.built $(CHARTS)
 
 build/lut/.built: $(LUT_SOURCES) | $(VENV)/.installed

@@ -47,6 +47,7 @@ def parse(argv):
     command.add_argument("--corner", action="append", help="sweep only this corner (repeatable)")
     command.add_argument("--temperature", action="append", type=int, help="sweep only this temperature in C (repeatable)")
     command.add_argument("--plot", action="store_true", help="draw the gm/ID charts from the built tables")
+    command.add_argument("--noise", action="store_true", help="build only the drain noise table")
     return parser.parse_args(argv)
 
 

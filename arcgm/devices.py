@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
+from .lut import noise as noise_table
 from .lut import table as tables
 from .lut.grid import OutsideTablesError
 
@@ -35,6 +36,7 @@ class Kit:
     def __init__(self, folder=DEFAULT_TABLES):
         self.folder = Path(folder)
         self._tables = {}
+        self._noise = None
 
     def table(self, model, corner):
         process, temperature = corner
@@ -42,6 +44,13 @@ class Kit:
         if key not in self._tables:
             self._tables[key] = tables.load(self.folder, model, process, temperature)
         return self._tables[key]
+
+    def noise(self, model, corner, gm_id, length, vds):
+        """Drain current noise at 1 MHz as factors of 4kT gm, at one of the table lengths and VSB 0."""
+        if self._noise is None:
+            self._noise = noise_table.load(self.folder)
+        process, temperature = corner
+        return self._noise.factors(model, process, temperature, gm_id, length, vds)
 
     def density(self, model, corner, gm_id, length, vds, vsb):
         """uA/um at a gm/ID."""

@@ -3,7 +3,7 @@
 import sys
 
 from ..output import OutputError, out_folder
-from . import build, charts, pelgrom
+from . import build, charts, noise, pelgrom
 from .grid import CORNERS, DEVICES, TEMPERATURES, LutError, jobs
 
 STAMP = ".built"
@@ -26,32 +26,53 @@ def _workers(arguments):
     return workers
 
 
-def sweep(selected, whole, workers, folder):
-    (folder / STAMP).unlink(missing_ok=True)
-
-    # a partial run leaves the Pelgrom table as it is
-    tasks = ([(pelgrom.task, (str(folder),))] if whole else []) + build.sweep_tasks(selected, folder)
+def _run(tasks, workers):
     results = build.run_pool(tasks, workers)
     failures = [(name, error) for name, error in results if error]
     for name, error in failures:
         print(f"arcgm lut: {name}: {error}", file=sys.stderr)
     if failures:
         raise LutError(f"{len(failures)} of {len(results)} ngspice runs failed, so their tables are not written")
-    tables = len(results) - (1 if whole else 0)
-    fit = " and the Pelgrom fit" if whole else ""
-    print(f"{tables} tables{fit} written to {folder}, {workers} ngspice runs at a time")
+
+
+def sweep(selected, whole, workers, folder):
+    (folder / STAMP).unlink(missing_ok=True)
+
+    # A partial run leaves the Pelgrom and noise tables as they are. The noise decks go first,
+    # as they are the longest runs.
+    tasks = build.sweep_tasks(selected, folder)
     if whole:
-        (folder / STAMP).write_text("every table and the Pelgrom fit of one arcgm lut run\n")
+        noise.remove_results(folder)
+        tasks = noise.tasks(folder) + [(pelgrom.task, (str(folder),))] + tasks
+    _run(tasks, workers)
+    if whole:
+        noise.write_results(folder)
+    fit = ", the Pelgrom fit and the noise table" if whole else ""
+    print(f"{len(selected)} tables{fit} written to {folder}, {workers} ngspice runs at a time")
+    if whole:
+        (folder / STAMP).write_text("every table, the Pelgrom fit and the noise table of one arcgm lut run\n")
+
+
+def noise_only(workers, folder):
+    noise.remove_results(folder)
+    _run(noise.tasks(folder), workers)
+    print(f"noise table written to {noise.write_results(folder)}, {workers} ngspice runs at a time")
 
 
 def main(arguments):
     try:
+        if arguments.plot and arguments.noise:
+            raise LutError("--plot and --noise are separate runs")
         if arguments.plot:
             if arguments.device or arguments.corner or arguments.temperature:
                 raise LutError(f"--plot draws every device at {charts.CORNER}, {charts.TEMPERATURE} C "
                                "and takes no --device, --corner or --temperature")
             for path in charts.write_all(out_folder(arguments.out)):
                 print(path)
+        elif arguments.noise:
+            if arguments.device or arguments.corner or arguments.temperature:
+                raise LutError("--noise builds the whole noise table and takes no --device, --corner or --temperature")
+            noise_only(_workers(arguments), out_folder(arguments.out))
         else:
             selected, whole = _selection(arguments)
             workers = _workers(arguments)

@@ -2,7 +2,7 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck and a table of drain current noise from `.noise` runs (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make          # builds the lookup tables, runs arcgm optimize, then builds every
 make test     # the same build, then the sizing file against the committed one, the unit tests, signoff run signoff/telescopic_ota.toml, the guard-ring check and the floating-net check
 ```
 
-`make lut` alone builds the 45 tables, the Pelgrom fit and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
+`make lut` alone builds the 45 tables, the Pelgrom fit, the drain noise table and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
 
 `.ci/run` is the CI job. It installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -115,7 +115,7 @@ Magic's real fingers then carry the same diffusion less the dummies' share, and 
 
 | folder | contents |
 |---|---|
-| arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit), `layout/` (rows, rings, cells) and `templates/` |
+| arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit, noise table), `layout/` (rows, rings, cells) and `templates/` |
 | designs/telescopic_ota/ | the design inputs (`spec.toml`) and the sizing file that `arcgm optimize` writes from them |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/ | the guard-ring check (KLayout Python) and the floating-net check |
