@@ -17,7 +17,7 @@ INSTANCES = {"nfet_01v8_lvt": "xlvt", "nfet_01v8": "xsvt", "pfet_01v8": "xpch"}
 
 
 def simulate(deck, folder):
-    """Our own ngspice run of a hand-written deck; its printed `name = value` lines."""
+    """Our own ngspice run of a hand-written deck; its printed `name = value` lines, with all it printed in output.txt."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert LIBRARY.is_file(), f"{LIBRARY} is not there"
     folder.mkdir(parents=True, exist_ok=True)
@@ -25,6 +25,7 @@ def simulate(deck, folder):
     (folder / "deck.spice").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
+    (folder / "output.txt").write_text(output)
     assert result.returncode == 0 and "rror" not in output, output
     values = {}
     for line in output.splitlines():
@@ -41,7 +42,7 @@ def test_every_table_is_built(lut_folder):
             for temperature in TEMPERATURES:
                 names.add(table.load(lut_folder, device, corner, temperature).path.name)
     assert len(names) == 45
-    assert {path.name for path in lut_folder.glob("*.npz")} == names | {"pelgrom_samples.npz"}
+    assert {path.name for path in lut_folder.glob("*.npz")} == names | {"pelgrom_samples.npz", "noise.npz"}
 
 
 @pytest.mark.parametrize("corner, temperature", [("ss", 125), ("ff", -40)])
