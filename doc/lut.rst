@@ -5,8 +5,8 @@ Every sizing step reads the kit's transistors through tables that ngspice sweeps
 once per device, corner and temperature. There are 45 of them: nfet_01v8_lvt,
 nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C,
 all from the kit's combined model library. ``make lut`` builds them into
-``build/lut/`` (about 520 MB, never committed), together with the Pelgrom fit
-and the gm/ID charts.
+``build/lut/`` (about 520 MB, never committed), together with the Pelgrom fit,
+the drain noise table and the gm/ID charts.
 
 Sweeps
 ------
@@ -74,8 +74,8 @@ it expects, and one that is truncated or unreadable.
 Runs and failures
 -----------------
 
-``arcgm lut`` runs the 45 sweep decks and the mismatch deck through a process
-pool, one ngspice run per worker on one thread (``set num_threads=1`` in the
+``arcgm lut`` runs the 45 sweep decks, the mismatch deck and the 10 noise decks
+through a process pool, one ngspice run per worker on one thread (``set num_threads=1`` in the
 run folder's ``.spiceinit``). ``-j N`` sets the number of workers, and the
 default is the number of cores that the process may use, so ``taskset`` is
 respected. Each run has its own folder under ``build/lut/runs/`` with the deck
@@ -92,7 +92,8 @@ only after a whole run in which every deck succeeded, and the tests that read
 the tables fail without it.
 
 ``arcgm lut --corner tt --device pfet_01v8`` sweeps a subset and leaves the
-Pelgrom table alone. A corner, device or temperature that is not one of the
+Pelgrom and noise tables alone. ``arcgm lut --noise`` builds only the noise
+table and leaves the stamp as it is. A corner, device or temperature that is not one of the
 tables' own (``--corner nokit``, say) is refused before anything runs.
 
 Lookups
@@ -342,6 +343,151 @@ coefficient, 7.29 divided by sqrt(2). Both give sigma(Vos) of about 1.7 mV for
 an input pair of 18 um2 per side. The tests compare each fitted Avt with the
 spread of the 1 um samples computed directly (within 10 percent) and with the
 kit's own ``sw_mm_vth0`` and its geometry factors (within 15 percent).
+
+Drain noise
+-----------
+
+The noise table gives the drain current noise of each device at 1 MHz as two
+factors of 4kT gm, so that S_id = 4kT gm (gamma + flicker). ``gamma`` is the
+thermal part and ``flicker`` the 1/f part at 1 MHz. T is the temperature of the
+run, and gm is the device's own ``@m...[gm]``. The table is
+``build/lut/noise.npz``, with id, gm, gamma and flicker of every point indexed
+``[corner, temperature, L, VDS, VGS]`` in float64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Values
+     - Points
+   * - corner
+     - tt, ss, ff, sf and fs, each at -40, 27 and 125 C
+     - 15
+   * - L
+     - the 12 table lengths
+     - 12
+   * - VGS
+     - 0.1 to 1.4 V (NMOS) and 0.14 to 1.8 V (PMOS) in 20 mV steps
+     - 66, 84
+   * - VDS
+     - 0.1 to 0.4 V in 50 mV steps, 0.5, 0.6, 0.8 and 1.0 V
+     - 11
+   * - VSB
+     - 0
+     - 1
+
+Each noise deck holds the 12 lengths of one polarity at one process corner
+(nfet_01v8_lvt and nfet_01v8 share a deck), all on one gate and one drain
+source, so the kit is loaded once for the three temperatures. The deck
+steps the temperature with ``option temp``, which gives the same operating
+point and noise as a deck with ``.temp``. At each VDS a DC sweep of the gate
+saves id and gm of every instance. Then one ``.noise`` run at 1 MHz per gate
+step reads every device's contribution. A 1 ohm CCVS on the drain source is
+the output and the gate source is the input, so each device's output noise is
+its drain current noise density. ngspice splits each contribution into its
+generators, and we take the ``1overf`` part as the flicker noise and the rest
+(the channel, the source, drain and body resistances) as the thermal noise.
+The save list of the DC sweep must be deleted before the noise runs, because
+with a save list ngspice drops the contributions from its noise plot.
+
+We read the split rather than a second, higher frequency because no single
+frequency works for every device. nfet_01v8 at L 0.5 um, gm/ID 19 and -40 C
+still has 2 percent flicker noise at 1 GHz, and at 10 GHz the same device at
+ss and 125 C reads gamma 1.75 instead of 1.31, as the parasitic resistances
+come in through the capacitances.
+
+``Kit.noise(model, corner, gm_id, length, vds)`` gives a ``NoiseFactors`` with
+``gamma`` and ``flicker_1mhz``. The corner is a (process, temperature) tuple,
+as ``Kit.table`` takes. The lookup follows gm/ID along VGS at the two
+neighbouring VDS points with the sweep tables' rule for dips, interpolates
+gamma linearly and flicker as a logarithm, and combines the two VDS points
+linearly. It reads the table lengths only, since pfet_01v8 is not smooth in L
+between them. Another length, a gm/ID or VDS outside what both neighbours
+give, a corner or device that the file does not hold, and a missing or damaged
+file each raise an error, and the last two name ``arcgm lut``. The table is at
+VSB 0, so a device with its source above the bulk is read as if it had none.
+
+From VDS 0.15 V up, the gm/ID range reaches down to 3 /V at every point. At
+the top, 25 /V is reached at -40 and 27 C except by pfet_01v8 at -40 C, whose branch ends at its gm/ID dip
+(20.8 /V at worst). At 125 C no device reaches 25 /V, and the range ends
+between 19.8 and 23.9 /V.
+
+The figures below are at VDS 0.3 V, from ``arcgm lut --noise -j 2`` at 6bd6842.
+That run took 43.8 s on two cores (``taskset -c 0-1``), with 86 s of CPU time,
+so a whole ``arcgm lut`` on two cores should take about 43 s longer than before
+while the pool keeps both cores busy. We did not time a whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, L, gm/ID
+     - tt, 27 C
+     - ss, 125 C
+     - ff, -40 C
+   * - nfet_01v8_lvt, 1 um, 17
+     - 1.68, 0.017
+     - 1.58, 0.0044
+     - 1.65, 0.040
+   * - pfet_01v8, 0.5 um, 12
+     - 0.93, 0.164
+     - 0.84, 0.079
+     - 0.95, 0.274
+   * - nfet_01v8, 0.5 um, 19
+     - 1.67, 4.57
+     - 1.31, 0.057
+     - 1.69, 11.6
+
+Each cell gives gamma and then flicker at 1 MHz. The NMOS thermal noise is
+2.0 to 2.5 times that of the long-channel gamma of 2/3, and the PMOS thermal
+noise 1.25 to 1.43 times it. The process corner moves both factors by a few
+percent at most, while the temperature and gm/ID move flicker by decades.
+nfet_01v8 at short gates is dominated by flicker noise at 1 MHz, except near
+weak inversion at 125 C.
+
+``tests/test_noise_table.py`` holds the lookup against direct ``.noise`` runs
+of one device at the VGS that the sweep table gives for the gm/ID. It takes
+gamma from the first decade above 1 MHz where the device's flicker part is
+under 1 percent, and flicker from that part at 1 MHz. The test limit is
+3 percent for each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, corner
+     - S_id at 1 MHz, lookup against the run
+     - gamma
+     - flicker
+   * - nfet_01v8_lvt, tt, 27 C, L 1 um, gm/ID 17
+     - -0.10 %
+     - 1.683 against 1.686 (10 MHz)
+     - 0.0173 against 0.0174
+   * - pfet_01v8, tt, 27 C, L 0.5 um, gm/ID 12
+     - -0.06 %
+     - 0.931 against 0.934 (100 MHz)
+     - 0.164 against 0.164
+   * - nfet_01v8, ss, 125 C, L 0.5 um, gm/ID 19
+     - 0.00 %
+     - 1.311 against 1.319 (10 MHz)
+     - 0.0565 against 0.0566
+   * - nfet_01v8, ff, -40 C, L 0.5 um, gm/ID 19
+     - -0.12 %
+     - 1.687 against 1.696 (10 GHz)
+     - 11.57 against 11.59
+
+The kit's models use BSIM4's holistic thermal noise model (``tnoimod = 1``).
+In ngspice (``b4noi.c`` and ``b4ld.c``) its drain noise is
+4kT (Vdseff / ID) ((rnoia (gm + gmbs) + gds)^2 - rnoib^2 (gm + gmbs + gds)^2),
+leaving out the terms in tnoia and tnoib, which grow with
+(Vgsteff / EsatL)^2 and so are small on a long gate. It does not fall to 2/3
+at long gates. At L 4 um, gm/ID 6, VDS 0.6 V and
+tt, 27 C the table gives gamma 1.79 for nfet_01v8_lvt, 2.11 for nfet_01v8 and
+0.97 for pfet_01v8. The formula with the operating point of a direct run
+(vdsat for Vdseff) and each bin's rnoia and rnoib (0.912 and 0.26, 0.94 and
+0.26, 0.69 and 0.34) gives 1.82, 2.11 and 0.96, and the test holds the two
+within 3 percent. At this bias Vdseff gm/ID is about 1.65, (1 + gmbs/gm)^2 is
+1.44 to 1.57 and rnoia^2 - rnoib^2 is 0.76 to 0.82 for the NMOS and 0.36 for
+pfet_01v8. The excess over 2/3 is therefore the form of the kit's noise model
+and not a short-channel effect.
 
 Charts
 ------

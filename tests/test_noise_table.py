@@ -329,8 +329,9 @@ def test_noise_steps_are_points_of_the_sweep_axes():
 
 
 # BSIM4 with tnoimod = 1, as ngspice computes it (b4noi.c and b4ld.c): the drain noise is
-# 4kT (Vdseff / ID) ((rnoia (gm + gmbs) + gds)^2 - rnoib^2 (gm + gmbs + gds)^2), with the gate-overdrive terms
-# of rnoia and rnoib negligible at L 4 um and Vdseff equal to vdsat in saturation.
+# 4kT (Vdseff / ID) ((rnoia (gm + gmbs) + gds)^2 - rnoib^2 (gm + gmbs + gds)^2). We leave out the terms in
+# tnoia and tnoib, which grow with (Vgsteff / EsatL)^2 and so are small on a long gate, and take vdsat for
+# Vdseff in saturation.
 NOISE_PARAMETER = re.compile(r"^\s*(rnoia|rnoib)\s+([-+0-9.eE]+)\s*$")
 HAND_INSTANCES = {"nfet_01v8_lvt": "xlvt", "nfet_01v8": "xsvt", "pfet_01v8": "xpch"}
 
