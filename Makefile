@@ -9,7 +9,7 @@ GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
 LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2)
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
-.PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating \
+.PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating compare \
 	fault-gbw-copy check-gbw-regression views-from-sizing clean
 
 all: lut sizing netlists layouts
@@ -60,6 +60,7 @@ test: all
 	$(MAKE) signoff
 	$(MAKE) check-rings
 	$(MAKE) check-floating
+	$(MAKE) compare
 
 unit: | $(VENV)/.installed
 	$(PYTHON) -m pytest -q
@@ -103,5 +104,10 @@ check-floating:
 		python3 checks/floating_nets.py build/extracted/$$cell.spice $$cell || exit 1; \
 	done
 
+# the predictions in the sizing file against our own ngspice runs on the netlists as they stand, and
+# the area against the built GDS; runs one ngspice at a time on each core (-j N to change)
+compare: | $(VENV)/.installed
+	$(PYTHON) checks/compare.py
+
 clean:
-	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw build/optimize
+	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw build/optimize build/compare
