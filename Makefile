@@ -105,9 +105,10 @@ check-floating:
 	done
 
 # the predictions in the sizing file against our own ngspice runs on the netlists as they stand, and
-# the area against the built GDS; runs one ngspice at a time on each core (-j N to change)
+# the area against the built GDS; runs one ngspice at a time on each core (-j N to change). The
+# checkout goes first on the path, so its own arcgm and netlists are used and not the installed ones.
 compare: | $(VENV)/.installed
-	$(PYTHON) checks/compare.py
+	PYTHONPATH=$(CURDIR) $(PYTHON) checks/compare.py
 
 clean:
 	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw build/optimize build/compare

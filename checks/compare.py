@@ -400,6 +400,11 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("-j needs at least 1")
 
+    # A script's own folder heads sys.path, not the checkout, so an installed arcgm of another
+    # checkout would run the benches on that checkout's netlists.
+    if benches.ROOT != ROOT:
+        print(f"compare: FAIL arcgm comes from {benches.ROOT}, not from {ROOT}: run make compare")
+        return 1
     try:
         predicted = predictions(arguments.sizing)
         fingers = input_fingers()

@@ -186,6 +186,12 @@ def test_missing_netlists_fail_the_whole_comparison(tmp_path, monkeypatch, capsy
     assert capsys.readouterr().out.startswith("compare: FAIL")
 
 
+def test_an_arcgm_from_another_checkout_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(benches, "ROOT", tmp_path)
+    assert compare.main(["-j", "1"]) == 1
+    assert "arcgm comes from" in capsys.readouterr().out
+
+
 # offset copies
 
 def test_thirty_offsets_give_their_sample_sigma():
@@ -221,3 +227,4 @@ def test_gbw_at_typical_matches_what_signoff_prints(tmp_path):
     found = re.search(r"^row gbw, [^:]*: ([0-9.]+) MHz", result.stdout, re.MULTILINE)
     assert found, result.stdout + result.stderr
     assert ours == pytest.approx(float(found.group(1)), rel=1e-4)
+
