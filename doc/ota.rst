@@ -305,6 +305,10 @@ source follows its gate, so the real load is smaller and the bench runs fast.
 At the cold corners the difference grows to 16 and 19 percent, so the check
 holds only at typical.
 
+``make compare`` (``checks/compare.py``) holds the sizing flow's predictions
+against our own runs of these benches at typical, slow_hot and fast_cold, as
+``compare.rst`` describes.
+
 The swing bench is held to a second reading too. ``tests/test_swing.py``
 puts the output 5 mV inside and 5 mV outside each edge that the bench found,
 and the gain must be at least 60 dB inside and under 60 dB outside.

@@ -21,7 +21,7 @@ make test     # the same build, then the sizing file against the committed one, 
 
 `signoff run signoff/telescopic_ota.toml` judges what `make` has built against the locked specification in `signoff/telescopic_ota.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every open item with its reason.
 
-The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them.
+The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them. `make compare` (`checks/compare.py`, `doc/compare.rst`) holds the sizing file's predictions against the benches on the schematic at typical, slow_hot and fast_cold, and runs in `make test` after signoff.
 
 ## Cells
 
