@@ -83,12 +83,15 @@ fault-gbw-copy:
 	rm -rf build/fault_gbw && mkdir -p build/fault_gbw && cp -r arcgm build/fault_gbw/
 	patch -p1 -d build/fault_gbw < tests/faults/gbw_without_two_pi.patch
 
-# the documented example and the committed sizing against the patched copy; -P keeps the
-# checkout's own arcgm off the path
+# the prediction comparison, the documented example and the committed sizing against the patched
+# copy, each run whatever the one before it gave; -P keeps the checkout's own arcgm off the path
 check-gbw-regression:
 	PYTHONPATH=build/fault_gbw $(PYTHON) -P -c "import arcgm; print('arcgm from', arcgm.__file__)"
+	@status=0; \
+	PYTHONPATH=build/fault_gbw $(PYTHON) -P checks/compare.py || status=1; \
 	PYTHONPATH=build/fault_gbw $(PYTHON) -P -m pytest -q -p no:cacheprovider tests/test_size.py \
-		-k "documented_example or committed_sizing"
+		-k "documented_example or committed_sizing" || status=1; \
+	exit $$status
 
 # reads the built GDS as it stands, so a fault's damaged copy is judged, not a rebuilt one
 check-rings:
@@ -104,9 +107,9 @@ check-floating:
 		python3 checks/floating_nets.py build/extracted/$$cell.spice $$cell || exit 1; \
 	done
 
-# the predictions in the sizing file against our own ngspice runs on the netlists as they stand, and
-# the area against the built GDS; runs one ngspice at a time on each core (-j N to change). The
-# checkout goes first on the path, so its own arcgm and netlists are used and not the installed ones.
+# arcgm's predictions for the committed sizing against our own ngspice runs on the netlists as they
+# stand, and the area against the built GDS; one ngspice at a time on each core (-j N to change). The
+# checkout goes first on the path, so that its own arcgm makes the predictions.
 compare: | $(VENV)/.installed
 	PYTHONPATH=$(CURDIR) $(PYTHON) checks/compare.py
 

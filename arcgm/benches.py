@@ -34,6 +34,17 @@ class BenchError(RuntimeError):
     pass
 
 
+def use_checkout(root):
+    """Run the benches, netlists and corners of another checkout than the one this package sits in.
+
+    A patched copy of the package (the gbw_without_two_pi fault) judges the checkout's own schematic.
+    """
+    global ROOT, BENCHES, NETLISTS, LIMITS
+    ROOT = Path(root).resolve()
+    BENCHES, NETLISTS = ROOT / "benches", ROOT / "build" / "netlist"
+    LIMITS = ROOT / "signoff" / "telescopic_ota.limits.toml"
+
+
 def _resolve(text, where):
     """The deck with every .include of a project file read in, as signoff reads it."""
     def include(match):
@@ -46,8 +57,11 @@ def _resolve(text, where):
 
 def corners():
     """The specification's corners by name: process, temperature, and resistor and capacitor spread."""
-    with LIMITS.open("rb") as handle:
-        found = tomllib.load(handle).get("corner", [])
+    try:
+        with LIMITS.open("rb") as handle:
+            found = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the specification {LIMITS} can't be read: {error}") from error
     if not found:
         raise BenchError(f"{LIMITS} names no corner")
     return {corner["name"]: corner for corner in found}

@@ -8,11 +8,13 @@ from .lut.grid import VDS
 
 BOLTZMANN = 1.380649e-23
 PASSES = 6
+# passes of the branch currents against the nodes; the mirrors move the nodes by well under 1 mV after two
+CURRENT_PASSES = 3
 LEAST_VDS = float(VDS[0])
 
 # which floor each device that must stay saturated is held to
 STACKED = {"m1": "floor_n", "m2": "floor_n", "m3": "floor_p", "m4": "floor_p"}
-SATURATED = ("m5", "casp_sink", "casn_source", "bref_sink", "bref_cascode")
+SATURATED = ("m5", "casp_sink", "casn_sink", "casn_source", "bref_sink", "bref_cascode")
 # The cascodes' noise reaches the output divided by gm ro of the device under them, so M1 and M4
 # carry all but a few percent of it.
 NOISY = ("m1", "m4")
@@ -21,7 +23,7 @@ NOISY = ("m1", "m4")
 @dataclass(frozen=True)
 class OperatingPoint:
     corner: str
-    nodes: dict        # V: tail, x, y, vcasn, vcasp, vbref
+    nodes: dict        # V: tail, x, y, vcasn, vcasp, vbref, vcasnref
     vds: dict          # V across each part, magnitudes
     points: dict       # table Point of each part at its bias
     least_vds: dict    # V at which each checked part reaches its floor
@@ -67,8 +69,11 @@ def _upper_stack(spec, kit, sized, corner, amps):
     vsd4 = vdd - node_y
     load = _at(kit, parts["bref_load"], corner, amps["bref_load"], vsd4, 0.0)
     vbref = vdd - load.vgs
-    return ({"y": node_y, "vcasp": vcasp, "vbref": vbref},
-            {"m3": vsd3, "m4": vsd4, "casp_diode": diode.vgs, "bref_load": vsd4, "bref_cascode": node_y - vbref})
+    mirror = kit.diode(parts["casn_mirror"].model, corner, parts["casn_mirror"].density(amps["casn_mirror"]),
+                       parts["casn_mirror"].length_um)
+    return ({"y": node_y, "vcasp": vcasp, "vbref": vbref, "vcasnref": vdd - mirror.vgs},
+            {"m3": vsd3, "m4": vsd4, "casp_diode": diode.vgs, "bref_load": vsd4, "bref_cascode": node_y - vbref,
+             "casn_mirror": mirror.vgs})
 
 
 def _copy(kit, part, corner, vgs, vds, nominal_ua):
@@ -83,7 +88,7 @@ def mirrored(spec, kit, sized, corner, nodes):
 
     The reference diode sits at its VGS, while M5 sees only the tail node, so the tail carries
     a few percent less than the finger ratio says, and the sinks on vcasp and vbref carry more.
-    casn_source copies the replica's load from vbref and returns its current to the tail node.
+    casn_source copies casn_mirror at its own VSD and returns its current to the tail node.
     """
     parts, nominal = sized.parts, telescopic.branch_currents(sized.mirror)
     reference = parts["reference"]
@@ -91,25 +96,27 @@ def mirrored(spec, kit, sized, corner, nodes):
     tail = _copy(kit, parts["m5"], corner, vgs, nodes["tail"], nominal["m5"])
     casp = _copy(kit, parts["casp_sink"], corner, vgs, nodes["vcasp"], nominal["casp_sink"])
     bref = _copy(kit, parts["bref_sink"], corner, vgs, nodes["vbref"], nominal["bref_sink"])
-    load = _at(kit, parts["bref_load"], corner, bref, nodes["vsd_ref"], 0.0)
-    casn = _copy(kit, parts["casn_source"], corner, load.vgs, spec.vdd - nodes["vcasn"], nominal["casn_source"])
+    sink = _copy(kit, parts["casn_sink"], corner, vgs, nodes["vcasnref"], nominal["casn_sink"])
+    mirror = parts["casn_mirror"]
+    vsg = kit.diode(mirror.model, corner, mirror.density(sink), mirror.length_um).vgs
+    casn = _copy(kit, parts["casn_source"], corner, vsg, spec.vdd - nodes["vcasn"], nominal["casn_source"])
     side = (tail - casn) / 2
     return {**dict.fromkeys(("m1", "m2", "m3", "m4"), side), "m5": tail, "reference": nominal["reference"],
-            "casp_sink": casp, "casp_diode": casp, "casn_source": casn, "casn_diode": casn,
-            "bref_sink": bref, "bref_load": bref, "bref_cascode": bref}
+            "casp_sink": casp, "casp_diode": casp, "casn_sink": sink, "casn_mirror": sink,
+            "casn_source": casn, "casn_diode": casn, "bref_sink": bref, "bref_load": bref, "bref_cascode": bref}
 
 
 def supply_current_ua(amps):
-    """The tail, which carries the vcasn branch too, the reference and the vcasp and vbref branches."""
-    return amps["m5"] + amps["reference"] + amps["casp_sink"] + amps["bref_sink"]
+    """The tail, which carries the vcasn branch too, the reference and the vcasp, vcasn mirror and vbref branches."""
+    return amps["m5"] + amps["reference"] + amps["casp_sink"] + amps["casn_sink"] + amps["bref_sink"]
 
 
 def _nodes(spec, kit, sized, corner):
     amps = telescopic.branch_currents(sized.mirror)
-    for _ in range(PASSES):
+    for _ in range(CURRENT_PASSES):
         lower_nodes, lower_vds = _lower_stack(spec, kit, sized, corner, amps)
         upper_nodes, upper_vds = _upper_stack(spec, kit, sized, corner, amps)
-        nodes = {**lower_nodes, **upper_nodes, "vsd_ref": upper_vds["bref_load"]}
+        nodes = {**lower_nodes, **upper_nodes}
         amps = mirrored(spec, kit, sized, corner, nodes)
     return amps, lower_nodes, lower_vds, upper_nodes, upper_vds
 
@@ -119,7 +126,7 @@ def solve(spec, kit, sized, corner_name, floors):
     amps, lower_nodes, lower_vds, upper_nodes, upper_vds = _nodes(spec, kit, sized, corner)
     nodes = {**lower_nodes, **upper_nodes}
     vds = {**lower_vds, **upper_vds, "m5": nodes["tail"], "casp_sink": nodes["vcasp"],
-           "casn_source": spec.vdd - nodes["vcasn"], "bref_sink": nodes["vbref"]}
+           "casn_source": spec.vdd - nodes["vcasn"], "bref_sink": nodes["vbref"], "casn_sink": nodes["vcasnref"]}
     vsb = {"m1": nodes["tail"], "m2": nodes["x"], "m3": vds["m4"], "casn_diode": nodes["tail"],
            "bref_cascode": vds["m4"]}
     points = {name: _at(kit, part, corner, amps[name], vds[name], vsb.get(name, 0.0)).point

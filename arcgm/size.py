@@ -21,7 +21,9 @@ BIAS_ROLES = {
     "reference": "reference diode on ibias",
     "casp_sink": "sink of the vcasp branch",
     "casp_diode": "diode that makes vcasp",
-    "casn_source": "source of the vcasn branch, gate on vbref",
+    "casn_sink": "sink of the vcasn mirror branch",
+    "casn_mirror": "diode that makes vcasnref for casn_source",
+    "casn_source": "source of the vcasn branch, gate on vcasnref",
     "casn_diode": "replica that makes vcasn, source on the tail node",
     "bref_sink": "sink of the vbref branch",
     "bref_load": "replica of the load, gate and cascode drain on vbref",
@@ -132,12 +134,7 @@ def _written_parts(devices):
 
 def _written_mirror(parts, point):
     scale = math.gcd(parts["m3"].fingers, parts["m4"].fingers)
-    sink, casn = parts["bref_sink"].fingers, parts["casn_source"].fingers
-    units, left = divmod(casn * sink, parts["bref_load"].fingers)
-    if left:
-        raise sizing_file.SizingError(f"casn_source's {casn} fingers carry no whole number of unit currents at "
-                                      f"the density of bref_load's {parts['bref_load'].fingers} fingers")
-    return telescopic.Mirror(point["ibias_ua"], scale, sink, casn, units)
+    return telescopic.Mirror(point["ibias_ua"], scale, parts["bref_sink"].fingers)
 
 
 def predictions_of(spec, kit, written, pelgrom_folder=None):

@@ -160,35 +160,22 @@ def stack(spec, density, tail_ua):
 
 @dataclass(frozen=True)
 class Mirror:
-    """Unit current of the NMOS mirrors, the scale of the load replica and the size of the vcasn branch."""
+    """Unit current of the NMOS mirrors and the scale of the load replica."""
 
     unit_ua: float         # each tail-sized finger, and the reference
     replica_scale: int     # the load replica is the load over this
     sink_fingers: int      # of the load replica's sink
-    casn_fingers: int = 1  # of casn_source, a copy of the load replica's load on vbref
-    casn_units: int = 1    # unit currents that casn_source gives the vcasn replica
 
     @property
     def tail_fingers(self):
-        # both sides, and the vcasn replica's current, which it returns to the tail node
-        return 2 * self.replica_scale * self.sink_fingers + self.casn_units
-
-
-def casn_branch(load_fingers, sink_fingers):
-    """Fingers of casn_source and its current in units, at the density of the replica's load.
-
-    The replica's load carries sink_fingers units in load_fingers fingers, and the tail gives back
-    whole units only, so casn_source takes the fewest fingers that carry a whole number of them.
-    """
-    common = math.gcd(load_fingers, sink_fingers)
-    return load_fingers // common, sink_fingers // common
+        # both sides, and the unit current of the vcasn replica on the tail node
+        return 2 * self.replica_scale * self.sink_fingers + 1
 
 
 def mirror(spec, parts, tail_ua):
     scale = math.gcd(parts["m3"].fingers, parts["m4"].fingers)
     sink = max(1, round(tail_ua / (2 * scale * spec.choices["bias_current_ua"])))
-    casn_fingers, casn_units = casn_branch(parts["m4"].fingers // scale, sink)
-    return Mirror(tail_ua / (2 * scale * sink), scale, sink, casn_fingers, casn_units)
+    return Mirror(tail_ua / (2 * scale * sink), scale, sink)
 
 
 def fit_replica(spec, parts, tail_ua):
@@ -336,6 +323,8 @@ def size_stack(spec, kit, density, estimate):
 # bias devices
 
 BIAS_MODELS = {"n": "nfet_01v8", "p": "pfet_01v8"}
+# a short gate keeps casn_source's VDSAT low, under vdd - vcasn at every corner
+CASN_MIRROR_LENGTH = 0.5
 
 
 def casn_replica(kit, corner, unit_ua, target_vgs, tail):
@@ -361,7 +350,7 @@ def casn_replica(kit, corner, unit_ua, target_vgs, tail):
     return Part(BIAS_MODELS["n"], length, count, series=count > 1)
 
 
-def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua, casn_ua=None):
+def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua):
     """The vcasp diode for VSD4 + VSG3 and the vcasn replica for VGS2 + VDS1, both aimed at typical."""
     roles, choices, typical = spec.roles, spec.choices, spec.typical
     m1 = kit.on_source(roles["m1"].model, typical, density["m1"], roles["m1"].length_um, vds1, choices["vicm"])
@@ -371,25 +360,27 @@ def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua, casn_ua=None):
     m3 = kit.at(roles["m3"].model, typical, density["m3"], roles["m3"].length_um,
                 max(spec.vdd - vsd4 - choices["vocm"], STACK_VDS), vsd4)
     casp, _ = nearest_diode(kit, BIAS_MODELS["p"], typical, unit_ua, vsd4 + m3.vgs)
-    return casp, casn_replica(kit, typical, casn_ua or unit_ua, m2.vgs + vds1, tail)
+    return casp, casn_replica(kit, typical, unit_ua, m2.vgs + vds1, tail)
 
 
 def bias_parts(spec, kit, parts, mirror_, design, density):
     """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load.
 
-    casn_source mirrors the replica's load from vbref. vcasp would leave it no room above its VDSAT,
-    because vcasp sits VSD4 + VSG3 below vdd.
+    casn_source copies a short PMOS diode of its own, casn_mirror. On vcasp, which sits VSD4 + VSG3
+    below vdd, it would have no room above its VDSAT at the hot corners, and on vbref it would take
+    the CMFB's switching kicks onto vcasn.
     """
     tail_length, scale = spec.roles["m5"].length_um, mirror_.replica_scale
-    casp_diode, casn_diode = bias_diodes(spec, kit, density, design["vds1"], design["vsd4"], mirror_.unit_ua,
-                                         mirror_.unit_ua * mirror_.casn_units)
+    casp_diode, casn_diode = bias_diodes(spec, kit, density, design["vds1"], design["vsd4"], mirror_.unit_ua)
     load = parts["m4"]
     return {
         "m5": Part(BIAS_MODELS["n"], tail_length, mirror_.tail_fingers),
         "reference": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_sink": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_diode": casp_diode,
-        "casn_source": Part(load.model, load.length_um, mirror_.casn_fingers),
+        "casn_sink": Part(BIAS_MODELS["n"], tail_length, 1),
+        "casn_mirror": Part(BIAS_MODELS["p"], CASN_MIRROR_LENGTH, 1),
+        "casn_source": Part(BIAS_MODELS["p"], CASN_MIRROR_LENGTH, 1),
         "casn_diode": casn_diode,
         "bref_sink": Part(BIAS_MODELS["n"], tail_length, mirror_.sink_fingers),
         "bref_load": Part(load.model, load.length_um, load.fingers // scale),
@@ -404,12 +395,13 @@ def branch_currents(mirror_):
     return {
         "m1": side, "m2": side, "m3": side, "m4": side, "m5": unit * mirror_.tail_fingers,
         "reference": unit, "casp_sink": unit, "casp_diode": unit,
-        "casn_source": unit * mirror_.casn_units, "casn_diode": unit * mirror_.casn_units,
+        "casn_sink": unit, "casn_mirror": unit, "casn_source": unit, "casn_diode": unit,
         "bref_sink": unit * mirror_.sink_fingers, "bref_load": unit * mirror_.sink_fingers,
         "bref_cascode": unit * mirror_.sink_fingers,
     }
 
 
 def supply_current_ua(mirror_):
-    """Everything drawn from VDD: the tail with the vcasn replica's share, the reference, the vcasp and vbref branches."""
-    return mirror_.unit_ua * (mirror_.tail_fingers + 2 + mirror_.sink_fingers)
+    """Everything drawn from VDD: the tail with the vcasn replica's share, the reference, and the vcasp,
+    vcasn mirror and vbref branches."""
+    return mirror_.unit_ua * (mirror_.tail_fingers + 3 + mirror_.sink_fingers)

@@ -15,10 +15,19 @@ from pathlib import Path
 
 import gdstk
 
-from arcgm import benches
+from arcgm import benches, optimize, size, spec as spec_file
+from arcgm.devices import Kit
+from arcgm.layout.drawing import LayoutError
+from arcgm.lut.grid import LutError
+from arcgm.sizing import SizingError
+from arcgm.spec import SpecError
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "designs" / "telescopic_ota" / "sizing.toml"
+SPEC = ROOT / "designs" / "telescopic_ota" / "spec.toml"
+LUT = ROOT / "build" / "lut"
+# the sizing file writes five significant digits
+WRITTEN_TOLERANCE = 1e-4
 GDS = ROOT / "build" / "gds" / "telescopic_ota.gds"
 RUNS = ROOT / "build" / "compare"
 TABLE = "compare.csv"
@@ -61,17 +70,43 @@ class Reason(str):
     """Why a prediction or a measurement is missing, in place of its value."""
 
 
-def predictions(sizing_path):
-    """Predicted figures by corner, {corner: {key: value}}, from the sizing file's [predictions.*] tables."""
+def _sizing_tables(sizing_path):
     try:
         with Path(sizing_path).open("rb") as handle:
-            tables = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CheckError(f"{sizing_path} can't be read: {error}") from error
+
+
+def written_predictions(tables, sizing_path):
+    """{corner: {key: value}} of the sizing file's own [predictions.*] tables."""
     found = tables.get("predictions")
     if not isinstance(found, dict) or not found:
         raise CheckError(f"{sizing_path} holds no [predictions.*] tables")
     return {corner: dict(values) for corner, values in found.items()}
+
+
+def predictions(sizing_path, spec_path=SPEC, lut_folder=LUT):
+    """Predicted figures by corner, {corner: {key: value}}, as the imported arcgm predicts them for the
+    sizing file's own devices, with the spec and the optimiser's choices that wrote it."""
+    tables = _sizing_tables(sizing_path)
+    try:
+        point = optimize.read_point(tables.get("optimizer", {}).get("choices"))
+        spec = optimize.variant(spec_file.load(spec_path), point)
+        return size.predictions_of(spec, Kit(lut_folder), tables)
+    except (optimize.OptimizeError, SizingError, SpecError, LutError, LayoutError) as error:
+        raise CheckError(f"the predictions of {sizing_path} can't be made: {error}") from error
+
+
+def stale(written, predicted, tolerance=WRITTEN_TOLERANCE):
+    """Figures that the sizing file gives otherwise than the package predicts, as text."""
+    found = []
+    for corner, figures in predicted.items():
+        for key, value in figures.items():
+            given = written.get(corner, {}).get(key)
+            if not isinstance(given, (int, float)) or abs(given - value) > tolerance * max(abs(value), 1e-12):
+                found.append(f"{key} at {corner}: the file gives {given!r}, the package predicts {value:.5g}")
+    return found
 
 
 def compared(corner):
@@ -400,13 +435,14 @@ def main(argv=None):
     if arguments.jobs < 1:
         parser.error("-j needs at least 1")
 
-    # A script's own folder heads sys.path, not the checkout, so an installed arcgm of another
-    # checkout would run the benches on that checkout's netlists.
-    if benches.ROOT != ROOT:
-        print(f"compare: FAIL arcgm comes from {benches.ROOT}, not from {ROOT}: run make compare")
-        return 1
+    # the benches and netlists of this checkout, whichever copy of arcgm makes the predictions
+    benches.use_checkout(ROOT)
+    print(f"compare: predictions of arcgm in {Path(size.__file__).resolve().parent}")
     try:
         predicted = predictions(arguments.sizing)
+        differing = stale(written_predictions(_sizing_tables(arguments.sizing), arguments.sizing), predicted)
+        for line in differing:
+            print(f"compare: FAIL {line}")
         fingers = input_fingers()
         decks = all_decks(fingers)
     except (benches.BenchError, CheckError) as error:
@@ -422,8 +458,9 @@ def main(argv=None):
     for line in report(rows):
         print(f"compare: {line}")
     write_table(rows, RUNS / TABLE)
-    print(verdict(rows))
-    return 0 if all(row.passed for row in rows) else 1
+    print(verdict(rows) if not differing else f"compare: FAIL ({len(differing)} figures of the sizing file "
+          "differ from the package's predictions)")
+    return 0 if all(row.passed for row in rows) and not differing else 1
 
 
 if __name__ == "__main__":

@@ -22,6 +22,8 @@ DEVICES = {
     "casp_sink": ("xtail_bias", "XCASPSINK", "nfet_01v8"),
     "bref_sink": ("xtail_bias", "XBREFSINK", "nfet_01v8"),
     "casp_diode": ("xtail_bias", "XCASPDIODE", "pfet_01v8"),
+    "casn_sink": ("xtail_bias", "XCASNSINK", "nfet_01v8"),
+    "casn_mirror": ("xtail_bias", "XCASNMIRROR", "pfet_01v8"),
     "casn_source": ("xtail_bias", "XCASNSOURCE", "pfet_01v8"),
     "bref_cascode": ("xtail_bias", "XBREFCASCODE", "pfet_01v8"),
     "bref_load": ("xtail_bias", "XBREFLOAD", "pfet_01v8"),
@@ -29,7 +31,7 @@ DEVICES = {
 CELLS = {"xinput_pair": "input_pair", "xncascode_array": "ncascode_array", "xpload_array": "pload_array",
          "xtail_bias": "tail_bias"}
 # the devices that mirror or cascode the bias and are no diode
-BIAS = ("m5", "casp_sink", "casn_source", "bref_sink", "bref_cascode", "bref_load")
+BIAS = ("m5", "casp_sink", "casn_sink", "casn_source", "bref_sink", "bref_cascode", "bref_load")
 LEAST_OVER_VDSAT = 0.05      # V
 VDS_AGREEMENT = 0.025        # V
 CURRENT_AGREEMENT = 0.015
@@ -88,8 +90,8 @@ def test_the_flow_gives_each_vds_within_25_mv_of_op_at_typical(flow, measured, d
     assert found == pytest.approx(expected, abs=VDS_AGREEMENT), device
 
 
-@pytest.mark.parametrize("device", ["m1", "m2", "m3", "m4", "m5", "casp_sink", "casn_source", "bref_sink",
-                                    "bref_cascode"])
+@pytest.mark.parametrize("device", ["m1", "m2", "m3", "m4", "m5", "casp_sink", "casn_sink", "casn_source",
+                                    "bref_sink", "bref_cascode"])
 def test_the_flow_margin_and_gm_gds_agree_with_op_at_typical(flow, measured, device):
     point, values = flow["typical"], measured["typical"]
     gain = values[f"{device}_gm"] / values[f"{device}_gds"]
@@ -100,7 +102,7 @@ def test_the_flow_margin_and_gm_gds_agree_with_op_at_typical(flow, measured, dev
 
 
 @pytest.mark.parametrize("corner", ["typical", "slow_hot", "fast_cold"])
-@pytest.mark.parametrize("device", ["m1", "m5", "casp_sink", "casn_source", "bref_sink"])
+@pytest.mark.parametrize("device", ["m1", "m5", "casp_sink", "casn_sink", "casn_source", "bref_sink"])
 def test_mirrored_currents_at_their_own_vds_within_1_5_percent(flow, measured, corner, device):
     expected = measured[corner][f"{device}_id"] * 1e6
     assert flow[corner].amps[device] == pytest.approx(expected, rel=CURRENT_AGREEMENT), f"{device} at {corner}"

@@ -167,10 +167,29 @@ def test_a_missing_prediction_fails():
     assert failing(rows, "fast_cold") == set(compare.EVERY_CORNER)
 
 
-def test_the_committed_sizing_predicts_every_compared_figure():
+def test_the_committed_sizing_predicts_every_compared_figure_as_the_package_does():
     predicted = compare.predictions(SIZING)
     for corner in compare.CORNERS:
         assert set(compare.compared(corner)) <= set(predicted[corner])
+    written = compare.written_predictions(tomllib.loads(SIZING.read_text()), SIZING)
+    assert compare.stale(written, predicted) == []
+
+
+@pytest.mark.parametrize("factor, differs", [(1 + 0.9e-4, False), (1 + 1.1e-4, True), (1 - 0.9e-4, False),
+                                             (1 - 1.1e-4, True)])
+def test_a_written_figure_just_past_five_digits_from_the_package_is_stale(factor, differs):
+    predicted = {"typical": {"gbw_mhz": 120.0, "dc_gain_db": 70.0}}
+    written = {"typical": {"gbw_mhz": 120.0 * factor, "dc_gain_db": 70.0}}
+    found = compare.stale(written, predicted)
+    assert bool(found) == differs
+    if differs:
+        assert found[0].startswith("gbw_mhz at typical")
+
+
+@pytest.mark.parametrize("written", [{"typical": {"dc_gain_db": 70.0}}, {"typical": {"gbw_mhz": "fast", "dc_gain_db": 70.0}},
+                                     {}])
+def test_a_written_figure_missing_or_garbled_is_stale(written):
+    assert compare.stale(written, {"typical": {"gbw_mhz": 120.0, "dc_gain_db": 70.0}})
 
 
 def test_a_missing_gds_fails_the_area(tmp_path):
@@ -181,15 +200,24 @@ def test_a_missing_gds_fails_the_area(tmp_path):
 
 
 def test_missing_netlists_fail_the_whole_comparison(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(benches, "NETLISTS", tmp_path)
-    assert compare.main(["-j", "1"]) == 1
-    assert capsys.readouterr().out.startswith("compare: FAIL")
+    monkeypatch.setattr(compare, "ROOT", tmp_path)
+    try:
+        assert compare.main(["-j", "1"]) == 1
+    finally:
+        benches.use_checkout(ROOT)
+    assert "compare: FAIL" in capsys.readouterr().out
 
 
-def test_an_arcgm_from_another_checkout_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(benches, "ROOT", tmp_path)
-    assert compare.main(["-j", "1"]) == 1
-    assert "arcgm comes from" in capsys.readouterr().out
+def test_another_copy_of_arcgm_runs_this_checkouts_benches(tmp_path):
+    try:
+        benches.use_checkout(tmp_path)
+        assert benches.NETLISTS == tmp_path.resolve() / "build" / "netlist"
+        assert benches.BENCHES == tmp_path.resolve() / "benches"
+        with pytest.raises(benches.BenchError, match="can't be read"):
+            benches.corners()
+    finally:
+        benches.use_checkout(ROOT)
+    assert benches.NETLISTS == ROOT / "build" / "netlist"
 
 
 # offset copies

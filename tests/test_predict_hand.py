@@ -95,7 +95,7 @@ def test_swing_is_four_times_the_nearer_end(spec_tables, points, vocm, nearer):
 def test_figures_gbw_over_the_output_and_slew_over_it_with_the_input_gate_by_hand(spec_tables, points):
     spec = spec_file.parse(spec_tables)
     sized = _sized(mirror=telescopic.Mirror(3.75, 8, 1))
-    amps = {**AMPS, "m5": 63.0, "reference": 3.0, "casp_sink": 3.5, "bref_sink": 4.0}
+    amps = {**AMPS, "m5": 63.0, "reference": 3.0, "casp_sink": 3.5, "casn_sink": 3.25, "bref_sink": 4.0}
     op = _op(points, nodes={"x": 0.4, "y": 1.4}, least={"m2": 0.15, "m3": 0.2}, amps=amps)
     pelgrom = {"nfet_01v8_lvt": {"avt_mv_um": 7.29}, "pfet_01v8": {"avt_mv_um": 8.79}}
     found = predict.figures(spec, sized, op, pelgrom, {"out": 20.0, "x": 10.0, "y": 15.0}, 1000.0)
@@ -105,31 +105,23 @@ def test_figures_gbw_over_the_output_and_slew_over_it_with_the_input_gate_by_han
     assert found["c_slew_ff"] == pytest.approx(c_slew, rel=1e-9)
     assert found["gbw_mhz"] == pytest.approx(600e-6 / (2 * math.pi * c_out * 1e-15) / 1e6, rel=1e-9)   # 148.5
     assert found["slew_rate_vus"] == pytest.approx(60e-6 / (c_slew * 1e-15) / 1e6, rel=1e-9)           # 72.9
-    # the tail, the reference and the two sinks, not the finger ratio
-    assert found["supply_current_ua"] == pytest.approx(63.0 + 3.0 + 3.5 + 4.0, rel=1e-12)
+    # the tail, the reference and the three sinks, not the finger ratio
+    assert found["supply_current_ua"] == pytest.approx(63.0 + 3.0 + 3.5 + 3.25 + 4.0, rel=1e-12)
 
 
 # bias currents
 
-@pytest.mark.parametrize("load_fingers, sink_fingers, casn", [(1, 1, (1, 1)), (1, 2, (1, 2)), (2, 1, (2, 1)),
-                                                                (4, 6, (2, 3)), (6, 4, (3, 2))])
-def test_casn_source_carries_whole_units_at_the_replica_load_density(load_fingers, sink_fingers, casn):
-    fingers, units = telescopic.casn_branch(load_fingers, sink_fingers)
-    assert (fingers, units) == casn
-    assert units / fingers == pytest.approx(sink_fingers / load_fingers, rel=1e-12)
-
-
 def test_branch_currents_add_up_to_the_tail_and_the_supply():
-    mirror = telescopic.Mirror(3.5, 6, 2, casn_fingers=1, casn_units=2)
+    mirror = telescopic.Mirror(3.5, 6, 2)
     amps = telescopic.branch_currents(mirror)
-    assert mirror.tail_fingers == 2 * 6 * 2 + 2
+    assert mirror.tail_fingers == 2 * 6 * 2 + 1
     assert amps["m1"] == amps["m4"] == pytest.approx(3.5 * 6 * 2)                      # 42 uA a side
     # the tail carries both sides and the vcasn replica, which its source feeds
     assert amps["m5"] == pytest.approx(2 * amps["m1"] + amps["casn_diode"])
-    assert amps["casn_source"] == amps["casn_diode"] == pytest.approx(7.0)
+    assert amps["casn_source"] == amps["casn_diode"] == amps["casn_mirror"] == amps["casn_sink"] == 3.5
     assert amps["casp_diode"] == amps["casp_sink"]
     assert amps["bref_load"] == amps["bref_cascode"] == amps["bref_sink"] == pytest.approx(7.0)
-    supply = amps["m5"] + amps["reference"] + amps["casp_diode"] + amps["bref_load"]
+    supply = amps["m5"] + amps["reference"] + amps["casp_diode"] + amps["casn_mirror"] + amps["bref_load"]
     assert supply == pytest.approx(105.0)
     assert telescopic.supply_current_ua(mirror) == pytest.approx(supply, rel=1e-12)
     assert predict.supply_current_ua(amps) == pytest.approx(supply, rel=1e-12)
