@@ -17,8 +17,8 @@ CELLS = {
     "ncascode_array": (ncascode_array, ("m2",)),
     "pload_array": (pload_array, ("m3", "m4")),
     "cmfb_caps": (cmfb_caps, ("capacitors",)),
-    "tail_bias": (tail_bias, ("reference", "m5", "casp_sink", "bref_sink", "casp_diode", "casn_source", "casn_diode",
-                              "bref_cascode", "bref_load")),
+    "tail_bias": (tail_bias, ("reference", "m5", "casp_sink", "bref_sink", "casn_sink", "casp_diode",
+                              "casn_source", "casn_mirror", "casn_diode", "bref_cascode", "bref_load")),
     "cmfb_switches": (cmfb_switches, ("switch_n", "switch_p", "clock_n", "clock_p")),
 }
 

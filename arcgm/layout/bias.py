@@ -11,8 +11,11 @@ from .roles import ROLES
 GROUP_GAP = 600
 OTHER_SIDE = {"top": "bottom", "bottom": "top"}
 
-# met2 lanes under the rows of the upper band, counted down from the rows; tail and yref never meet
-LANES = {"vcasn": 0, "tail": 1, "yref": 1, "vbref": 2, "vcasp": 3}
+# met2 lanes under the rows of the upper band, counted down from the rows. tail and yref never meet, and
+# vcasn and vcasnref leave the first PMOS row on either side of its vdd joiner.
+LANES = {"vcasn": 0, "vcasnref": 0, "tail": 1, "yref": 1, "vbref": 2, "vcasp": 3}
+# nets that climb from the mirror's right end, nearest first, each to a lane higher than the last
+RIGHT_STUBS = ("vcasp", "vbref", "vcasnref")
 LANE_PITCH = 420
 LANE_MARGIN = 300
 HALF = 130
@@ -37,15 +40,20 @@ def _row(part, islands, gate, side, internal=()):
     )
 
 
-def mirror_row(reference, m5, casp_sink, bref_sink):
-    """casp_sink, half of M5, the reference, the other half and bref_sink, every gate on ibias and source on vss."""
+def mirror_row(reference, m5, casp_sink, bref_sink, casn_sink):
+    """casp_sink, half of M5, the reference, the other half, bref_sink and casn_sink, every gate on ibias and
+    source on vss.
+
+    bref_sink comes turned, so that casn_sink can share its vss column at the right end.
+    """
     half = m5.fingers // 2
     units = [
         unit("vss", "vcasp", "ibias", casp_sink.fingers, "casp_sink")[::-1],
         unit("vss", "tail", "ibias", half, "m5"),
         unit("vss", "ibias", "ibias", reference.fingers, "reference"),
         unit("vss", "tail", "ibias", m5.fingers - half, "m5"),
-        unit("vss", "vbref", "ibias", bref_sink.fingers, "bref_sink"),
+        unit("vss", "vbref", "ibias", bref_sink.fingers, "bref_sink")[::-1],
+        unit("vss", "vcasnref", "ibias", casn_sink.fingers, "casn_sink"),
     ]
     return _row(m5, arrange([items for items in units if len(items) > 1]), "ibias", "bottom")
 
@@ -62,17 +70,18 @@ def casn_row(casn_diode):
     return _row(casn_diode, [island], "vcasn", "top", internal=tuple(nodes[1:-1]))
 
 
-def pmos_rows(casp_diode, casn_source, bref_cascode, bref_load):
-    """The load replica with its copy casn_source, the replica's cascode and the vcasp diode, left to right.
+def pmos_rows(casp_diode, casn_source, casn_mirror, bref_cascode, bref_load):
+    """casn_source beside its diode casn_mirror, the load replica, its cascode and the vcasp diode, left to right.
 
-    casn_source ends the first row, next to the vcasn replica's ring, so the vcasn lane stays short.
+    The vcasn branch comes first, next to the vcasn replica's ring, so the vcasn lane stays short.
     """
-    load = arrange([
-        unit("vdd", "yref", "vbref", bref_load.fingers, "bref_load")[::-1],
-        unit("vdd", "vcasn", "vbref", casn_source.fingers, "casn_source"),
+    casn = arrange([
+        unit("vdd", "vcasn", "vcasnref", casn_source.fingers, "casn_source")[::-1],
+        unit("vdd", "vcasnref", "vcasnref", casn_mirror.fingers, "casn_mirror"),
     ])
     return [
-        (_row(bref_load, load, "vbref", "top"), bref_load),
+        (_row(casn_mirror, casn, "vcasnref", "top"), casn_mirror),
+        (_row(bref_load, [unit("vdd", "yref", "vbref", bref_load.fingers, "bref_load")], "vbref", "top"), bref_load),
         (_row(bref_cascode, [unit("yref", "vbref", "vcasp", bref_cascode.fingers, "bref_cascode")], "vcasp", "top"),
          bref_cascode),
         (_row(casp_diode, [unit("vdd", "vcasp", "vcasp", casp_diode.fingers, "casp_diode")], "vcasp", "top"),
@@ -140,7 +149,7 @@ def mirror_group(row, plan, tail_x, right_x):
     reach = r.VIA // 2 + r.MET1_VIA_ENCLOSE_END
 
     join(drawing, "ibias", _spans(placed, "ibias"), -JOINER_GAP)
-    for net, x in [("tail", tail_x), *zip(("vcasp", "vbref"), right_x)]:
+    for net, x in [("tail", tail_x), *zip(RIGHT_STUBS, right_x)]:
         x0, y0, x1, y1 = join(drawing, net, _spans(placed, net), x)
         drawing.rect("met1", x0, y1, x1, stub_y + reach, net)
         _via(drawing, x, stub_y, net)
@@ -150,16 +159,17 @@ def mirror_group(row, plan, tail_x, right_x):
     return drawing, stub_y
 
 
-def tail_bias(reference, m5, casp_sink, bref_sink, casp_diode, casn_source, casn_diode, bref_cascode, bref_load):
+def tail_bias(reference, m5, casp_sink, bref_sink, casn_sink, casp_diode, casn_source, casn_mirror, casn_diode,
+              bref_cascode, bref_load):
     """The ibias mirror row in a P+ ring, with the vcasn replica in its own P+ ring and the PMOS rows in an N+ ring above.
 
-    The upper rows join through met2 lanes under them. tail, vcasp and vbref climb from the mirror's
-    joiners to their lanes on met2 stubs, because met1 would short to the rings' met1.
+    The upper rows join through met2 lanes under them. tail, vcasp, vbref and vcasnref climb from the
+    mirror's joiners to their lanes on met2 stubs, because met1 would short to the rings' met1.
     """
-    mirror = mirror_row(reference, m5, casp_sink, bref_sink)
+    mirror = mirror_row(reference, m5, casp_sink, bref_sink, casn_sink)
     mirror_plan = _draw(mirror, "bias_mirror_row", m5)
     casn = [(casn_row(casn_diode), casn_diode)]
-    pmos = pmos_rows(casp_diode, casn_source, bref_cascode, bref_load)
+    pmos = pmos_rows(casp_diode, casn_source, casn_mirror, bref_cascode, bref_load)
     casn, pmos = ([(row, _draw(row, f"bias_{part.name}_row", part)) for row, part in rows] for rows in (casn, pmos))
     lane_top = min(plan.drawing.bbox()[1] for _, plan in casn + pmos) - LANE_MARGIN
     lane_top -= lane_top % r.GRID
@@ -171,7 +181,7 @@ def tail_bias(reference, m5, casp_sink, bref_sink, casp_diode, casn_source, casn
     casn_dx = -casn_box[0]
     pmos_dx = casn_dx + casn_box[2] + GROUP_GAP + NWELL_ENCLOSE - pmos_box[0]
     right_edge = max(mirror_plan.width + JOINER_GAP, pmos_dx + pmos_box[2] + NWELL_ENCLOSE + STUB_CLEARANCE)
-    right_x = (right_edge, right_edge + STUB_PITCH)
+    right_x = tuple(right_edge + index * STUB_PITCH for index in range(len(RIGHT_STUBS)))
     tail_x = -JOINER_GAP - JOINER_PITCH
     lower, stub_y = mirror_group(mirror, mirror_plan, tail_x, right_x)
 
@@ -188,7 +198,7 @@ def tail_bias(reference, m5, casp_sink, bref_sink, casp_diode, casn_source, casn
     _hline(drawing, "vcasn", max(casn_lanes["vcasn"]) + casn_dx, min(pmos_lanes["vcasn"]) + pmos_dx, lane("vcasn"))
     _hline(drawing, "tail", tail_x, min(casn_lanes["tail"]) + casn_dx, lane("tail"))
     _vline(drawing, "tail", tail_x, stub_y, lane("tail"), top=HALF)
-    for net, x in zip(("vcasp", "vbref"), right_x):
+    for net, x in zip(RIGHT_STUBS, right_x):
         _hline(drawing, net, max(pmos_lanes[net]) + pmos_dx, x, lane(net))
         _vline(drawing, net, x, stub_y, lane(net), top=HALF)
 

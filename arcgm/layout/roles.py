@@ -20,8 +20,9 @@ class Role:
 # harmless because the continuous models agree there.
 UNIT_FINGER_WIDTH = WIDTH_NM
 
-MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref")
-LOAD_TRACKS = ("vdd", "yref", "vcasn")
+MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref", "vcasnref")
+# vdd between vcasn and vcasnref, whose joiners leave the row on one lane
+CASN_SOURCE_TRACKS = ("vcasn", "vdd", "vcasnref")
 
 ROLES = {
     "m1": Role("n", 4, ("xp", "tail", "xn")),
@@ -32,11 +33,13 @@ ROLES = {
     "reference": Role("n", 1, MIRROR_TRACKS),
     "casp_sink": Role("n", 1, MIRROR_TRACKS),
     "bref_sink": Role("n", 1, MIRROR_TRACKS),
+    "casn_sink": Role("n", 1, MIRROR_TRACKS),
     "casn_diode": Role("n", 1, ("tail", "vcasn"), series=True),
     "casp_diode": Role("p", 1, ("vdd", "vcasp")),
-    "casn_source": Role("p", 1, LOAD_TRACKS),
+    "casn_mirror": Role("p", 1, CASN_SOURCE_TRACKS),
+    "casn_source": Role("p", 1, CASN_SOURCE_TRACKS),
     "bref_cascode": Role("p", 1, ("yref", "vbref")),
-    "bref_load": Role("p", 1, LOAD_TRACKS),
+    "bref_load": Role("p", 1, ("yref", "vdd")),
     "switch_n": Role("n", 1, compact=True),
     "switch_p": Role("p", 1, compact=True),
     "clock_n": Role("n", 1, compact=True),
@@ -44,7 +47,7 @@ ROLES = {
 }
 
 # devices drawn in one row, which must share its model, gate length and finger width
-SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink"), ("bref_load", "casn_source"))
+SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink", "casn_sink"), ("casn_mirror", "casn_source"))
 
 
 def drawn_minimum(name):

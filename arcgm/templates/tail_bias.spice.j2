@@ -12,8 +12,10 @@
 {{- fingers("M5", m5, "tail", "ibias", "vss", "vss") }}
 {{- fingers("CASPSINK", casp_sink, "vcasp", "ibias", "vss", "vss") }}
 {{- fingers("BREFSINK", bref_sink, "vbref", "ibias", "vss", "vss") }}
+{{- fingers("CASNSINK", casn_sink, "vcasnref", "ibias", "vss", "vss") }}
 {{- fingers("CASPDIODE", casp_diode, "vcasp", "vcasp", "vdd", "vdd") }}
-{{- fingers("CASNSOURCE", casn_source, "vcasn", "vbref", "vdd", "vdd") }}
+{{- fingers("CASNSOURCE", casn_source, "vcasn", "vcasnref", "vdd", "vdd") }}
+{{- fingers("CASNMIRROR", casn_mirror, "vcasnref", "vcasnref", "vdd", "vdd") }}
 {%- if casn_diode.series %}
 {%- for finger in range(casn_diode.fingers) %}
 {%- set instance = "XCASNDIODE_%d" % finger %}
