@@ -16,6 +16,8 @@ OTHER_SIDE = {"top": "bottom", "bottom": "top"}
 LANES = {"vcasn": 0, "vcasnref": 0, "tail": 1, "yref": 1, "vbref": 2, "vcasp": 3}
 # nets that climb from the mirror's right end, nearest first, each to a lane higher than the last
 RIGHT_STUBS = ("vcasp", "vbref", "vcasnref")
+# nets of the cell that get no pin
+INTERNAL = ("vcasnref",)
 LANE_PITCH = 420
 LANE_MARGIN = 300
 HALF = 130
@@ -150,7 +152,7 @@ def mirror_group(row, plan, tail_x, right_x):
 
     join(drawing, "ibias", _spans(placed, "ibias"), -JOINER_GAP)
     for net, x in [("tail", tail_x), *zip(RIGHT_STUBS, right_x)]:
-        x0, y0, x1, y1 = join(drawing, net, _spans(placed, net), x)
+        x0, y0, x1, y1 = join(drawing, net, _spans(placed, net), x, label=net not in INTERNAL)
         drawing.rect("met1", x0, y1, x1, stub_y + reach, net)
         _via(drawing, x, stub_y, net)
 
