@@ -9,6 +9,7 @@ from arcgm import sizing as sizing_file
 from arcgm.layout import junctions
 from arcgm.layout.drawing import Drawing, LayoutError
 from arcgm.layout.mos import INNER_COLUMN, OUTER_COLUMN, Gate, Row, draw_row
+from arcgm.layout.roles import ROLES
 
 from conftest import SIZING
 
@@ -51,27 +52,31 @@ def _kind(model):
 
 
 def resized(sizing, **devices):
-    """A copy with devices given as (fingers, finger width um, length um), and series for the vcasn replica."""
+    """A copy with devices given as (fingers, finger width um, length um), and series for the vcasn replica.
+    A device that the sizing lacks is added, on nfet_01v8 or pfet_01v8 as its role is NMOS or PMOS."""
     trial = copy.deepcopy(sizing)
     for name, (fingers, finger_width, length, *series) in devices.items():
-        trial["device"][name].update(fingers=fingers, w=round(fingers * finger_width, 3), l=length)
+        table = trial["device"].setdefault(name, {"model": MODELS[ROLES[name].kind]})
+        table.update(fingers=fingers, w=round(fingers * finger_width, 3), l=length)
         if series:
             trial["device"][name]["series"] = series[0]
     return trial
 
 
+MODELS = {"n": "nfet_01v8", "p": "pfet_01v8"}
 VARIANTS = {
     "committed": {},
-    # casn_source on vbref as one more finger of the load replica's row
-    "vbref source": dict(bref_load=(1, 3.0, 0.5), casn_source=(1, 3.0, 0.5)),
+    # the vcasn branch with a diode of its own, casn_mirror, fed by casn_sink from the ibias mirror
+    "vcasn mirror": dict(casn_sink=(1, 3.0, 2.0), casn_mirror=(1, 3.0, 0.5), casn_source=(1, 3.0, 0.5)),
     # a parallel vcasn replica, an odd mirror, lone fingers beside dummies and two fingers of casn_source
-    "parallel": dict(casn_diode=(3, 1.11, 0.33, False), bref_load=(1, 3.0, 2.0), casn_source=(2, 3.0, 2.0),
-                     bref_cascode=(5, 1.11, 0.33), m5=(12, 2.19, 0.5), bref_sink=(3, 2.19, 0.5),
-                     reference=(2, 2.19, 0.5), casp_sink=(2, 2.19, 0.5)),
-    # switches with padded heads and three fingers, other central devices, two fingers of the load replica
+    "parallel": dict(casn_diode=(3, 1.11, 0.33, False), casn_mirror=(1, 3.0, 2.0), casn_source=(2, 3.0, 2.0),
+                     bref_cascode=(5, 1.11, 0.33), m5=(12, 2.55, 0.5), bref_sink=(3, 2.55, 0.5),
+                     reference=(2, 2.55, 0.5), casp_sink=(2, 2.55, 0.5), casn_sink=(2, 2.55, 0.5)),
+    # switches with padded heads and three fingers, other central devices, two fingers of the vcasn diode
     "odd": dict(switch_n=(3, 0.42, 0.155), switch_p=(3, 0.84, 0.155), clock_n=(1, 0.42, 0.2), clock_p=(3, 0.84, 0.15),
                 m1=(8, 2.0, 0.5), m2=(6, 2.5, 0.4), m3=(4, 2.0, 0.6), m4=(6, 1.5, 1.0), casn_diode=(2, 3.0, 4.0, True),
-                bref_load=(2, 1.47, 0.5), casn_source=(1, 1.47, 0.5)),
+                bref_load=(2, 1.11, 0.5), casn_mirror=(2, 1.47, 0.5), casn_source=(1, 1.47, 0.5),
+                casn_sink=(1, 3.0, 2.0)),
 }
 
 

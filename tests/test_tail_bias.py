@@ -14,14 +14,15 @@ from test_layout import assert_pins, boxes, overlap, read_top
 
 DEVICES = layout.CELLS["tail_bias"][1]
 ROWS = {
-    "mirror": ("m5", "reference", "casp_sink", "bref_sink"),
+    "mirror": ("m5", "reference", "casp_sink", "bref_sink", "casn_sink"),
     "casn": ("casn_diode",),
-    "load": ("bref_load", "casn_source"),
+    "casn_source": ("casn_mirror", "casn_source"),
+    "load": ("bref_load",),
     "bref_cascode": ("bref_cascode",),
     "casp": ("casp_diode",),
 }
 PORTS = ["ibias", "tail", "vcasn", "vcasp", "vbref", "vdd", "vss"]
-MOVED = CASES / "sizing" / "tail_bias_vbref_source.toml"
+BRANCH = CASES / "sizing" / "tail_bias_vcasn_mirror.toml"
 
 
 def resized(sizing, **devices):
@@ -36,38 +37,42 @@ def resized(sizing, **devices):
 
 
 @pytest.fixture
-def moved():
-    return sizing_file.load(MOVED)
+def branch():
+    return sizing_file.load(BRANCH)
 
 
-@pytest.fixture(params=["committed", "vbref source", "two load fingers", "two source fingers", "parallel replica",
-                        "even mirror", "lone fingers"])
-def any_sizing(request, sizing, moved):
+@pytest.fixture(params=["committed", "vcasn mirror", "two mirror fingers", "two source fingers", "long branch",
+                        "parallel replica", "even mirror", "lone fingers"])
+def any_sizing(request, sizing, branch):
     if request.param == "committed":
         return sizing
-    if request.param == "vbref source":
-        return moved
-    if request.param == "two load fingers":
-        return resized(moved, bref_load=(2, 3.0, 0.5), casn_source=(1, 3.0, 0.5))
+    if request.param == "vcasn mirror":
+        return branch
+    if request.param == "two mirror fingers":
+        return resized(branch, casn_mirror=(2, 3.0, 0.5), casn_source=(1, 3.0, 0.5))
     if request.param == "two source fingers":
-        return resized(moved, bref_load=(1, 3.0, 0.5), casn_source=(2, 3.0, 0.5))
+        return resized(branch, casn_mirror=(1, 3.0, 0.5), casn_source=(2, 3.0, 0.5), bref_load=(2, 3.0, 0.5))
+    if request.param == "long branch":
+        return resized(branch, casn_mirror=(2, 3.0, 1.0), casn_source=(2, 3.0, 1.0))
     if request.param == "lone fingers":
-        lone = dict.fromkeys(["casn_diode", "bref_load", "bref_cascode", "casn_source"], (1, 3.0, 1.0, False))
-        return resized(moved, **lone, m5=(1, 3.0, 2.0), casp_diode=(1, 3.0, 0.33))
+        lone = dict.fromkeys(["casn_diode", "bref_load", "bref_cascode", "casn_source", "casn_mirror"],
+                             (1, 3.0, 1.0, False))
+        return resized(branch, **lone, m5=(1, 3.0, 2.0), casp_diode=(1, 3.0, 0.33))
     if request.param == "parallel replica":
-        return resized(moved, casn_diode=(3, 1.11, 0.33, False), bref_load=(1, 3.0, 2.0), casn_source=(2, 3.0, 2.0),
-                       bref_cascode=(5, 1.11, 0.33))
-    mirror = dict.fromkeys(["reference", "casp_sink"], (2, 2.19, 0.5))
-    return resized(moved, m5=(12, 2.19, 0.5), bref_sink=(3, 2.19, 0.5), **mirror, casp_diode=(2, 1.11, 1.5),
-                   bref_load=(2, 1.47, 1.5), casn_source=(3, 1.47, 1.5), casn_diode=(2, 3.0, 4.0, True))
+        return resized(branch, casn_diode=(3, 1.11, 0.33, False), casn_mirror=(1, 3.0, 2.0),
+                       casn_source=(2, 3.0, 2.0), bref_cascode=(5, 1.11, 0.33))
+    mirror = dict.fromkeys(["reference", "casp_sink", "casn_sink"], (2, 2.55, 0.5))
+    return resized(branch, m5=(12, 2.55, 0.5), bref_sink=(3, 2.55, 0.5), **mirror, casp_diode=(2, 1.11, 1.5),
+                   bref_load=(2, 1.11, 1.5), casn_mirror=(2, 1.47, 1.5), casn_source=(3, 1.47, 1.5),
+                   casn_diode=(2, 3.0, 4.0, True))
 
 
 def row_devices(sizing):
     parts = sizing_file.parts(sizing, DEVICES)
-    rows = [bias.mirror_row(*(parts[name] for name in ("reference", "m5", "casp_sink", "bref_sink"))),
-            bias.casn_row(parts["casn_diode"])]
-    rows += [row for row, _ in bias.pmos_rows(*(parts[name] for name in ("casp_diode", "casn_source",
-                                                                         "bref_cascode", "bref_load")))]
+    mirror = ("reference", "m5", "casp_sink", "bref_sink", "casn_sink")
+    rows = [bias.mirror_row(*(parts[name] for name in mirror)), bias.casn_row(parts["casn_diode"])]
+    pmos = ("casp_diode", "casn_source", "casn_mirror", "bref_cascode", "bref_load")
+    rows += [row for row, _ in bias.pmos_rows(*(parts[name] for name in pmos))]
     return parts, rows
 
 
@@ -103,33 +108,46 @@ def test_gates_in_the_gds_match_the_sizing(any_sizing, tmp_path):
     assert found == expected
 
 
-def test_the_reference_sits_between_the_halves_of_m5(moved):
-    parts, rows = row_devices(moved)
+def test_the_reference_sits_between_the_halves_of_m5(branch):
+    parts, rows = row_devices(branch)
     names = [item.device for island in rows[0].islands for item in island if isinstance(item, Gate)]
     reference = names.index("reference")
     assert abs(names[:reference].count("m5") - names[reference:].count("m5")) <= 1
 
 
-# the vcasn branch's source, a copy of the load replica
+# the vcasn branch: casn_sink in the ibias mirror, casn_mirror's diode and its copy casn_source
 
 def devices_of(row):
     return {item.device for island in row.islands for item in island if isinstance(item, Gate)}
 
 
-def test_casn_source_shares_the_load_replica_row_on_the_vbref_strap(any_sizing):
+def test_casn_mirror_and_casn_source_share_one_row_on_the_vcasnref_strap(any_sizing):
     _, rows = row_devices(any_sizing)
-    load = [row for row in rows if "casn_source" in devices_of(row)]
-    assert len(load) == 1
-    assert devices_of(load[0]) == {"bref_load", "casn_source", "dummy"}
-    assert load[0].gate_sides == {"vbref": "top"}
-    assert len(load[0].islands) == 1
-    plan = draw_row(load[0])
-    assert {side: track[0] for side, track in plan.gate_tracks.items()} == {"top": "vbref"}
-    assert {gate.net for _, _, gate in plan.gates if gate.device == "casn_source"} == {"vbref"}
+    branch = [row for row in rows if "casn_source" in devices_of(row)]
+    assert len(branch) == 1
+    assert devices_of(branch[0]) == {"casn_mirror", "casn_source", "dummy"}
+    assert branch[0].gate_sides == {"vcasnref": "top"}
+    assert len(branch[0].islands) == 1
+    plan = draw_row(branch[0])
+    assert {side: track[0] for side, track in plan.gate_tracks.items()} == {"top": "vcasnref"}
+    for device in ("casn_mirror", "casn_source"):
+        assert {gate.net for _, _, gate in plan.gates if gate.device == device} == {"vcasnref"}
 
-    casp = [row for row in rows if "casp_diode" in devices_of(row)]
-    assert len(casp) == 1 and devices_of(casp[0]) == {"casp_diode", "dummy"}
-    assert casp[0].gate_sides == {"vcasp": "top"}
+    for device, gate in (("bref_load", "vbref"), ("casp_diode", "vcasp")):
+        own = [row for row in rows if device in devices_of(row)]
+        assert len(own) == 1 and devices_of(own[0]) == {device, "dummy"}
+        assert own[0].gate_sides == {gate: "top"}
+
+
+def test_casn_sink_sits_in_the_ibias_mirror_row(any_sizing):
+    _, rows = row_devices(any_sizing)
+    holding = [row for row in rows if "casn_sink" in devices_of(row)]
+    assert holding == [rows[0]]
+    assert devices_of(rows[0]) == {"m5", "reference", "casp_sink", "bref_sink", "casn_sink", "dummy"}
+    assert rows[0].gate_sides == {"ibias": "bottom"}
+    plan = draw_row(rows[0])
+    assert {gate.net for _, _, gate in plan.gates if gate.device == "casn_sink"} == {"ibias"}
+    assert "vcasnref" in plan.tracks
 
 
 def drawn_gates(sizing):
@@ -144,39 +162,71 @@ def drawn_gates(sizing):
     return found
 
 
-def test_casn_source_is_drawn_on_vbref_in_one_island_with_bref_load(any_sizing):
+def enclosing_islands(sizing, gates):
+    """The diffusion islands of the drawn cell that hold any of the gate boxes."""
+    islands = layout.build("tail_bias", sizing).shapes["diff"]
+    return {island for island in islands for box in gates
+            if island[0] <= box[0] and island[1] <= box[1] and box[2] <= island[2] and box[3] <= island[3]}
+
+
+def test_the_vcasn_branch_is_drawn_on_vcasnref_and_apart_from_vbref(any_sizing):
     parts = sizing_file.parts(any_sizing, DEVICES)
     gates = drawn_gates(any_sizing)
     kinds = Counter(kind for kind, _ in gates)
-    assert kinds[("vbref", ("vcasn", "vdd"))] == parts["casn_source"].fingers
+    source, mirror = ("vcasnref", ("vcasn", "vdd")), ("vcasnref", ("vcasnref", "vdd"))
+    assert kinds[source] == parts["casn_source"].fingers
+    assert kinds[mirror] == parts["casn_mirror"].fingers
+    assert kinds[("ibias", ("vcasnref", "vss"))] == parts["casn_sink"].fingers
     assert kinds[("vbref", ("vdd", "yref"))] == parts["bref_load"].fingers
-    assert kinds[("vcasp", ("vcasn", "vdd"))] == 0
-    assert kinds[("vcasp", ("vcasp", "vdd"))] == parts["casp_diode"].fingers
+    for other in ("vbref", "vcasp"):
+        assert kinds[(other, ("vcasn", "vdd"))] == 0
 
-    row = [box for kind, box in gates if kind in {("vbref", ("vcasn", "vdd")), ("vbref", ("vdd", "yref"))}]
-    x0, y0 = min(box[0] for box in row), min(box[1] for box in row)
-    x1, y1 = max(box[2] for box in row), max(box[3] for box in row)
-    islands = layout.build("tail_bias", any_sizing).shapes["diff"]
-    assert any(a <= x0 and b <= y0 and x1 <= c and y1 <= d for a, b, c, d in islands)
+    branch = enclosing_islands(any_sizing, [box for kind, box in gates if kind in {source, mirror}])
+    load = enclosing_islands(any_sizing, [box for kind, box in gates if kind == ("vbref", ("vdd", "yref"))])
+    assert len(branch) == 1 and len(load) == 1 and branch != load
 
 
-def test_casn_source_takes_its_gate_from_vbref_in_the_netlist(any_sizing):
-    part = sizing_file.device(any_sizing, "casn_source")
-    load = sizing_file.device(any_sizing, "bref_load")
-    lines = [line.split() for line in netlist.render("tail_bias", any_sizing).splitlines()
-             if line.startswith("XCASNSOURCE_")]
-    assert [fields[0] for fields in lines] == [f"XCASNSOURCE_{finger}" for finger in range(part.fingers)]
+def instance_lines(text, name):
+    return [line.split() for line in text.splitlines() if line.startswith(f"X{name}_")]
+
+
+@pytest.mark.parametrize("device, name, nets", [
+    ("casn_source", "CASNSOURCE", ["vcasn", "vcasnref", "vdd", "vdd"]),
+    ("casn_mirror", "CASNMIRROR", ["vcasnref", "vcasnref", "vdd", "vdd"]),
+    ("casn_sink", "CASNSINK", ["vcasnref", "ibias", "vss", "vss"]),
+])
+def test_the_vcasn_branch_in_the_netlist(device, name, nets, any_sizing):
+    part = sizing_file.device(any_sizing, device)
+    lines = instance_lines(netlist.render("tail_bias", any_sizing), name)
+    assert [fields[0] for fields in lines] == [f"X{name}_{finger}" for finger in range(part.fingers)]
     for fields in lines:
-        assert fields[1:6] == ["vcasn", "vbref", "vdd", "vdd", load.kit_model]
-        assert fields[6:9] == [f"W={load.finger_w_um}", f"L={load.l_um}", "nf=1"]
+        assert fields[1:6] == nets + [part.kit_model]
+        assert fields[6:9] == [f"W={part.finger_w_um}", f"L={part.l_um}", "nf=1"]
         assert [field.split("=")[0] for field in fields[9:]] == ["AD", "AS", "PD", "PS"]
 
 
-def test_casp_diode_keeps_its_own_length(moved):
-    trial = resized(moved, casp_diode=(1, 3.0, 4.0), bref_load=(1, 3.0, 0.5), casn_source=(2, 3.0, 0.5))
+def test_vcasnref_stays_inside_and_only_the_load_replica_takes_vbref(any_sizing):
+    text = netlist.render("tail_bias", any_sizing)
+    assert text.splitlines()[3] == ".subckt tail_bias " + " ".join(PORTS)
+    gates = {fields[0].split("_")[0] for fields in (line.split() for line in text.splitlines())
+             if fields and fields[0].startswith("X") and fields[2] == "vbref"}
+    assert gates == {"XBREFLOAD"}
+
+
+def test_casp_diode_keeps_its_own_length(branch):
+    trial = resized(branch, casp_diode=(1, 3.0, 4.0), casn_mirror=(1, 3.0, 0.5), casn_source=(2, 3.0, 0.5))
     assert accepts(layout.build, trial) and accepts(netlist.render, trial)
     text = netlist.render("tail_bias", trial)
     assert "XCASPDIODE_0 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 W=3.0 L=4.0 nf=1" in text
+
+
+@pytest.mark.parametrize("device", ["casn_mirror", "casn_sink"])
+def test_a_sizing_without_a_device_of_the_vcasn_branch_is_refused_by_name(device, branch):
+    trial = copy.deepcopy(branch)
+    del trial["device"][device]
+    for step in (layout.build, netlist.render):
+        with pytest.raises(sizing_file.SizingError, match=f"device {device} is not in the sizing file"):
+            step("tail_bias", trial)
 
 
 # pins, rings and the series stack
@@ -194,8 +244,8 @@ def test_rings_pass_the_check(any_sizing, tmp_path, ring_check):
         assert group in result.stdout
 
 
-def test_series_stack_nodes_stay_inside(moved, tmp_path):
-    sizing = resized(moved, casn_diode=(4, 3.0, 4.0, True))
+def test_series_stack_nodes_stay_inside(branch, tmp_path):
+    sizing = resized(branch, casn_diode=(4, 3.0, 4.0, True))
     part = sizing_file.device(sizing, "casn_diode")
     assert part.series and part.fingers == 4
     plan = draw_row(bias.casn_row(part))
@@ -211,8 +261,8 @@ def test_series_stack_nodes_stay_inside(moved, tmp_path):
     assert "XCASNDIODE_3 stack3 vcasn tail vss" in text
 
 
-def test_one_series_finger_is_a_plain_diode(moved):
-    one = resized(moved, casn_diode=(1, 3.0, 4.0, True))
+def test_one_series_finger_is_a_plain_diode(branch):
+    one = resized(branch, casn_diode=(1, 3.0, 4.0, True))
     assert "XCASNDIODE_0 vcasn vcasn tail vss" in netlist.render("tail_bias", one)
     plan = draw_row(bias.casn_row(sizing_file.device(one, "casn_diode")))
     assert [gate.net for _, _, gate in plan.gates] == [None, "vcasn", None]
@@ -229,14 +279,14 @@ def accepts(step, sizing):
     return True
 
 
-# least finger width of each row: 5 tracks over the mirror, 3 over the load row, 2 elsewhere
+# least finger width of each row: 6 tracks over the mirror, 3 over the PMOS row of the vcasn branch, 2 elsewhere
 @pytest.mark.parametrize("row, least_width", [
-    ("mirror", 2.19), ("casn", 1.11), ("load", 1.47), ("bref_cascode", 1.11), ("casp", 1.11),
+    ("mirror", 2.55), ("casn", 1.11), ("casn_source", 1.47), ("load", 1.11), ("bref_cascode", 1.11), ("casp", 1.11),
 ])
-def test_rows_take_exactly_their_least_finger_width_and_length(row, least_width, moved):
+def test_rows_take_exactly_their_least_finger_width_and_length(row, least_width, branch):
     for finger_width, length, drawn in [(least_width, 0.33, True), (least_width - 0.005, 0.33, False),
                                         (least_width, 0.325, False)]:
-        trial = copy.deepcopy(moved)
+        trial = copy.deepcopy(branch)
         for name in ROWS[row]:
             fingers = trial["device"][name]["fingers"]
             trial["device"][name].update(w=round(fingers * finger_width, 3), l=length)
@@ -248,24 +298,31 @@ def test_rows_take_exactly_their_least_finger_width_and_length(row, least_width,
     ("reference", {"l": 2.5}, "reference: l = 2.5 um differs from the 2 um of m5, and one row draws both"),
     ("reference", {"l": 1.5}, "reference: l = 1.5 um differs from the 2 um of m5"),
     ("bref_sink", {"w": 3.5}, "bref_sink: finger width 3.5 um differs from the 3 um of m5"),
-    ("bref_sink", {"w": 2.5}, "bref_sink: finger width 2.5 um differs from the 3 um of m5"),
+    ("bref_sink", {"w": 2.7}, "bref_sink: finger width 2.7 um differs from the 3 um of m5"),
     ("reference", {"model": "nfet_01v8_lvt"}, "reference: model nfet_01v8_lvt differs from the nfet_01v8 of m5"),
     ("m5", {"model": "nfet_01v8_lvt"}, "reference: model nfet_01v8 differs from the nfet_01v8_lvt of m5"),
-    ("casn_source", {"l": 0.505}, "casn_source: l = 0.505 um differs from the 0.5 um of bref_load, and one row"),
-    ("casn_source", {"l": 0.495}, "casn_source: l = 0.495 um differs from the 0.5 um of bref_load"),
-    ("casn_source", {"w": 3.005}, "casn_source: finger width 3.005 um differs from the 3 um of bref_load"),
-    ("casn_source", {"w": 2.995}, "casn_source: finger width 2.995 um differs from the 3 um of bref_load"),
-    ("bref_load", {"l": 0.505}, "casn_source: l = 0.5 um differs from the 0.505 um of bref_load"),
+    ("casn_sink", {"l": 2.5}, "casn_sink: l = 2.5 um differs from the 2 um of m5, and one row draws both"),
+    ("casn_sink", {"w": 2.995}, "casn_sink: finger width 2.995 um differs from the 3 um of m5"),
+    ("casn_sink", {"model": "nfet_01v8_lvt"}, "casn_sink: model nfet_01v8_lvt differs from the nfet_01v8 of m5"),
+    ("casn_source", {"l": 0.505}, "casn_source: l = 0.505 um differs from the 0.5 um of casn_mirror, and one row"),
+    ("casn_source", {"l": 0.495}, "casn_source: l = 0.495 um differs from the 0.5 um of casn_mirror"),
+    ("casn_mirror", {"l": 0.505}, "casn_source: l = 0.5 um differs from the 0.505 um of casn_mirror"),
+    ("casn_mirror", {"l": 0.495}, "casn_source: l = 0.5 um differs from the 0.495 um of casn_mirror"),
+    ("casn_source", {"w": 3.005}, "casn_source: finger width 3.005 um differs from the 3 um of casn_mirror"),
+    ("casn_mirror", {"w": 2.995}, "casn_source: finger width 3 um differs from the 2.995 um of casn_mirror"),
     ("casp_sink", {"model": "pfet_01v8"}, "casp_sink: model pfet_01v8 is not an NMOS"),
+    ("casn_sink", {"model": "pfet_01v8"}, "casn_sink: model pfet_01v8 is not an NMOS"),
     ("casp_diode", {"model": "nfet_01v8"}, "casp_diode: model nfet_01v8 is not a PMOS"),
+    ("casn_mirror", {"model": "nfet_01v8"}, "casn_mirror: model nfet_01v8 is not a PMOS"),
     ("bref_load", {"series": True}, "bref_load: the bref_load row draws its fingers side by side"),
+    ("casn_mirror", {"series": True}, "casn_mirror: the casn_mirror row draws its fingers side by side"),
 ])
-def test_a_row_that_cannot_be_drawn_is_refused_by_both(name, values, message, moved):
+def test_a_row_that_cannot_be_drawn_is_refused_by_both(name, values, message, branch):
     # the messages name the sizes set here, whatever the optimiser chose
-    trial = copy.deepcopy(moved)
-    for device in ("m5", "reference", "casp_sink", "bref_sink"):
+    trial = copy.deepcopy(branch)
+    for device in ("m5", "reference", "casp_sink", "bref_sink", "casn_sink"):
         trial["device"][device]["l"] = 2.0
-    for device in ("bref_load", "casn_source"):
+    for device in ("casn_mirror", "casn_source"):
         trial["device"][device].update(w=3.0, l=0.5, fingers=1)
     trial["device"][name].update(values)
     for step in (layout.build, netlist.render):
@@ -275,7 +332,7 @@ def test_a_row_that_cannot_be_drawn_is_refused_by_both(name, values, message, mo
 
 @pytest.mark.parametrize("case, words", [
     ("tail_bias_missing_reference.toml", ["device reference is not in the sizing file"]),
-    ("tail_bias_narrow_mirror.toml", ["device m5: finger width 2 um is under the 2.19 um", "5 source and drain tracks"]),
+    ("tail_bias_narrow_mirror.toml", ["device m5: finger width 2 um is under the 2.55 um", "6 source and drain tracks"]),
 ])
 def test_bad_sizing_stops_the_commands_without_files(case, words, tmp_path, capsys):
     for command in ("layout", "netlist"):

@@ -21,6 +21,13 @@ w = 3.0
 l = 2.0
 fingers = 1
 
+[device.casn_sink]
+role = "sink of the vcasn mirror branch"
+model = "nfet_01v8"
+w = 3.0
+l = 2.0
+fingers = 1
+
 [device.casp_diode]
 role = "diode that makes vcasp"
 model = "pfet_01v8"
@@ -29,7 +36,14 @@ l = 3.0
 fingers = 1
 
 [device.casn_source]
-role = "source of the vcasn branch, gate on vbref"
+role = "source of the vcasn branch, gate on vcasnref"
+model = "pfet_01v8"
+w = 3.0
+l = 1.0
+fingers = 1
+
+[device.casn_mirror]
+role = "diode that makes vcasnref for casn_source"
 model = "pfet_01v8"
 w = 3.0
 l = 1.0

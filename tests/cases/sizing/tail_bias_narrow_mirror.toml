@@ -1,5 +1,5 @@
 # Bad generator input, for tests: the bias devices of the committed sizing with the tail at 2 um fingers,
-# under the 2.19 um that the five tracks over the mirror row need.
+# under the 2.55 um that the six tracks over the mirror row need.
 
 [device.m5]
 role = "tail"
@@ -29,6 +29,13 @@ w = 3.0
 l = 2.0
 fingers = 1
 
+[device.casn_sink]
+role = "sink of the vcasn mirror branch"
+model = "nfet_01v8"
+w = 3.0
+l = 2.0
+fingers = 1
+
 [device.casp_diode]
 role = "diode that makes vcasp"
 model = "pfet_01v8"
@@ -37,7 +44,14 @@ l = 3.0
 fingers = 1
 
 [device.casn_source]
-role = "source of the vcasn branch, gate on vbref"
+role = "source of the vcasn branch, gate on vcasnref"
+model = "pfet_01v8"
+w = 3.0
+l = 1.0
+fingers = 1
+
+[device.casn_mirror]
+role = "diode that makes vcasnref for casn_source"
 model = "pfet_01v8"
 w = 3.0
 l = 1.0

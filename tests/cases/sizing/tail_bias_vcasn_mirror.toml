@@ -1,5 +1,5 @@
-# Generator input for tests: the bias devices of the committed sizing at 4530174, with casn_source on
-# vbref as a copy of bref_load.
+# Generator input for tests: the bias devices of the committed sizing at 4530174, with casn_source at 0.5 um
+# mirroring a diode of its own, casn_mirror on vcasnref, which casn_sink feeds from the ibias mirror.
 
 [device.m5]
 role = "tail"
@@ -29,6 +29,13 @@ w = 3.0
 l = 2.0
 fingers = 1
 
+[device.casn_sink]
+role = "sink of the vcasn mirror branch"
+model = "nfet_01v8"
+w = 3.0
+l = 2.0
+fingers = 1
+
 [device.casp_diode]
 role = "diode that makes vcasp"
 model = "pfet_01v8"
@@ -37,7 +44,14 @@ l = 4.0
 fingers = 1
 
 [device.casn_source]
-role = "source of the vcasn branch, gate on vbref"
+role = "source of the vcasn branch, gate on vcasnref"
+model = "pfet_01v8"
+w = 3.0
+l = 0.5
+fingers = 1
+
+[device.casn_mirror]
+role = "diode that makes vcasnref for casn_source"
 model = "pfet_01v8"
 w = 3.0
 l = 0.5
