@@ -52,25 +52,117 @@ Bias
 ----
 
 ``tail_bias`` takes ``ibias`` into a diode-connected NMOS reference, which
-mirrors into M5 and into the sinks of two bias branches. The ``vcasp`` branch
-is a PMOS diode from ``vdd``. The ``vbref`` branch is a cascoded replica of
-the load at the load's current density, so ``vbref`` is the gate voltage that
-carries I_T/2 at the loads' VSD. ``doc/sizing.rst`` gives the sizes.
+mirrors into M5 and into the sinks of three bias branches. The ``vcasp``
+branch is a PMOS diode from ``vdd``. The ``vbref`` branch is a cascoded
+replica of the load at the load's current density, so ``vbref`` is the gate
+voltage that carries I_T/2 at the loads' VSD. The third branch makes the gate
+voltage of ``casn_source``. ``doc/sizing.rst`` gives the sizes.
 
 The ``vcasn`` replica is an NMOS stack whose source sits on the tail node, so
 ``vcasn`` follows ``vicm`` - VGS1 and holds VDS1 across corners. The PMOS
-``casn_source`` feeds it from ``vdd`` with its gate on ``vbref``. It has the
-model, gate length and finger width of the load replica ``bref_load``, so
-each of its fingers carries about the current of a ``bref_load`` finger. Its
-finger count may differ from the replica's. The layout draws the two in one
-row under a ``vbref`` gate strap.
+``casn_source`` feeds it from ``vdd``. Its gate is on ``vcasnref``, which the
+PMOS diode ``casn_mirror`` makes from the current of ``casn_sink``, one more
+member of the ``ibias`` mirror. ``casn_mirror`` and ``casn_source`` share
+model, gate length and finger width, so each finger of ``casn_source``
+carries about the current of a ``casn_mirror`` finger. The layout draws the
+two in one row under a ``vcasnref`` gate strap, and ``casn_sink`` at the end
+of the mirror row. ``vcasnref`` stays inside the cell and is no port.
 
-Up to 4530174 ``casn_source`` was a copy of the ``vcasp`` diode, with its
-gate on ``vcasp``. That gate sits 1.24 to 1.43 V below ``vdd``, because
-``vcasp`` must hold VSD4 + VSG3, and it left the device too little VSD. The
-table gives the schematic's operating point at the five corners, for the
-sizing committed at 4530174 and for the same sizing with ``casn_source``
-moved to ``vbref`` as one finger of 3 um by 0.5 um.
+Up to 4530174 ``casn_source`` took its gate from ``vcasp``. That gate sits
+1.24 to 1.43 V below ``vdd``, because ``vcasp`` must hold VSD4 + VSG3, and it
+left the device 1 mV out of saturation at slow_hot and fast_hot. Commit
+4f429b1 moved the gate to ``vbref``, which fixed the margin but tied the
+``vcasn`` branch to ``vbref``. In phase 1 the CMFB's switches load ``vbref``
+with Cs, and ngspice then failed to find the DC operating point of the swing
+bench's loops at many output levels, with gmin and source stepping both
+failing. The switching kicks on ``vbref`` also reached ``vcasn``. With a
+diode of its own the branch keeps away from both.
+
+We ran the swing bench's DC loop at 36 output levels (a differential shift of
+plus and minus 25 to 450 mV in 25 mV steps) in each phase at every corner, once
+as it stands and once with a nodeset of ``vicm`` - 0.6 V on the tail node. The
+table counts the operating points where source stepping failed too, out of 72
+at each corner and phase. The ``vbref`` rows are the schematic at 4530174's
+sizing with ``casn_source`` at one finger of 3 um by 0.5 um on ``vbref``. The
+``vcasnref`` rows add ``casn_mirror`` at the same size and ``casn_sink`` at
+one finger of 3 um by 2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Phase
+     - typical
+     - slow_hot
+     - fast_hot
+     - slow_cold
+     - fast_cold
+   * - ``vbref``
+     - 1
+     - 17
+     - 0
+     - 0
+     - 66
+     - 62
+   * - ``vbref``
+     - 2
+     - 3
+     - 0
+     - 0
+     - 1
+     - 0
+   * - ``vcasnref``
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``vcasnref``
+     - 2
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every operating point with the ``vcasnref`` gate converged and held the
+differential output at twice the shift within 10 mV. Dynamic and true gmin
+stepping still fail on the way at many points, and ngspice then finds the
+point by source stepping.
+
+``signoff sim`` of the swing bench on the schematic gives the swing in Vpp
+below, as the lesser of the two phases where they differ. With the ``vbref``
+gate one phase came out short at typical and in the cold corners, where the
+operating points failed. Both hot corners stay under the 1 Vpp target with
+either gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - typical
+     - slow_hot
+     - fast_hot
+     - slow_cold
+     - fast_cold
+   * - ``vbref``
+     - 0.87
+     - 0.90
+     - 0.77
+     - 0.25
+     - 0.25
+   * - ``vcasnref``
+     - 1.40
+     - 0.96
+     - 0.83
+     - 1.69
+     - 1.66
+
+The next table gives the schematic's operating point of ``casn_source`` at
+the five corners for the three gates. The ``vcasp`` and ``vbref`` rows come
+from 4530174's sizing and its variant above, the ``vcasnref`` row from the
+same variant with the new branch.
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +182,18 @@ moved to ``vbref`` as one finger of 3 um by 0.5 um.
      - 0.323 to 0.484
      - 0.172 to 0.367
      - 3.10 to 3.19
+   * - ``vcasnref``, L 0.5 um
+     - 0.108 to 0.150
+     - 0.341 to 0.507
+     - 0.195 to 0.395
+     - 2.81 to 2.92
 
-On ``vcasp`` the device ran 1 mV out of saturation at slow_hot and
-fast_hot. On ``vbref`` the least margin is 172 mV, at fast_hot, and the
-current stays within 0.14 uA of the 3.03 to 3.12 uA in ``bref_load``. VSD is
-``vdd`` - ``vcasn``, which the replica stack sets, so it hardly moves with
-the gate. The figures come from the circuit of ``benches/op.sp`` in phase 1,
-at typical, slow_hot, fast_hot, fast_cold and slow_cold.
+On ``vcasnref`` the least margin is 195 mV, at fast_hot. ``casn_mirror``
+carries 3.03 to 3.12 uA at 0.87 to 1.18 V of VSD, and ``casn_source`` about
+0.2 uA less at its 0.34 to 0.51 V, which is channel-length modulation at
+0.5 um. ``vcasnref`` sits 6 to 9 mV above ``vbref``. VSD is ``vdd`` -
+``vcasn``, which the replica stack sets, so it hardly moves with the gate.
+The figures come from the circuit of ``benches/op.sp`` in phase 1.
 
 The bench parameters come from the sizing file, in
 ``build/netlist/telescopic_ota.operating_point.spice``: ``vicm`` 0.9 V,

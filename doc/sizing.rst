@@ -140,9 +140,10 @@ The bias devices are sized at typical:
      - tail, both sides plus the vcasn replica's unit current
    * - casp_sink, casp_diode
      - the ``vcasp`` branch
-   * - casn_source, casn_diode
-     - the ``vcasn`` replica on the tail node, fed by a pfet with its gate
-       on ``vbref``, drawn as ``bref_load`` is
+   * - casn_sink, casn_mirror, casn_source, casn_diode
+     - the ``vcasn`` replica on the tail node, fed by ``casn_source``, which
+       mirrors the diode ``casn_mirror`` on ``vcasnref`` that ``casn_sink``
+       draws from the ``ibias`` mirror
    * - bref_sink, bref_load, bref_cascode
      - the cascoded replica of the load that makes ``vbref``
 

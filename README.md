@@ -31,7 +31,7 @@ The benches in `benches/` measure every row of the specification on `telescopic_
 | ncascode_array | M2A and M2B interdigitated ABBA under one `vcasn` gate strap, dummies at the ends, in a P+ ring | xp, xn, outp, outn, vcasn, vss |
 | pload_array | M4A and M4B in common centroid (ABBA, gates on `cmfb`) above M3A and M3B interdigitated under one `vcasp` strap, dummies at every row end, in one n-well inside an N+ ring on `vdd` | outp, outn, vcasp, cmfb, vdd |
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
-| tail_bias | M5, the reference and the vcasp and vbref sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; the load replica with casn_source in one row on `vbref`, the replica's cascode and the vcasp diode, in one n-well inside an N+ ring on `vdd` | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
+| tail_bias | M5, the reference and the vcasp, vbref and vcasn sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; casn_source beside its diode casn_mirror in one row on `vcasnref`, the load replica, the replica's cascode and the vcasp diode, in one n-well inside an N+ ring on `vdd`; `vcasnref` stays inside the cell | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
 | cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
 | telescopic_ota | the whole OTA: in the netlist, the six cells above wired as `doc/ota.rst` describes; in the layout, every cell placed in shelves with routing channels kept free, not routed yet, so signoff judges its rows on the schematic only | vdd, vss, inp, inn, outp, outn, ibias, vcm, ph1, ph2 in the netlist; none in the layout yet |
 
@@ -71,7 +71,7 @@ A MOS row is built from diffusion islands with vertical poly fingers. Every sour
 
 The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outn` and `outp` (outn, outp, outp, outn), and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The array has two rows and every gap is 1.48 um, the least distance between capm on separate bottom plates (1.2 um of met3 space and 0.14 um of met3 past each capm). Each unit then has the array's edge on one side and a unit 1.48 um away on the others, and every unit on `outp` has one on `outn` in the same surroundings, as `csp` has `csn`. An edge effect falls on both halves alike and cancels in their ratio, so no dummy unit is drawn (`doc/cmfb_caps.rst` gives the matching figures). Top plates are connected in met4 and leave straight up or down to bus bands above and below the array. Met3 keeps 1.34 um from every capm (capm.11 as Magic checks it), and buses that don't overlap share a level, so each band holds two levels. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
-The rows set the smallest device that can be drawn. In the central and bias cells every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. In `tail_bias` the mirror row carries five tracks (2.19 um), the row of the load replica and casn_source three (1.47 um), and the rows of the vcasn replica, the replica's cascode and the vcasp diode two (1.11 um). Devices that share a row must also share its model, length and finger width, which holds M5, the reference and the two sinks together, and casn_source with the load replica. The sizing reader refuses anything else with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes.
+The rows set the smallest device that can be drawn. In the central and bias cells every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. In `tail_bias` the mirror row carries six tracks (2.55 um), the row of casn_mirror and casn_source three (1.47 um), and the rows of the vcasn replica, the load replica, the replica's cascode and the vcasp diode two (1.11 um). Devices that share a row must also share its model, length and finger width, which holds M5, the reference and the three sinks together, and casn_source with casn_mirror. The sizing reader refuses anything else with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes.
 
 The switch and clock devices are drawn in compact rows, which go down to the kit's own 0.42 um and 0.15 um. A compact row draws exactly like a central one wherever that is possible, and changes only two things where it is not:
 
