@@ -6,8 +6,18 @@ tables and write what they predict for it into
 ``designs/telescopic_ota/sizing.toml``, under ``[predictions.typical]``,
 ``[predictions.slow_hot]`` and ``[predictions.fast_cold]`` (tt at 27 C, ss at
 125 C, ff at -40 C). ``make compare`` runs ``checks/compare.py``, which holds
-each of these figures against our own ngspice runs on the schematic of the
-committed sizing. It runs in ``make test`` after signoff and the other checks.
+these figures against our own ngspice runs on the schematic of the committed
+sizing. It runs in ``make test`` after signoff and the other checks.
+
+The predictions that it holds are made afresh by the arcgm package that it
+imports (``size.predictions_of``), from the sizing file's own devices and the
+optimiser's choices that wrote it. The check also fails when the file's
+``[predictions.*]`` tables differ from these by more than the five digits that
+the file keeps, so a stale file can't pass. The ``gbw_without_two_pi`` fault
+runs the same script with a patched copy of the package on the path. The
+copy then predicts a GBW 2 pi times too high for the committed devices, and
+the script runs the checkout's own benches and netlists whichever copy of
+arcgm is imported (``benches.use_checkout``).
 
 What it measures
 ----------------
@@ -66,10 +76,8 @@ sizing file does not predict. The check prints a line for each figure and
 corner, writes the same table to ``build/compare/compare.csv`` and ends with
 ``compare: PASS`` or ``compare: FAIL (N figures outside)``.
 
-``make compare`` puts the checkout first on the Python path. Run on its own,
-the script would import the installed arcgm, which may belong to another
-checkout and read that checkout's netlists, so the check fails when arcgm
-does not come from its own checkout.
+``make compare`` puts the checkout first on the Python path, so that the
+checkout's own arcgm makes the predictions.
 
 Each ngspice run has its own folder under ``build/compare/`` and one thread,
 and ``-j N`` sets how many run at once (by default, the CPUs that the process
