@@ -103,12 +103,21 @@ Tail current and gm1
 --------------------
 
 The tail current comes from the differential slew rate,
-I_T = (1 + ``slew_margin``) SR C_total, since the difference of the outputs
-moves at I_T/C. gm1 comes from the GBW equation,
-gm1 = 2 pi GBW C_total, with GBW raised by ``gbw_margin``, because gm1 at
-slow_hot is about 0.82 of typical at the same current. The input pair's gm/ID
-follows as gm1/(I_T/2), and C_total cancels in it, so the budget can read
-M1's density before any size is known.
+I_T = (1 + ``slew_margin``) SR C_slew, since the difference of the outputs
+moves at I_T/C. The specification takes the slew rate with a feedback factor
+of 1, so each output also carries the other input's gate, and C_slew is
+C_total plus that gate (W1 times M1's cgg per um at its bias). gm1 comes from
+the GBW equation, gm1 = 2 pi GBW C_total, with GBW raised by ``gbw_margin``,
+because gm1 at slow_hot is about 0.82 of typical at the same current. The
+GBW row is taken open loop, so its C_total has no input gate.
+
+The input pair's gm/ID follows as gm1/(I_T/2). Without the gate C_total
+cancels in it. The gate grows with I_T, as I_T/2 over M1's density times cgg
+per um, so its share of C_slew is cgg/density times SR (1 + ``slew_margin``)/2,
+which is free of C_total too. The budget finds the gm/ID at which
+gm/ID = gm/ID_0 (1 - share) by bisection in the tables, and reads M1's
+density there before any size is known. At our spec the gate share is about
+11 percent.
 
 C_total on each output is CL, plus Cc and, in phase 2, Cs, plus the drain
 capacitance of M2 and M3 from the tables at their bias, plus the junctions and
@@ -164,7 +173,15 @@ Checks at every corner
 With the sizes fixed, the operating point is solved again at each of the five
 corners from the tables: the tail node from ``vicm`` - VGS1, ``vcasn`` from
 the replica, node x from ``vcasn`` - VGS2, ``vcasp`` from its diode, node y
-from ``vcasp`` + VSG3 and ``vbref`` from the replica of the load. Every device
+from ``vcasp`` + VSG3, ``vbref`` from the replica of the load and
+``vcasnref`` from ``casn_mirror``. Every mirror is then read at its own VDS
+(``predict.mirrored``): each sink and M5 at the reference diode's VGS and the
+voltage of its drain node, and ``casn_source`` at the VSG of ``casn_mirror``
+and its own VSD, each found in the tables by Newton steps on the density
+(``Kit.at_gate``). M5 sits 0.3 V lower than the reference diode, so the tail
+carries a few percent less than the finger ratio, and the pair gets the tail
+less the ``vcasn`` branch. The currents and the nodes are solved in turn three
+times. Every device
 that must stay saturated gets its VDS margin over the least VDS that keeps its
 floor, and the gain is taken at ``vocm``. A negative margin or a gain under the
 target at any corner stops the flow with the device and corner named, and
@@ -184,20 +201,27 @@ The sizing file holds these figures at typical, slow_hot and fast_cold:
      - gm/ID of M1 at its density and the corner, times I_T/2, over
        2 pi C_total
    * - SR
-     - I_T / C_total, differential
+     - the pair's current over C_total with the other input's gate at its
+       balanced bias, differential
    * - DC gain
      - gm1 times the two cascode resistances in parallel, with gmb in the
        cascodes
    * - phase margin
-     - unity feedback, with the other input's gate on the output, and the
-       poles of nodes x and y
+     - unity feedback, with the other input's gate on the output, against
+       the pole at node x. Node y is no pole of the loop, since it only shunts
+       what is left of the PMOS side's output resistance, which the output
+       capacitance bypasses long before the crossing
    * - sigma(Vos)
      - Avt/sqrt(WL) of the pair, and of the load referred by gm4/gm1, from
        the Pelgrom table
    * - swing
      - as in the budget, at the sized biases
    * - input noise at 1 MHz
-     - thermal noise of M1 and M4, gamma 2/3, no flicker noise
+     - drain noise of M1 and M4 of both sides, each 4kT gm times its thermal
+       and flicker factors at 1 MHz from the kit's own ``.noise`` runs
+       (the noise table in ``lut.rst``), at its length, gm/ID, VDS and corner
+   * - supply current
+     - the tail, the reference and the three sinks, each at its own VDS
    * - area
      - the generator's footprints of the cells that it draws today
 
@@ -205,8 +229,9 @@ The area is not the whole OTA's until the floorplan exists, and the file says
 so. ``arcgm size`` compares each prediction with its target at the three
 corners. A binding figure on the wrong side stops it with the figure and
 corner named, and nothing is written. A stretch figure short of its target is
-printed and stops nothing. The predictions are not yet held against ngspice on the schematic or the
-extracted netlist. That comparison is the open item predictions:schematic.
+printed and stops nothing. ``make compare`` holds the predictions against
+ngspice on the schematic (``compare.rst``). Their comparison with the
+extracted netlist is the open item predictions:extracted.
 
 Documented example
 ------------------
@@ -229,128 +254,61 @@ and the first names gm1.
 Our specification
 -----------------
 
-``arcgm size`` on ``designs/telescopic_ota/spec.toml`` at 6c361e2 (tables of
-that commit's sources) printed this verdict. At 286d77b only the classic
-swing's need has changed, to 0 Vpp, and every other figure below is the same. Voltages are in V and the swing
-in Vpp.
+``arcgm size`` on ``designs/telescopic_ota/spec.toml`` at dddb402 printed this
+verdict. Voltages are in V and the swing in Vpp.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
      - Worst corner
-     - Has
-     - Needs
-     - Margin
+     - Have
+     - Need
    * - classic swing
      - typical
-     - 2.220
-     - 0.000
-     - +2.220
+     - 2.177
+     - 0
    * - classic ICMR
      - typical
      - 0.900
-     - 0.762
-     - +0.138
+     - 0.784
    * - vicm
-     - slow_cold
+     - slow_hot
      - 0.900
-     - 0.777
-     - +0.123
+     - 0.806
    * - VDS1
      - slow_cold
-     - 0.225
-     - 0.182
-     - +0.043
+     - 0.262
+     - 0.204
    * - stack low
      - fast_hot
-     - 0.684
-     - 0.569
-     - +0.114
+     - 0.721
+     - 0.627
    * - VSD4
      - slow_cold
      - 0.261
-     - 0.184
-     - +0.076
+     - 0.189
    * - stack high
      - fast_hot
      - 0.750
-     - 0.593
-     - +0.157
+     - 0.602
    * - vcasp
      - slow_cold
      - 0.315
      - 0.126
-     - +0.189
    * - swing (stretch)
      - fast_hot
-     - 0.458
-     - 1.000
-     - -0.542
+     - 0.376
+     - 1.0
 
-The stack fits. VDS1 is 0.225 V at slow_cold and 0.355 V at fast_hot, the
-replica's 130 mV from cold to hot. The swing falls short of the stretch row's
-1.0 Vpp at the hot corners. The design review's half circuit kept 60 dB over
-0.74 Vpp at ff/125 C, and our figure is lower because the floor holds both
-halves to the gain target, where at the swing's edge only one half of each
-side is squeezed.
-
-The flow then gives C_total 652.4 fF (CL 500, CMFB 75, drains of M2 and M3
-16.8, junctions and wiring 60.5), I_T 62.63 uA against 52.19 uA from SR alone,
-and gm1 0.5534 mS, which is gm/ID 17.67 at 31.31 uA a side. Its predictions:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow_hot
-     - fast_cold
-   * - gm1 (mS)
-     - 0.5588
-     - 0.4646
-     - 0.6522
-   * - GBW (MHz)
-     - 136.6
-     - 113.6
-     - 159.3
-   * - SR, differential (V/us)
-     - 96.2
-     - 96.2
-     - 96.1
-   * - DC gain (dB)
-     - 75.5
-     - 74.2
-     - 75.3
-   * - phase margin (deg)
-     - 66.8
-     - 67.4
-     - 66.2
-   * - sigma(Vos) (mV)
-     - 1.44
-     - 1.44
-     - 1.45
-   * - supply current (uA)
-     - 78.3
-     - 78.3
-     - 78.3
-   * - swing (Vpp)
-     - 1.13
-     - 0.61
-     - 1.41
-   * - input noise at 1 MHz (nV/rtHz)
-     - 8.3
-     - 10.5
-     - 6.8
-   * - area of the drawn cells (um2)
-     - 1321
-     - 1321
-     - 1321
-
-The slow_hot GBW uses the tables' device capacitance and the nominal MIM
-value. The high-capacitance corner of sign-off is not modelled here. The
-optimiser's guard band judges GBW at slow_hot again with the MIM capacitance
-11.5 percent high, and asks for 110 MHz.
+The stack fits, but with the spec's own choices the sizing misses two binding
+targets, so ``arcgm size`` writes nothing. The supply current is 100.4 uA at
+typical and 100.7 uA at slow_hot, over the 100 uA target, because the tail now
+also slews the other input's gate and ``slew_margin`` still holds the 20
+percent that once stood in for it. The footprint is 3420 um2, over the 3000 um2
+target. ``arcgm optimize`` searches the lengths, gm/ID and margins from this
+starting point and commits the sizing of ``optimizer.rst``. Its predictions
+and their ratios to ngspice are in ``compare.rst``.
 
 One headroom figure is held against ngspice.
 ``test_vgs1_and_gm_ro_at_slow_cold_against_a_direct_op`` builds one side of
@@ -385,13 +343,13 @@ that the tables don't hold is reported as such.
 Where it is weak
 ----------------
 
-* The predictions are not yet compared with ngspice (predictions:schematic).
-* Mirror ratios are taken as exact. The tail and the sinks sit at other VDS
-  than the reference diode, which the tables could show but the flow doesn't
-  use yet.
+* The slew rate prices the other input's gate at its balanced bias. While the
+  pair is switched, one input has lost its channel and the other's source
+  follows its gate, so the step bench slews 3 to 8 percent faster at typical
+  and fast_cold (``compare.rst``).
+* The noise table is read at VSB 0, while M1's source sits on the tail node.
 * The junctions are priced at zero bias, an upper bound, and the extracted
   netlist carries more junction on ``xp`` and ``yp`` than is drawn (listed in
   ``doc/misses.rst``).
 * A series stack in the ``vcasn`` replica is read without the body effect of
   its upper fingers.
-* The noise figure has no flicker term.

@@ -1,10 +1,11 @@
 import re
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, SIZING
 
 sys.path.insert(0, str(ROOT / "benches"))
 
@@ -29,11 +30,16 @@ def changed(before, after):
 
 # schematic
 
+def load_gates():
+    """Both sides' M4 fingers, as the committed sizing file gives them."""
+    return 2 * tomllib.loads(SIZING.read_text())["device"]["m4"]["fingers"]
+
+
 def test_the_schematic_moves_exactly_the_m4_gates():
     loads = [line.split() for line in (NETLISTS / "pload_array.spice").read_text().splitlines() if line.startswith("X")]
     _, moved = cmfb_probe.probe(schematic())
     expected = [f"Xpload_array.{fields[0]}" for fields in loads if fields[0].startswith("XM4")]
-    assert len(expected) == 20
+    assert len(expected) == load_gates()
     assert moved == expected
 
 
@@ -57,7 +63,7 @@ def test_the_schematic_changes_only_the_loads_instance():
 def test_the_schematic_keeps_cmfb_on_the_capacitors_and_switches():
     probed, _ = cmfb_probe.probe(schematic())
     users = [line.split()[0] for line in probed.splitlines() if "cmfb_gate" in line.split()]
-    assert len(users) == 20 and all(name.startswith("Xpload_array.XM4") for name in users)
+    assert len(users) == load_gates() and all(name.startswith("Xpload_array.XM4") for name in users)
     assert "Xcmfb_caps outp outn cmfb csp_top csp_bottom csn_top csn_bottom cmfb_caps" in probed.splitlines()
 
 

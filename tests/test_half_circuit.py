@@ -2,7 +2,7 @@
 
 import pytest
 
-from arcgm import predict, size, spec as spec_file, telescopic
+from arcgm import predict, size, spec as spec_file
 from arcgm.devices import Kit
 from conftest import CASES, SPEC
 from test_lut_tables import LIBRARY, simulate
@@ -37,7 +37,7 @@ def _deck(spec, op, parts, corner):
 def test_half_circuit_against_the_prediction(sized, tmp_path, corner):
     spec, kit, result = sized
     op = predict.solve(spec, kit, result.sized, corner, result.verdict.design)
-    amps = telescopic.branch_currents(result.sized.mirror)
+    amps = op.amps
     values = simulate(_deck(spec, op, result.sized.parts, corner), tmp_path)
 
     tail, vocm = op.nodes["tail"], spec.choices["vocm"]

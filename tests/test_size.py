@@ -236,8 +236,8 @@ def test_a_binding_figure_just_past_its_target_is_a_miss_in_either_order(committ
     typical = dict(result.predictions["typical"])
     short = dict(typical, gbw_mhz=99.99)
     for predictions in ({"typical": typical, "slow_hot": short}, {"slow_hot": short, "typical": typical}):
-        misses = _with_predictions(result, predictions).misses(spec)
-        assert misses == [(True, "gbw_mhz at slow_hot: 99.99 against the target's 100")]
+        binding = [miss for miss in _with_predictions(result, predictions).misses(spec) if miss[0]]
+        assert binding == [(True, "gbw_mhz at slow_hot: 99.99 against the target's 100")]
 
 
 def test_a_maximum_just_over_is_a_miss_and_a_stretch_figure_does_not_bind(committed):

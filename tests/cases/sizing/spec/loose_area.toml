@@ -38,9 +38,9 @@ input_flavour = "nfet_01v8_lvt"
 vicm = 0.9
 vocm = 1.05
 
-# I_T = (1 + slew_margin) * SR * C_total, and gm1 is sized at typical for
+# I_T = (1 + slew_margin) * SR * (C_total + the other input's gate), and gm1 is sized at typical for
 # gbw_margin times the GBW target, because gm1 at ss/125 C is about 0.82 of typical
-slew_margin = 0.2
+slew_margin = 0.05
 gbw_margin = 1.35
 
 bias_current_ua = 4         # aimed unit current of the bias branches
