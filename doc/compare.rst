@@ -79,18 +79,17 @@ corner, writes the same table to ``build/compare/compare.csv`` and ends with
 ``make compare`` puts the checkout first on the Python path, so that the
 checkout's own arcgm makes the predictions.
 
-Each ngspice run has its own folder under ``build/compare/`` and one thread,
-and ``-j N`` sets how many run at once (by default, the CPUs that the process
-may use). The offset deck runs longest, about 135 s on one core, since its
-operating point needs true gmin stepping. The whole comparison took 1 min
-58 s on two cores (``taskset -c 6,7 make compare``).
+Each ngspice run has its own folder under ``build/compare/``, and ``-j N``
+sets how many run at once (by default, the CPUs that the process may use),
+one thread each. The whole comparison took 37 s on four cores (``taskset -c
+2-5 make compare`` at 31e72d6).
 
 Results
 -------
 
-From ``taskset -c 6,7 make compare`` at af33cf7, after ``make
-views-from-sizing``. The ratio is measured over predicted, and the gain
-shows measured minus predicted.
+From ``taskset -c 2-5 make compare`` at 31e72d6, on the committed sizing of
+2810.1 um2. The ratio is measured over predicted, and the gain shows measured
+minus predicted.
 
 .. list-table::
    :header-rows: 1
@@ -100,56 +99,55 @@ shows measured minus predicted.
      - slow_hot
      - fast_cold
    * - gm1 (mS)
-     - 0.536 / 0.550, 0.976
-     - 0.448 / 0.457, 0.981
-     - 0.622 / 0.641, 0.970
+     - 0.5873 / 0.5859, 1.002
+     - 0.4878 / 0.4869, 1.002
+     - 0.6781 / 0.6764, 1.002
    * - GBW (MHz)
-     - 138.1 / 135.0, 1.023
-     - 112.8 / 112.3, 1.005
-     - 164.1 / 157.4, 1.042
+     - 150.2 / 145.5, 1.032
+     - 121.7 / 120.8, 1.007
+     - 177.8 / 167.9, 1.059
    * - DC gain (dB)
-     - 73.69 / 73.58, +0.11
-     - 71.26 / 72.07, -0.81
-     - 74.67 / 73.74, +0.93
+     - 74.30 / 74.35, -0.05
+     - 71.87 / 72.12, -0.24
+     - 74.92 / 74.88, +0.04
    * - Phase margin (deg)
-     - 78.5 / 68.7, 1.143
-     - 79.0 / 69.3, 1.140
-     - 77.9 / 68.3, 1.141
+     - 76.0 / 77.6, 0.980
+     - 76.7 / 78.0, 0.984
+     - 75.4 / 77.2, 0.977
    * - Slew rate (V/us)
-     - 80.8 / 94.6, 0.854
-     - 76.0 / 94.6, 0.803
-     - 85.5 / 94.5, 0.904
+     - 92.5 / 89.7, 1.031
+     - 87.1 / 90.3, 0.964
+     - 96.2 / 88.8, 1.083
    * - Input noise (nV/rtHz)
-     - 12.30 / 8.28, 1.486, FAIL
-     - 15.94 / 10.44, 1.526, FAIL
-     - 9.82 / 6.78, 1.449, FAIL
+     - 11.18 / 11.10, 1.007
+     - 14.64 / 14.45, 1.013
+     - 8.86 / 8.80, 1.006
    * - Supply current (uA)
-     - 71.32 / 73.55, 0.970
-     - 71.82 / 73.55, 0.976
-     - 70.77 / 73.55, 0.962
+     - 85.13 / 85.10, 1.000
+     - 85.55 / 85.53, 1.000
+     - 84.61 / 84.60, 1.000
    * - sigma(Vos) (mV)
-     - 2.393 / 2.009, 1.191
+     - 1.801 / 2.121, 0.849
      -
      -
    * - Area (um2)
-     - 2883.5 / 2883.5, 1.000
+     - 2810.1 / 2810.1, 1.000
      -
      -
 
-The comparison fails today on the input noise, which is 45 to 53 percent
-above its prediction at all three corners. The sizing flow takes the
-long-channel gamma of 2/3, and the kit's models give more thermal noise at
-these lengths (see the whole OTA's results in ``ota.rst``).
+Every figure is within the 30 percent bound, and every figure but one is
+within the 10 percent that we aim for. The one outside is sigma(Vos) from
+our 30 copies, 15 percent under the prediction. signoff's own 30 samples of
+the same schematic give 2.05 mV, 3 percent under it. A sigma from 30 samples
+is known to about 13 percent, so our set lies a little over one standard error
+low and signoff's set inside one. We list it in ``misses.rst``.
 
-The phase margin is 14 percent above its prediction at every corner, and the
-slew rate 10 to 20 percent below it, with slow_hot the closest to the bound.
-The 30 copies give a sigma(Vos) of 2.39 mV, where signoff's own 30 samples,
-each with its own seed, give 1.56 mV. A sigma from 30 samples is known to
-about 13 percent, so the two sets lie about 2.3 of their combined standard
-errors apart, more than we would expect. Both are within 30 percent of the
-predicted 2.01 mV. The first copy gives
-the same offset as signoff's sample with seed 1 (-0.2536 mV).
+Before the mends of the third review (``design_review.rst``) the same check
+at af33cf7, on the sizing of 2883.5 um2, gave noise 1.45 to 1.53 times its
+prediction (failing), slew rate 0.80 to 0.90, phase margin 1.14, gm1 0.97 to
+0.98 and supply current 0.96 to 0.98.
 
-The bound tells the corners apart only just. With slow_hot's measurements
-under fast_cold's predictions, GBW reads 0.717 and passes, and gm1 fails at
-0.699 along with the noise. The other way round, gm1 and GBW both fail.
+The bound tells the corners apart only just. With the af33cf7 figures,
+slow_hot's measurements under fast_cold's predictions gave a GBW ratio of
+0.717, which passes, and gm1 failed at 0.699. ``tests/test_compare.py`` keeps
+that case with those figures.

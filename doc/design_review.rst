@@ -269,3 +269,110 @@ row.
        extracted figures stay open until they exist.
      - ``signoff run`` at 6c51741 (the lock check passes with the row)
      - Built.
+
+Third review
+------------
+
+A third review wired the six cell netlists of 613384e into the whole OTA and
+compared the sizing flow's predictions with ngspice at tt/27 C, ss/125 C and
+ff/-40 C. Every binding row passed, but three predictions erred on the side
+that lets a weak design through, and two others were off on the safe side.
+Each was mended in the model or the circuit, not by a factor, and held
+against a second simulation. ``make compare`` (``compare.rst``) now holds
+every prediction against the schematic in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 27 20 13
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - high
+     - Input noise at 1 MHz was 1.45 to 1.53 times its prediction. The flow
+       took the long-channel gamma of 2/3, where the kit's BSIM4 models give
+       1.3 to 1.7 for the NMOS and 0.84 to 0.95 for the PMOS at our biases.
+     - A drain-noise table built in ``make lut`` from ``.noise`` runs of
+       single kit devices (every table length, a grid of VGS and VDS, 15
+       corners), holding the thermal factor and the flicker factor at 1 MHz
+       over 4kT gm (``lut.rst``, Drain noise). ``predict.noise_nv`` takes M1's
+       and M4's factors at their length, gm/ID, VDS and corner.
+     - ``tests/test_noise_table.py``: the lookup against a direct ``.noise``
+       run of one device within 3 percent (at most 0.12 percent seen).
+       ``tests/test_predict_schematic.py``: the noise bench within 10
+       percent at three corners. ``make compare`` at 31e72d6: 1.007, 1.013
+       and 1.006.
+     - Built.
+   * - T2
+     - high
+     - The slew rate reached 0.80 to 0.90 of its prediction. A feedback
+       factor of 1 puts the other input's gate on each output, which
+       I_T/C_total left out, and the tail was sized without it.
+     - C_slew is C_total plus W1 times M1's cgg per um at its bias. The tail
+       is sized from SR times C_slew, and M1's gm/ID from the gate's share of
+       C_slew, which is free of C_total (``sizing.rst``, Tail current and
+       gm1). The committed sizing's tail went from 61.3 to 67.0 uA.
+     - ``tests/test_predict_schematic.py``: the step bench within 10 percent
+       at typical. ``make compare`` at 31e72d6: 1.031, 0.964 and 1.083.
+       ``tests/test_predict_hand.py`` checks the sum by hand.
+     - Built. The gate is priced at its balanced bias, so the bench slews up
+       to 8 percent faster than predicted.
+   * - T3
+     - high
+     - ``casn_source`` ran 1 mV under VDSAT at slow_hot and fast_hot, where
+       the flow gave it 9 mV of margin. Its gate sat on ``vcasp``, 1.24 to
+       1.43 V under ``vdd``.
+     - ``casn_source`` copies a diode of its own, ``casn_mirror`` at 0.5 um
+       on ``vcasnref``, fed by ``casn_sink`` in the ``ibias`` mirror
+       (``ota.rst``, Bias). A gate on ``vbref`` was tried first and dropped,
+       because ngspice then lost the operating point of the swing bench's
+       loops at up to 66 of 72 output levels.
+     - ``tests/test_bias_op.py`` runs ``.op`` on the committed schematic at
+       the five corners: every mirror and cascode of the bias keeps at least
+       50 mV over VDSAT (122 mV at least, M5 at slow_cold; ``casn_source``
+       159 to 374 mV). At typical the flow's VDS of each device is within
+       25 mV of ``.op``, its gm/gds within 15 percent, and its margin has the
+       sign of ``.op``'s gm/gds against the floor.
+     - Built.
+   * - T4
+     - medium
+     - The tail carried 61.2 to 63.0 uA where the finger ratio gives 64.4 uA,
+       because M5 sits at a VDS of 0.25 to 0.37 V and the reference diode at
+       0.62 to 0.74 V. gm1 and the supply were predicted 2 to 4 percent high.
+     - Every mirror is read in the tables at the reference's VGS and its own
+       VDS (``predict.mirrored``, ``Kit.at_gate``), and the pair gets the tail
+       less the ``vcasn`` branch. The supply is the sum of those currents.
+     - ``tests/test_bias_op.py``: M5, M1, the three sinks and ``casn_source``
+       within 1.5 percent of ``.op`` at three corners. ``make compare`` at
+       31e72d6: gm1 1.002 and supply 1.000 at all three corners.
+     - Built.
+   * - T5
+     - low
+     - The phase margin was predicted about 10 deg low. The flow counted a
+       pole at the PMOS cascode's node y, which is no pole of the loop.
+     - The margin takes the unity-feedback crossing against the pole at node
+       x alone (``sizing.rst``, Predictions).
+     - ``tests/test_predict_schematic.py``: 300 fF added to each y node moves
+       the loop bench's margin by under 1 deg (0.1 deg seen at 4530174's
+       sizing), 100 fF on each x node costs what the model says within 30
+       percent, and the margin is within 3 deg at typical. ``make compare``
+       at 31e72d6: 0.980, 0.984 and 0.977.
+     - Built. The bench's margin is still 1.3 to 1.8 deg under the
+       prediction.
+   * - T6
+     - medium
+     - The cell netlists carried no AD, AS, PD or PS, so the schematic had no
+       junction capacitance on the outputs, x, y and the tail.
+     - Done in the whole-OTA work before this review's mends:
+       ``arcgm/layout/junctions.py`` gives every finger its drawn geometry.
+     - ``tests/test_junctions.py``, against ``signoff extract``.
+     - Built.
+
+With the real SC CMFB clocked at 10 MHz after a supply ramp, the output common
+mode now settles 3.9 to 5.2 mV off ``vcm`` at the five corners (the step
+bench's ``cm_error_mv`` in ``signoff run`` at dddb402), against 6 to 9 mV in
+the review.

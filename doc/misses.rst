@@ -59,3 +59,25 @@ listed here with what was found.
      - The budget reads every corner from the tables, and the tables end at
        VSB 1.2 V. ``arcgm size`` reports the lookup as a bias that the tables
        do not hold and writes nothing.
+
+Predictions outside 10 percent
+------------------------------
+
+``make compare`` fails a prediction only beyond 30 percent (3 dB for the
+gain). We aim for 10 percent (2 dB). At 31e72d6 one figure on the schematic
+is outside that aim (``compare.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Ratio
+     - Cause
+   * - sigma(Vos) at typical
+     - 0.849: 1.80 mV from the 30 copies of ``make compare``, 2.12 mV
+       predicted
+     - A sigma from 30 samples is known to about 13 percent, and signoff's
+       own 30 samples of the same schematic give 2.05 mV (0.97). Before the
+       mends the two sets disagreed the other way (2.39 mV against 1.56 mV at
+       af33cf7), so we read it as sampling, but neither set is large enough
+       to show that the Pelgrom prediction is right to 10 percent.

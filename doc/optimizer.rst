@@ -14,7 +14,8 @@ The objective is the footprint that the layout generator itself reports for
 and places them (section Floorplan below) without writing a GDS, which takes
 about 40 ms for the committed sizing at 8aeb790. A whole trial, with the sizing flow and
 the node-capacitance estimate, took 1.4 s of one core on average in the
-benchmark below.
+benchmark below. The mended predictions of the third review (mirrors at their
+own VDS, the noise table) raised that to about 2.5 s.
 
 Search space
 ------------
@@ -120,11 +121,13 @@ two margins of 0.64 um also keep the 1.27 um that two n-wells need. Nothing is
 routed yet, so the channels are an estimate, and the whole OTA stays out of
 signoff until it is routed.
 
-For the committed sizing the floorplan is 64.82 by 44.485 um (2883.52 um2),
-with ``pload_array`` and ``ncascode_array`` on the top shelf, ``input_pair``,
-``cmfb_caps`` and ``cmfb_switches`` on the middle one and ``tail_bias``, the
-widest cell, alone at the bottom. The cells themselves cover 1965.42 um2, so
-channels and the ragged shelf ends take 32 percent of the box. The placed
+For the sizing committed at 8aeb790 the floorplan was 64.82 by 44.485 um
+(2883.52 um2), with ``pload_array`` and ``ncascode_array`` on the top shelf,
+``input_pair``, ``cmfb_caps`` and ``cmfb_switches`` on the middle one and
+``tail_bias``, the widest cell, alone at the bottom. For the sizing committed
+at dddb402, after the third review's mends, it is 63.17 by 44.485 um
+(2810.12 um2), and the cells cover 1790.41 um2 (``signoff run`` at dddb402),
+so channels and the ragged shelf ends take 36 percent of the box. The placed
 cell is clean in DRC: ``signoff run --only drc`` on a scratch copy of the
 configuration in which ``telescopic_ota`` has its layout passed all seven
 cells at 1281f21. LVS of the placed cell can't pass before it is routed.
@@ -185,6 +188,15 @@ the least of them is the committed sizing itself, at 10.44 nV/rtHz and
 common-mode servo, reported when this step was planned and not repeated here,
 missed swing (0.82 Vpp) and noise (16.3 nV/rtHz) at the hot corners and met
 both only with M1 and M4 doubled.
+
+With the mended predictions, ``arcgm optimize -j 6`` at 31e72d6's code
+(seed 1, 240 trials, on six cores of the design machine) found 12 feasible
+trials and wrote the committed sizing from trial 233, at 2810.1 um2, in 5 min
+32 s of wall time and 10 min 4 s of CPU time. The other trials stopped at the
+area band (103), the supply current band (45), the gbw band (13), the
+offset band (3), the headroom budget (48), a sizing step (9), the generator
+(5) and a saturation margin (2). The supply
+band now binds often, because the tail also slews the other input's gate.
 
 Wall time of ``arcgm optimize`` on the committed spec with the tables built,
 at commit 8aeb790, on the design machine (8 cores, AMD EPYC):

@@ -72,11 +72,12 @@ Up to 4530174 ``casn_source`` took its gate from ``vcasp``. That gate sits
 1.24 to 1.43 V below ``vdd``, because ``vcasp`` must hold VSD4 + VSG3, and it
 left the device 1 mV out of saturation at slow_hot and fast_hot. Commit
 4f429b1 moved the gate to ``vbref``, which fixed the margin but tied the
-``vcasn`` branch to ``vbref``. In phase 1 the CMFB's switches load ``vbref``
-with Cs, and ngspice then failed to find the DC operating point of the swing
-bench's loops at many output levels, with gmin and source stepping both
-failing. The switching kicks on ``vbref`` also reached ``vcasn``. With a
-diode of its own the branch keeps away from both.
+``vcasn`` branch to ``vbref``. ngspice then failed to find the DC operating
+point of the swing bench's loops at many output levels, with gmin and source
+stepping both failing, mostly in phase 1, where the CMFB's switches put Cs on
+``vbref``. It would also have carried the CMFB's switching kicks on ``vbref``
+onto ``vcasn``, which we did not simulate. With a diode of its own the branch
+keeps away from both.
 
 We ran the swing bench's DC loop at 36 output levels (a differential shift of
 plus and minus 25 to 450 mV in 25 mV steps) in each phase at every corner, once
@@ -197,7 +198,8 @@ The figures come from the circuit of ``benches/op.sp`` in phase 1.
 
 The bench parameters come from the sizing file, in
 ``build/netlist/telescopic_ota.operating_point.spice``: ``vicm`` 0.9 V,
-``vocm`` 1.05 V and 3.065 uA of reference current for the committed sizing.
+``vocm`` 1.05 V and 4.185 uA of reference current for the sizing committed
+at dddb402.
 
 How the CMFB settles
 --------------------
@@ -293,7 +295,7 @@ offset within 6 uV on every one of the 30 samples at typical.
 Results on the schematic
 ------------------------
 
-``signoff run signoff/telescopic_ota.toml`` at 601a443 judged every row on
+``signoff run signoff/telescopic_ota.toml`` at dddb402 judged every row on
 the schematic at the five corners, because the whole OTA is not routed yet.
 Each figure is the worse of the two clock phases.
 
@@ -309,94 +311,86 @@ Each figure is the worse of the two clock phases.
      - fast_hot
    * - DC gain (dB)
      - at least 60
-     - 73.69
-     - 71.26
-     - 74.67
-     - 73.80
+     - 74.30
      - 71.87
+     - 74.92
+     - 75.11
+     - 70.98
    * - GBW (MHz)
      - at least 100
-     - 138.1
-     - 112.8
-     - 164.1
-     - 162.6
-     - 114.5
+     - 150.2
+     - 121.7
+     - 177.8
+     - 175.5
+     - 124.0
    * - Phase margin (deg)
      - at least 60
-     - 78.5
-     - 79.0
-     - 77.9
-     - 77.7
-     - 79.2
+     - 76.0
+     - 76.7
+     - 75.4
+     - 75.2
+     - 77.0
    * - Supply current (uA)
      - at most 100
-     - 71.3
-     - 71.8
-     - 70.8
-     - 70.2
-     - 72.4
+     - 85.1
+     - 85.6
+     - 84.6
+     - 83.9
+     - 86.3
    * - Swing (Vpp), stretch
      - at least 1.0
-     - 1.39
-     - 0.95
-     - 1.65
-     - 1.69
-     - 0.82
+     - 1.23
+     - 0.83
+     - 1.48
+     - 1.52
+     - 0.71
    * - Slew rate (V/us), stretch
      - at least 80
-     - 80.8
-     - 76.0
-     - 85.5
-     - 85.7
-     - 77.2
+     - 92.5
+     - 87.1
+     - 96.2
+     - 96.4
+     - 87.3
    * - Input noise (nV/rtHz), stretch
      - at most 15
-     - 12.30
-     - 15.94
-     - 9.82
-     - 9.92
-     - 15.77
+     - 11.18
+     - 14.64
+     - 8.86
+     - 8.98
+     - 14.43
    * - CMFB phase margin (deg), stretch
      - at least 45
-     - 81.0
-     - 80.2
-     - 81.5
-     - 78.1
-     - 81.6
+     - 84.8
+     - 84.2
+     - 85.2
+     - 82.4
+     - 85.0
    * - CM error (mV), stretch
      - at most 10
-     - 3.63
-     - 5.36
      - 4.03
-     - 3.26
-     - 6.08
+     - 5.16
+     - 4.18
+     - 3.90
+     - 5.11
 
-sigma(Vos) is 1.56 mV over the 30 samples at typical, against at most 3 mV.
+sigma(Vos) is 2.05 mV over the 30 samples at typical, against at most 3 mV.
 Every binding row is met on the schematic. Each still stands in
 ``signoff/pending``, because the specification holds it on the extracted
 netlist and there is no routed layout to extract.
 
-Three stretch rows are missed at the hot corners, and are listed in
-``signoff/pending``:
-
-- The swing falls to 0.82 Vpp at fast_hot, where VGS1 is smallest and the
-  stack has the least room. The sizing flow's stretch swing term also fails
-  there, at 0.38 Vpp in the sizing file's headroom table. The bench reads
-  1.39 Vpp at typical, where the sizing file predicts 1.10 Vpp.
-- The slew rate falls to 76.0 V/us at slow_hot. The tail current is sized
-  from I_T/C_total, and C_total leaves out the gate of the other input that a
-  feedback factor of 1 puts on each output (185 fF at typical by the
-  cross-check below). The step bench is 10.7 percent above I_T/C_total with
-  that gate in.
-- The noise reaches 15.9 nV/rtHz at slow_hot. The sizing flow takes the
-  long-channel gamma of 2/3, and the kit's models give more thermal noise at
-  these lengths.
+One stretch row is missed at the hot corners and is listed in
+``signoff/pending``. The swing falls to 0.71 Vpp at fast_hot, where VGS1 is
+smallest and the stack has the least room. The sizing flow's stretch swing
+term also fails there, and its predicted swing is lower still (0.45 Vpp at
+slow_hot against the bench's 0.83 Vpp). The slew rate and the noise, which
+missed at the hot corners before the third review's mends, now meet their
+rows at every corner.
 
 With a feedback factor of 1 the input gates also load the outputs in the
-loop bench. Its loop crosses unity at 88 to 93 MHz at the hot corners, where
-the ac bench, whose inputs are driven from ideal sources, gives a GBW of 113
-to 120 MHz. The gbw row as written is met, but a designer who closes the
-loop should expect the lower figure.
+loop bench. Its loop crosses unity at 108 to 115 MHz at the hot corners, where
+the ac bench, whose inputs are driven from ideal sources, gives a GBW of 122
+to 124 MHz. The gbw row as written is met, but a designer who closes the loop
+should expect the lower figure.
 
 Checks of our measurements
 --------------------------
@@ -417,7 +411,7 @@ damaged case that must fail.
        of the input gates and cascodes on the outputs, so that the outputs
        carry what they carry in the closed loop.
      - 5 deg
-     - 79.201 against 79.197 deg in phase 1, 80.235 against 80.231 deg in
+     - 76.048 against 76.046 deg in phase 1, 77.406 against 77.403 deg in
        phase 2
    * - ``checks/cmfb_gain.py``
      - The capacitive divider from the outputs to ``cmfb``, times gm of the
@@ -425,20 +419,21 @@ damaged case that must fail.
        ``cmfb`` node capacitance takes the loads' gate-drain capacitance
        with its Miller gain, which is about three times cgg at low frequency.
      - 2 dB
-     - 61.99 against 62.11 dB in phase 1, 64.73 against 64.92 dB in phase 2
+     - 56.75 against 56.81 dB in phase 1, 59.77 against 59.87 dB in phase 2
    * - ``checks/slew_rate.py``
-     - I_T/C_total: I_T into the input pair from the .op (59.21 uA) and, on
+     - I_T/C_total: I_T into the input pair from the .op (64.63 uA) and, on
        each output, the load, Cc and Cs, the junctions and overlaps of the
-       output devices and switches, and the gate of the other input (790.2
-       fF in phase 2).
+       output devices and switches, and the gate of the other input (691.7
+       fF in phase 2, 78.9 fF of it the gate).
      - 15 percent
-     - 82.95 against 74.93 V/us, 10.7 percent high
+     - 92.49 against 93.43 V/us, 1.0 percent low
 
-The slew-rate check prices the input gate at its small-signal value at
-balance. While the pair is switched, one input has no channel and the other's
-source follows its gate, so the real load is smaller and the bench runs fast.
-At the cold corners the difference grows to 16 and 19 percent, so the check
-holds only at typical.
+The three results are from runs of the checks at 31e72d6. The slew-rate check
+prices the input gate at its small-signal value at balance. While the pair is
+switched, one input has no channel and the other's source follows its gate,
+so the real load is smaller. At 4530174's sizing, with a gate of 185 fF, the
+bench ran 10.7 percent fast at typical and 16 and 19 percent fast at the cold
+corners, so the check holds only at typical.
 
 ``make compare`` (``checks/compare.py``) holds the sizing flow's predictions
 against our own runs of these benches at typical, slow_hot and fast_cold, as
@@ -461,17 +456,24 @@ optimiser. signoff then simulates the row that must catch them.
    * - Fault
      - Patch
      - Caught by
-     - Figure in the two-core ``.ci/run`` at 49821ce
+     - Figure from ``signoff sim`` at dddb402
    * - pmos_cascode_shrunk
-     - M3 from 20 fingers (60 um) to 2 (6 um), so its source rises and the
+     - M3 from 16 fingers (48 um) to 2 (6 um), so its source rises and the
        load leaves saturation
      - spec:dc_gain on the schematic
-     - 51.94 dB at slow_hot, under 60 dB in all ten readings (five corners,
-       two phases)
+     - 59.88 dB at slow_cold in both phases, the only corner under 60 dB
+       (60.08 dB at slow_hot)
    * - input_pair_halved
-     - M1 from 36 um to 18 um, the same 12 fingers at 1.5 um
+     - M1 from 24 um to 12 um, the same 8 fingers at 1.5 um
      - spec:gbw on the schematic
-     - 90.75 MHz at slow_hot, under 100 MHz in four of the ten readings
+     - 98.95 MHz at slow_hot in one phase, the only reading under 100 MHz
+       (103.2 MHz at fast_hot)
+
+Both are caught only just. The committed sizing has more GBW and gain to
+spare than the one before it, and 2 fingers is the least that M3's
+common-centroid row can draw, so the patch can't shrink it further. The
+faults stay as the specification names them, and ``signoff run`` at dddb402
+caught both.
 
 A patch names lines of the committed sizing file, so when the optimiser
 writes another sizing the patches must be made again, and ``signoff run``

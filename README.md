@@ -21,7 +21,7 @@ make test     # the same build, then the sizing file against the committed one, 
 
 `signoff run signoff/telescopic_ota.toml` judges what `make` has built against the locked specification in `signoff/telescopic_ota.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every open item with its reason.
 
-The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them. `make compare` (`checks/compare.py`, `doc/compare.rst`) holds the sizing file's predictions against the benches on the schematic at typical, slow_hot and fast_cold, and runs in `make test` after signoff.
+The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them. `make compare` (`checks/compare.py`, `doc/compare.rst`) holds arcgm's predictions for the committed sizing against the benches on the schematic at typical, slow_hot and fast_cold, and runs in `make test` after signoff.
 
 ## Cells
 
@@ -35,18 +35,18 @@ The benches in `benches/` measure every row of the specification on `telescopic_
 | cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
 | telescopic_ota | the whole OTA: in the netlist, the six cells above wired as `doc/ota.rst` describes; in the layout, every cell placed in shelves with routing channels kept free, not routed yet, so signoff judges its rows on the schematic only | vdd, vss, inp, inn, outp, outn, ibias, vcm, ph1, ph2 in the netlist; none in the layout yet |
 
-The cells' areas from `signoff run` at commit 8aeb790, with the sizing file that `arcgm optimize` wrote there:
+The cells' areas from `signoff run` at commit dddb402, with the sizing file that `arcgm optimize` wrote there:
 
 | cell | area (um2) |
 |---|---|
-| input_pair | 207.38 |
-| ncascode_array | 119.33 |
-| pload_array | 347.91 |
+| input_pair | 116.88 |
+| ncascode_array | 159.50 |
+| pload_array | 244.38 |
 | cmfb_caps | 326.92 |
-| tail_bias | 831.32 |
+| tail_bias | 810.16 |
 | cmfb_switches | 132.57 |
 
-They add up to 1965.42 um2. The floorplan of the whole OTA is 64.82 by 44.485 um (2883.52 um2), and that footprint is the area that the sizing file predicts. The rest of the box is routing channels and the ends of shorter shelves (`doc/optimizer.rst`, section Floorplan). The same run gives 33.69 fF of wiring capacitance in `cmfb_caps`.
+They add up to 1790.41 um2. The floorplan of the whole OTA is 63.17 by 44.485 um (2810.12 um2), and that footprint is the area that the sizing file predicts. The rest of the box is routing channels and the ends of shorter shelves (`doc/optimizer.rst`, section Floorplan). The run at 8aeb790 gave 33.69 fF of wiring capacitance in `cmfb_caps`.
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
