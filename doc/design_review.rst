@@ -318,7 +318,8 @@ every prediction against the schematic in ``make test``.
        gm1). The committed sizing's tail went from 61.3 to 67.0 uA.
      - ``tests/test_predict_schematic.py``: the step bench within 10 percent
        at typical. ``make compare`` at 31e72d6: 1.031, 0.964 and 1.083.
-       ``tests/test_predict_hand.py`` checks the sum by hand.
+       ``tests/test_predict_hand.py`` holds the sum against the formula
+       written out again.
      - Built. The gate is priced at its balanced bias, so the bench slews up
        to 8 percent faster than predicted.
    * - T3

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import decks, ngspice
 from .grid import CORNERS, DEVICES, LENGTHS_UM, TEMPERATURES, WIDTH_UM, KitDevice, LutError, OutsideTablesError
-from .table import DIP, _bracket, _inward
+from .table import DIP, _bracket, _inward, read_npz
 
 NAME = "noise"
 RESULTS = "noise.npz"
@@ -273,14 +273,7 @@ class NoiseFactors:
 def _read(path):
     if not path.is_file():
         raise LutError(f"the noise table {path} is not there; build it with arcgm lut")
-    try:
-        with np.load(path, allow_pickle=False) as contents:
-            return {key: contents[key] for key in contents.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise LutError(f"the noise table {path} is unreadable ({error}); rebuild it with arcgm lut") from None
-    except TypeError:
-        # a plain .npy array under the name loads but is no context manager
-        raise LutError(f"the noise table {path} is not an npz archive; rebuild it with arcgm lut") from None
+    return read_npz(path, "the noise table", "arcgm lut")
 
 
 def _check(path, contents):

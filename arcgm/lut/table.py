@@ -80,15 +80,20 @@ def _totals(curve, vgs):
                   cgs=curve["cgso"] - curve["cgs"])
 
 
-def _read(path):
+def read_npz(path, what="table", rebuild="make lut"):
+    """Every array of an npz archive, or a LutError that names the file and how to rebuild it."""
     try:
         with np.load(path, allow_pickle=False) as contents:
             return {key: contents[key] for key in contents.files}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
-        raise LutError(f"table {path} is unreadable ({error}); rebuild it with make lut") from error
+        raise LutError(f"{what} {path} is unreadable ({error}); rebuild it with {rebuild}") from error
     except TypeError:
         # a plain .npy array under the name loads but is no context manager
-        raise LutError(f"table {path} is not an npz archive; rebuild it with make lut") from None
+        raise LutError(f"{what} {path} is not an npz archive; rebuild it with {rebuild}") from None
+
+
+def _read(path):
+    return read_npz(path)
 
 
 def _label(path, contents, key, kind):
