@@ -80,6 +80,22 @@ guard-ring check).
      - 2
      - 11 min 21 s
      - 49821ce
+   * - ``arcgm lut --noise`` (the ten noise decks)
+     - 2
+     - 42 s
+     - 544a5d2
+   * - ``arcgm optimize -j 2`` on the committed spec, tables built
+     - 2
+     - 5 min 52 s
+     - 544a5d2
+   * - ``make compare``
+     - 4
+     - 37 s
+     - 31e72d6
+   * - ``.ci/run``
+     - 2
+     - 19 min 6 s
+     - 31e72d6
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -115,10 +131,18 @@ and pytest took 3 min 22 s. The test files that run our own bench decks
 On 8 cores at 601a443 the spec check took 24 s and the faults 18 s. One run of
 the step bench, the longest, takes 8 to 10 s on one core.
 
+At 31e72d6 the third review's mends add three steps. ``make lut`` also builds
+the noise table (42 s of its time on two cores), the optimiser's flow reads
+every mirror at its own VDS and the noise table, so ``arcgm optimize`` takes
+5 min 52 s on two cores against 138 s at 8aeb790, and ``make test`` ends with ``make compare``, which runs 19
+ngspice decks. In the two-core run pytest took 4 min 1 s, the spec check of
+``signoff run`` 66 s and its eight faults 99 s, since the gbw fault's command
+now runs the comparison as well. The whole run took 19 min 6 s, within the
+60 minutes.
+
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
 ``signoff run`` spends its time in DRC, LVS, extraction and the four faults.
 The pytest share of ``.ci/run`` is 34 s, and ``make lut`` takes most of the
-rest. The prediction comparison is not measured yet. The plan expects the whole
-flow to take about 32 minutes on two cores, and the table will be renewed as
-each step lands.
+rest. The plan expects the whole flow to take about 32 minutes on two cores, and
+the table will be renewed as each step lands.
