@@ -9,12 +9,12 @@ GENERATOR = $(wildcard arcgm/*.py arcgm/layout/*.py)
 LUT_SOURCES = $(wildcard arcgm/lut/*.py arcgm/templates/lut_*.j2)
 CHARTS = $(foreach device,nfet_01v8_lvt nfet_01v8 pfet_01v8,build/lut/charts/$(device)_tt_27.png)
 
-.PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating \
+.PHONY: all lut sizing stretch netlists layouts test unit signoff check-sizing check-rings check-floating compare \
 	fault-gbw-copy check-gbw-regression views-from-sizing clean
 
 all: lut sizing netlists layouts
 
-# 45 sweep decks and the mismatch deck, one ngspice run per core (arcgm lut -j N to change)
+# 45 sweep decks, the mismatch deck and 10 noise decks, one ngspice run per core (arcgm lut -j N to change)
 lut: build/lut/.built $(CHARTS)
 
 build/lut/.built: $(LUT_SOURCES) | $(VENV)/.installed
@@ -60,6 +60,7 @@ test: all
 	$(MAKE) signoff
 	$(MAKE) check-rings
 	$(MAKE) check-floating
+	$(MAKE) compare
 
 unit: | $(VENV)/.installed
 	$(PYTHON) -m pytest -q
@@ -82,12 +83,15 @@ fault-gbw-copy:
 	rm -rf build/fault_gbw && mkdir -p build/fault_gbw && cp -r arcgm build/fault_gbw/
 	patch -p1 -d build/fault_gbw < tests/faults/gbw_without_two_pi.patch
 
-# the documented example and the committed sizing against the patched copy; -P keeps the
-# checkout's own arcgm off the path
+# the prediction comparison, the documented example and the committed sizing against the patched
+# copy, each run whatever the one before it gave; -P keeps the checkout's own arcgm off the path
 check-gbw-regression:
 	PYTHONPATH=build/fault_gbw $(PYTHON) -P -c "import arcgm; print('arcgm from', arcgm.__file__)"
+	@status=0; \
+	PYTHONPATH=build/fault_gbw $(PYTHON) -P checks/compare.py || status=1; \
 	PYTHONPATH=build/fault_gbw $(PYTHON) -P -m pytest -q -p no:cacheprovider tests/test_size.py \
-		-k "documented_example or committed_sizing"
+		-k "documented_example or committed_sizing" || status=1; \
+	exit $$status
 
 # reads the built GDS as it stands, so a fault's damaged copy is judged, not a rebuilt one
 check-rings:
@@ -103,5 +107,11 @@ check-floating:
 		python3 checks/floating_nets.py build/extracted/$$cell.spice $$cell || exit 1; \
 	done
 
+# arcgm's predictions for the committed sizing against our own ngspice runs on the netlists as they
+# stand, and the area against the built GDS; one ngspice at a time on each core (-j N to change). The
+# checkout goes first on the path, so that its own arcgm makes the predictions.
+compare: | $(VENV)/.installed
+	PYTHONPATH=$(CURDIR) $(PYTHON) checks/compare.py
+
 clean:
-	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw build/optimize
+	rm -rf build/netlist build/gds build/lut build/signoff build/extracted build/fault_gbw build/optimize build/compare

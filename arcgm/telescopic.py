@@ -36,10 +36,46 @@ def tail_for_slew(slew_v_per_s, capacitance_f):
     return slew_v_per_s * capacitance_f
 
 
-def input_gm_id(spec):
-    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels; it must lie in the spec's gm/ID range."""
+# least VDS and the tail node's guess at which the input gate's share is read
+GATE_VDS = 0.3
+GATE_BISECTIONS = 40
+
+
+def gate_share(spec, kit, gm_id):
+    """The input gate over the slewing capacitance, Cg / (C + Cg), for M1 at a gm/ID at typical.
+
+    The slew rate is taken with a feedback factor of 1, so each output carries the other input's
+    gate as well. That gate grows with the tail current, as I_T / 2 / density * cgg per um, and the
+    share comes out free of C: share = cgg / density * SR * (1 + slew_margin) / 2.
+    """
+    role = spec.roles["m1"]
+    point = kit.table(role.model, spec.typical).lookup(gm_id, role.length_um, GATE_VDS,
+                                                        max(spec.choices["vicm"] - 0.6, 0.0))
+    slew = spec.targets["slew_rate_vus"] * 1e6 * (1 + spec.choices["slew_margin"])
+    return point.cgg_per_w_ff_um / point.id_per_w_ua_um * 1e-9 * slew / 2
+
+
+def _with_gate(spec, kit, gm_id):
+    """gm/ID of M1 once the tail also slews the input gate, where gm_id (1 - share) meets itself."""
+    low, high = GM_ID[0], gm_id
+    for _ in range(GATE_BISECTIONS):
+        middle = (low + high) / 2
+        if middle < gm_id * (1 - gate_share(spec, kit, middle)):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def input_gm_id(spec, kit=None):
+    """gm/ID of the input pair, 2 gm1 / I_T, in which C_total cancels; it must lie in the spec's gm/ID range.
+
+    With parasitics and the tables, the tail also slews the other input's gate.
+    """
     gm_id = currents(spec, spec.cl_f).gm_id1
     low, high = GM_ID
+    if kit is not None and spec.parasitics and low <= gm_id <= high:
+        gm_id = _with_gate(spec, kit, gm_id)
     if not low <= gm_id <= high:
         raise SizingStepError(f"targets.gbw_mhz, targets.slew_rate_vus, choices.gbw_margin and choices.slew_margin "
                               f"give the input pair a gm/ID of {gm_id:.3g} /V, outside {low:g} to {high:g}")
@@ -49,9 +85,10 @@ def input_gm_id(spec):
 @dataclass(frozen=True)
 class Currents:
     c_total_f: float
-    tail_min_a: float      # SR * C_total
+    tail_min_a: float      # SR * C_slew
     tail_a: float          # with the slew margin
     gm1_s: float           # at typical, for gbw_margin times the GBW target
+    c_slew_f: float = None  # C_total and the other input's gate
 
     @property
     def side_a(self):
@@ -62,11 +99,13 @@ class Currents:
         return self.gm1_s / self.side_a
 
 
-def currents(spec, c_total_f):
+def currents(spec, c_total_f, c_slew_f=None):
+    """c_slew_f: what each output carries in the slewing loop, C_total and the other input's gate."""
     slew = spec.targets["slew_rate_vus"] * 1e6
-    tail_min = tail_for_slew(slew, c_total_f)
+    c_slew_f = c_total_f if c_slew_f is None else c_slew_f
+    tail_min = tail_for_slew(slew, c_slew_f)
     gm1 = gm_for_gbw(spec.targets["gbw_mhz"] * 1e6 * spec.choices["gbw_margin"], c_total_f)
-    return Currents(c_total_f, tail_min, (1 + spec.choices["slew_margin"]) * tail_min, gm1)
+    return Currents(c_total_f, tail_min, (1 + spec.choices["slew_margin"]) * tail_min, gm1, c_slew_f)
 
 
 # finger counts
@@ -104,6 +143,12 @@ class Part:
         if self.series:
             return current_ua * self.fingers / WIDTH_UM
         return current_ua / (self.fingers * WIDTH_UM)
+
+    def current(self, density):
+        """uA at a density, the inverse of density()."""
+        if self.series:
+            return density * WIDTH_UM / self.fingers
+        return density * self.fingers * WIDTH_UM
 
 
 def stack(spec, density, tail_ua):
@@ -260,21 +305,26 @@ def size_stack(spec, kit, density, estimate):
 
     estimate(parts) gives the generator's junction and wiring capacitance on an output in fF.
     """
-    typical, capacitance = spec.typical, first_load(spec)
+    typical, capacitance, gate = spec.typical, first_load(spec), 0.0
     for _ in range(PASSES):
-        flow = currents(spec, capacitance)
+        flow = currents(spec, capacitance, capacitance + gate)
         parts = fit_replica(spec, stack(spec, density, flow.tail_a * 1e6), flow.tail_a * 1e6)
         check_gate_area(spec, parts, density)
-        drains = [(parts[name], kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um,
-                                       0.3, 0.3).point) for name, part in parts.items() if name in ("m2", "m3")]
-        load = output_load(spec, drains, estimate(parts) if spec.parasitics else 0.0)
+        points = {name: kit.at(part.model, typical, part.density(flow.side_a * 1e6), part.length_um, 0.3, 0.3).point
+                  for name, part in parts.items() if name in ("m1", "m2", "m3")}
+        load = output_load(spec, [(parts[name], points[name]) for name in ("m2", "m3")],
+                           estimate(parts) if spec.parasitics else 0.0)
         capacitance = load.total_ff * 1e-15
+        if spec.parasitics:
+            gate = parts["m1"].w_um * points["m1"].cgg_per_w_ff_um * 1e-15
     return flow, load, parts
 
 
 # bias devices
 
 BIAS_MODELS = {"n": "nfet_01v8", "p": "pfet_01v8"}
+# a short gate keeps casn_source's VDSAT low, under vdd - vcasn at every corner
+CASN_MIRROR_LENGTH = 0.5
 
 
 def casn_replica(kit, corner, unit_ua, target_vgs, tail):
@@ -314,18 +364,26 @@ def bias_diodes(spec, kit, density, vds1, vsd4, unit_ua):
 
 
 def bias_parts(spec, kit, parts, mirror_, design, density):
-    """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load."""
+    """The reference, the vcasp diode, the vcasn replica on the tail node and the cascoded replica of the load.
+
+    casn_source copies a short PMOS diode of its own, casn_mirror. On vcasp, which sits VSD4 + VSG3
+    below vdd, it would have no room above its VDSAT at the hot corners, and on vbref it would take
+    the CMFB's switching kicks onto vcasn.
+    """
     tail_length, scale = spec.roles["m5"].length_um, mirror_.replica_scale
     casp_diode, casn_diode = bias_diodes(spec, kit, density, design["vds1"], design["vsd4"], mirror_.unit_ua)
+    load = parts["m4"]
     return {
         "m5": Part(BIAS_MODELS["n"], tail_length, mirror_.tail_fingers),
         "reference": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_sink": Part(BIAS_MODELS["n"], tail_length, 1),
         "casp_diode": casp_diode,
-        "casn_source": casp_diode,
+        "casn_sink": Part(BIAS_MODELS["n"], tail_length, 1),
+        "casn_mirror": Part(BIAS_MODELS["p"], CASN_MIRROR_LENGTH, 1),
+        "casn_source": Part(BIAS_MODELS["p"], CASN_MIRROR_LENGTH, 1),
         "casn_diode": casn_diode,
         "bref_sink": Part(BIAS_MODELS["n"], tail_length, mirror_.sink_fingers),
-        "bref_load": Part(parts["m4"].model, parts["m4"].length_um, parts["m4"].fingers // scale),
+        "bref_load": Part(load.model, load.length_um, load.fingers // scale),
         "bref_cascode": Part(parts["m3"].model, parts["m3"].length_um, parts["m3"].fingers // scale),
     }
 
@@ -337,12 +395,13 @@ def branch_currents(mirror_):
     return {
         "m1": side, "m2": side, "m3": side, "m4": side, "m5": unit * mirror_.tail_fingers,
         "reference": unit, "casp_sink": unit, "casp_diode": unit,
-        "casn_source": unit, "casn_diode": unit,
+        "casn_sink": unit, "casn_mirror": unit, "casn_source": unit, "casn_diode": unit,
         "bref_sink": unit * mirror_.sink_fingers, "bref_load": unit * mirror_.sink_fingers,
         "bref_cascode": unit * mirror_.sink_fingers,
     }
 
 
 def supply_current_ua(mirror_):
-    """Everything drawn from VDD: the tail with the vcasn replica's share, the reference, the vcasp and vbref branches."""
-    return mirror_.unit_ua * (mirror_.tail_fingers + 2 + mirror_.sink_fingers)
+    """Everything drawn from VDD: the tail with the vcasn replica's share, the reference, and the vcasp,
+    vcasn mirror and vbref branches."""
+    return mirror_.unit_ua * (mirror_.tail_fingers + 3 + mirror_.sink_fingers)

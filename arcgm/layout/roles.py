@@ -20,8 +20,9 @@ class Role:
 # harmless because the continuous models agree there.
 UNIT_FINGER_WIDTH = WIDTH_NM
 
-MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref")
-CASP_TRACKS = ("vdd", "vcasp", "vcasn")
+MIRROR_TRACKS = ("vss", "ibias", "tail", "vcasp", "vbref", "vcasnref")
+# vdd between vcasn and vcasnref, whose joiners leave the row on one lane
+CASN_SOURCE_TRACKS = ("vcasn", "vdd", "vcasnref")
 
 ROLES = {
     "m1": Role("n", 4, ("xp", "tail", "xn")),
@@ -32,9 +33,11 @@ ROLES = {
     "reference": Role("n", 1, MIRROR_TRACKS),
     "casp_sink": Role("n", 1, MIRROR_TRACKS),
     "bref_sink": Role("n", 1, MIRROR_TRACKS),
+    "casn_sink": Role("n", 1, MIRROR_TRACKS),
     "casn_diode": Role("n", 1, ("tail", "vcasn"), series=True),
-    "casp_diode": Role("p", 1, CASP_TRACKS),
-    "casn_source": Role("p", 1, CASP_TRACKS),
+    "casp_diode": Role("p", 1, ("vdd", "vcasp")),
+    "casn_mirror": Role("p", 1, CASN_SOURCE_TRACKS),
+    "casn_source": Role("p", 1, CASN_SOURCE_TRACKS),
     "bref_cascode": Role("p", 1, ("yref", "vbref")),
     "bref_load": Role("p", 1, ("yref", "vdd")),
     "switch_n": Role("n", 1, compact=True),
@@ -43,8 +46,8 @@ ROLES = {
     "clock_p": Role("p", 1, compact=True),
 }
 
-# devices drawn in one row, which must share its gate length and finger width
-SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink"), ("casp_diode", "casn_source"))
+# devices drawn in one row, which must share its model, gate length and finger width
+SHARED_ROWS = (("m5", "reference", "casp_sink", "bref_sink", "casn_sink"), ("casn_mirror", "casn_source"))
 
 
 def drawn_minimum(name):

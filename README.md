@@ -2,7 +2,7 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck and a table of drain current noise from `.noise` runs (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ make          # builds the lookup tables, runs arcgm optimize, then builds every
 make test     # the same build, then the sizing file against the committed one, the unit tests, signoff run signoff/telescopic_ota.toml, the guard-ring check and the floating-net check
 ```
 
-`make lut` alone builds the 45 tables, the Pelgrom fit and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
+`make lut` alone builds the 45 tables, the Pelgrom fit, the drain noise table and the charts into `build/lut/` with one ngspice run per core (`arcgm lut -j N` to choose). The tests that read the tables fail until it has run.
 
 `.ci/run` is the CI job. It installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending`.
 
@@ -21,7 +21,7 @@ make test     # the same build, then the sizing file against the committed one, 
 
 `signoff run signoff/telescopic_ota.toml` judges what `make` has built against the locked specification in `signoff/telescopic_ota.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every open item with its reason.
 
-The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them.
+The benches in `benches/` measure every row of the specification on `telescopic_ota` at the five corners, and `doc/ota.rst` says what each one does. Until the whole OTA is routed, signoff runs them on its schematic, and each binding row stays in `signoff/pending` with its worst figure there. `signoff sim signoff/telescopic_ota.toml BENCH --corner NAME` prints one bench's figures in seconds. Three of our own checks hold the benches' measurements against a second simulation or a hand calculation at typical: `checks/loop_margin.py` (the loop bench's phase margin against the open-loop response), `checks/cmfb_gain.py` (the common-mode loop gain against the operating point) and `checks/slew_rate.py` (the slew rate against I_T/C_total). pytest runs them. `make compare` (`checks/compare.py`, `doc/compare.rst`) holds arcgm's predictions for the committed sizing against the benches on the schematic at typical, slow_hot and fast_cold, and runs in `make test` after signoff.
 
 ## Cells
 
@@ -31,22 +31,22 @@ The benches in `benches/` measure every row of the specification on `telescopic_
 | ncascode_array | M2A and M2B interdigitated ABBA under one `vcasn` gate strap, dummies at the ends, in a P+ ring | xp, xn, outp, outn, vcasn, vss |
 | pload_array | M4A and M4B in common centroid (ABBA, gates on `cmfb`) above M3A and M3B interdigitated under one `vcasp` strap, dummies at every row end, in one n-well inside an N+ ring on `vdd` | outp, outn, vcasp, cmfb, vdd |
 | cmfb_caps | Cc and Cs of both sides on cap_mim_m3_1, one unit capacitor in a common-centroid array with no dummy units | outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom |
-| tail_bias | M5, the reference and the vcasp and vbref sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; the vcasp diode, casn_source and the cascoded load replica in one n-well inside an N+ ring on `vdd` | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
+| tail_bias | M5, the reference and the vcasp, vbref and vcasn sinks in one row on `ibias` with dummies at the ends, in a P+ ring; the vcasn replica in its own P+ ring; casn_source beside its diode casn_mirror in one row on `vcasnref`, the load replica, the replica's cascode and the vcasp diode, in one n-well inside an N+ ring on `vdd`; `vcasnref` stays inside the cell | ibias, tail, vcasn, vcasp, vbref, vdd, vss |
 | cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
 | telescopic_ota | the whole OTA: in the netlist, the six cells above wired as `doc/ota.rst` describes; in the layout, every cell placed in shelves with routing channels kept free, not routed yet, so signoff judges its rows on the schematic only | vdd, vss, inp, inn, outp, outn, ibias, vcm, ph1, ph2 in the netlist; none in the layout yet |
 
-The cells' areas from `signoff run` at commit 8aeb790, with the sizing file that `arcgm optimize` wrote there:
+The cells' areas from `signoff run` at commit dddb402, with the sizing file that `arcgm optimize` wrote there:
 
 | cell | area (um2) |
 |---|---|
-| input_pair | 207.38 |
-| ncascode_array | 119.33 |
-| pload_array | 347.91 |
+| input_pair | 116.88 |
+| ncascode_array | 159.50 |
+| pload_array | 244.38 |
 | cmfb_caps | 326.92 |
-| tail_bias | 831.32 |
+| tail_bias | 810.16 |
 | cmfb_switches | 132.57 |
 
-They add up to 1965.42 um2. The floorplan of the whole OTA is 64.82 by 44.485 um (2883.52 um2), and that footprint is the area that the sizing file predicts. The rest of the box is routing channels and the ends of shorter shelves (`doc/optimizer.rst`, section Floorplan). The same run gives 33.69 fF of wiring capacitance in `cmfb_caps`.
+They add up to 1790.41 um2. The floorplan of the whole OTA is 63.17 by 44.485 um (2810.12 um2), and that footprint is the area that the sizing file predicts. The rest of the box is routing channels and the ends of shorter shelves (`doc/optimizer.rst`, section Floorplan). The run at 8aeb790 gave 33.69 fF of wiring capacitance in `cmfb_caps`.
 
 In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
@@ -71,7 +71,7 @@ A MOS row is built from diffusion islands with vertical poly fingers. Every sour
 
 The CMFB capacitors are built from one square cap_mim_m3_1 unit, whose side and the values of Cc and Cs are kept in the sizing file. Each value must be a whole number of units within 1 percent at the typical corner (2.0 fF/um2 on the drawn side plus 0.15 um, as the kit's combined model library has it), otherwise the sizing file is refused. The array places Cc in whole columns on `outn` and `outp` (outn, outp, outp, outn), and Cs in a split column at each end, `csp` above `csn` on the left and the reverse on the right, so all four capacitors share one centroid. The array has two rows and every gap is 1.48 um, the least distance between capm on separate bottom plates (1.2 um of met3 space and 0.14 um of met3 past each capm). Each unit then has the array's edge on one side and a unit 1.48 um away on the others, and every unit on `outp` has one on `outn` in the same surroundings, as `csp` has `csn`. An edge effect falls on both halves alike and cancels in their ratio, so no dummy unit is drawn (`doc/cmfb_caps.rst` gives the matching figures). Top plates are connected in met4 and leave straight up or down to bus bands above and below the array. Met3 keeps 1.34 um from every capm (capm.11 as Magic checks it), and buses that don't overlap share a level, so each band holds two levels. Bottom plates leave through via2 into met1 and met2. The Cc bottom plates are joined by narrow met3 straps rather than one sheet, because a sheet gives the inner units more fringe to `cmfb` than the outer ones.
 
-The rows set the smallest device that can be drawn. In the central and bias cells every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. In `tail_bias` the mirror row carries five tracks (2.19 um), the row of the vcasp diode and casn_source three (1.47 um), and the replica rows two (1.11 um). Devices that share a row must also share its length and finger width, which holds M5, the reference and the two sinks together, and the vcasp diode with casn_source. The sizing reader refuses anything else with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes.
+The rows set the smallest device that can be drawn. In the central and bias cells every gate needs a 0.33 um length for the licon on its strap or dummy head, and a finger must be wide enough for its met1 strips to take a via on each met2 track that crosses it, which is 1.47 um for the three tracks of the M1 and M4 rows and 1.83 um for the four of the M2 and M3 rows. In `tail_bias` the mirror row carries six tracks (2.55 um), the row of casn_mirror and casn_source three (1.47 um), and the rows of the vcasn replica, the load replica, the replica's cascode and the vcasp diode two (1.11 um). Devices that share a row must also share its model, length and finger width, which holds M5, the reference and the three sinks together, and casn_source with casn_mirror. The sizing reader refuses anything else with the same limits that the rows use, so `arcgm netlist` and `arcgm layout` accept exactly the same sizes.
 
 The switch and clock devices are drawn in compact rows, which go down to the kit's own 0.42 um and 0.15 um. A compact row draws exactly like a central one wherever that is possible, and changes only two things where it is not:
 
@@ -115,7 +115,7 @@ Magic's real fingers then carry the same diffusion less the dummies' share, and 
 
 | folder | contents |
 |---|---|
-| arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit), `layout/` (rows, rings, cells) and `templates/` |
+| arcgm/ | the tool, with `lut/` (sweeps, tables, lookups, Pelgrom fit, noise table), `layout/` (rows, rings, cells) and `templates/` |
 | designs/telescopic_ota/ | the design inputs (`spec.toml`) and the sizing file that `arcgm optimize` writes from them |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | checks/ | the guard-ring check (KLayout Python) and the floating-net check |
