@@ -11,7 +11,7 @@ import numpy as np
 
 from . import decks, ngspice
 from .grid import CORNERS, DEVICES, LENGTHS_UM, TEMPERATURES, WIDTH_UM, KitDevice, LutError, OutsideTablesError
-from .table import DIP, _bracket, _inward, read_npz
+from .table import _bracket, _inward, read_npz, rising_gm_id
 
 NAME = "noise"
 RESULTS = "noise.npz"
@@ -375,15 +375,10 @@ def _number(name, value):
 def _branch(curve, path):
     """gm/ID, gamma and flicker from the top of the VGS steps down, as gm/ID rises, in rising gm/ID.
 
-    The rule is the sweep tables' own: a dip shallower than DIP is stepped over, a deeper one ends the branch.
+    The sweep tables' own rule (rising_gm_id) picks the points.
     """
     ratio = curve["gm"] / curve["id"]
-    kept = [len(ratio) - 1]
-    for index in range(len(ratio) - 2, -1, -1):
-        if ratio[index] > ratio[kept[-1]]:
-            kept.append(index)
-        elif ratio[index] < (1 - DIP) * ratio[kept[-1]]:
-            break
+    kept = rising_gm_id(ratio)
     if len(kept) < 2:
         raise LutError(f"the noise table {path}: gm/ID rises with VGS at the top of the gate steps")
     return {"gm_id": ratio[kept], "gamma": curve["gamma"][kept], "flicker": curve["flicker"][kept]}

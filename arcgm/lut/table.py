@@ -222,12 +222,7 @@ class Table:
         """
         curve = self.curve(length_index, vsb_index, vds_index)
         ratio = curve["gm"] / curve["id"]
-        kept = [len(ratio) - 1]
-        for index in range(len(ratio) - 2, -1, -1):
-            if ratio[index] > ratio[kept[-1]]:
-                kept.append(index)
-            elif ratio[index] < (1 - DIP) * ratio[kept[-1]]:
-                break
+        kept = rising_gm_id(ratio)
         if len(kept) < 2:
             raise LutError(f"table {self.path}: gm/ID rises with VGS at the top of the sweep at L index "
                            f"{length_index}, VSB index {vsb_index}, VDS index {vds_index}")
@@ -305,6 +300,20 @@ class Table:
             if best is None or gain > best[1]:
                 best = below
         raise OutsideTablesError(_floor_missed(floor, best, density, self.job, length, vsb, self._axis("vds")))
+
+
+def rising_gm_id(ratio):
+    """Indices from the top of a gate sweep down for as long as gm/ID rises, in that order.
+
+    A point that dips below the highest gm/ID seen so far is left out, and a dip deeper than DIP ends it.
+    """
+    kept = [len(ratio) - 1]
+    for index in range(len(ratio) - 2, -1, -1):
+        if ratio[index] > ratio[kept[-1]]:
+            kept.append(index)
+        elif ratio[index] < (1 - DIP) * ratio[kept[-1]]:
+            break
+    return kept
 
 
 def _bias(job, length, vds, vsb):
