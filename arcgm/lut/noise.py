@@ -11,7 +11,7 @@ import numpy as np
 
 from . import decks, ngspice
 from .grid import CORNERS, DEVICES, LENGTHS_UM, TEMPERATURES, WIDTH_UM, KitDevice, LutError, OutsideTablesError
-from .table import _bracket, _inward, read_npz, rising_gm_id
+from .table import _bracket, _inward, _number, read_npz, rising_gm_id
 
 NAME = "noise"
 RESULTS = "noise.npz"
@@ -361,15 +361,6 @@ class NoiseTable:
             gamma += weight * point_gamma
             flicker += weight * math.log(point_flicker)
         return NoiseFactors(gamma=gamma, flicker_1mhz=math.exp(flicker))
-
-
-def _number(name, value):
-    if isinstance(value, (bool, np.bool_)):
-        raise LutError(f"{name} {value!r} is not a number")
-    try:
-        return float(value)
-    except (TypeError, ValueError, OverflowError):
-        raise LutError(f"{name} {value!r} is not a number") from None
 
 
 def _branch(curve, path):
