@@ -2,8 +2,8 @@
 
 Each trial runs the whole sizing flow on a copy of the spec with the trial's choices, predicts every
 figure at the five corners, and asks the generator for the floorplan's footprint. A trial counts as
-feasible only inside guard bands that leave room for extraction, the high MIM corner and a 30-sample
-sigma. Trials are asked in batches of a fixed size and told in order, so the same seed and tables give
+feasible only inside the guard bands of the spec file, each a target moved by a ratio or an offset
+that leaves room for extraction, the high MIM corner or a 30-sample sigma. Trials are asked in batches of a fixed size and told in order, so the same seed and tables give
 the same sizing whatever the number of worker processes.
 """
 
@@ -15,7 +15,7 @@ from dataclasses import dataclass, replace
 
 import optuna
 
-from . import size, spec as spec_file, telescopic
+from . import size, sizing as sizing_file, spec as spec_file, telescopic
 from .devices import Kit
 from .layout.drawing import LayoutError
 from .layout.estimate import EstimateError
@@ -36,21 +36,23 @@ class Band:
     bound: str             # "min" or "max"
     limit: float
     corner: str = None     # None: every corner
+    target: float = None
+    margin: tuple = None   # ("ratio" or "offset", value) that moves the target to the limit
 
 
-GUARD_BANDS = (
-    Band("offset_sigma", "offset_sigma_mv", "max", 2.4),
-    Band("gbw", "gbw_high_mhz", "min", 110, "slow_hot"),
-    Band("dc_gain", "dc_gain_db", "min", 63),
-    Band("phase_margin", "phase_margin_deg", "min", 65),
-    Band("supply_current", "supply_current_ua", "max", 92),
-)
-# the stretch rows with ten percent of room each
-STRETCH_BANDS = (
-    Band("swing", "swing_vpp", "min", 1.1),
-    Band("input_noise", "input_noise_nv", "max", 13.5),
-    Band("slew_rate", "slew_rate_vus", "min", 88),
-)
+# spec target: (band name, the figure judged), in the order that trials report the first band missed;
+# GBW is judged with the CMFB capacitors at the high MIM corner
+BAND_FIGURES = {
+    "offset_sigma_mv": ("offset_sigma", "offset_sigma_mv"),
+    "gbw_mhz": ("gbw", "gbw_high_mhz"),
+    "dc_gain_db": ("dc_gain", "dc_gain_db"),
+    "phase_margin_deg": ("phase_margin", "phase_margin_deg"),
+    "supply_current_ua": ("supply_current", "supply_current_ua"),
+    "swing_vpp": ("swing", "swing_vpp"),
+    "input_noise_nv": ("input_noise", "input_noise_nv"),
+    "slew_rate_vus": ("slew_rate", "slew_rate_vus"),
+    "area_um2": ("area", "area_um2"),
+}
 
 # the search space: name -> ("category", choices) or ("float", low, high, step)
 LENGTHS = {
@@ -153,14 +155,60 @@ class Outcome:
     @property
     def value(self):
         if self.footprint_um2 is None:
-            return PENALTY * (len(GUARD_BANDS) + len(STRETCH_BANDS) + 2)
+            return PENALTY * (len(BAND_FIGURES) + 1)
         return self.footprint_um2 + PENALTY * len(self.missed)
 
 
-def bands_for(spec, stretch):
-    """The guard bands, the stretch bands when asked for, and the area target, which the footprint must meet."""
-    area = Band("area", "area_um2", "max", spec.targets["area_um2"])
-    return GUARD_BANDS + (STRETCH_BANDS if stretch else ()) + (area,)
+# the guard bands of the spec's [optimizer.guard_bands]
+
+def _limit(target, bound, kind, value, where):
+    if kind == "ratio" and value <= 0:
+        raise spec_file.SpecError(f"{where}: ratio {value:g} must be above 0")
+    looser = (value < (1 if kind == "ratio" else 0)) if bound == "min" else (value > (1 if kind == "ratio" else 0))
+    if looser:
+        raise spec_file.SpecError(f"{where}: {kind} {value:g} would put the band outside the target of {target:g}")
+    limit = target * value if kind == "ratio" else target + value
+    # twelve digits, so that 3 times 0.8 is the 2.4 that a reader expects
+    return float(f"{limit:.12g}")
+
+
+def _band(spec, target_name, entry):
+    where = f"optimizer.guard_bands.{target_name}"
+    if not isinstance(entry, dict):
+        raise spec_file.SpecError(f"{where} is missing or is not a table of ratio or offset")
+    unknown = sorted(set(entry) - {"ratio", "offset", "corner"})
+    kinds = [kind for kind in ("ratio", "offset") if kind in entry]
+    if unknown or len(kinds) != 1:
+        raise spec_file.SpecError(f"{where} must give exactly one of ratio and offset, and may give a corner"
+                                  + (f"; {', '.join(unknown)} is not one of them" if unknown else ""))
+    value = entry[kinds[0]]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise spec_file.SpecError(f"{where}.{kinds[0]} = {value!r} is not a number")
+    corner = entry.get("corner")
+    if corner is not None and corner not in spec.corners:
+        raise spec_file.SpecError(f"{where}.corner = {corner!r} is not one of the spec's corners")
+    name, figure = BAND_FIGURES[target_name]
+    bound = size.TARGETS[target_name][0]
+    target = spec.targets[target_name]
+    limit = _limit(target, bound, kinds[0], float(value), where)
+    return Band(name, figure, bound, limit, corner, target, (kinds[0], float(value)))
+
+
+def guard_bands(tables, spec, stretch=False):
+    """The bands of the spec's file tables, each a target moved by its ratio or offset; the stretch
+    targets' bands only when asked for. Every target needs its band, stretch or not."""
+    found = tables.get("optimizer", {}).get("guard_bands") if isinstance(tables.get("optimizer"), dict) else None
+    if not isinstance(found, dict):
+        raise spec_file.SpecError("optimizer.guard_bands must be a table of a ratio or an offset for each target")
+    unknown = sorted(set(found) - set(BAND_FIGURES))
+    if unknown:
+        raise spec_file.SpecError(f"optimizer.guard_bands.{unknown[0]} names no target")
+    bands = [_band(spec, name, found.get(name)) for name in BAND_FIGURES]
+    return tuple(band for name, band in zip(BAND_FIGURES, bands) if stretch or size.TARGETS[name][1])
+
+
+def load_bands(path, spec, stretch=False):
+    return guard_bands(sizing_file.read_toml(path, "spec", spec_file.SpecError), spec, stretch)
 
 
 def corner_figures(result):
@@ -265,11 +313,10 @@ class Search:
         return names.index(reason) if reason in names else len(names)
 
 
-def search(spec, tables, trials, seed, sampler="tpe", stretch=False, jobs=1, progress=None):
+def search(spec, bands, tables, trials, seed, sampler="tpe", jobs=1, progress=None):
     """Run the trials; the spec's own choices are the first."""
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise OptimizeError(f"trials = {trials!r} must be a whole number of at least 1")
-    bands = bands_for(spec, stretch)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=sampler_for(sampler, seed))
     study.enqueue_trial(start(spec))

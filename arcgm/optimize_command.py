@@ -42,8 +42,8 @@ def extra_tables(found, best, seed, sampler, stretch):
     lines += size.table("optimizer.choices", outcome.point)
     for band in found.bands:
         lines += size.table(f"optimizer.guard_bands.{band.name}", {
-            "figure": band.figure, "corner": band.corner or "every", "bound": band.bound,
-            "limit": band.limit, "worst": outcome.worst[band.name]})
+            "figure": band.figure, "corner": band.corner or "every", "bound": band.bound, "target": band.target,
+            band.margin[0]: band.margin[1], "limit": band.limit, "worst": outcome.worst[band.name]})
     return lines
 
 
@@ -62,7 +62,8 @@ def main(arguments):
         spec = spec_file.load(arguments.spec)
         seed, trials = settings(arguments.spec, arguments)
         kit = Kit(arguments.tables)
-        found = optimize.search(spec, arguments.tables, trials, seed, arguments.sampler, arguments.stretch,
+        bands = optimize.load_bands(arguments.spec, spec, arguments.stretch)
+        found = optimize.search(spec, bands, arguments.tables, trials, seed, arguments.sampler,
                                 arguments.jobs or optimize.default_jobs(),
                                 lambda search, count: print(optimize.progress_line(search, count), flush=True))
         print(optimize.outcome_table(found))

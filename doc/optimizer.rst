@@ -57,33 +57,53 @@ Guard bands
 -----------
 
 A trial is feasible only when every prediction is inside its band at every
-corner, and the footprint is within the specification's area limit:
+corner, and the footprint inside the band of the area target. Each band is a
+target of the spec moved by a ratio or an offset, which the spec file gives
+once in ``[optimizer.guard_bands]``, with the reason beside it. A band may
+name the one corner where it is judged. The optimiser refuses a margin that
+would loosen its target, a target without a band and a band that names no
+target, so a designer's own spec gets bands in proportion to its own targets.
+Our spec gives these:
 
 .. list-table::
    :header-rows: 1
 
    * - Band
      - Figure
-     - Bound
+     - Target
+     - Margin
+     - Limit
    * - offset_sigma
      - predicted sigma(Vos)
+     - 3 mV
+     - ratio 0.8
      - at most 2.4 mV
    * - gbw
      - GBW at slow_hot with the MIM capacitors 11.5 percent high and the
        wiring estimate
+     - 100 MHz
+     - ratio 1.1
      - at least 110 MHz
    * - dc_gain
      - DC gain
+     - 60 dB
+     - offset 3 dB
      - at least 63 dB
    * - phase_margin
      - phase margin
+     - 60 deg
+     - offset 5 deg
      - at least 65 deg
    * - supply_current
      - supply current
+     - 100 uA
+     - ratio 0.92
      - at most 92 uA
    * - area
      - floorplan footprint
-     - at most the specification's area limit
+     - 3000 um2
+     - ratio 1
+     - at most 3000 um2
 
 The bands leave room for what the predictions do not hold: a 30-sample sigma
 reads up to 1.26 times high, extraction adds wiring, and the high MIM corner
@@ -92,7 +112,9 @@ the flow refuses (headroom, saturation margin at a corner, a sizing step, a
 bias outside the tables, a generator refusal) is an infeasible trial with its
 reason, never a crash. Each missed band adds a penalty of 1e5 to the value
 that the sampler sees, so TPE ranks every feasible trial ahead of every
-infeasible one.
+infeasible one. ``tests/cases/sizing/spec/slower_heavier_load.toml`` asks
+for 50 MHz and 40 V/us into 1 pF with the same ratios and offsets, so its gbw
+band is 55 MHz, and its first trial is feasible.
 
 ``arcgm optimize`` prints a progress line per trial and, at the end, the
 trials by outcome (feasible, or the first band missed, or where the flow
@@ -102,9 +124,9 @@ feasible it ends with ``no feasible sizing in N trials`` and names the band
 that trials missed most often. ``make test`` checks the committed file by
 sizing its recorded choices again, as well as by rerunning the search.
 
-``--stretch`` adds the stretch rows as bands with ten percent of room: swing
-at least 1.1 Vpp, input noise at most 13.5 nV/rtHz and slew rate at least
-88 V/us.
+``--stretch`` adds the bands of the stretch rows, which our spec gives ten
+percent of room: swing at least 1.1 Vpp, input noise at most 13.5 nV/rtHz
+and slew rate at least 88 V/us.
 
 Floorplan
 ---------

@@ -223,10 +223,11 @@ The sizing file holds these figures at typical, slow_hot and fast_cold:
    * - supply current
      - the tail, the reference and the three sinks, each at its own VDS
    * - area
-     - the generator's footprints of the cells that it draws today
+     - the bounding box of the whole OTA's floorplan, as the generator places
+       the six cells with their routing channels (``optimizer.rst``)
 
-The area is not the whole OTA's until the floorplan exists, and the file says
-so. ``arcgm size`` compares each prediction with its target at the three
+The floorplan is not routed yet, so the area holds the channels as estimated
+and no wiring, and the file says so. ``arcgm size`` compares each prediction with its target at the three
 corners. A binding figure on the wrong side stops it with the figure and
 corner named, and nothing is written. A stretch figure short of its target is
 printed and stops nothing. ``make compare`` holds the predictions against

@@ -19,7 +19,7 @@ RUNS = (("tpe", False), ("random", False), ("tpe", True))
 
 def first_estimate(spec, kit):
     result = size.run(spec, kit)
-    missed, worst = optimize.judge(optimize.bands_for(spec, True), optimize.corner_figures(result))
+    missed, worst = optimize.judge(optimize.load_bands(SPEC, spec, True), optimize.corner_figures(result))
     print(f"first estimate (the spec's own choices): footprint {result.corners['typical']['area_um2']:.3f} um2")
     print(f"  bands missed: {', '.join(missed) or 'none'}")
     return result.corners["typical"]["area_um2"]
@@ -73,7 +73,8 @@ def main():
     print(f"commit {commit}, seed {seed}, {trials} trials each")
     first = first_estimate(spec, Kit(DEFAULT_TABLES))
     for sampler, stretch in RUNS:
-        found = optimize.search(spec, DEFAULT_TABLES, trials, seed, sampler, stretch, arguments.jobs)
+        bands = optimize.load_bands(SPEC, spec, stretch)
+        found = optimize.search(spec, bands, DEFAULT_TABLES, trials, seed, sampler, arguments.jobs)
         report(found, f"{sampler}{' with the stretch bands' if stretch else ''}", first)
 
 

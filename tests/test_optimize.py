@@ -14,8 +14,7 @@ COMFORTABLE = {
     "offset_sigma_mv": 1.5, "gbw_high_mhz": 130.0, "dc_gain_db": 70.0, "phase_margin_deg": 70.0,
     "supply_current_ua": 80.0, "swing_vpp": 1.3, "input_noise_nv": 10.0, "slew_rate_vus": 95.0, "area_um2": 2000.0,
 }
-AREA = optimize.Band("area", "area_um2", "max", 3000.0)
-BANDS = optimize.GUARD_BANDS + optimize.STRETCH_BANDS + (AREA,)
+BANDS = optimize.load_bands(SPEC, spec_file.load(SPEC), stretch=True)
 
 
 def corners(**changed):
@@ -45,12 +44,18 @@ def test_each_band_just_inside_and_just_outside(band, corner, value, missed):
     assert worst[band.name] == value
 
 
-def test_the_limits_are_the_guard_bands_of_the_review():
-    limits = {band.name: (band.bound, band.limit, band.corner) for band in optimize.GUARD_BANDS}
+def test_the_spec_gives_the_guard_bands_of_the_review_exactly():
+    limits = {band.name: (band.bound, band.limit, band.corner) for band in BANDS}
     assert limits == {
         "offset_sigma": ("max", 2.4, None), "gbw": ("min", 110, "slow_hot"), "dc_gain": ("min", 63, None),
-        "phase_margin": ("min", 65, None), "supply_current": ("max", 92, None),
+        "phase_margin": ("min", 65, None), "supply_current": ("max", 92, None), "swing": ("min", 1.1, None),
+        "input_noise": ("max", 13.5, None), "slew_rate": ("min", 88, None), "area": ("max", 3000, None),
     }
+
+
+def test_stretch_bands_bind_only_when_asked_for():
+    names = [band.name for band in optimize.load_bands(SPEC, spec_file.load(SPEC))]
+    assert names == ["offset_sigma", "gbw", "dc_gain", "phase_margin", "supply_current", "area"]
 
 
 def test_gbw_is_judged_at_slow_hot_only():
@@ -198,7 +203,7 @@ def test_a_generator_refusal_is_an_infeasible_trial(spec, kit, monkeypatch):
         raise LayoutError("finger width 100 nm holds no contact")
 
     monkeypatch.setattr(size, "area_um2", refuse)
-    outcome = optimize.evaluate(spec, kit, optimize.start(spec), optimize.bands_for(spec, False))
+    outcome = optimize.evaluate(spec, kit, optimize.start(spec), optimize.load_bands(SPEC, spec))
     assert outcome.reason == "generator" and "holds no contact" in outcome.detail
     assert not outcome.feasible and outcome.footprint_um2 is None
 
@@ -214,14 +219,14 @@ def test_a_search_goes_on_past_a_generator_refusal(spec, lut_folder, monkeypatch
         return real(*arguments)
 
     monkeypatch.setattr(size, "area_um2", refuse_first)
-    found = optimize.search(spec, lut_folder, 3, 1, jobs=1)
+    found = optimize.search(spec, optimize.load_bands(SPEC, spec), lut_folder, 3, 1, jobs=1)
     assert [outcome.reason for outcome in found.outcomes][0] == "generator"
     assert len(found.outcomes) == 3
 
 
 def test_a_headroom_failure_is_an_infeasible_trial(spec, kit):
     point = dict(optimize.start(spec), **{"m4.gm_id": 6.0, "m3.gm_id": 8.0})
-    outcome = optimize.evaluate(spec, kit, point, optimize.bands_for(spec, False))
+    outcome = optimize.evaluate(spec, kit, point, optimize.load_bands(SPEC, spec))
     assert outcome.reason == "headroom" and "VSD4" in outcome.detail
 
 
@@ -233,7 +238,7 @@ def test_an_unknown_sampler_is_refused():
 @pytest.mark.parametrize("trials", [0, True, 2.5])
 def test_a_trial_count_that_is_no_count_is_refused(spec, lut_folder, trials):
     with pytest.raises(optimize.OptimizeError, match="trials"):
-        optimize.search(spec, lut_folder, trials, 1)
+        optimize.search(spec, BANDS, lut_folder, trials, 1)
 
 
 # the command

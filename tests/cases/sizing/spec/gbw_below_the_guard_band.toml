@@ -1,4 +1,4 @@
-# A GBW target of 80 MHz sizes gm1 for at most 128 MHz at typical, about 105 MHz at slow_hot, so no trial reaches the 110 MHz guard band there. The area target is 6000 um2 and the slew margin 0.05, so that neither area nor supply current is what most trials miss.
+# A GBW target of 80 MHz sizes gm1 for at most 128 MHz at typical, about 105 MHz at slow_hot, so no trial reaches the gbw band of 1.375 times the target (110 MHz) there. The area target is 6000 um2 and the slew margin 0.05, so that neither area nor supply current is what most trials miss.
 # Design inputs of telescopic_ota, read by `arcgm size`.
 # Every figure under [targets] is the specification's limit or a stricter one.
 # The [choices] are the first estimates that the optimiser will search later.
@@ -84,3 +84,16 @@ cs = 25.0       # fF, switched between vcm/vbref and the output/cmfb
 [optimizer]
 seed = 1
 trials = 240
+
+# A trial is feasible only inside every band: the target times its ratio, or plus its offset, at
+# every corner unless one is named. The stretch bands bind only with --stretch.
+[optimizer.guard_bands]
+offset_sigma_mv = { ratio = 0.8 }                 # a 30-sample sigma reads up to 1.26 times high
+gbw_mhz = { ratio = 1.375, corner = "slow_hot" }  # 110 MHz
+dc_gain_db = { offset = 3 }                       # the prediction's error and extraction
+phase_margin_deg = { offset = 5 }                 # predicted about 2 deg high, and wiring on node x
+supply_current_ua = { ratio = 0.92 }              # mismatch of the tail and bias mirrors
+area_um2 = { ratio = 1 }                          # the generator's own footprint
+swing_vpp = { ratio = 1.1 }                       # ten percent of room on each stretch row
+input_noise_nv = { ratio = 0.9 }
+slew_rate_vus = { ratio = 1.1 }

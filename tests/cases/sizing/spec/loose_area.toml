@@ -84,3 +84,16 @@ cs = 25.0       # fF, switched between vcm/vbref and the output/cmfb
 [optimizer]
 seed = 1
 trials = 240
+
+# A trial is feasible only inside every band: the target times its ratio, or plus its offset, at
+# every corner unless one is named. The stretch bands bind only with --stretch.
+[optimizer.guard_bands]
+offset_sigma_mv = { ratio = 0.8 }                 # a 30-sample sigma reads up to 1.26 times high
+gbw_mhz = { ratio = 1.1, corner = "slow_hot" }    # wiring that extraction adds to the outputs
+dc_gain_db = { offset = 3 }                       # the prediction's error and extraction
+phase_margin_deg = { offset = 5 }                 # predicted about 2 deg high, and wiring on node x
+supply_current_ua = { ratio = 0.92 }              # mismatch of the tail and bias mirrors
+area_um2 = { ratio = 1 }                          # the generator's own footprint
+swing_vpp = { ratio = 1.1 }                       # ten percent of room on each stretch row
+input_noise_nv = { ratio = 0.9 }
+slew_rate_vus = { ratio = 1.1 }
