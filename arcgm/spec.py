@@ -24,6 +24,9 @@ CHOICES = {
     "bias_current_ua": (0.1, 100), "saturation_margin_v": (0, 0.5), "tail_gm_ro": (2, 1000),
 }
 GM_ID = (3, 25)
+# supply.vdd: the least, and the rating of the kit's 1.8 V devices
+VDD = (0.5, 1.8)
+RATED_MODELS = ("nfet_01v8", "pfet_01v8")
 CAPACITORS = {"unit": (0.5, 50), "cc": (1, 10000), "cs": (1, 10000)}
 # CMFB switches and clock inverters: model and role; choices.switches gives their finger widths and one length
 SWITCHES = {
@@ -167,9 +170,18 @@ def _switches(tables):
     return found
 
 
+def _supply(tables):
+    value = _field(tables, "supply.vdd")
+    number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+    if number and value > VDD[1]:
+        raise SpecError(f"supply.vdd = {value:g} V is above the {VDD[1]:g} V rating of the kit's 1.8 V devices "
+                        f"({', '.join(RATED_MODELS)})")
+    # a supply past the tables' VDS axis is refused too, though the axis ends at the rating today
+    return _number(tables, "supply.vdd", VDD[0], min(VDD[1], float(VDS[-1])))
+
+
 def parse(tables, path="spec"):
-    # the tables' VDS axis ends at 1.8 V
-    vdd = _number(tables, "supply.vdd", 0.5, float(VDS[-1]))
+    vdd = _supply(tables)
     parasitics = _field(tables, "load.parasitics")
     if not isinstance(parasitics, bool):
         raise SpecError(f"load.parasitics = {parasitics!r} must be true or false")

@@ -331,14 +331,15 @@ Bad input
 ---------
 
 A spec field that is missing, of the wrong type or out of its range stops the
-flow with the field named. ``supply.vdd`` ends at the tables' 1.8 V, the input
-pair's gm/ID that the targets and margins give must lie between 3 and 25 /V,
-and the CMFB capacitors must be ones that the array can draw. A gm/gds floor
-that the tables never reach is reported with the spec field that set it. A
-stack whose gates alone exceed the area target stops before the generator
-draws it, because a PMOS past its gm/ID plateau can ask for thousands of
-fingers. Missing tables stop with an error that names ``make lut``, and a bias
-that the tables don't hold is reported as such.
+flow with the field named. ``supply.vdd`` above 1.8 V is refused as above the
+rating of the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), where the tables'
+VDS axis also ends. The input pair's gm/ID that the targets and margins give
+must lie between 3 and 25 /V, and the CMFB capacitors must be ones that the
+array can draw. A gm/gds floor that the tables never reach is reported with the
+spec field that set it. A stack whose gates alone exceed the area target stops
+before the generator draws it, because a PMOS past its gm/ID plateau can ask
+for thousands of fingers. Missing tables stop with an error that names
+``make lut``, and a bias that the tables don't hold is reported as such.
 
 Where it is weak
 ----------------

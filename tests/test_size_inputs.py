@@ -23,14 +23,22 @@ def _size(tmp_path, lut_folder, spec, out=None):
 
 # spec fields that only the tables or the capacitor array limit, and the input pair's gm/ID
 
-@pytest.mark.parametrize("vdd, fits", [(1.8, True), (1.801, False)])
-def test_vdd_just_past_the_tables_is_named(spec_tables, vdd, fits):
+@pytest.mark.parametrize("vdd, words", [
+    (1.8, None),
+    (1.801, "supply.vdd = 1.801 V is above the 1.8 V rating of the kit's 1.8 V devices (nfet_01v8, pfet_01v8)"),
+    (1.81, "supply.vdd = 1.81 V is above the 1.8 V rating of the kit's 1.8 V devices (nfet_01v8, pfet_01v8)"),
+    (0.499, "supply.vdd = 0.499 is outside 0.5 to 1.8"),
+    (float("inf"), "supply.vdd = inf is not a number"),
+    ("1.8", "supply.vdd = '1.8' is not a number"),
+])
+def test_vdd_past_the_rating_or_under_the_least_is_named(spec_tables, vdd, words):
     spec_tables["supply"]["vdd"] = vdd
-    if fits:
+    if words is None:
         assert spec_file.parse(spec_tables).vdd == vdd
         return
-    with pytest.raises(spec_file.SpecError, match=r"supply.vdd = 1.801 is outside 0.5 to 1.8"):
+    with pytest.raises(spec_file.SpecError) as error:
         spec_file.parse(spec_tables)
+    assert str(error.value) == words
 
 
 def _gbw_for_input_gm_id(tables, gm_id):
