@@ -261,7 +261,16 @@ def load_sum(result):
             f"+ M2 and M3 drains {load.devices_ff:.1f} + junctions and wiring {load.layout_ff:.1f}")
 
 
-def summary(result):
+def target_text(spec, name):
+    """The bound of a predicted figure as the figure table prints it, empty for a figure without a target."""
+    if spec is None or name not in TARGETS:
+        return ""
+    bound, binding = TARGETS[name]
+    return f"{bound} {spec.targets[name]:g}" + ("" if binding else " (stretch)")
+
+
+def summary(result, spec=None):
+    """The currents of the flow and the predicted figures; with the spec, each figure's target beside it."""
     flow = result.sized.currents
     lines = [
         load_sum(result),
@@ -271,7 +280,9 @@ def summary(result):
     ]
     names = list(next(iter(result.predictions.values())))
     width = max(len(name) for name in names)
-    lines.append("figure".ljust(width) + "".join(f"{corner:>12}" for corner in result.predictions))
+    heading = "figure".ljust(width) + "".join(f"{corner:>12}" for corner in result.predictions)
+    lines.append(heading + ("  target" if spec is not None else ""))
     for name in names:
-        lines.append(name.ljust(width) + "".join(f"{figures[name]:>12.4g}" for figures in result.predictions.values()))
+        values = "".join(f"{figures[name]:>12.4g}" for figures in result.predictions.values())
+        lines.append((name.ljust(width) + values + "  " + target_text(spec, name)).rstrip())
     return "\n".join(lines)

@@ -58,6 +58,7 @@ def main(arguments):
     print(headroom.table(result.verdict))
     if not result.verdict.fits:
         return 1
+    print(size.summary(result, spec))
     shortfalls = result.shortfalls(spec)
     if shortfalls:
         return _fail("the sized stack fails its checks at the corners:\n  " + "\n  ".join(shortfalls))
@@ -76,6 +77,5 @@ def main(arguments):
         write_sizing(arguments.out, content)
     except (sizing_file.SizingError, LayoutError) as error:
         return _fail(error)
-    print(size.summary(result))
     print(arguments.out)
     return 0

@@ -229,7 +229,11 @@ The area is not the whole OTA's until the floorplan exists, and the file says
 so. ``arcgm size`` compares each prediction with its target at the three
 corners. A binding figure on the wrong side stops it with the figure and
 corner named, and nothing is written. A stretch figure short of its target is
-printed and stops nothing. ``make compare`` holds the predictions against
+printed and stops nothing. Once the stack is sized, ``arcgm size`` prints
+C_total with its parts, I_T, gm1, the input pair's gm/ID and current a side,
+and every predicted figure at the three corners with its target beside it.
+It prints them before it checks the saturation margins and the targets, so a
+refused sizing shows how far off it is. ``make compare`` holds the predictions against
 ngspice on the schematic (``compare.rst``). Their comparison with the
 extracted netlist is the open item predictions:extracted.
 

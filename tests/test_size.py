@@ -182,6 +182,76 @@ def test_a_spec_that_does_not_fit_prints_the_verdict_and_writes_nothing(tmp_path
     assert "verdict: does_not_fit" in printed and "folded cascode" in printed
 
 
+# a refused sizing prints the figures it computed before the refusal
+
+FLOW = re.compile(r"I_T ([\d.]+) uA .*, gm1 ([\d.]+) mS, gm/ID1 ([\d.]+) /V at ([\d.]+) uA a side")
+
+
+def printed_flow(printed):
+    """C_total in fF, I_T and the current a side in uA, gm1 in mS and gm/ID1 in 1/V, as arcgm size prints them."""
+    total, flow = re.search(r"^C_total ([\d.]+) fF = ", printed, re.M), FLOW.search(printed)
+    assert total and flow, f"no C_total or I_T line in:\n{printed}"
+    tail, gm1, gm_id, side = map(float, flow.groups())
+    return {"c_total_ff": float(total[1]), "tail_ua": tail, "gm1_ms": gm1, "gm_id1": gm_id, "side_ua": side}
+
+
+def printed_figures(printed):
+    """(corners, {figure: (values at the corners, target)}) from the figure table that arcgm size prints."""
+    lines = printed.splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith("figure ")), None)
+    assert start is not None, f"no figure table in:\n{printed}"
+    heading = lines[start].split()
+    assert heading[-1] == "target", f"the figure table has no target column: {lines[start]}"
+    corners, found = heading[1:-1], {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        try:
+            values = [float(word) for word in words[1:1 + len(corners)]]
+        except ValueError:
+            break
+        found[words[0]] = (values, " ".join(words[1 + len(corners):]))
+    return corners, found
+
+
+def test_a_refused_sizing_prints_its_figures_against_the_targets(tmp_path, capsys, lut_folder, kit):
+    code, out = _size(tmp_path, "--spec", str(SPEC), "--tables", str(lut_folder))
+    assert code == 1 and not out.exists()
+    printed = capsys.readouterr()
+    assert "the predictions miss binding targets" in printed.err
+
+    result = size.run(spec_file.load(SPEC), kit)
+    currents, flow = result.sized.currents, printed_flow(printed.out)
+    assert flow["c_total_ff"] == pytest.approx(currents.c_total_f * 1e15, abs=0.05)
+    assert flow["tail_ua"] == pytest.approx(currents.tail_a * 1e6, abs=0.005)
+    assert flow["gm1_ms"] == pytest.approx(currents.gm1_s * 1e3, abs=5e-5)
+    assert flow["side_ua"] == pytest.approx(flow["tail_ua"] / 2, abs=0.01)
+    assert flow["gm_id1"] == pytest.approx(flow["gm1_ms"] * 1e3 / flow["side_ua"], abs=0.01)
+
+    corners, figures = printed_figures(printed.out)
+    assert corners == ["typical", "slow_hot", "fast_cold"]
+    assert set(figures) >= set(size.TARGETS)
+    for name in size.TARGETS:
+        expected = [result.predictions[corner][name] for corner in corners]
+        assert figures[name][0] == pytest.approx(expected, rel=1e-3), name
+    assert figures["supply_current_ua"][1] == "max 100"
+    assert figures["area_um2"][1] == "max 3000"
+    assert figures["gbw_mhz"][1] == "min 100"
+    assert figures["swing_vpp"][1] == "min 1 (stretch)"
+    assert figures["gm1_ms"][1] == ""
+
+
+def test_a_saturation_shortfall_prints_the_figures_before_the_refusal(tmp_path, capsys, lut_folder, monkeypatch):
+    short = "m2 at fast_hot: VDS 1 mV short of the VDS that keeps its gm/gds floor"
+    monkeypatch.setattr(size.Result, "shortfalls", lambda result, spec: [short])
+    code, out = _size(tmp_path, "--spec", str(SPEC), "--tables", str(lut_folder))
+    assert code == 1 and not out.exists()
+    printed = capsys.readouterr()
+    assert f"the sized stack fails its checks at the corners:\n  {short}" in printed.err
+    assert printed_flow(printed.out)["tail_ua"] > 0
+    corners, figures = printed_figures(printed.out)
+    assert figures["dc_gain_db"][1] == "min 60" and len(figures["dc_gain_db"][0]) == len(corners) == 3
+
+
 def test_shortfalls_name_each_device_below_its_floor_in_either_order(committed):
     spec, result = committed
     for margins in ({"m1": 0.01, "m2": -0.001}, {"m2": -0.001, "m1": 0.01}):
