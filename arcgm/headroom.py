@@ -211,6 +211,12 @@ def _worst(spec, corners):
     ]
 
 
+def failure_lines(verdict):
+    """Each failing binding term with its numbers."""
+    return [f"{term.name} at {term.corner}: has {term.have:.3f} {term.unit}, needs {term.need:.3f} {term.unit}"
+            for term in verdict.failures]
+
+
 def table(verdict):
     """The verdict as printed by arcgm size."""
     rows = [("term", "corner", "have", "need", "margin", "unit", "")]
@@ -222,9 +228,7 @@ def table(verdict):
     lines = ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines += [f"  {term.name}: {term.note}" for term in verdict.terms]
     lines.append(f"verdict: {verdict.word}")
-    for failing in verdict.failures:
-        lines.append(f"  {failing.name} at {failing.corner}: has {failing.have:.3f} {failing.unit}, "
-                     f"needs {failing.need:.3f} {failing.unit}")
+    lines += [f"  {line}" for line in failure_lines(verdict)]
     if not verdict.fits:
         lines.append(f"  {ADVICE}")
     return "\n".join(lines)

@@ -15,7 +15,7 @@ from dataclasses import dataclass, replace
 
 import optuna
 
-from . import size, spec as spec_file, telescopic
+from . import headroom, size, spec as spec_file, telescopic
 from .devices import Kit
 from .layout.drawing import LayoutError
 from .layout.estimate import EstimateError
@@ -202,8 +202,7 @@ def evaluate(spec, kit, point, bands):
     except (telescopic.SizingStepError, SizingError, spec_file.SpecError) as error:
         return Outcome(point, "sizing", str(error))
     if not result.verdict.fits:
-        failing = [term.name for term in result.verdict.terms if term.binding and term.have < term.need]
-        return Outcome(point, "headroom", ", ".join(failing))
+        return Outcome(point, "headroom", "\n".join(headroom.failure_lines(result.verdict)))
     shortfalls = result.shortfalls(trial_spec)
     if shortfalls:
         return Outcome(point, "saturation", shortfalls[0])

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import optimize, size
+from . import headroom, optimize, size
 from . import sizing as sizing_file
 from . import spec as spec_file
 from .devices import Kit
@@ -47,6 +47,24 @@ def extra_tables(found, best, seed, sampler, stretch):
     return lines
 
 
+def no_feasible(found, trials):
+    """Why no trial is feasible: the guard band missed most often or, where no trial reached the bands,
+    what stopped the flow most often, with the first such trial's reason."""
+    missed = found.most_missed()
+    if any(outcome.missed for outcome in found.outcomes):
+        return f"no feasible sizing in {trials} trials; the guard band missed most often is {missed}"
+    stopped = [(number, outcome) for number, outcome in enumerate(found.outcomes, 1) if outcome.reason == missed]
+    number, first = stopped[0]
+    name = "trial 1, the spec's own choices," if number == 1 else f"trial {number}"
+    lines = [f"no feasible sizing in {trials} trials; no trial reached the guard bands, "
+             f"and the flow stopped most often at {missed} ({len(stopped)} of {len(found.outcomes)} trials)",
+             f"{name} stopped at {missed}:"]
+    lines += [f"  {line}" for line in first.detail.splitlines()]
+    if missed == "headroom" and len(stopped) == len(found.outcomes):
+        lines.append(headroom.ADVICE)
+    return "\n  ".join(lines)
+
+
 def _best_result(spec, kit, point):
     """The best trial sized again in this process, with the checks that arcgm size makes."""
     trial_spec = optimize.variant(spec, point)
@@ -68,11 +86,7 @@ def main(arguments):
         print(optimize.outcome_table(found))
         best = found.best
         if best is None:
-            missed = found.most_missed()
-            if any(outcome.missed for outcome in found.outcomes):
-                return _fail(f"no feasible sizing in {trials} trials; the guard band missed most often is {missed}")
-            return _fail(f"no feasible sizing in {trials} trials; no trial reached the guard bands, "
-                         f"and the flow stopped most often at {missed}")
+            return _fail(no_feasible(found, trials))
         trial_spec, result = _best_result(spec, kit, found.outcomes[best].point)
         content = size.text(trial_spec, result, arguments.spec, "arcgm optimize",
                             extra_tables(found, best, seed, arguments.sampler, arguments.stretch))

@@ -99,8 +99,13 @@ trials by outcome (feasible, or the first band missed, or where the flow
 stopped). It writes the best feasible trial with its footprint, its choices
 (``[optimizer.choices]``) and the worst value of each band. When no trial is
 feasible it ends with ``no feasible sizing in N trials`` and names the band
-that trials missed most often. ``make test`` checks the committed file by
-sizing its recorded choices again, as well as by rerunning the search.
+that trials missed most often. Where no trial reached the bands, it names what
+stopped the flow most often and prints the first such trial's reason, such as
+the headroom terms that fail with their numbers, or the input pair's gm/ID
+against its range of 3 to 25 /V. When every trial stops at the headroom
+budget, it adds the advice to use a folded cascode, as ``arcgm size`` does.
+``make test`` checks the committed file by sizing its recorded choices again,
+as well as by rerunning the search.
 
 ``--stretch`` adds the stretch rows as bands with ten percent of room: swing
 at least 1.1 Vpp, input noise at most 13.5 nV/rtHz and slew rate at least

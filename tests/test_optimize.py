@@ -1,8 +1,9 @@
+import re
 import tomllib
 
 import pytest
 
-from arcgm import cli, optimize, size, spec as spec_file
+from arcgm import cli, headroom, optimize, optimize_command, size, spec as spec_file
 from arcgm.devices import Kit
 from arcgm.layout.drawing import LayoutError
 from conftest import CASES, SPEC
@@ -222,7 +223,8 @@ def test_a_search_goes_on_past_a_generator_refusal(spec, lut_folder, monkeypatch
 def test_a_headroom_failure_is_an_infeasible_trial(spec, kit):
     point = dict(optimize.start(spec), **{"m4.gm_id": 6.0, "m3.gm_id": 8.0})
     outcome = optimize.evaluate(spec, kit, point, optimize.bands_for(spec, False))
-    assert outcome.reason == "headroom" and "VSD4" in outcome.detail
+    assert outcome.reason == "headroom"
+    assert re.search(r"^VSD4 at \w+: has \d\.\d{3} V, needs \d\.\d{3} V$", outcome.detail, re.M), outcome.detail
 
 
 def test_an_unknown_sampler_is_refused():
@@ -261,6 +263,51 @@ def test_a_spec_no_trial_meets_names_the_band(tmp_path, lut_folder, capsys):
     error = capsys.readouterr().err
     assert "no feasible sizing in 24 trials; the guard band missed most often is gbw" in error
     assert "Traceback" not in error
+
+
+def test_every_trial_stopped_at_the_headroom_budget_prints_the_terms_and_the_advice(tmp_path, lut_folder, capsys):
+    code, out = _optimize(tmp_path, lut_folder, "--trials", "3", "-j", "1", spec=SPECS / "tied_common_modes.toml")
+    assert code == 1 and not out.exists()
+    error = capsys.readouterr().err
+    assert "no trial reached the guard bands, and the flow stopped most often at headroom (3 of 3 trials)" in error
+    assert "trial 1, the spec's own choices, stopped at headroom:" in error
+    assert re.search(r"^    stack low at fast_hot: has \d\.\d{3} V, needs \d\.\d{3} V$", error, re.M), error
+    assert error.rstrip().endswith(f"\n  {headroom.ADVICE}")
+
+
+def test_every_trial_stopped_in_the_sizing_names_the_value_and_its_range(tmp_path, lut_folder, capsys):
+    code, out = _optimize(tmp_path, lut_folder, "--trials", "3", "-j", "1",
+                          spec=SPECS / "input_gm_id_above_the_range.toml")
+    assert code == 1 and not out.exists()
+    error = capsys.readouterr().err
+    assert "the flow stopped most often at sizing (3 of 3 trials)" in error
+    assert "give the input pair a gm/ID of 88.4 /V, outside 3 to 25" in error
+    assert "folded cascode" not in error
+
+
+def _stopped(reason, detail):
+    return optimize.Outcome({}, reason, detail)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_advice_needs_every_trial_at_the_headroom_budget_in_either_order(order):
+    outcomes = [_stopped("headroom", "VSD4 at slow_cold: has 0.180 V, needs 0.190 V"),
+                _stopped("headroom", "vicm at slow_hot: has 0.700 V, needs 0.810 V"),
+                _stopped("sizing", "no nfet_01v8 diode at 0.50 uA falls in the tables")]
+    if order:
+        outcomes = outcomes[::-1]
+    text = optimize_command.no_feasible(optimize.Search(outcomes, BANDS), 3)
+    assert "stopped most often at headroom (2 of 3 trials)" in text
+    first = "trial 1, the spec's own choices," if not order else "trial 2"
+    detail = outcomes[0 if not order else 1].detail
+    assert f"{first} stopped at headroom:\n    {detail}" in text
+    assert headroom.ADVICE not in text
+
+
+def test_a_missed_band_is_named_before_what_stopped_the_flow():
+    outcomes = [_stopped("headroom", "VSD4 at slow_cold: has 0.180 V, needs 0.190 V"), _outcome("gbw", ("gbw",), 10.0)]
+    text = optimize_command.no_feasible(optimize.Search(outcomes, BANDS), 2)
+    assert text == "no feasible sizing in 2 trials; the guard band missed most often is gbw"
 
 
 @pytest.mark.parametrize("table, words", [

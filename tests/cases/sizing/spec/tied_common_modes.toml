@@ -76,3 +76,8 @@ switch_n = 0.42
 switch_p = 0.84
 clock_n = 0.42
 clock_p = 0.84
+
+# a short search, in which every trial stops at the headroom budget
+[optimizer]
+seed = 1
+trials = 3
