@@ -250,6 +250,14 @@ gm1 within 2 percent and gm/ID within 5 percent. The example's 2.5 V supply
 is beyond the kit's 1.8 V devices, so the case keeps 1.8 V, which none of
 these figures depend on.
 
+``test_documented_example_through_the_command_writes_nothing_and_says_why``
+runs ``arcgm size`` on the same case. The stack fits its headroom budget and
+has no saturation shortfall, and the command prints I_T 70 uA, gm1 0.4712 mS
+and gm/ID 13.46 at 35 uA a side. It writes nothing, because the example sizes
+gm1 at typical with no GBW margin, so the GBW at slow_hot is 140.4 MHz against
+150 MHz, and the footprint of 3562 um2 is over our own area target of
+3000 um2, which the example does not have.
+
 The fault ``gbw_without_two_pi`` drops 2 pi from both uses of the GBW equation
 in a copy of the package under ``build/fault_gbw``, and runs this regression
 and the regeneration of the committed sizing against the copy. Both must fail,

@@ -76,6 +76,30 @@ def test_documented_example_runs_the_whole_flow(kit):
     assert result.sized.currents.gm1_s == pytest.approx(0.471e-3, rel=0.02)
 
 
+def test_documented_example_through_the_command_writes_nothing_and_says_why(tmp_path, capsys, lut_folder):
+    code, out = _size(tmp_path, "--spec", str(SPECS / "documented_example.toml"), "--tables", str(lut_folder))
+    assert code == 1 and not out.exists()
+    printed = capsys.readouterr()
+    assert "verdict: fits" in printed.out
+
+    flow = printed_flow(printed.out)
+    assert flow["c_total_ff"] == pytest.approx(500.0, abs=0.05)
+    assert flow["tail_ua"] == pytest.approx(70.0, abs=0.005)
+    assert flow["side_ua"] == pytest.approx(35.0, abs=0.005)
+    assert flow["gm1_ms"] == pytest.approx(0.471, rel=0.02)
+    assert flow["gm_id1"] == pytest.approx(13.5, rel=0.05)
+
+    # a saturation shortfall would have stopped the command before the targets
+    heading = "arcgm size: the predictions miss binding targets:\n"
+    assert printed.err.startswith(heading), printed.err
+    misses = [line.strip().split(":")[0] for line in printed.err[len(heading):].splitlines()]
+    assert sorted(misses) == ["area_um2 at fast_cold", "area_um2 at slow_hot", "area_um2 at typical",
+                              "gbw_mhz at slow_hot"]
+    _, figures = printed_figures(printed.out)
+    typical, slow_hot, _ = figures["gbw_mhz"][0]
+    assert typical >= 150 > slow_hot
+
+
 def test_committed_sizing_is_what_the_optimiser_writes_for_its_choices(committed):
     spec, result = committed
     written = SIZING.read_text()

@@ -3,6 +3,8 @@
 # over SR * CL (70 uA), so parasitics are off and slew_margin is 0.4. It works at
 # VDD 2.5 V, which the kit's 1.8 V devices and our tables don't reach, so the supply
 # stays at 1.8 V; I_T, gm1 and gm/ID don't depend on it.
+# arcgm size writes no sizing for it, because without a GBW margin the GBW at slow_hot
+# falls short of 150 MHz and the footprint is over the area target, which is ours.
 
 [supply]
 vdd = 1.8
