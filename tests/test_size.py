@@ -89,9 +89,10 @@ def test_documented_example_through_the_command_writes_nothing_and_says_why(tmp_
     assert flow["gm1_ms"] == pytest.approx(0.471, rel=0.02)
     assert flow["gm_id1"] == pytest.approx(13.5, rel=0.05)
 
-    # a saturation shortfall would have stopped the command before the targets
+    # The command checks the saturation margins before the targets, so this heading means there was no shortfall.
     heading = "arcgm size: the predictions miss binding targets:\n"
     assert printed.err.startswith(heading), printed.err
+    assert "fails its checks" not in printed.err
     misses = [line.strip().split(":")[0] for line in printed.err[len(heading):].splitlines()]
     assert sorted(misses) == ["area_um2 at fast_cold", "area_um2 at slow_hot", "area_um2 at typical",
                               "gbw_mhz at slow_hot"]
@@ -229,6 +230,8 @@ def printed_figures(printed):
     corners, found = heading[1:-1], {}
     for line in lines[start + 1:]:
         words = line.split()
+        if len(words) < 1 + len(corners):
+            break
         try:
             values = [float(word) for word in words[1:1 + len(corners)]]
         except ValueError:
