@@ -55,10 +55,9 @@ def no_feasible(found, trials):
         return f"no feasible sizing in {trials} trials; the guard band missed most often is {missed}"
     stopped = [(number, outcome) for number, outcome in enumerate(found.outcomes, 1) if outcome.reason == missed]
     number, first = stopped[0]
-    name = "trial 1, the spec's own choices," if number == 1 else f"trial {number}"
     lines = [f"no feasible sizing in {trials} trials; no trial reached the guard bands, "
              f"and the flow stopped most often at {missed} ({len(stopped)} of {len(found.outcomes)} trials)",
-             f"{name} stopped at {missed}:"]
+             f"trial {number} stopped at {missed}:"]
     lines += [f"  {line}" for line in first.detail.splitlines()]
     if missed == "headroom" and len(stopped) == len(found.outcomes):
         lines.append(headroom.ADVICE)

@@ -270,7 +270,7 @@ def test_every_trial_stopped_at_the_headroom_budget_prints_the_terms_and_the_adv
     assert code == 1 and not out.exists()
     error = capsys.readouterr().err
     assert "no trial reached the guard bands, and the flow stopped most often at headroom (3 of 3 trials)" in error
-    assert "trial 1, the spec's own choices, stopped at headroom:" in error
+    assert "trial 1 stopped at headroom:" in error
     assert re.search(r"^    stack low at fast_hot: has \d\.\d{3} V, needs \d\.\d{3} V$", error, re.M), error
     assert error.rstrip().endswith(f"\n  {headroom.ADVICE}")
 
@@ -298,9 +298,8 @@ def test_the_advice_needs_every_trial_at_the_headroom_budget_in_either_order(ord
         outcomes = outcomes[::-1]
     text = optimize_command.no_feasible(optimize.Search(outcomes, BANDS), 3)
     assert "stopped most often at headroom (2 of 3 trials)" in text
-    first = "trial 1, the spec's own choices," if not order else "trial 2"
-    detail = outcomes[0 if not order else 1].detail
-    assert f"{first} stopped at headroom:\n    {detail}" in text
+    first = 2 if order else 1
+    assert f"trial {first} stopped at headroom:\n    {outcomes[first - 1].detail}" in text
     assert headroom.ADVICE not in text
 
 
