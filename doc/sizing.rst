@@ -230,7 +230,11 @@ The floorplan is not routed yet, so the area holds the channels as estimated
 and no wiring, and the file says so. ``arcgm size`` compares each prediction with its target at the three
 corners. A binding figure on the wrong side stops it with the figure and
 corner named, and nothing is written. A stretch figure short of its target is
-printed and stops nothing. ``make compare`` holds the predictions against
+printed and stops nothing. Once the stack is sized, ``arcgm size`` prints
+C_total with its parts, I_T, gm1, the input pair's gm/ID and current a side,
+and every predicted figure at the three corners with its target beside it.
+It prints them before it checks the saturation margins and the targets, so a
+refused sizing shows how far off it is. ``make compare`` holds the predictions against
 ngspice on the schematic (``compare.rst``). Their comparison with the
 extracted netlist is the open item predictions:extracted.
 
@@ -246,6 +250,14 @@ sets CL as C_total (``parasitics = false``), ``slew_margin`` 0.4 and
 gm1 within 2 percent and gm/ID within 5 percent. The example's 2.5 V supply
 is beyond the kit's 1.8 V devices, so the case keeps 1.8 V, which none of
 these figures depend on.
+
+``test_documented_example_through_the_command_writes_nothing_and_says_why``
+runs ``arcgm size`` on the same case. The stack fits its headroom budget and
+has no saturation shortfall, and the command prints I_T 70 uA, gm1 0.4712 mS
+and gm/ID 13.46 at 35 uA a side. It writes nothing, because the example sizes
+gm1 at typical with no GBW margin, so the GBW at slow_hot is 140.4 MHz against
+150 MHz, and the footprint of 3562 um2 is over our own area target of
+3000 um2, which the example does not have.
 
 The fault ``gbw_without_two_pi`` drops 2 pi from both uses of the GBW equation
 in a copy of the package under ``build/fault_gbw``, and runs this regression
@@ -332,14 +344,15 @@ Bad input
 ---------
 
 A spec field that is missing, of the wrong type or out of its range stops the
-flow with the field named. ``supply.vdd`` ends at the tables' 1.8 V, the input
-pair's gm/ID that the targets and margins give must lie between 3 and 25 /V,
-and the CMFB capacitors must be ones that the array can draw. A gm/gds floor
-that the tables never reach is reported with the spec field that set it. A
-stack whose gates alone exceed the area target stops before the generator
-draws it, because a PMOS past its gm/ID plateau can ask for thousands of
-fingers. Missing tables stop with an error that names ``make lut``, and a bias
-that the tables don't hold is reported as such.
+flow with the field named. ``supply.vdd`` above 1.8 V is refused as above the
+rating of the kit's 1.8 V devices (nfet_01v8 and pfet_01v8), where the tables'
+VDS axis also ends. The input pair's gm/ID that the targets and margins give
+must lie between 3 and 25 /V, and the CMFB capacitors must be ones that the
+array can draw. A gm/gds floor that the tables never reach is reported with the
+spec field that set it. A stack whose gates alone exceed the area target stops
+before the generator draws it, because a PMOS past its gm/ID plateau can ask
+for thousands of fingers. Missing tables stop with an error that names
+``make lut``, and a bias that the tables don't hold is reported as such.
 
 Where it is weak
 ----------------
