@@ -37,6 +37,7 @@ def parse(argv):
     command.add_argument("--tables", default=str(DEFAULT_TABLES))
     command.add_argument("--trials", type=int, help="trial count (default: the spec's optimizer.trials)")
     command.add_argument("--seed", type=int, help="sampler seed (default: the spec's optimizer.seed)")
+    command.add_argument("--polish", type=int, help="evaluations after the sampler (default: the spec's optimizer.polish)")
     command.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
     command.add_argument("--stretch", action="store_true", help="hold the stretch rows to guard bands as well")
     command.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: the cores we may use, at most 4)")

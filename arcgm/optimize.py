@@ -9,6 +9,7 @@ the same sizing whatever the number of worker processes.
 
 import math
 import os
+import random
 from collections import Counter
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
@@ -312,10 +313,117 @@ class Search:
         return names.index(reason) if reason in names else len(names)
 
 
-def search(spec, bands, tables, trials, seed, sampler="tpe", jobs=1, progress=None):
-    """Run the trials; the spec's own choices are the first."""
-    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
-        raise OptimizeError(f"trials = {trials!r} must be a whole number of at least 1")
+# the polish after the sampler: a descent over the neighbours of the best trial, then kicks from it
+
+# float moves, in steps of the space, either side
+STEPS = (1, 4)
+# choices that each kick moves, and how many steps a float may move
+KICK = 3
+KICK_STEPS = 8
+
+
+def _key(point):
+    return tuple(sorted(point.items()))
+
+
+def neighbours(point):
+    """Every point one move away: the next choice either side for each category (the other flavour,
+    the next table length), and each float moved by each of STEPS either side, inside its range."""
+    found = []
+    for name, (kind, *values) in SPACE.items():
+        if kind == "category":
+            choices = values[0]
+            index = choices.index(point[name])
+            found += [dict(point, **{name: choices[i]}) for i in (index - 1, index + 1) if 0 <= i < len(choices)]
+            continue
+        low, high, step = values
+        for count in STEPS:
+            for sign in (-1, 1):
+                value = round(point[name] + sign * count * step, 6)
+                if low - 1e-9 <= value <= high + 1e-9:
+                    found.append(dict(point, **{name: value}))
+    return found
+
+
+def kick(point, rng):
+    """The point with KICK of its choices moved at random: a category to any of its values, a float by up to
+    KICK_STEPS steps either side, held inside its range."""
+    moved = dict(point)
+    for name in rng.sample(list(SPACE), KICK):
+        kind, *values = SPACE[name]
+        if kind == "category":
+            moved[name] = rng.choice(values[0])
+        else:
+            low, high, step = values
+            moved[name] = round(min(high, max(low, point[name] + rng.randint(-KICK_STEPS, KICK_STEPS) * step)), 6)
+    return moved
+
+
+class _Polish:
+    """Evaluations counted against a budget, every point evaluated once."""
+
+    def __init__(self, outcomes, run, budget, rng):
+        self.known = {_key(outcome.point): outcome for outcome in outcomes}
+        self.run = run
+        self.left = budget
+        self.rng = rng
+        self.found = []
+
+    def evaluate(self, points):
+        """The outcomes of the points, in order, leaving out new points past the budget."""
+        fresh = []
+        for point in points:
+            if _key(point) not in self.known and all(_key(point) != _key(other) for other in fresh):
+                fresh.append(point)
+        fresh = fresh[:self.left]
+        for point, outcome in zip(fresh, self.run(fresh)):
+            self.known[_key(point)] = outcome
+            self.found.append(outcome)
+        self.left -= len(fresh)
+        return [self.known[_key(point)] for point in points if _key(point) in self.known]
+
+    def descend(self, outcome):
+        """First improvement over the neighbours in a seeded order, judged a batch at a time."""
+        while self.left:
+            order = neighbours(outcome.point)
+            self.rng.shuffle(order)
+            better = None
+            for first in range(0, len(order), BATCH):
+                found = self.evaluate(order[first:first + BATCH])
+                least = min(found, key=lambda item: item.value, default=None)
+                if least is not None and least.value < outcome.value:
+                    better = least
+                    break
+            if better is None:
+                return outcome
+            outcome = better
+        return outcome
+
+
+def polish(outcomes, run, budget, seed):
+    """New outcomes of at most budget evaluations: the best trial so far descended to a local least, then
+    kicked and descended again, keeping the better, until the budget is spent."""
+    state = _Polish(outcomes, run, budget, random.Random(seed))
+    best = state.descend(min(outcomes, key=lambda outcome: outcome.value))
+    # a kick may land on points already known, which cost nothing, so the kicks are counted too
+    for _ in range(budget):
+        if not state.left:
+            break
+        landed = state.evaluate([kick(best.point, state.rng)])
+        if landed:
+            found = state.descend(landed[0])
+            if found.value < best.value:
+                best = found
+    return state.found
+
+
+# the search
+
+def search(spec, bands, tables, trials, seed, sampler="tpe", jobs=1, progress=None, polish_budget=0):
+    """Run the trials, the spec's own choices first, then polish the best with at most polish_budget more."""
+    for name, count, least in (("trials", trials, 1), ("polish", polish_budget, 0)):
+        if isinstance(count, bool) or not isinstance(count, int) or count < least:
+            raise OptimizeError(f"{name} = {count!r} must be a whole number of at least {least}")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(direction="minimize", sampler=sampler_for(sampler, seed))
     study.enqueue_trial(start(spec))
@@ -323,16 +431,23 @@ def search(spec, bands, tables, trials, seed, sampler="tpe", jobs=1, progress=No
     pool = ProcessPoolExecutor(jobs, initializer=_start_worker, initargs=(spec, tables, bands)) if jobs > 1 else None
     if pool is None:
         _start_worker(spec, tables, bands)
+    total = trials + polish_budget
+
+    def run(points):
+        found = list(pool.map(_evaluate_in_worker, points)) if pool else [_evaluate_in_worker(p) for p in points]
+        for outcome in found:
+            outcomes.append(outcome)
+            if progress:
+                progress(Search(outcomes, bands), total)
+        return found
+
     try:
         while len(outcomes) < trials:
             batch = [study.ask() for _ in range(min(BATCH, trials - len(outcomes)))]
-            points = [suggest(trial) for trial in batch]
-            found = list(pool.map(_evaluate_in_worker, points)) if pool else [_evaluate_in_worker(p) for p in points]
-            for trial, outcome in zip(batch, found):
+            for trial, outcome in zip(batch, run([suggest(trial) for trial in batch])):
                 study.tell(trial, outcome.value)
-                outcomes.append(outcome)
-                if progress:
-                    progress(Search(outcomes, bands), trials)
+        if polish_budget:
+            polish(list(outcomes), run, polish_budget, seed)
     finally:
         if pool:
             pool.shutdown()

@@ -9,6 +9,7 @@ from .devices import Kit
 from .size_command import REFUSALS, refusal, write_sizing
 
 TRIALS = (1, 10000)
+POLISH = (0, 100000)
 
 
 def _fail(message):
@@ -17,26 +18,27 @@ def _fail(message):
 
 
 def settings(path, arguments):
-    """Seed and trial count from the spec's [optimizer] table, unless the command line gives them."""
+    """Seed, trial count and polish budget from the spec's [optimizer] table, unless the command line gives them."""
     tables = sizing_file.read_toml(path, "spec", spec_file.SpecError)
     found = tables.get("optimizer")
     if not isinstance(found, dict):
-        raise spec_file.SpecError("optimizer must be a table of seed and trials")
+        raise spec_file.SpecError("optimizer must be a table of seed, trials and polish")
     values = {}
-    for key, low, high in (("seed", 0, 2**31 - 1), ("trials", *TRIALS)):
+    for key, low, high in (("seed", 0, 2**31 - 1), ("trials", *TRIALS), ("polish", *POLISH)):
         given = getattr(arguments, key)
         value = given if given is not None else found.get(key)
         if isinstance(value, bool) or not isinstance(value, int) or not low <= value <= high:
             raise spec_file.SpecError(f"optimizer.{key} = {value!r} must be a whole number from {low} to {high}")
         values[key] = value
-    return values["seed"], values["trials"]
+    return values["seed"], values["trials"], values["polish"]
 
 
-def extra_tables(found, best, seed, sampler, stretch):
+def extra_tables(found, best, settings, sampler, stretch):
+    seed, trials, polish = settings
     outcome = found.outcomes[best]
     lines = size.table("optimizer", {
-        "sampler": sampler, "seed": seed, "trials": len(found.outcomes), "stretch": stretch,
-        "feasible": sum(1 for item in found.outcomes if item.feasible), "best_trial": best + 1,
+        "sampler": sampler, "seed": seed, "trials": trials, "polish": polish, "evaluated": len(found.outcomes),
+        "stretch": stretch, "feasible": sum(1 for item in found.outcomes if item.feasible), "best_trial": best + 1,
         "footprint_um2": outcome.footprint_um2,
     })
     lines += size.table("optimizer.choices", outcome.point)
@@ -77,25 +79,27 @@ def _best_result(spec, kit, point):
 def main(arguments):
     try:
         spec = spec_file.load(arguments.spec)
-        seed, trials = settings(arguments.spec, arguments)
+        chosen = settings(arguments.spec, arguments)
+        seed, trials, polish = chosen
         kit = Kit(arguments.tables)
         bands = optimize.load_bands(arguments.spec, spec, arguments.stretch)
         found = optimize.search(spec, bands, arguments.tables, trials, seed, arguments.sampler,
                                 arguments.jobs or optimize.default_jobs(),
-                                lambda search, count: print(optimize.progress_line(search, count), flush=True))
+                                lambda search, count: print(optimize.progress_line(search, count), flush=True),
+                                polish)
         print(optimize.outcome_table(found))
         best = found.best
         if best is None:
-            return _fail(no_feasible(found, trials))
+            return _fail(no_feasible(found, len(found.outcomes)))
         trial_spec, result = _best_result(spec, kit, found.outcomes[best].point)
         content = size.text(trial_spec, result, arguments.spec, "arcgm optimize",
-                            extra_tables(found, best, seed, arguments.sampler, arguments.stretch))
+                            extra_tables(found, best, chosen, arguments.sampler, arguments.stretch))
         sizing = sizing_file.parse_text(content)
         sizing_file.parts(sizing, list(sizing["device"]) + ["capacitors"])
         write_sizing(arguments.out, content)
     except (*REFUSALS, optimize.OptimizeError) as error:
         return _fail(refusal(error))
     print(size.summary(result, trial_spec))
-    print(f"footprint {found.outcomes[best].footprint_um2:.1f} um2, trial {best + 1} of {trials}")
+    print(f"footprint {found.outcomes[best].footprint_um2:.1f} um2, trial {best + 1} of {len(found.outcomes)}")
     print(arguments.out)
     return 0

@@ -20,8 +20,9 @@ own VDS, the noise table) raised that to about 2.5 s.
 Search space
 ------------
 
-Optuna's TPE sampler with the seed and trial count of the spec's
-``[optimizer]`` table (seed 1, 240 trials) chooses:
+The search has two phases, both set in the spec's ``[optimizer]`` table: 240
+trials of Optuna's TPE sampler with seed 1, then a polish of 1200 further
+trials around the best of them (section Polish below). Both choose among:
 
 .. list-table::
    :header-rows: 1
@@ -52,6 +53,29 @@ between bins. ``vicm``, ``vocm`` and the CMFB capacitors stay at the spec's
 values. The first trial of every run is the spec's own choices, and trials are
 asked in batches of four and told to the sampler in order, so the result does
 not depend on the number of worker processes (``-j``).
+
+Polish
+------
+
+TPE alone does not converge in 240 trials. With the mended predictions, seeds
+1 to 6 of the sampler alone found least footprints from 2426.9 to 2999.2 um2,
+23.6 percent apart (runs of ``optimize.search`` on one core each, at
+3782f96's code), and each seed found its best late in the run (trials 151 to
+232). The polish takes the best trial and descends from it. It looks at the
+neighbours of the point in an order drawn from the seed: the other input
+flavour, the next table length either side of each length, and each gm/ID,
+margin and bias current moved by one and by four of its steps either side. It
+moves to the best of the first batch of four neighbours that holds a better
+trial, and stops where no neighbour is better. A kick then moves three
+choices of the best point at random, a category to any of its values and a
+float by up to eight steps, and a descent runs from there. The better end is
+kept, and the kicks go on until the polish has spent its trials. A point
+already tried costs nothing, and the same seed gives the same trials with any
+worker count.
+
+An infeasible trial ranks behind every feasible one (section Guard bands), so
+a descent stays inside the bands once it has a feasible point, and a descent
+from an infeasible best trial first looks for fewer missed bands.
 
 Guard bands
 -----------

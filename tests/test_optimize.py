@@ -16,6 +16,8 @@ COMFORTABLE = {
     "supply_current_ua": 80.0, "swing_vpp": 1.3, "input_noise_nv": 10.0, "slew_rate_vus": 95.0, "area_um2": 2000.0,
 }
 BANDS = optimize.load_bands(SPEC, spec_file.load(SPEC), stretch=True)
+# least footprints of two seeds of a short search, larger over smaller
+SMALL_SPREAD = 0.05
 
 
 def corners(**changed):
@@ -315,7 +317,9 @@ def test_a_missed_band_is_named_before_what_stopped_the_flow():
 
 
 @pytest.mark.parametrize("table, words", [
-    ("", "optimizer must be a table of seed and trials"),
+    ("", "optimizer must be a table of seed, trials and polish"),
+    ("[optimizer]\nseed = 1\ntrials = 4\n", "optimizer.polish = None must be a whole number from 0 to 100000"),
+    ("[optimizer]\nseed = 1\ntrials = 4\npolish = -1\n", "optimizer.polish = -1 must be a whole number"),
     ("[optimizer]\nseed = 1\ntrials = 0\n", "optimizer.trials = 0 must be a whole number from 1 to 10000"),
     ("[optimizer]\nseed = 'one'\ntrials = 4\n", "optimizer.seed = 'one' must be a whole number"),
     ("[optimizer]\ntrials = 4\n", "optimizer.seed = None"),
@@ -362,3 +366,115 @@ def test_choices_that_are_not_a_point_are_refused(spec, change, words):
         target[keys[-1]] = value
     with pytest.raises(optimize.OptimizeError, match=words.replace("(", r"\(")):
         optimize.read_point(table)
+
+
+# the polish after the sampler, on a made-up footprint that grows with every step away from a chosen point
+
+def _distance(point, aim):
+    total = 0.0
+    for name, (kind, *values) in optimize.SPACE.items():
+        if kind == "category":
+            total += abs(values[0].index(point[name]) - values[0].index(aim[name]))
+        else:
+            total += abs(point[name] - aim[name]) / values[2]
+    return total
+
+
+def _made_up(aim, calls):
+    def run(points):
+        calls.extend(optimize._key(point) for point in points)
+        return [optimize.Outcome(point, "feasible", footprint_um2=1000 + _distance(point, aim)) for point in points]
+    return run
+
+
+def _far(spec):
+    return dict(optimize.start(spec), **{"m1.l": 2.0, "m2.gm_id": 22.0, "gbw_margin": 1.6, "input_flavour": "nfet_01v8"})
+
+
+def test_the_polish_walks_down_to_the_least(spec):
+    aim = optimize.start(spec)
+    calls = []
+    run = _made_up(aim, calls)
+    found = optimize.polish(run([_far(spec)]), run, 400, 1)
+    assert min(outcome.footprint_um2 for outcome in found) == 1000
+
+
+@pytest.mark.parametrize("budget", [0, 1, 5, 37])
+def test_the_polish_spends_at_most_its_budget_and_never_a_point_twice(spec, budget):
+    calls = []
+    run = _made_up(optimize.start(spec), calls)
+    first = run([_far(spec)])
+    found = optimize.polish(first, run, budget, 1)
+    assert len(found) == len(calls) - 1 <= budget
+    assert len(set(calls)) == len(calls)
+
+
+def test_the_polish_is_the_same_for_the_same_seed(spec):
+    runs = []
+    for _ in range(2):
+        calls = []
+        run = _made_up(optimize.start(spec), calls)
+        optimize.polish(run([_far(spec)]), run, 60, 7)
+        runs.append(calls)
+    assert runs[0] == runs[1]
+
+
+def test_neighbours_stay_inside_the_space_at_its_edges(spec):
+    point = dict(optimize.start(spec), **{"m1.l": 0.5, "m2.gm_id": 10.0, "gbw_margin": 1.6})
+    found = optimize.neighbours(point)
+    assert {"m1.l": 0.6} in [{"m1.l": item["m1.l"]} for item in found if item["m1.l"] != 0.5]
+    assert all(item["m1.l"] in (0.5, 0.6) for item in found)
+    assert sorted({item["m2.gm_id"] for item in found}) == [10.0, 10.5, 12.0]
+    assert sorted({item["gbw_margin"] for item in found}) == [1.56, 1.59, 1.6]
+    assert all(optimize.read_point(_nested(item)) == item for item in found)
+
+
+def test_a_kick_moves_at_most_its_count_and_stays_inside(spec):
+    import random
+    rng = random.Random(3)
+    point = optimize.start(spec)
+    for _ in range(50):
+        moved = optimize.kick(point, rng)
+        assert sum(moved[name] != point[name] for name in point) <= optimize.KICK
+        assert optimize.read_point(_nested(moved)) == moved
+
+
+def _nested(point):
+    table = {}
+    for name, value in point.items():
+        *keys, last = name.split(".")
+        target = table
+        for key in keys:
+            target = target.setdefault(key, {})
+        target[last] = value
+    return table
+
+
+@pytest.mark.parametrize("polish", [-1, True, 2.5])
+def test_a_polish_budget_that_is_no_count_is_refused(spec, lut_folder, polish):
+    with pytest.raises(optimize.OptimizeError, match="polish"):
+        optimize.search(spec, BANDS, lut_folder, 1, 1, polish_budget=polish)
+
+
+def _least_of_two_seeds(tmp_path, lut_folder, trials, polish):
+    least = []
+    for seed in (1, 2):
+        out = tmp_path / f"seed_{seed}.toml"
+        code, _ = _optimize(tmp_path, lut_folder, "--trials", str(trials), "--polish", str(polish), "--seed", str(seed),
+                            "-j", "2", spec=SPECS / "loose_area.toml", out=out)
+        assert code == 0
+        least.append(tomllib.loads(out.read_text())["optimizer"]["footprint_um2"])
+    return least
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 6 trials and a polish of 24 end 7.5 percent apart "
+                                       "(3174.4 and 3413.4 um2), so so short a search does not converge")
+def test_two_seeds_agree_on_the_shortest_search(tmp_path, lut_folder):
+    least = _least_of_two_seeds(tmp_path, lut_folder, 6, 24)
+    assert max(least) / min(least) - 1 <= SMALL_SPREAD, least
+
+
+def test_two_seeds_agree_on_a_short_search(tmp_path, lut_folder):
+    """8 trials and a polish of 60 on the loose-area spec land within SMALL_SPREAD at seeds 1 and 2."""
+    least = _least_of_two_seeds(tmp_path, lut_folder, 8, 60)
+    assert max(least) / min(least) - 1 <= SMALL_SPREAD, least

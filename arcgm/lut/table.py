@@ -187,6 +187,9 @@ class Table:
         self.job = job
         self.arrays = arrays
         self.path = path
+        # branches and rising curves by grid index; every sizing asks for the same few again and again
+        self._branches = {}
+        self._rising = {}
 
     def _axis(self, name):
         return self.arrays[name]
@@ -205,12 +208,15 @@ class Table:
                  self.grid_index("vds", vds), self.grid_index("vgs", vgs))
         return {quantity: float(self.arrays[quantity][index]) for quantity in QUANTITIES}
 
-    def curve(self, length_index, vsb_index, vds_index):
-        """The quantities against VGS at one grid point of the other axes."""
-        for axis, index in zip(AXES, (length_index, vsb_index, vds_index)):
+    def _check_indices(self, *indices):
+        for axis, index in zip(AXES, indices):
             if isinstance(index, bool) or not isinstance(index, (int, np.integer)) \
                     or not 0 <= index < len(self._axis(axis)):
                 raise LutError(f"index {index!r} is not a point of the table's {axis} axis")
+
+    def curve(self, length_index, vsb_index, vds_index):
+        """The quantities against VGS at one grid point of the other axes."""
+        self._check_indices(length_index, vsb_index, vds_index)
         return {quantity: self.arrays[quantity][length_index, vsb_index, vds_index] for quantity in QUANTITIES}
 
     def branch(self, length_index, vsb_index, vds_index):
@@ -220,6 +226,13 @@ class Table:
         than DIP ends the branch. Deep in weak inversion some corners give a gm/ID that dips
         and rises again at currents far below any bias we use, and the branch stops there.
         """
+        key = (length_index, vsb_index, vds_index)
+        self._check_indices(*key)
+        if key not in self._branches:
+            self._branches[key] = self._branch(*key)
+        return self._branches[key]
+
+    def _branch(self, length_index, vsb_index, vds_index):
         curve = self.curve(length_index, vsb_index, vds_index)
         ratio = curve["gm"] / curve["id"]
         kept = rising_gm_id(ratio)
@@ -232,6 +245,13 @@ class Table:
 
     def rising(self, length_index, vsb_index, vds_index):
         """Grid points from the top of the VGS sweep down, for as long as the current keeps falling."""
+        key = (length_index, vsb_index, vds_index)
+        self._check_indices(*key)
+        if key not in self._rising:
+            self._rising[key] = self._rising_curve(*key)
+        return self._rising[key]
+
+    def _rising_curve(self, length_index, vsb_index, vds_index):
         curve = _totals(self.curve(length_index, vsb_index, vds_index), self._axis("vgs"))
         start = len(curve.id) - 1
         while start > 0 and curve.id[start - 1] < curve.id[start]:

@@ -84,6 +84,7 @@ cs = 25.0       # fF, switched between vcm/vbref and the output/cmfb
 [optimizer]
 seed = 1
 trials = 240
+polish = 8
 
 # A trial is feasible only inside every band: the target times its ratio, or plus its offset, at
 # every corner unless one is named. The stretch bands bind only with --stretch.

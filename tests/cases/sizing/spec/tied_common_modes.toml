@@ -81,6 +81,7 @@ clock_p = 0.84
 [optimizer]
 seed = 1
 trials = 3
+polish = 0
 
 # A trial is feasible only inside every band: the target times its ratio, or plus its offset, at
 # every corner unless one is named. The stretch bands bind only with --stretch.
