@@ -1,10 +1,12 @@
-"""The search for the smallest footprint: Optuna's TPE sampler over lengths, gm/ID and the bias unit current.
+"""The search for the smallest footprint over lengths, gm/ID, margins and the bias unit current: Optuna's
+TPE sampler first, then a seeded descent with kicks from its best trial.
 
 Each trial runs the whole sizing flow on a copy of the spec with the trial's choices, predicts every
 figure at the five corners, and asks the generator for the floorplan's footprint. A trial counts as
 feasible only inside the guard bands of the spec file, each a target moved by a ratio or an offset
-that leaves room for extraction, the high MIM corner or a 30-sample sigma. Trials are asked in batches of a fixed size and told in order, so the same seed and tables give
-the same sizing whatever the number of worker processes.
+that leaves room for extraction, the high MIM corner or a 30-sample sigma. Trials are run in batches
+of a fixed size and judged in order, so the same seed and tables give the same sizing whatever the
+number of worker processes.
 """
 
 import math

@@ -175,10 +175,13 @@ signoff until it is routed.
 For the sizing committed at 8aeb790 the floorplan was 64.82 by 44.485 um
 (2883.52 um2), with ``pload_array`` and ``ncascode_array`` on the top shelf,
 ``input_pair``, ``cmfb_caps`` and ``cmfb_switches`` on the middle one and
-``tail_bias``, the widest cell, alone at the bottom. For the sizing committed
-at dddb402, after the third review's mends, it is 63.17 by 44.485 um
-(2810.12 um2), and the cells cover 1790.41 um2 (``signoff run`` at dddb402),
-so channels and the ragged shelf ends take 36 percent of the box. The placed
+``tail_bias``, the widest cell, alone at the bottom. The sizing committed at
+dddb402, after the third review's mends, gave 63.17 by 44.485 um (2810.12
+um2). The polished sizing committed at 9f95041 packs into two shelves of
+76.905 by 30.295 um (2329.84 um2): ``pload_array``, ``ncascode_array``,
+``cmfb_caps`` and ``cmfb_switches`` on top, and ``input_pair`` beside
+``tail_bias`` below. Its cells cover 1589.81 um2 (``signoff run`` at
+9f95041), so channels and the ragged shelf ends take 32 percent of the box. The placed
 cell is clean in DRC: ``signoff run --only drc`` on a scratch copy of the
 configuration in which ``telescopic_ota`` has its layout passed all seven
 cells at 1281f21. LVS of the placed cell can't pass before it is routed.
