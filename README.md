@@ -35,20 +35,20 @@ The benches in `benches/` measure every row of the specification on `telescopic_
 | cmfb_switches | the eight transmission gates of the CMFB and the two clock inverters that make `ph1b` and `ph2b`, NMOS in a P+ ring and PMOS in an N+ ring | ph1, ph2, vcm, vbref, outp, outn, cmfb, csp_top, csp_bottom, csn_top, csn_bottom, vdd, vss |
 | telescopic_ota | the whole OTA: in the netlist, the six cells above wired as `doc/ota.rst` describes; in the layout, every cell placed in shelves with routing channels kept free, not routed yet, so signoff judges its rows on the schematic only | vdd, vss, inp, inn, outp, outn, ibias, vcm, ph1, ph2 in the netlist; none in the layout yet |
 
-The cells' areas from `signoff run` at commit dddb402, with the sizing file that `arcgm optimize` wrote there:
+The cells' areas from `signoff run signoff/telescopic_ota.toml` at commit 9f95041, with the sizing file that `arcgm optimize` wrote there:
 
 | cell | area (um2) |
 |---|---|
-| input_pair | 116.88 |
-| ncascode_array | 159.50 |
-| pload_array | 244.38 |
+| input_pair | 135.57 |
+| ncascode_array | 49.90 |
+| pload_array | 186.51 |
 | cmfb_caps | 326.92 |
-| tail_bias | 810.16 |
+| tail_bias | 758.34 |
 | cmfb_switches | 132.57 |
 
-They add up to 1790.41 um2. The floorplan of the whole OTA is 63.17 by 44.485 um (2810.12 um2), and that footprint is the area that the sizing file predicts. The rest of the box is routing channels and the ends of shorter shelves (`doc/optimizer.rst`, section Floorplan). The run at 8aeb790 gave 33.69 fF of wiring capacitance in `cmfb_caps`.
+They add up to 1589.81 um2. The floorplan of the whole OTA, as `arcgm.layout.floorplan.place` gives it at 9f95041, is 76.905 by 30.295 um (2329.84 um2), and that footprint is the area that the sizing file predicts (2329.8 um2). The top shelf holds `pload_array`, `ncascode_array`, `cmfb_caps` and `cmfb_switches` from left to right, and the bottom shelf `input_pair` and `tail_bias`. The rest of the box is routing channels and the ends of the shorter shelf (Optimiser, section Floorplan). The sizing committed at dddb402 gave 1790.41 um2 of cells in a floorplan of 2810.12 um2. The run at 8aeb790 gave 33.69 fF of wiring capacitance in `cmfb_caps`.
 
-In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of the same run), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
+In `cmfb_caps` the extracted coupling from `cmfb` is 2.687 fF to `outp` and 2.627 fF to `outn` (read from the extracted netlist of `signoff run` at dddb402, where `cmfb_caps` had the capacitors and area that it has now), so the two Cc halves differ by 0.12 percent through wiring. Until f36fd45 the array held its 12 units in a ring of 20 dummies at 812.60 um2, with 0.23 percent between the halves. `doc/cmfb_caps.rst` gives the matching that the CMFB needs and why no dummy is kept.
 
 Every port is a labelled pin on metal in the cell's top. Every device group sits in a guard ring that `checks/guard_ring.py` checks, because signoff extracts no substrate coupling. For each group that the generator declares in the cell's rings.json, the check requires:
 
@@ -109,7 +109,7 @@ The wiring follows Magic's own rules from the kit's tech file: area and fringe c
 
 Every kit MOS instance in the netlists of `input_pair`, `ncascode_array`, `pload_array`, `tail_bias` and `cmfb_switches` carries AD and AS in um2 and PD and PS in um (the kit's combined library sets `.option scale=1.0u`, as for W and L). `arcgm netlist` takes them from the cell drawn in memory: `arcgm.layout.junctions` reads each net's source and drain diffusion with the estimate's own functions, pairs each drawn gate with the instance on the same gate, drain and source nets and of the same W and L, and splits the diffusion as Magic does, half of a column to each gate beside it, with the gate edge in the perimeter (the models set permod = 1). The schematic has no dummies, so the columns beside a dummy finger go whole to the real finger next to them, and the instances on a net add up to all the diffusion drawn on it. A drawing and a netlist that don't pair up stop `arcgm netlist`.
 
-Magic's real fingers then carry the same diffusion less the dummies' share, and the copy of a net's whole diffusion that ext2spice writes on a shorted dummy of each device type equals the netlist's sum over that type (`tests/test_junctions.py`). At the committed sizing the netlists give `outp` 13.80 um2 and 108.62 um, `xp` 15.21 um2 and 118.14 um, `yp` 17.73 um2 and 137.82 um, and `tail` 24.45 um2 and 190.30 um, where they gave none before, and the ac bench's GBW on the schematic drops by about 2 percent.
+Magic's real fingers then carry the same diffusion less the dummies' share, and the copy of a net's whole diffusion that ext2spice writes on a shorted dummy of each device type equals the netlist's sum over that type (`tests/test_junctions.py`). With the sizing committed at 8aeb790 the netlists gave `outp` 13.80 um2 and 108.62 um, `xp` 15.21 um2 and 118.14 um, `yp` 17.73 um2 and 137.82 um, and `tail` 24.45 um2 and 190.30 um, where they had given none before, and the ac bench's GBW on the schematic dropped by about 2 percent. These totals have not been read again for the sizing committed at 9f95041.
 
 ## Repository
 
