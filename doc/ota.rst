@@ -198,8 +198,8 @@ The figures come from the circuit of ``benches/op.sp`` in phase 1.
 
 The bench parameters come from the sizing file, in
 ``build/netlist/telescopic_ota.operating_point.spice``: ``vicm`` 0.9 V,
-``vocm`` 1.05 V and 4.185 uA of reference current for the sizing committed
-at dddb402.
+``vocm`` 1.05 V and 5.375 uA of reference current for the sizing committed
+at 9f95041.
 
 How the CMFB settles
 --------------------
@@ -212,7 +212,8 @@ output common mode is ``vcm``. Each cycle takes Cs/(Cs + Cc), a third, of the
 remaining error away, so after 30 cycles of 100 ns a start-up error of a few
 hundred mV is gone. What stays is the error of ``vbref`` itself, the charge
 that the switches inject, and the leakage of the switch junctions on
-``cmfb``. The step bench measures 3.3 to 6.1 mV of it at the five corners.
+``cmfb``. The step bench measured 3.97 to 5.20 mV of it at the five corners
+in ``signoff run signoff/telescopic_ota.toml`` at 9f95041.
 
 ``cmfb`` has no DC path while the clocks are static, so an operating point
 alone leaves it floating. The benches that hold the clocks in one phase add a
@@ -295,7 +296,7 @@ offset within 6 uV on every one of the 30 samples at typical.
 Results on the schematic
 ------------------------
 
-``signoff run signoff/telescopic_ota.toml`` at dddb402 judged every row on
+``signoff run signoff/telescopic_ota.toml`` at 9f95041 judged every row on
 the schematic at the five corners, because the whole OTA is not routed yet.
 Each figure is the worse of the two clock phases.
 
@@ -311,86 +312,96 @@ Each figure is the worse of the two clock phases.
      - fast_hot
    * - DC gain (dB)
      - at least 60
-     - 74.30
-     - 71.87
-     - 74.92
-     - 75.11
-     - 70.98
+     - 71.96
+     - 69.95
+     - 72.26
+     - 72.92
+     - 68.83
    * - GBW (MHz)
      - at least 100
-     - 150.2
-     - 121.7
-     - 177.8
-     - 175.5
-     - 124.0
+     - 141.2
+     - 115.0
+     - 168.1
+     - 166.8
+     - 117.2
    * - Phase margin (deg)
      - at least 60
-     - 76.0
-     - 76.7
-     - 75.4
-     - 75.2
-     - 77.0
+     - 83.8
+     - 84.0
+     - 83.5
+     - 83.3
+     - 84.2
    * - Supply current (uA)
      - at most 100
-     - 85.1
-     - 85.6
-     - 84.6
-     - 83.9
-     - 86.3
+     - 88.5
+     - 88.8
+     - 88.0
+     - 87.3
+     - 89.6
    * - Swing (Vpp), stretch
      - at least 1.0
-     - 1.23
-     - 0.83
-     - 1.48
-     - 1.52
-     - 0.71
+     - 1.09
+     - 0.72
+     - 1.34
+     - 1.38
+     - 0.63
    * - Slew rate (V/us), stretch
      - at least 80
-     - 92.5
-     - 87.1
-     - 96.2
-     - 96.4
-     - 87.3
+     - 92.6
+     - 88.4
+     - 96.3
+     - 97.1
+     - 89.5
    * - Input noise (nV/rtHz), stretch
      - at most 15
-     - 11.18
-     - 14.64
-     - 8.86
-     - 8.98
-     - 14.43
+     - 12.08
+     - 15.79
+     - 9.56
+     - 9.68
+     - 15.57
    * - CMFB phase margin (deg), stretch
      - at least 45
-     - 84.8
-     - 84.2
-     - 85.2
-     - 82.4
-     - 85.0
+     - 84.9
+     - 84.4
+     - 85.1
+     - 82.1
+     - 85.3
    * - CM error (mV), stretch
      - at most 10
-     - 4.03
-     - 5.16
-     - 4.18
-     - 3.90
-     - 5.11
+     - 4.00
+     - 5.20
+     - 4.21
+     - 3.97
+     - 5.14
 
-sigma(Vos) is 2.05 mV over the 30 samples at typical, against at most 3 mV.
-Every binding row is met on the schematic. Each still stands in
-``signoff/pending``, because the specification holds it on the extracted
-netlist and there is no routed layout to extract.
+sigma(Vos) is 2.12 mV over the 30 samples at typical, against the
+specification's 3 mV at most. Every binding row is met on the schematic. Each
+still stands in ``signoff/pending``, because the specification holds it on the
+extracted netlist and there is no routed layout to extract.
 
-One stretch row is missed at the hot corners and is listed in
-``signoff/pending``. The swing falls to 0.71 Vpp at fast_hot, where VGS1 is
-smallest and the stack has the least room. The sizing flow's stretch swing
-term also fails there, and its predicted swing is lower still (0.45 Vpp at
-slow_hot against the bench's 0.83 Vpp). The slew rate and the noise, which
-missed at the hot corners before the third review's mends, now meet their
-rows at every corner.
+Two stretch rows are missed at the hot corners and are listed in
+``signoff/pending``. The swing falls to 0.63 Vpp at fast_hot, where VGS1 is
+smallest and the stack has the least room, and to 0.72 Vpp at slow_hot. The
+sizing flow's stretch swing term also fails there, and its predicted swing is
+lower still (0.26 Vpp at slow_hot against the bench's 0.72 Vpp, from the
+predictions that ``arcgm optimize`` wrote into the sizing file at 9f95041).
+The input noise rises to 15.79 nV/rtHz at slow_hot and 15.57 nV/rtHz at
+fast_hot, against the specification's 15 nV/rtHz at most. The sizing flow
+predicts 15.56 nV/rtHz at slow_hot (``make compare`` at 9f95041), within 1.4
+percent of the bench. ``arcgm optimize`` wrote the committed sizing without
+the stretch bands (``stretch = false`` in the sizing file), and none of the
+guard bands that it used holds the noise. The sizing committed at dddb402 met
+the noise row at every corner, with 14.64 nV/rtHz at worst. The slew rate
+meets its row at every corner.
 
 With a feedback factor of 1 the input gates also load the outputs in the
-loop bench. Its loop crosses unity at 108 to 115 MHz at the hot corners, where
-the ac bench, whose inputs are driven from ideal sources, gives a GBW of 122
-to 124 MHz. The gbw row as written is met, but a designer who closes the loop
-should expect the lower figure.
+loop bench. With the sizing committed at dddb402 its loop crossed unity at
+108 to 115 MHz at the hot corners, where the ac bench, whose inputs are
+driven from ideal sources, gave a GBW of 122 to 124 MHz. The loop bench's
+crossing was not read at 9f95041, because signoff judges no row on it and
+its run's table of values does not hold it. The ac bench gives 115.0 and
+117.2 MHz at the hot corners there. The gbw row as written is met, but a
+designer who closes the loop should expect a lower figure.
 
 Checks of our measurements
 --------------------------
@@ -405,7 +416,7 @@ damaged case that must fail.
    * - Check
      - Compared with
      - Bound
-     - Result at typical
+     - Result at typical, at 31e72d6
    * - ``checks/loop_margin.py``
      - The open loop broken at the inputs through 1 GH and 1 F, with a copy
        of the input gates and cascodes on the outputs, so that the outputs
@@ -428,16 +439,18 @@ damaged case that must fail.
      - 15 percent
      - 92.49 against 93.43 V/us, 1.0 percent low
 
-The three results are from runs of the checks at 31e72d6. The slew-rate check
-prices the input gate at its small-signal value at balance. While the pair is
-switched, one input has no channel and the other's source follows its gate,
-so the real load is smaller. At 4530174's sizing, with a gate of 185 fF, the
-bench ran 10.7 percent fast at typical and 16 and 19 percent fast at the cold
-corners, so the check holds only at typical.
+The three results are from runs of the checks at 31e72d6, on the sizing
+committed at dddb402, and have not been taken again on the sizing committed
+at 9f95041. The slew-rate check prices the input gate at its small-signal
+value at balance. While the pair is switched, one input has no channel and
+the other's source follows its gate, so the real load is smaller. At
+4530174's sizing, with a gate of 185 fF, the bench ran 10.7 percent fast at
+typical and 16 and 19 percent fast at the cold corners, so the check holds
+only at typical.
 
 ``make compare`` (``checks/compare.py``) holds the sizing flow's predictions
 against our own runs of these benches at typical, slow_hot and fast_cold, as
-``compare.rst`` describes.
+Predictions against ngspice describes.
 
 The swing bench is held to a second reading too. ``tests/test_swing.py``
 puts the output 5 mV inside and 5 mV outside each edge that the bench found,
@@ -448,7 +461,9 @@ Faults
 
 Two faults of the specification patch the sizing file and rebuild every
 netlist and layout from it (``make views-from-sizing``), without the
-optimiser. signoff then simulates the row that must catch them.
+optimiser. signoff then simulates the row that must catch them. The figures
+below come from ``signoff sim signoff/telescopic_ota.toml ac --corner C`` on a
+copy of 9f95041 with the patch applied and the views rebuilt.
 
 .. list-table::
    :header-rows: 1
@@ -456,25 +471,30 @@ optimiser. signoff then simulates the row that must catch them.
    * - Fault
      - Patch
      - Caught by
-     - Figure from ``signoff sim`` at dddb402
+     - Figure from ``signoff sim`` at 9f95041
    * - pmos_cascode_shrunk
-     - M3 from 16 fingers (48 um) to 2 (6 um), so its source rises and the
-       load leaves saturation
+     - M3 from 12 fingers (36 um) to 2 fingers of 1.85 um (3.7 um), so its
+       source rises and the load leaves saturation
      - spec:dc_gain on the schematic
-     - 59.88 dB at slow_cold in both phases, the only corner under 60 dB
-       (60.08 dB at slow_hot)
+     - 56.45 dB at slow_hot, 57.23 dB at slow_cold, 58.86 dB at typical and
+       59.35 dB at fast_hot, the two phases within 0.001 dB (60.75 dB at
+       fast_cold)
    * - input_pair_halved
-     - M1 from 24 um to 12 um, the same 8 fingers at 1.5 um
+     - M1 from 24 um to 12 um, the same 8 fingers of 1.5 um at L 0.8 um
      - spec:gbw on the schematic
-     - 98.95 MHz at slow_hot in one phase, the only reading under 100 MHz
-       (103.2 MHz at fast_hot)
+     - 89.8 and 93.9 MHz in the two phases at slow_hot, 93.9 and 98.8 MHz
+       at fast_hot (130.3 MHz at slow_cold)
 
-Both are caught only just. The committed sizing has more GBW and gain to
-spare than the one before it, and 2 fingers is the least that M3's
-common-centroid row can draw, so the patch can't shrink it further. The
-faults stay as the specification names them, and ``signoff run`` at dddb402
-caught both.
+Both faults are caught with room. The gain falls under 60 dB at four of the
+five corners and the GBW under 100 MHz in both phases at both hot corners.
+``signoff run signoff/telescopic_ota.toml`` at 9f95041 caught all 8 faults of
+the configuration. On the sizing committed at dddb402 both were caught only
+just, at 59.88 dB (slow_cold) and 98.95 MHz (slow_hot, in one phase), each the
+only reading under its limit. That sizing had more gain and GBW to spare, and
+2 fingers is the least that M3's common-centroid row can draw. Its patch kept
+M3's fingers at 3 um, and the patch at 9f95041 also narrows them to 1.85 um,
+just over the 1.83 um that the row can draw.
 
 A patch names lines of the committed sizing file, so when the optimiser
 writes another sizing the patches must be made again, and ``signoff run``
-fails the fault until they are.
+fails the fault until they are. Both were made again at 9f95041.
