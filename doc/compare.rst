@@ -81,15 +81,16 @@ checkout's own arcgm makes the predictions.
 
 Each ngspice run has its own folder under ``build/compare/``, and ``-j N``
 sets how many run at once (by default, the CPUs that the process may use),
-one thread each. The whole comparison took 37 s on four cores (``taskset -c
-2-5 make compare`` at 31e72d6).
+one thread each. At 31e72d6 the whole comparison took 37 s on four cores
+(``taskset -c 2-5 make compare``).
 
 Results
 -------
 
-From ``taskset -c 2-5 make compare`` at 31e72d6, on the committed sizing of
-2810.1 um2. The ratio is measured over predicted, and the gain shows measured
-minus predicted.
+From ``taskset -c 2-7 make compare`` at 9f95041, on the committed sizing of
+2329.8 um2. Each entry gives the measurement, then the prediction, then the
+ratio of measured over predicted. For the gain the last figure is measured
+minus predicted, in dB.
 
 .. list-table::
    :header-rows: 1
@@ -99,48 +100,53 @@ minus predicted.
      - slow_hot
      - fast_cold
    * - gm1 (mS)
-     - 0.5873 / 0.5859, 1.002
-     - 0.4878 / 0.4869, 1.002
-     - 0.6781 / 0.6764, 1.002
+     - 0.5320 / 0.5306, 1.003
+     - 0.4436 / 0.4427, 1.002
+     - 0.6187 / 0.6166, 1.003
    * - GBW (MHz)
-     - 150.2 / 145.5, 1.032
-     - 121.7 / 120.8, 1.007
-     - 177.8 / 167.9, 1.059
+     - 141.2 / 138.4, 1.020
+     - 115.0 / 115.4, 0.996
+     - 168.1 / 160.8, 1.045
    * - DC gain (dB)
-     - 74.30 / 74.35, -0.05
-     - 71.87 / 72.12, -0.24
-     - 74.92 / 74.88, +0.04
+     - 71.96 / 71.90, +0.06
+     - 69.95 / 70.04, -0.09
+     - 72.26 / 72.16, +0.10
    * - Phase margin (deg)
-     - 76.0 / 77.6, 0.980
-     - 76.7 / 78.0, 0.984
-     - 75.4 / 77.2, 0.977
+     - 83.8 / 85.4, 0.981
+     - 84.0 / 85.5, 0.983
+     - 83.5 / 85.3, 0.979
    * - Slew rate (V/us)
-     - 92.5 / 89.7, 1.031
-     - 87.1 / 90.3, 0.964
-     - 96.2 / 88.8, 1.083
+     - 92.6 / 87.3, 1.061
+     - 88.4 / 87.9, 1.006
+     - 96.3 / 86.3, 1.116
    * - Input noise (nV/rtHz)
-     - 11.18 / 11.10, 1.007
-     - 14.64 / 14.45, 1.013
-     - 8.86 / 8.80, 1.006
+     - 12.08 / 11.95, 1.011
+     - 15.79 / 15.56, 1.014
+     - 9.56 / 9.45, 1.012
    * - Supply current (uA)
-     - 85.13 / 85.10, 1.000
-     - 85.55 / 85.53, 1.000
-     - 84.61 / 84.60, 1.000
+     - 88.51 / 88.47, 1.000
+     - 88.84 / 88.81, 1.000
+     - 88.05 / 88.03, 1.000
    * - sigma(Vos) (mV)
-     - 1.801 / 2.121, 0.849
+     - 1.905 / 2.062, 0.924
      -
      -
    * - Area (um2)
-     - 2810.1 / 2810.1, 1.000
+     - 2329.8 / 2329.8, 1.000
      -
      -
 
 Every figure is within the 30 percent bound, and every figure but one is
-within the 10 percent that we aim for. The one outside is sigma(Vos) from
-our 30 copies, 15 percent under the prediction. signoff's own 30 samples of
-the same schematic give 2.05 mV, 3 percent under it. A sigma from 30 samples
-is known to about 13 percent, so our set lies a little over one standard error
-low and signoff's set inside one. We list it in ``misses.rst``.
+within the 10 percent that we aim for. The one outside is the slew rate at
+fast_cold, 11.6 percent over its prediction. From slow_hot to fast_cold the
+measured slew rate rises by 9 percent while the prediction falls by 2 percent.
+It is listed in Listed misses, section Predictions outside 10 percent.
+
+sigma(Vos) from our 30 copies is 7.6 percent under the prediction, within the
+aim. signoff's own 30 samples of the same schematic at 9f95041 give 2.12 mV,
+2.6 percent over it. A sigma from 30 samples is known to about 13 percent, so
+both sets lie within one standard error. At 31e72d6, on the sizing committed
+at dddb402, our set gave 0.849 and was the one figure outside the aim.
 
 Before the mends of the third review (``design_review.rst``) the same check
 at af33cf7, on the sizing of 2883.5 um2, gave noise 1.45 to 1.53 times its
