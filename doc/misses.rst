@@ -64,8 +64,8 @@ Predictions outside 10 percent
 ------------------------------
 
 ``make compare`` fails a prediction only beyond 30 percent (3 dB for the
-gain). We aim for 10 percent (2 dB). At 31e72d6 one figure on the schematic
-is outside that aim (``compare.rst``).
+gain). We aim for 10 percent (2 dB). At 9f95041 one figure on the schematic
+is outside that aim (Predictions against ngspice, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -73,11 +73,23 @@ is outside that aim (``compare.rst``).
    * - Figure
      - Ratio
      - Cause
-   * - sigma(Vos) at typical
-     - 0.849: 1.80 mV from the 30 copies of ``make compare``, 2.12 mV
-       predicted
-     - A sigma from 30 samples is known to about 13 percent, and signoff's
-       own 30 samples of the same schematic give 2.05 mV (0.97). Before the
-       mends the two sets disagreed the other way (2.39 mV against 1.56 mV at
-       af33cf7), so we read it as sampling, but neither set is large enough
-       to show that the Pelgrom prediction is right to 10 percent.
+   * - Slew rate at fast_cold
+     - 1.116 (96.3 V/us from the step bench of ``make compare``, 86.3 V/us
+       predicted)
+     - Not established. The prediction prices the other input's gate at its
+       balanced bias, while during the step one input has lost its channel
+       and the other's source follows its gate, and the bench then drives a
+       smaller load than the prediction counts (Sizing flow, section Where
+       it is weak). The ratio is 1.061 at typical and 1.006 at slow_hot. How
+       much of the 11.6 percent at fast_cold the input gate accounts for has
+       not been measured.
+
+At 31e72d6, on the sizing committed at dddb402, sigma(Vos) at typical was
+outside the aim. The 30 copies of ``make compare`` gave 1.80 mV against
+2.12 mV predicted (0.849), and signoff's own 30 samples of the same schematic
+gave 2.05 mV (0.97). In ``make compare`` and ``signoff run`` at 9f95041 the
+copies give 1.905 mV against 2.062 mV predicted (0.924) and signoff's samples
+2.12 mV (1.026), and the figure is inside the aim. A sigma from 30 samples is known to about 13 percent. Before
+the mends the two sets disagreed the other way (2.39 mV against 1.56 mV at
+af33cf7), and we read the spread as sampling, but neither set is large enough
+to show that the Pelgrom prediction is right to 10 percent.
