@@ -59,6 +59,14 @@ listed here with what was found.
      - The budget reads every corner from the tables, and the tables end at
        VSB 1.2 V. ``arcgm size`` reports the lookup as a bias that the tables
        do not hold and writes nothing.
+   * - ``tests/test_optimize.py::test_two_seeds_agree_on_the_shortest_search``
+     - On ``tests/cases/sizing/spec/loose_area.toml`` with 6 trials and a
+       polish of 24, the least footprints of seeds 1 and 2 lie 7.5 percent
+       apart (3174.4 and 3413.4 um2, as the test's xfail reason at 9f95041
+       records), where the test allows 5 percent.
+     - So short a search does not converge (Optimiser, section Polish).
+       ``test_two_seeds_agree_on_a_short_search`` holds 8 trials and a
+       polish of 60 on the same spec to the same 5 percent.
 
 Predictions outside 10 percent
 ------------------------------
