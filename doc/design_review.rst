@@ -118,13 +118,14 @@ budget.
        (telescopic_ota:spec).
      - Partly built. ``arcgm optimize`` keeps only trials inside the five
        bands at every corner (``tests/test_optimize.py`` has a trial just
-       inside and just outside each band), and the committed sizing is at
-       worst 2.03 mV, 110.8 MHz, 71.1 dB, 68.2 deg and 73.6 uA
-       (``doc/optimizer.rst``). The optimiser does not simulate its best
-       trial with ngspice yet. signoff judges the committed sizing on the
-       schematic at five corners, where every binding row is met at
-       601a443 (``doc/ota.rst``), and the extracted netlist waits for the
-       routed layout.
+       inside and just outside each band), and the sizing committed at
+       8aeb790 was at worst 2.03 mV, 110.8 MHz, 71.1 dB, 68.2 deg and 73.6
+       uA. The bands now come from the spec (T7). The optimiser does not
+       simulate its best trial with ngspice. ``make compare`` holds the
+       committed sizing's predictions against the schematic, signoff
+       judges the schematic at five corners, where every binding row is
+       met at 9f95041 (``doc/ota.rst``), and the extracted netlist waits
+       for the routed layout.
    * - R7
      - medium
      - At 1.2 V the classic VDD - 5 Vov test passes, but pfet_01v8 needs
@@ -281,6 +282,11 @@ Each was mended in the model or the circuit, not by a factor, and held
 against a second simulation. ``make compare`` (``compare.rst``) now holds
 every prediction against the schematic in ``make test``.
 
+The review also ran ``arcgm optimize`` and ``arcgm size`` on specifications
+that no test used, and ours at other seeds. Every bad input was refused with
+a named error, but four results would make a designer stop trusting the tool
+(T7 to T10).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 8 27 27 20 13
@@ -372,6 +378,76 @@ every prediction against the schematic in ``make test``.
        ``arcgm/layout/junctions.py`` gives every finger its drawn geometry.
      - ``tests/test_junctions.py``, against ``signoff extract``.
      - Built.
+   * - T7
+     - medium
+     - The optimiser's guard bands were fixed in the code (GBW 110 MHz at
+       slow_hot, gain 63 dB, phase margin 65 deg, supply 92 uA, sigma(Vos)
+       2.4 mV) whatever the spec said. A spec with a lower GBW and a larger
+       load, which ``arcgm size`` sizes inside its own targets, was called
+       infeasible, and even its first trial, the same sizing, missed gbw.
+     - Each band is a target of the spec moved by a ratio or an offset,
+       written once in the spec's ``[optimizer.guard_bands]`` with its
+       reason. A margin that would loosen its target is refused
+       (``optimizer.rst``, Guard bands).
+     - ``tests/test_guard_bands.py``: a ratio and an offset just tighter and
+       just looser than each of the nine targets, garbled and missing bands,
+       and our spec giving the old bands exactly.
+       ``slower_heavier_load.toml`` (50 MHz and 40 V/us into 1 pF) has a
+       feasible first trial, and a short search writes a sizing inside its
+       own targets and bands. ``tests/test_optimize.py`` judges a value just
+       inside and just outside each band.
+     - Built.
+   * - T8
+     - medium
+     - The search did not converge. Seeds 2, 3 and 4 found 2542.3, 2390.4
+       and 2291.9 um2 against the committed 2883.5 um2 of seed 1, and with
+       the mended predictions seeds 1 to 6 of TPE alone still ended 23.6
+       percent apart.
+     - A polish after the 240 TPE trials: a seeded descent over the
+       neighbours of the best trial, with kicks, for 1200 further trials
+       (``optimizer.rst``, Polish).
+     - ``tests/test_optimize.py``: the polish finds the least of a made-up
+       footprint, spends at most its budget, never tries a point twice and
+       repeats itself for a seed, and two seeds of a short search on the
+       loose-area spec agree within 5 percent. The seed table of
+       ``optimizer.rst``.
+     - Not met. The committed footprint fell from 2810.1 to 2329.8 um2, and
+       the spread between seeds from 23.6 to 7.9 percent, but seeds end 5.8
+       to 7.9 percent above the least that any found (2182.0 um2), against
+       the aim of 3 percent (``optimizer.rst``, Convergence). The short
+       search of 6 trials and a polish of 24 is a listed miss.
+   * - T9
+     - low
+     - A refusal did not show its figures. ``arcgm size`` named the missed
+       targets but printed none of the figures it had computed,
+       ``arcgm optimize`` named only the headroom terms that stopped every
+       trial, and a supply above 1.8 V was refused with the range alone.
+     - ``arcgm size`` prints C_total, I_T, gm1, the pair's gm/ID and current
+       a side and every predicted figure against its target before it checks
+       them. ``arcgm optimize`` prints the first stopped trial's reason (the
+       failing headroom terms with their numbers and the folded-cascode
+       advice, or the sizing step's value against its range). A supply
+       above 1.8 V is refused as above the rating of the kit's 1.8 V devices.
+     - ``tests/test_size.py``, ``tests/test_optimize.py`` and
+       ``tests/test_size_inputs.py``, with ``tied_common_modes.toml`` (every
+       trial stops at headroom) and ``input_gm_id_above_the_range.toml``
+       (every trial asks the pair for a gm/ID above 25 /V).
+     - Built. Only the first stopped trial's reason is printed, not a tally
+       of the reasons.
+   * - T10
+     - low
+     - The documented example was checked by function only. Through the
+       command it fitted the headroom budget and then stopped with
+       ``casn_source`` 43 to 67 mV short at the hot corners.
+     - After the bias mends of T3 the stack has no shortfall, and the
+       command stops only at binding targets: the GBW at slow_hot is 140.4
+       MHz against 150 MHz, because the example sizes gm1 at typical with no
+       GBW margin, and the footprint of 3562 um2 is over our own area target,
+       which the example does not have.
+     - ``test_documented_example_through_the_command_writes_nothing_and_says_why``
+       runs ``arcgm size`` on the example and checks I_T 70 uA, gm1 and
+       gm/ID from its printout, and the two misses it names.
+     - Built. The example writes no sizing, for the reasons above.
 
 With the real SC CMFB clocked at 10 MHz after a supply ramp, the output common
 mode now settles 3.9 to 5.2 mV off ``vcm`` at the five corners (the step

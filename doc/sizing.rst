@@ -359,8 +359,9 @@ Where it is weak
 
 * The slew rate prices the other input's gate at its balanced bias. While the
   pair is switched, one input has lost its channel and the other's source
-  follows its gate, so the step bench slews 3 to 8 percent faster at typical
-  and fast_cold (``compare.rst``).
+  follows its gate, so the step bench slews faster than predicted, by 6.1
+  percent at typical and 11.6 percent at fast_cold on the sizing committed at
+  9f95041 (``compare.rst``).
 * The noise table is read at VSB 0, while M1's source sits on the tail node.
 * The junctions are priced at zero bias, an upper bound, and the extracted
   netlist carries more junction on ``xp`` and ``yp`` than is drawn (listed in

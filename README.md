@@ -2,7 +2,7 @@
 
 arcgm sizes analog blocks on SKY130 with the gm/ID method and carries each sized block through netlist, layout and sign-off. The first block is `telescopic_ota`, a fully differential NMOS-input telescopic cascode OTA with a switched-capacitor CMFB at 1.8 V, sized for least area.
 
-Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck and a table of drain current noise from `.noise` runs (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). The optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
+Sizing reads the kit's transistors through lookup tables that ngspice sweeps for nfet_01v8_lvt, nfet_01v8 and pfet_01v8 at tt, ss, ff, sf and fs, each at -40, 27 and 125 C, with a Pelgrom fit from a mismatch deck and a table of drain current noise from `.noise` runs (see `doc/lut.rst`). The sizing file `designs/telescopic_ota/sizing.toml` is the only place that holds a device size. The Jinja2 templates in `arcgm/templates/` turn it into SPICE subcircuits, with one kit instance for each finger at nf=1, as Magic extracts the rows and as the tables were swept, each with the AD, AS, PD and PS of the diffusion that the layout draws for it, and the gdstk generator in `arcgm/layout/` draws every shape of the layout itself from the kit's layer numbers and rule values. The sizing file is written by `arcgm optimize` from the design inputs in `designs/telescopic_ota/spec.toml`. Each of its trials runs the sizing flow of `arcgm size` with other lengths, gm/ID values, input flavour and margins: a headroom budget with its verdict comes first, then the tail current from the slew rate, gm1 from the GBW, W/L from gm/ID, the cascode biases and their devices, checks at all five corners and the predicted figures (see `doc/sizing.rst`). TPE trials come first and a seeded descent from the best of them follows, and the optimiser keeps the trial with the least footprint of the whole OTA's floorplan whose predictions sit inside guard bands at every corner. Each band is a target of the spec moved by a ratio or an offset that the spec file gives (see `doc/optimizer.rst`). Changes go into the spec file, never into the sizing file. `make` writes it, and `make test` fails when it differs from the committed one.
 
 ## Set-up
 
