@@ -214,6 +214,12 @@ class Table:
                     or not 0 <= index < len(self._axis(axis)):
                 raise LutError(f"index {index!r} is not a point of the table's {axis} axis")
 
+    def _kept(self, store, build, indices):
+        self._check_indices(*indices)
+        if indices not in store:
+            store[indices] = build(*indices)
+        return store[indices]
+
     def curve(self, length_index, vsb_index, vds_index):
         """The quantities against VGS at one grid point of the other axes."""
         self._check_indices(length_index, vsb_index, vds_index)
@@ -226,11 +232,7 @@ class Table:
         than DIP ends the branch. Deep in weak inversion some corners give a gm/ID that dips
         and rises again at currents far below any bias we use, and the branch stops there.
         """
-        key = (length_index, vsb_index, vds_index)
-        self._check_indices(*key)
-        if key not in self._branches:
-            self._branches[key] = self._branch(*key)
-        return self._branches[key]
+        return self._kept(self._branches, self._branch, (length_index, vsb_index, vds_index))
 
     def _branch(self, length_index, vsb_index, vds_index):
         curve = self.curve(length_index, vsb_index, vds_index)
@@ -245,11 +247,7 @@ class Table:
 
     def rising(self, length_index, vsb_index, vds_index):
         """Grid points from the top of the VGS sweep down, for as long as the current keeps falling."""
-        key = (length_index, vsb_index, vds_index)
-        self._check_indices(*key)
-        if key not in self._rising:
-            self._rising[key] = self._rising_curve(*key)
-        return self._rising[key]
+        return self._kept(self._rising, self._rising_curve, (length_index, vsb_index, vds_index))
 
     def _rising_curve(self, length_index, vsb_index, vds_index):
         curve = _totals(self.curve(length_index, vsb_index, vds_index), self._axis("vgs"))
