@@ -232,12 +232,12 @@ missed most often (111 trials). The best swing that any trial reached at its
 worst corner is 0.843 Vpp, against a band of 1.1 Vpp and the specification's
 1.0 Vpp. The predicted swing is four times the distance from ``vocm`` to the nearer
 end of the output range, where M2 or M3 reaches its gain floor. In the
-committed sizing at fast_hot the lower end (node x plus the least VDS of M2)
+sizing committed at 8aeb790, at fast_hot, the lower end (node x plus the least VDS of M2)
 is 0.107 V under ``vocm`` and the upper end 0.199 V above it, so the swing is
 0.43 Vpp. Even with ``vocm`` centred, which the search can't move, the range
 would give 0.61 Vpp there. Noise and slew rate cost no area in these
-predictions, which have no flicker term. Seven trials missed only swing, and
-the least of them is the committed sizing itself, at 10.44 nV/rtHz and
+predictions, which had no flicker term then. Seven trials missed only swing,
+and the least of them is the sizing then committed, at 10.44 nV/rtHz and
 94.4 V/us at its worst corners. A hand-sized schematic run with an ideal
 common-mode servo, reported when this step was planned and not repeated here,
 missed swing (0.82 Vpp) and noise (16.3 nV/rtHz) at the hot corners and met
@@ -245,7 +245,7 @@ both only with M1 and M4 doubled.
 
 With the mended predictions, ``arcgm optimize -j 6`` at 31e72d6's code
 (seed 1, 240 trials, on six cores of the design machine) found 12 feasible
-trials and wrote the committed sizing from trial 233, at 2810.1 um2, in 5 min
+trials and wrote the sizing committed at dddb402 from trial 233, at 2810.1 um2, in 5 min
 32 s of wall time and 10 min 4 s of CPU time. The other trials stopped at the
 area band (103), the supply current band (45), the gbw band (13), the
 offset band (3), the headroom budget (48), a sizing step (9), the generator
@@ -273,13 +273,94 @@ fingers are many can take much longer than the average, because the
 node-capacitance estimate draws every finger; the area band is judged after
 it, so such trials are paid for in full.
 
+Convergence
+-----------
+
+``studies/optimizer_seeds.py`` runs the committed search (240 TPE trials and a
+polish of 1200) at seeds 1 to 5 and prints each seed's least footprint after
+the sampler and after the polish. The two-core runs below were made on the
+work tree that became 9f95041 (the study prints a digest of the package and
+the spec, 3df3ded105dbbf89, which is 9f95041's), each seed on its own pair of
+cores with two workers and up to four seeds at once. Seed 1's row is the run
+of ``arcgm optimize -j 2`` that wrote the committed sizing. The eight-core
+runs are one run of the study at e450289, with four workers, the batch size,
+and found the same footprints, best trials and feasible counts. The outputs
+are ``studies/optimizer_seeds.txt`` (eight cores) and
+``studies/optimizer_seeds_2cores.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - TPE alone (um2)
+     - With the polish (um2)
+     - Best trial
+     - Feasible trials
+     - Wall time, 2 cores
+     - Wall time, 8 cores
+   * - 1
+     - 2810.1
+     - 2329.8
+     - 386
+     - 620
+     - 805 s
+     - 574 s
+   * - 2
+     - 2922.2
+     - 2182.0
+     - 1419
+     - 497
+     - 997 s
+     - 777 s
+   * - 3
+     - 2426.9
+     - 2354.1
+     - 1164
+     - 525
+     - 530 s
+     - 329 s
+   * - 4
+     - 2597.6
+     - 2308.6
+     - 310
+     - 807
+     - 652 s
+     - 435 s
+   * - 5
+     - 2999.2
+     - 2329.8
+     - 1194
+     - 573
+     - 700 s
+     - 530 s
+
+Every seed evaluated 1440 trials. The polish takes every seed below the least
+footprint that TPE alone found at any seed (2426.9 um2), and the spread
+between seeds falls from 23.6 to 7.9 percent. It does not meet our aim of
+every seed within 3 percent of the least found at any seed (2182.0 um2, seed
+2). Seeds 1 and 5 end 6.8 percent above it, seed 3 7.9 percent and seed 4 5.8
+percent. The search is not converged at this budget: three of the five seeds
+found their best after trial 1100, and in runs of the polish alone from the
+same TPE trials, with 1500 further trials on one core each, seed 3 went on to
+2123.1 um2. Descents end apart because the footprint is a shelf packing whose
+box moves in steps as a cell gains or loses a finger or a cell changes shelf,
+and because the deepest points sit against the guard bands (seed 3's point
+at 2123.1 um2 draws 91.91 uA against the 92 uA band), so a move of one choice
+from them is often infeasible. We keep seed 1 and do not choose the seed by
+its result. A longer polish costs CI time in proportion, and the two-core run
+already takes 13.4 minutes of ``make``.
+
+``tests/test_optimize.py`` runs two seeds of a short search (8 trials and a
+polish of 60) on the loose-area spec and requires them within 5 percent. The
+shortest search, 6 trials and a polish of 24, ends 7.5 percent apart (3174.4
+and 3413.4 um2) and stays in as a listed miss.
+
 Limits
 ------
 
-The best trial is not simulated with ngspice before it is written, as the
-architecture plan asks, because no netlist of the whole OTA exists yet
-(``predictions:schematic`` in ``signoff/pending``). The predictions are the
-sizing flow's own, checked against ngspice on a half circuit in the tests of
-the sizing flow. The floorplan's channels are sized by counting nets, not by
-routing them, so the footprint will move when the OTA is routed, and the
-committed sizing has 116 um2 of room under the area limit.
+The best trial is not simulated with ngspice inside the search. ``make
+compare`` holds the committed sizing's predictions against our own ngspice
+runs of the schematic (``compare.rst``), and signoff judges the schematic at
+five corners. The floorplan's channels are sized by counting nets, not by
+routing them, so the footprint will move when the OTA is routed. The
+committed sizing has 670 um2 of room under the specification's area limit.

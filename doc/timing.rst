@@ -96,6 +96,15 @@ guard-ring check).
      - 2
      - 19 min 6 s
      - 31e72d6
+   * - ``arcgm optimize -j 2`` on the committed spec, tables built, other runs
+       on the six other cores
+     - 2
+     - 13 min 25 s
+     - 9f95041
+   * - the same search, seed 1, in ``studies/optimizer_seeds.py -j 4``
+     - 8
+     - 9 min 34 s
+     - e450289
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -139,6 +148,16 @@ ngspice decks. In the two-core run pytest took 4 min 1 s, the spec check of
 ``signoff run`` 66 s and its eight faults 99 s, since the gbw fault's command
 now runs the comparison as well. The whole run took 19 min 6 s, within the
 60 minutes.
+
+At 9f95041 the search adds a polish of 1200 trials after the 240 of TPE
+(``optimizer.rst``, Polish), and ``arcgm optimize`` takes 13 min 25 s on two
+cores, against 5 min 52 s at 544a5d2. The lookup curves are kept by grid
+point, which brings a trial whose neighbours were sized before from about
+1.2 s to about 0.75 s of one core. Eight cores save little, 9 min 34 s for the
+same search, because the batches of the polish often hold fewer than four new
+trials and TPE's own sampling runs in the main process. pytest gains the two
+short searches of ``tests/test_optimize.py`` that compare seeds, about 2 min
+20 s on two cores.
 
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
