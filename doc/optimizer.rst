@@ -143,7 +143,8 @@ band is 55 MHz, and its first trial is feasible.
 ``arcgm optimize`` prints a progress line per trial and, at the end, the
 trials by outcome (feasible, or the first band missed, or where the flow
 stopped). It writes the best feasible trial with its footprint, its choices
-(``[optimizer.choices]``) and the worst value of each band. When no trial is
+(``[optimizer.choices]``), the trial counts of both phases, and each band's
+target, margin, limit and worst value. When no trial is
 feasible it ends with ``no feasible sizing in N trials`` and names the band
 that trials missed most often. Where no trial reached the bands, it names what
 stopped the flow most often and prints the first such trial's reason, such as
