@@ -105,6 +105,10 @@ guard-ring check).
      - 8
      - 9 min 34 s
      - e450289
+   * - ``.ci/run``, another ``.ci/run`` on two other cores
+     - 2
+     - 25 min 7 s
+     - 243e577
 
 The two ``make lut`` rows were taken in a clone whose virtual environment was
 already made, with ``build/lut`` removed first. One sweep deck takes about 6 s
@@ -158,6 +162,9 @@ same search, because the batches of the polish often hold fewer than four new
 trials and TPE's own sampling runs in the main process. pytest gains the two
 short searches of ``tests/test_optimize.py`` that compare seeds, about 2 min
 20 s on two cores.
+In the two-core run at 243e577 the optimiser took 13 min 39 s of the 25 min 7
+s (read from the clone's file times), pytest 5 min 35 s, the spec check of
+``signoff run`` 52 s and its eight faults 73 s.
 
 At f296fdf the layout cells are ``input_pair``, ``ncascode_array``,
 ``pload_array`` and ``cmfb_caps``, and the specification has no bench yet, so
