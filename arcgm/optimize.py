@@ -200,7 +200,8 @@ def _band(spec, target_name, entry):
 def guard_bands(tables, spec, stretch=False):
     """The bands of the spec's file tables, each a target moved by its ratio or offset; the stretch
     targets' bands only when asked for. Every target needs its band, stretch or not."""
-    found = tables.get("optimizer", {}).get("guard_bands") if isinstance(tables.get("optimizer"), dict) else None
+    optimizer = tables.get("optimizer")
+    found = optimizer.get("guard_bands") if isinstance(optimizer, dict) else None
     if not isinstance(found, dict):
         raise spec_file.SpecError("optimizer.guard_bands must be a table of a ratio or an offset for each target")
     unknown = sorted(set(found) - set(BAND_FIGURES))

@@ -17,9 +17,8 @@ def _fail(message):
     return 1
 
 
-def settings(path, arguments):
+def settings(tables, arguments):
     """Seed, trial count and polish budget from the spec's [optimizer] table, unless the command line gives them."""
-    tables = sizing_file.read_toml(path, "spec", spec_file.SpecError)
     found = tables.get("optimizer")
     if not isinstance(found, dict):
         raise spec_file.SpecError("optimizer must be a table of seed, trials and polish")
@@ -78,11 +77,12 @@ def _best_result(spec, kit, point):
 
 def main(arguments):
     try:
-        spec = spec_file.load(arguments.spec)
-        chosen = settings(arguments.spec, arguments)
+        tables = sizing_file.read_toml(arguments.spec, "spec", spec_file.SpecError)
+        spec = spec_file.parse(tables, arguments.spec)
+        chosen = settings(tables, arguments)
         seed, trials, polish = chosen
         kit = Kit(arguments.tables)
-        bands = optimize.load_bands(arguments.spec, spec, arguments.stretch)
+        bands = optimize.guard_bands(tables, spec, arguments.stretch)
         found = optimize.search(spec, bands, arguments.tables, trials, seed, arguments.sampler,
                                 arguments.jobs or optimize.default_jobs(),
                                 lambda search, count: print(optimize.progress_line(search, count), flush=True),

@@ -354,18 +354,9 @@ def test_choices_read_back_from_the_written_file(tmp_path, spec):
     ({"m2.gm_id": "wide"}, "m2.gm_id = 'wide' is outside"),
 ])
 def test_choices_that_are_not_a_point_are_refused(spec, change, words):
-    point = dict(optimize.start(spec))
-    table = {}
-    for name, value in {**point, **change}.items():
-        if value is None:
-            continue
-        keys = name.split(".")
-        target = table
-        for key in keys[:-1]:
-            target = target.setdefault(key, {})
-        target[keys[-1]] = value
+    point = {name: value for name, value in {**optimize.start(spec), **change}.items() if value is not None}
     with pytest.raises(optimize.OptimizeError, match=words.replace("(", r"\(")):
-        optimize.read_point(table)
+        optimize.read_point(_nested(point))
 
 
 # the polish after the sampler, on a made-up footprint that grows with every step away from a chosen point
