@@ -448,6 +448,14 @@ a named error, but four results would make a designer stop trusting the tool
        runs ``arcgm size`` on the example and checks I_T 70 uA, gm1 and
        gm/ID from its printout, and the two misses it names.
      - Built. The example writes no sizing, for the reasons above.
+   * - T11
+     - low
+     - Found later: ``ota.rst`` did not say its DC gain is per clock phase.
+       Averaged over a 10 MHz period, Cs loads each output like T/Cs,
+       giving under 60 dB at three corners.
+     - ``ota.rst`` says so.
+     - None.
+     - Built.
 
 With the real SC CMFB clocked at 10 MHz after a supply ramp, the output common
 mode now settles 3.9 to 5.2 mV off ``vcm`` at the five corners (the step

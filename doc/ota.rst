@@ -32,7 +32,7 @@ both views.
      - output common-mode reference, at ``vocm`` in every bench
    * - ph1, ph2
      - input
-     - non-overlapping CMFB clocks, active high
+     - non-overlapping CMFB clocks, active high, 10 MHz in the benches
 
 Raising ``inp`` pulls ``outp`` down, so ``outp`` follows ``inn``. A feedback
 factor of 1 therefore takes ``outp`` back to ``inp`` and ``outn`` back to
@@ -373,6 +373,15 @@ Each figure is the worse of the two clock phases.
      - 4.21
      - 3.97
      - 5.14
+
+The DC gain and the swing are read on the gain within one clock phase, which
+a switched-capacitor stage has at the end of each phase. With the clocks
+running, each Cs takes charge from its output once a period and acts on
+average as a resistor of about T/Cs, so a continuous-time use that averages
+the output over the period sees less gain. With the clocks at 10 MHz that
+averaged gain was under 60 dB at typical and at both hot corners in a
+closed-loop run of the whole OTA on the extracted cells. That run has no
+bench in ``benches/``, and signoff does not repeat it.
 
 sigma(Vos) is 2.12 mV over the 30 samples at typical, against the
 specification's 3 mV at most. Every binding row is met on the schematic. Each
